@@ -1,0 +1,273 @@
+======================================
+yanaffedq design failures
+======================================
+
+Each failure met while building the first transistor lane is kept here with its
+cause and its fix. Figures name the run that showed them.
+
+1. Channel
+==========
+
+1.1 Rough-copper loss broke causality
+-------------------------------------
+Hammerstad's roughness factor, applied alike to the resistance and the
+reactance of the board line, is not causal, so no series R||L network fitted
+the board's S21 with its delay removed (error 0.038 with ten poles). The
+roughness is now sixteen R||L branches fitted to the extra resistance alone,
+and the fit error fell to 0.001 (``channel/make_channel.py``).
+
+1.2 Short physical ladder mismatched
+------------------------------------
+A ladder holding the per-metre skin and dielectric branches over only a small
+part of the delay gave 5 to 8 % pulse error, because the branch reactances
+swamped the small L and C. The cells are now constant-resistance cells (each
+shunt R-C the dual of a series R||L about z0), fitted by non-negative least
+squares to the board's S21 with the delay removed.
+
+1.3 DC resistance counted twice
+-------------------------------
+The fit first took the loss of the series DC resistor as R/z0 instead of
+R/2z0, which left DC |S21| 0.033 low. It now uses R/2z0.
+
+1.4 Ladder delay chosen from the ideal cascade
+----------------------------------------------
+Choosing the ideal line's delay from the cascade formula left 0.3 to 0.5 ns
+in the ladder and about 8 % pulse error. The delay is now picked on a fixed
+41-point grid from the real cell chain.
+
+1.5 One-sided cells reflected
+-----------------------------
+Series-then-shunt cells gave a board S11 of 0.16 at 2 GHz and 1 dB of ripple
+in the padded S21 above 2.5 GHz, bouncing across the ideal line. Symmetric pi
+cells cut the S11 error to 0.04 below 2 GHz for four more nodes.
+
+1.6 A symmetric stripline could not reach 6 dB
+----------------------------------------------
+With a symmetric 50 ohm stripline of 75 um trace the pad-to-pad loss stayed
+near 5.0 to 5.3 dB at 1 GHz even at the limit of the roughness model. The
+board line is an offset stripline (45 um to the near plane, 1.0 mm to the
+far one), and the copper roughness, 2.07 um rms, is the one tuned value.
+
+2. Transmitter
+==============
+
+2.1 Subcircuit multiplier refused
+---------------------------------
+``m=`` on a project subcircuit without parameters stops ngspice in the
+compatibility mode of the sign-off runs ("0 formal but 1 actual params").
+Each group of legs and predriver chains is now written out as separate
+instances, and kit devices take ``m=`` directly.
+
+2.2 Fingers given as total width
+--------------------------------
+``nf`` with the total width on kit transistors failed the model check
+("u0 is not positive"). Devices now give the width of one finger with ``m=``.
+
+2.3 Predriver chains of unequal delay
+-------------------------------------
+The three-stage pull-up chain lagged the two-stage pull-down chain by 45 to
+60 ps, so the pad stalled at VTT on rising edges (109 ps rise) and the gates
+overlapped for 16 ps on falls. Both chains were resized, and the pad edges are
+32 and 30 ps at tt (``benches/tx_driver.sp``, tt).
+
+2.4 Driver over its pad-capacitance budget
+------------------------------------------
+Legs sized for 240 ohm at VTT at tt put 117.7 fF on the pad (tt) against the
+plan's 90 fF, even with low-threshold NMOS pull-downs. Scaling the legs to
+0.7x would give about 84 fF but would no longer be 240 ohm at VTT, which sets
+the output impedance, so the legs were kept and the miss is carried by the
+return-loss figure. Not fixed.
+
+2.5 Long-run swing above the plan's estimate
+--------------------------------------------
+The plan's 0.44 V for a long run on A1 alone assumed linear 48 ohm legs. Legs
+set to 240 ohm at VTT are saturated there, so into 50 ohm to VTT A1 gives
++544 and -609 mV at tt, with the mid-level 32 mV below VTT because the NMOS is
+stronger than the PMOS at low drain voltage (``benches/tx_driver.sp``, tt).
+
+2.6 Load stages took a word one cycle late at ss
+------------------------------------------------
+The load select came from a window retimed on CK1G falling. The retiming
+flip-flop (about 200 ps) and a minimum select inverter (about 180 ps) left only
+60 to 80 ps of setup before the load edge at ss, and the transmit core made 28
+and then 70 bit errors. The falling-edge window is now sampled again on CK1G
+rising one cycle earlier, so the select changes just after a shift edge and
+has a whole cycle of setup.
+
+2.7 Mux input margin short at ff
+--------------------------------
+With a fast retime clock-to-output the mux inputs changed only 115 ps from the
+select window at ff, 15 ps above the design-review limit. The first two
+inverters of the retime output stage now have L = 0.25 um, which gives 164 ps
+at ff and 138 ps at ss_cold (``signoff sim signoff/dq.toml tx_core``).
+
+2.8 Retime output inverted every enable
+---------------------------------------
+The retime output stage first had an even number of inversions from the node
+it was fed by, which inverted every enable. It was found by reading the
+netlist before simulation and now has three inverters fed from the
+complement node.
+
+3. Pads
+=======
+
+3.1 ESD diodes stalled the transient
+------------------------------------
+The kit's plain junction diodes carry a series resistance of about 1 pohm
+inside, which makes a node of 1e9 S. Every deck holding a pad ran about 50
+times slower (4 ns of strobe path took 4 minutes instead of 5 s) and an AC run
+whose pad was held only by a large resistor found no operating point. dq_pad
+now uses the kit's ESD variants of the same junctions, whose series resistance
+is a 1.1 ohm resistor outside, with the area scaled back by their 1.54 factor
+(259.9 fF at 1 GHz in both versions, tt).
+
+4. Receiver
+===========
+
+4.1 Slicer hysteresis from the SR latch
+---------------------------------------
+A NAND SR latch on the StrongARM outputs loaded them by an amount that
+depended on its state, which favoured the previous decision and gave +12.5 mV
+of offset with no mismatch. Inverters now sit between the StrongARM and a NOR
+SR latch, and the slicer bench ramps up and down and reports the mean.
+
+4.2 Demux captured the previous bit
+-----------------------------------
+The first slicer had 550 to 650 ps of clock-to-q, so the even slicer's output
+changed at the ck500q edge that closed the first demux stage (30 errors at
+10 mV overdrive, tt). The slicer was made faster and the first stage moved to
+the phase midway between its input's changes: ck500i for the even demux and
+ck500q for the odd one. The plan's 150 to 250 ps from clock to slicer output
+is not met (420 to 514 ps at tt), so the demux phases follow the measured
+delay (``benches/rx_capture.py``, tt).
+
+4.3 Termination pad capacitance ten times its budget
+----------------------------------------------------
+The first termination put a transmission gate at the VTT end of every leg. A
+gate at VTT has only VDD/2 of drive, so holding it to 8 % of the leg left
+about 10 fF behind every 4.7 kohm unit, and the off trim legs showed 695 to
+756 fF at the pad at 1 GHz against the budget of 70 fF. Every leg is now a
+split pair to VDD and VSS (50 ohm to VDD/2 seen from the pad), and the trim
+switch sits at the rail, with full gate drive, shorting the rail-end third of
+the leg. The pad capacitance fell to 46 fF at the calibrated code and 71 fF at
+code 0 (``benches/term.sp``, tt). The split legs draw 9.0 mA from VDD at tt,
+8.1 pJ/bit at 2 Gb/s, and the ``vtt`` port of rx_term is no longer used
+inside.
+
+4.4 Extra-high poly resistor gave an impossible operating point
+---------------------------------------------------------------
+Legs of ``res_xhigh_po`` with a multiplier gave an inner node at 253 V. Its
+body is a voltage-dependent behavioural resistor; the legs use
+``res_high_po``. The exact cause was not found.
+
+4.5 Replica reads above the termination
+---------------------------------------
+The calibration replica flips 2 (tt, ss_cold), 4 (ff) and 6 (ss) codes above
+the code nearest 50 ohm, so calibration lands at 48.2 to 49.3 ohm
+(``benches/termcal.sp``, all corners). Both swap settings agree, so the
+comparator's offset is ruled out, and a DC operating point balances within
+1 mV, so the error arises while the comparator is clocked. More capacitance
+on ZQ and a stiffer reference divider both made it worse. Not fixed.
+
+4.6 Vref full-scale settling
+----------------------------
+A passive ladder of 111 uA with 2.6 pF on its output has a time constant near
+16 ns, so after a jump from code 31 to code 0 the output is still 77.6 mV off
+after 32 ns (limit 11.7 mV); one step settles in 11.9 ns (``benches/vref.sp``,
+tt). The 2-D search must scan Vref in serpentine order, so every change is
+one step; the logic is not built yet, so this stays open.
+
+4.7 Name clash shorted the Vref ladder
+--------------------------------------
+Ladder nodes b1 to b7 had the names of the predecoder's outputs, which drew
+297 uA and put tap 0 at 0.483 V. The ladder nodes were renamed.
+
+4.8 Delay units counted as one
+------------------------------
+On kit devices ``mult`` scales only the mismatch, so the binary groups of the
+delay line all loaded as one unit and the delay followed the number of set
+bits. Every unit is now a device of its own.
+
+4.9 Heavy load on one delay node swallowed pulses
+-------------------------------------------------
+Sixteen units on one node gave edges of about 500 ps, and at ss the 1 GHz
+strobe pulses became runts and were lost, so codes of 32 and above read one
+period late. Every code group is now spread over 16 loaded nodes with at most
+four units on a node.
+
+4.10 NMOS-switched load forgot its charge
+-----------------------------------------
+A load cell switched by an NMOS alone stored only VDD - VTN and drifted while
+the strobe was idle, so the first pulse after idle shrank and vanished at ss.
+It also loaded rising edges only. Each unit is now a transmission gate to one
+NMOS and one PMOS gate load.
+
+4.11 Carry steps doubled
+------------------------
+Segments on adjacent nodes interacted through the slow edges between them,
+which doubled the carry steps (24 ps against 12 ps at ff from code 31 to 32
+and 47 to 48). Every group now loads all sixteen nodes in the same pattern,
+and unloaded stages at both ends make every loaded node weigh alike.
+
+4.12 Strobe receiver second stage gave duty-cycle distortion
+------------------------------------------------------------
+A common-source second stage with a current sink tripped at balance, but its
+weak PMOS pull-up gave 40 to 210 ps of duty-cycle distortion, and the widened
+pulses were lost in the delay line at ss. It was replaced by a skewed
+inverter.
+
+4.13 Delay step uniformity and mismatch
+---------------------------------------
+The largest step is 1.29 times the mean at ss and 1.20 at ff, against the
+plan's 1.1, because the steps grow from about 12 to 20 ps across the codes
+(``benches/strobe.sp``, ss and ff). In three mismatch samples at ss the largest
+step was 20.5, 27.9 and 24.8 ps, so the nominal 21.3 ps has no margin under
+mismatch. Neither is fixed yet. The measured ratio of the step at ss to the
+step at ff is 1.52 on the mean and 1.64 on the largest step, and the range at
+ff (1.365 UI) was set from it (design review R9).
+
+4.14 Slicer too slow at ss and stuck at ss_cold
+-----------------------------------------------
+The slicer's output changes 420 to 514 ps after its clock at tt, 591 to 682 ps
+at ss, against the plan's 150 to 250 ps, and its decision follows the input
+well after the clock edge. At ss the lane then takes the level before a
+falling transition for 21 of 127 bits (each one a 0 after a 1), although the
+eye at the pad is 666 mV by 0.93 UI and the clock sits within 35 ps of its
+centre (``signoff run signoff/dq.toml``, lane at ss). At ss_cold both slicer
+outputs stay high, so 63 bits are wrong, and the capture bench finds no demux
+output changes. At tt and ff the capture bench is error-free. Not fixed: the
+StrongARM and its output stage must be made faster at the slow corners, and
+the delay-code rule must then take the slicer's aperture delay into account.
+
+5. Benches and measurement
+==========================
+
+5.1 Time step set by the print step
+-----------------------------------
+ngspice takes the transient print step as its largest step, so a 2 ps print
+step made the capture bench run 14.5 minutes an overdrive. Benches now give a
+coarser print step and an explicit largest step.
+
+5.2 Measures read outside the control block
+-------------------------------------------
+A netlist ``.meas`` read by a ``let`` in ``.control`` fails in batch mode.
+Every bench runs its analyses and measures inside ``.control``.
+
+5.3 Bench measurements with unchecked copies
+--------------------------------------------
+The first transmit-core and capture benches carried their own waveform
+readers. One skipped any row of the wrong length and sampled by the nearest
+index on an assumed grid, and one wrapped silently to the end of the pattern
+for its first two bits. Both benches now read through the project's tested
+waveform code, which fails on a garbled or missing input.
+
+5.4 Lane too slow on whole slices
+---------------------------------
+The first lane simulated both slices whole, about 6,500 transistors, and
+needed 1.9 minutes for its operating point and about 45 CPU seconds for each
+nanosecond. Each slice now carries its idle half as the blocks on its pads
+(termination, slicer inputs and strobe receiver in write mode; predrivers and
+drivers in read mode), whose inner blocks have static inputs in that mode, and
+the largest time step is 40 ps. On a 37 ns lane at tt the 40 ps step moved the
+eye height by 0.4 % and the strobe edges by 14 ps against a 10 ps step, and cut
+the time from 20 to 14 minutes.
