@@ -28,13 +28,13 @@ The following table holds the findings of the first review of the plan.
      - Odd enables pass a flip-flop on CK1G rising, even ones a latch open
        while CK1G is low, so each mux input moves only while the other is
        selected.
-     - RUN_R1
+     - Row ``mux_margin`` of ``signoff/dq.toml`` (tx_core bench at ss, ss_cold and ff, PRBS7 then 1100): 148, 138 and 165 ps against 100 ps; and the lane's eye width.
    * - R2
      - The strobe receiver compared DQS with the swept Vref, so the extreme
        Vref codes gave runts and the divider slipped.
      - high
      - rx_strobe compares with a fixed mid tap at VTT, decoupled on its own.
-     - RUN_R2
+     - ``signoff sim signoff/dq.toml strobe_vref --corner tt``: DQS at +-0.29 V while the data Vref ramps 0.54 to 1.26 V gives 32 of 32 rx_ck edges, duty 50.5 % with a spread of 0.03 %. Not run at ss from this configuration. No model case yet.
    * - R3
      - Word alignment ran at the reset delay code, which can sample in the
        crossing at some corner.
@@ -48,27 +48,27 @@ The following table holds the findings of the first review of the plan.
      - high
      - Each demux stage runs on the divider phase midway between its input's
        changes, and the lane compares the eight streams (row ``demux``).
-     - RUN_R4
+     - Rows ``capture_small`` and ``capture_large`` (rx_capture bench, PRBS7 at +-10 and +-300 mV, every corner) and the locked row ``demux``: error-free at tt and ff, open at ss and ss_cold (section 2, case S5).
    * - R5
      - The TX load window's edges fell on CK1G rising edges, so skew decided
        whether a word was loaded once, twice or never.
      - medium
      - The window is retimed on CK1G falling and placed 3 ns after CK250
        rising.
-     - RUN_R5
+     - Row ``load_window`` (tx_window bench, arrival swept 0.3 to 2.2 ns in 0.1 ns steps at ss and ff): 0 errors in 160 bits at each.
    * - R6
      - An NMOS switch at VTT has little overdrive at ss_cold, so a leg
        calibrated at a 0.45 V drop lands low at VTT.
      - high
      - Base segment plus 6-bit trim, switches sized at ss_cold, operating
        point in the calibration budget, corner ss_cold added.
-     - RUN_R6
+     - The lane's ``term_ohm`` at VTT and as chords to VTT +- 0.3 V at every corner, ss_cold included (49.86 to 50.15 ohm at tt, ss and ss_cold); ``benches/term.sp``.
    * - R7
      - The pad capacitance of driver, trim legs and ESD exceeded the return
        loss budget.
      - high
      - Driver sized at tt, base and trim split, small ESD, budget 450 fF.
-     - RUN_R7
+     - The lane's AC run at the calibrated code and at the codes nearest 45 and 55 ohm, printing the pad capacitance of each block: 17.4 to 17.6 dB at the calibrated code (section 2, cases S2 and S3).
    * - R8
      - After a turnaround the divider started at any phase and three reads in
        four came back rotated.
@@ -81,4 +81,85 @@ The following table holds the findings of the first review of the plan.
      - medium
      - MOS-gate load cells, thermometer top bits, range set from the measured
        ratio.
-     - RUN_R9
+     - The strobe bench at ss and ff and its 8 mismatch samples at ss: ratio of mean steps 1.52, range 1.365 UI at ff, largest step 21.3 ps at ss, no reversal.
+
+2. Findings of the first simulations
+====================================
+
+The following table holds the faults of the plan that the first block and lane
+simulations showed. S1 to S4 are cases of a second review of the plan, worked
+by reading; S5 to S8 were found by simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A word is two 8-bit groups, so word alignment has 16 positions, not
+       8, and PRBS7 read from any offset is still PRBS7: a receiver one
+       rx_ck250 late joins halves of two words and every checker passes.
+     - high
+     - After the search the sender switches to a fixed 16-bit word unlike all
+       its rotations, and alignment tries all 16 positions or times out.
+     - Not built: the logic does not exist yet (``signoff/pending``,
+       ``word_alignment``).
+   * - S2
+     - On write-to-read the DQS gate opens at an uncontrolled strobe edge, so
+       the divider may start a strobe cycle off or on a runt.
+     - high
+     - The sender drives DQS low for two word clocks before the preamble, and
+       the divider is released and the gate opened in that interval.
+     - Not built (``dqs_preamble_low``). The gate holds rx_strobe's output
+       low with DQS parked at VTT, and a gate opened while DQS is low gives a
+       normal first edge (a scratch deck run while designing rx_strobe, at
+       tt and ss, not kept in the repository).
+   * - S3
+     - Without a postamble the last word stays in the demux and gearbox when
+       the strobe stops, and DQS parked at the threshold can clock noise.
+     - high
+     - DQS toggles for two more words after the data, then is driven low
+       until the gate closes; the postamble words are discarded.
+     - Not built in the logic (``postamble``). The lane sends 17 postamble
+       bits and keeps DQS running.
+   * - S4
+     - The rows for the extracted driver can pass on the schematic driver,
+       since the lane cannot tell which it simulates.
+     - high
+     - The lane prints ``driver_extracted``, 1 only when its tx_driver
+       differs from the schematic, and the project row ``extracted_driver``
+       requires it.
+     - Row ``extracted_driver``, open until the driver is drawn.
+   * - S5
+     - The slicer decides 590 to 680 ps after its clock at ss and its output
+       stays high at ss_cold, so the lane makes 21 and 63 errors there.
+     - high
+     - A faster StrongARM and output stage, and a delay rule that includes
+       the slicer's aperture delay.
+     - Rows ``prbs``, ``demux``, ``capture_small`` and ``capture_large``,
+       open (``signoff/pending``).
+   * - S6
+     - A termination leg with its switch at VTT has half the gate drive, so
+       the off trim legs put 700 fF on the pad against 70 fF.
+     - high
+     - Split legs to VDD and VSS whose rail switches short the rail end of
+       each leg; 46 fF at the calibrated code and 71 fF at code 0 at tt.
+     - ``benches/term.sp`` and the lane's pad capacitance by block.
+   * - S7
+     - Legs of 240 ohm at VTT at tt put 118 fF on the pad against 90 fF.
+     - medium
+     - None yet: the legs set the output impedance. The whole pad is 434 fF
+       at ss, within the 500 fF of the return-loss budget.
+     - The lane's ``pad_cap_tx_driver_ff`` and ``return_loss_db``.
+   * - S8
+     - A passive Vref ladder cannot settle a jump from code 31 to 0 within
+       32 ns (77.6 mV off, limit 11.7 mV).
+     - medium
+     - The 2-D search scans Vref in serpentine order, so every change is one
+       step (11.9 ns).
+     - ``benches/vref.sp``; the scan order is open until the logic exists
+       (``vref_serpentine``).

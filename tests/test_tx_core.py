@@ -10,34 +10,16 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import tx_core    # noqa: E402
+from logic_waves import steps, toggles    # noqa: E402
 
 VDD    = 1.8
 PRESET = {"tap0": 1, "tap2": 1, "tap3": 1}
 OFF    = {"tap0": 0, "tap2": 0, "tap3": 0}
 NS     = 1e-9
 PS     = 1e-12
-
-
-def steps(t, initial, changes, ramp=20e-12):
-    """Full-swing wave starting at bit initial, crossing VDD/2 at each (time, bit) change."""
-    times, values, bit = [t[0]], [initial * VDD], initial
-    for when, new in sorted(changes):
-        if new != bit:
-            times += [when - ramp / 2, when + ramp / 2]
-            values += [bit * VDD, new * VDD]
-            bit = new
-    return np.interp(t, times + [t[-1]], values + [bit * VDD])
-
-
-def toggles(t, initial, times):
-    bit, changes = initial, []
-    for when in sorted(times):
-        bit = 1 - bit
-        changes.append((when, bit))
-    return steps(t, initial, changes)
-
 
 # ------------------------------------------------------------------------------
 # Expected enables
