@@ -691,6 +691,14 @@ def flight_time(s21):
     return crossing - (PULSE_T0 + 0.5 * PULSE_EDGE)
 
 
+def _ngspice(deck, data):
+    """Run a deck and read the table it writes; a failed run raises."""
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600)
+    if run.returncode != 0 or not data.exists():
+        raise RuntimeError(f"ngspice failed:\n{run.stdout}\n{run.stderr}")
+    return np.loadtxt(data)
+
+
 def ngspice_pulse(netlist_path, workdir, stop=20e-9):
     """Far-end pulse of the subcircuit in an ngspice transient run."""
     deck = pathlib.Path(workdir) / "channel_pulse.sp"
@@ -710,10 +718,7 @@ quit
 .endc
 .end
 """)
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600)
-    if run.returncode != 0 or not data.exists():
-        raise RuntimeError(f"ngspice failed:\n{run.stdout}\n{run.stderr}")
-    table = np.loadtxt(data)
+    table = _ngspice(deck, data)
     return table[:, 0], table[:, 1]
 
 
@@ -737,10 +742,7 @@ quit
 .endc
 .end
 """)
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600)
-    if run.returncode != 0 or not data.exists():
-        raise RuntimeError(f"ngspice failed:\n{run.stdout}\n{run.stderr}")
-    table = np.atleast_2d(np.loadtxt(data))
+    table = np.atleast_2d(_ngspice(deck, data))
     return float(-20 * np.log10(table[0, 1]))
 
 

@@ -27,7 +27,7 @@ squares to the board's S21 with the delay removed.
 1.3 DC resistance counted twice
 -------------------------------
 The fit first took the loss of the series DC resistor as R/z0 instead of
-R/2z0, which left DC |S21| 0.033 low. It now uses R/2z0.
+R/2z0, which left DC ``|S21|`` 0.033 low. It now uses R/2z0.
 
 1.4 Ladder delay chosen from the ideal cascade
 ----------------------------------------------

@@ -27,23 +27,23 @@ under `circuits/`.
 
 Every figure below is from the schematic (no block is extracted yet, and the
 model is not written yet). Unless a row says otherwise it comes from
-`signoff run signoff/dq.toml`, the lane bench (`benches/lane.py`), at the
-corner named; the fast corner's lane had not finished within the bench's time
-limit of that run, so it has no column yet. The following table gives the
-lane's figures.
+`signoff run signoff/dq.toml` as CI runs it (`bash .ci/run` on a clean clone),
+the lane bench (`benches/lane.py`) at the corner named. The following table
+gives the lane's figures.
 
-| Figure                               | tt      | ss      | ss_cold | Limit          |
-|--------------------------------------|---------|---------|---------|----------------|
-| PRBS7 errors at the slicers (127 bits) | 0     | 21      | 63      | 0              |
-| Errors on the eight demux streams    | 0       | 21      | 61      | 0              |
-| Eye height at the receiver pad       | 776 mV  | 666 mV  | 694 mV  | 100 mV at ss   |
-| Eye width at the receiver pad        | 0.90 UI | 0.93 UI | 0.92 UI | 0.40 UI at ss  |
-| Termination at VTT, calibrated code  | 49.86 ohm | 50.12 ohm | 49.86 ohm | 45 to 55 ohm |
-| Termination chords to VTT -/+ 0.3 V  | 49.85 / 49.86 ohm | 50.11 / 50.15 ohm | 49.86 / 49.87 ohm | 45 to 55 ohm |
-| Return loss to 2 GHz, calibrated code | 17.5 dB | 17.4 dB | 17.4 dB | 15 dB          |
-| Energy, data bit (VDD and VTT)       | 19.0 pJ | 16.5 pJ | 16.7 pJ | 40 pJ at tt    |
-| Energy, strobe (own supplies)        | 17.4 pJ | 15.1 pJ | 15.1 pJ | reported       |
-| Codes: termination, Vref, delay      | 28, 15, 24 | 51, 15, 59 | 42, 15, 34 | by the rule below |
+| Figure                               | tt      | ss      | ss_cold | ff      | Limit          |
+|--------------------------------------|---------|---------|---------|---------|----------------|
+| PRBS7 errors at the slicers (127 bits) | 0     | 21      | 63      | 0       | 0              |
+| Errors on the eight demux streams    | 0       | 21      | 61      | 0       | 0              |
+| Eye height at the receiver pad       | 776 mV  | 666 mV  | 694 mV  | 859 mV  | 100 mV at ss   |
+| Eye width at the receiver pad        | 0.90 UI | 0.93 UI | 0.92 UI | 0.89 UI | 0.40 UI at ss  |
+| Termination at VTT, calibrated code  | 49.86 ohm | 50.12 ohm | 49.86 ohm | 49.83 ohm | 45 to 55 ohm |
+| Termination chords to VTT -/+ 0.3 V  | 49.85 / 49.86 | 50.11 / 50.15 | 49.86 / 49.87 | 49.84 / 49.83 | 45 to 55 ohm |
+| Return loss to 2 GHz, calibrated code | 17.5 dB | 17.4 dB | 17.4 dB | 17.7 dB | 15 dB          |
+| Pad capacitance, whole receiver pad  | 430 fF  | 434 fF  | 436 fF  | 423 fF  | 450 fF at tt (plan) |
+| Energy, data bit (VDD and VTT)       | 19.0 pJ | 16.5 pJ | 16.7 pJ | 21.6 pJ | 40 pJ at tt    |
+| Energy, strobe (own supplies)        | 17.4 pJ | 15.1 pJ | 15.1 pJ | 20.1 pJ | reported       |
+| Codes: termination, Vref, delay      | 28, 15, 24 | 51, 15, 59 | 42, 15, 34 | 10, 15, 47 | by the rule below |
 
 The eye at tt is `doc/plots/eye_tt.png`, written by the lane bench
 (`make lane`). The errors at ss and ss_cold come from the slicer, not from the
@@ -71,8 +71,9 @@ UI. The lane sends 16 preamble bits, 127 bits of PRBS7 and 17 postamble bits
 from one slice to the other through two copies of the channel, and compares
 the slicer outputs and the demux streams with what was sent at the latency
 with fewest errors. Each slice carries its idle half as the blocks on its
-pads. The lane costs about 40 CPU minutes a corner (2,000 s for its 89 ns
-transient at tt), far above the 300 s budget.
+pads. The lane costs 32 to 48 CPU minutes a corner (1,922 s for its 89 ns
+transient at tt and 358 s for the strobe-code run), far above the 300 s
+budget, and the whole CI run took about 51 minutes on 8 cores.
 
 ## 3 Sign-off
 
