@@ -80,7 +80,7 @@ xout s1 q vdd vss tx_retime_out
 
 * Long channels hold the output at least 100 ps past the clock edge at ff, so
 * the mux input stays put until its select window has closed. More delay would
-* cut into the lead ahead of the window at ss_cold.
+* cut into the setup margin ahead of the window at ss_cold.
 .subckt tx_retime_out in q vdd vss
 xmn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel for delay
 xmp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ long channel for delay
