@@ -157,9 +157,9 @@ by reading; S5 to S8 were found by simulation.
      - The lane's ``pad_cap_tx_driver_ff`` and ``return_loss_db``.
    * - S8
      - A passive Vref ladder cannot settle a jump from code 31 to 0 within
-       32 ns (77.6 mV off, limit 11.7 mV).
+       32 ns (77.7 mV off, limit 11.7 mV).
      - medium
      - The 2-D search scans Vref in serpentine order, so every change is one
-       step (11.9 ns).
+       step (12.4 ns).
      - ``benches/vref.sp``; the scan order is open until the logic exists
        (``vref_serpentine``).

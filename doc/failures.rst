@@ -172,8 +172,8 @@ on ZQ and a stiffer reference divider both made it worse. Not fixed.
 4.6 Vref full-scale settling
 ----------------------------
 A passive ladder of 111 uA with 2.6 pF on its output has a time constant near
-16 ns, so after a jump from code 31 to code 0 the output is still 77.6 mV off
-after 32 ns (limit 11.7 mV); one step settles in 11.9 ns (``benches/vref.sp``,
+16 ns, so after a jump from code 31 to code 0 the output is still 77.7 mV off
+after 32 ns (limit 11.7 mV); one step settles in 12.4 ns (``signoff sim signoff/dq.toml vref``,
 tt). The 2-D search must scan Vref in serpentine order, so every change is
 one step; the logic is not built yet, so this stays open.
 
