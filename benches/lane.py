@@ -200,7 +200,8 @@ def writer():
     """Slice a in write mode: its read half shows only its pad loads."""
     taps = " ".join("hi" if LEGS[tap] else "0" for tap in ("tap0", "tap2", "tap3"))
     data = " ".join(f"a_d{k}" for k in range(8))
-    return [f"xa_write a_dq a_dqs vdd_a vdds_a 0 a_ck1g a_ck1g_b a_ck500 a_ck250 {data} hi {taps} dq_write",
+    strobe = " ".join(f"a_s{k}" for k in range(8))
+    return [f"xa_write a_dq a_dqs vdd_a vdds_a 0 a_ck1g a_ck1g_b a_ck500 a_ck250 {data} {strobe} hi {taps} dq_write",
             "xa_read a_dq a_dqs vdd_a vtt_a vdds_a vtts_a 0 dq_read_idle",
             "xa_pad_dq a_dq vdd_a 0 dq_pad", "xa_pad_dqs a_dqs vdds_a 0 dq_pad"]
 
@@ -241,6 +242,11 @@ def lane(codes):
         lines += [f"vs_a_d{k} s_a_d{k} 0 {stim.pwl_bits(stream, T0 + ARRIVAL, WORD, 0.0, VDD)}",
                   f"rs_a_d{k} s_a_d{k} a_d{k} 50"]
 
+    # strobe streams: 1010 over every word sent
+    for k, stream in enumerate(stim.streams([1, 0] * (len(serial) // 2))):
+        lines += [f"vs_a_s{k} s_a_s{k} 0 {stim.pwl_bits(stream, T0 + ARRIVAL, WORD, 0.0, VDD)}",
+                  f"rs_a_s{k} s_a_s{k} a_s{k} 50"]
+
     lines.append(f"vreset_b b_div_reset 0 pwl(0 {VDD} {RESET_OFF:.4g} {VDD} {RESET_OFF + 100e-12:.4g} 0)")
     lines += writer() + reader(codes)
     lines += ["xch_dq a_dq b_dq dq_channel", "xch_dqs a_dqs b_dqs dq_channel"]
@@ -253,6 +259,7 @@ def lane(codes):
     supplies = [f"{kind}_{side}" for side in ("a", "b") for kind in ("vdd", "vtt", "vdds", "vtts")]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(probes + [f"i(v{name})" for name in supplies]),
+              "option klu",
               f"tran 10p {stop:.4g} 0 40p"]
     for name in supplies:
         volts = VTT if name.startswith("vtt") else VDD

@@ -7,14 +7,15 @@
 * ------------------------------------------------------------------------------
 
 .subckt dq_write dq dqs vdd vdds vss ck1g ck1g_b ck500 ck250
-+ tx_data0 tx_data1 tx_data2 tx_data3 tx_data4 tx_data5 tx_data6 tx_data7 tx_en tap0 tap2 tap3
++ tx_data0 tx_data1 tx_data2 tx_data3 tx_data4 tx_data5 tx_data6 tx_data7
++ dqs_data0 dqs_data1 dqs_data2 dqs_data3 dqs_data4 dqs_data5 dqs_data6 dqs_data7 tx_en tap0 tap2 tap3
 
 xtx_dq ck1g ck1g_b ck500 ck250 tx_data0 tx_data1 tx_data2 tx_data3 tx_data4 tx_data5 tx_data6 tx_data7
 + tap0 tap2 tap3 tx_en dq vdd vss dq_tx
 
-* The strobe sends 1010 with the data preset, so its even streams are tied high
-* and its odd streams low.
-xtx_dqs ck1g ck1g_b ck500 ck250 vdds vss vdds vss vdds vss vdds vss
+* The logic sends 1010 on the strobe streams while DQS toggles and holds them
+* low around a burst.
+xtx_dqs ck1g ck1g_b ck500 ck250 dqs_data0 dqs_data1 dqs_data2 dqs_data3 dqs_data4 dqs_data5 dqs_data6 dqs_data7
 + tap0 tap2 tap3 tx_en dqs vdds vss dq_tx
 
 .ends dq_write
@@ -80,13 +81,15 @@ xstrobe dqs vtts vss strobe vdds vss rx_strobe
 
 .subckt dq_slice dq dqs zq vdd vtt vdds vtts vss ck1g ck1g_b ck500 ck250
 + tx_data0 tx_data1 tx_data2 tx_data3 tx_data4 tx_data5 tx_data6 tx_data7
++ dqs_data0 dqs_data1 dqs_data2 dqs_data3 dqs_data4 dqs_data5 dqs_data6 dqs_data7
 + tx_en tap0 tap2 tap3 odt_en term0 term1 term2 term3 term4 term5
 + vref0 vref1 vref2 vref3 vref4 delay0 delay1 delay2 delay3 delay4 delay5
 + dqs_gate div_reset cal_clk cal_swap cal_out
 + rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7 rx_ck250
 
 xwrite dq dqs vdd vdds vss ck1g ck1g_b ck500 ck250
-+ tx_data0 tx_data1 tx_data2 tx_data3 tx_data4 tx_data5 tx_data6 tx_data7 tx_en tap0 tap2 tap3 dq_write
++ tx_data0 tx_data1 tx_data2 tx_data3 tx_data4 tx_data5 tx_data6 tx_data7
++ dqs_data0 dqs_data1 dqs_data2 dqs_data3 dqs_data4 dqs_data5 dqs_data6 dqs_data7 tx_en tap0 tap2 tap3 dq_write
 
 xread dq dqs zq vdd vtt vdds vtts vss odt_en term0 term1 term2 term3 term4 term5
 + vref0 vref1 vref2 vref3 vref4 delay0 delay1 delay2 delay3 delay4 delay5
