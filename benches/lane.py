@@ -10,7 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dqsim import eye, prbs, retloss, spice, stim, term, waves    # noqa: E402
+from dqsim import characterise, eye, lanemodel, prbs, retloss, spice, stim, waves    # noqa: E402
+
+import model    # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Timing of the bench
@@ -56,108 +58,8 @@ def level(bit):
 
 
 # ------------------------------------------------------------------------------
-# Termination code from a DC sweep of rx_term
+# Netlist of the driver
 # ------------------------------------------------------------------------------
-
-def termination():
-    lines = deck_head("rx_term DC sweep")
-    lines += [f"vtt vtt 0 {VTT}", f"vdd vdd 0 {VDD}", f"von odt_en 0 {VDD}", f"vpad pad 0 {VTT}"]
-    lines += [f"vt{k} t{k} 0 0" for k in range(6)]
-    lines += ["xterm pad vtt odt_en t0 t1 t2 t3 t4 t5 vdd 0 rx_term",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for code in range(64):
-        lines += [f"alter vt{k} dc={level(bit)}" for k, bit in enumerate(bits_of(code, 6))]
-        lines += [f"dc vpad {VTT - 0.35:.4f} {VTT + 0.35:.4f} 0.005",
-                  "let ipad = -i(vpad)",
-                  f"wrdata term_{code:02d}.txt ipad"]
-    lines += [".endc"]
-    ngspice("term", lines)
-
-    table = {}
-    for code in range(64):
-        data = waves.read_wrdata_dc(RUN / f"term_{code:02d}.txt", ["ipad"])
-        volts, amps = data["v"], data["ipad"]
-        table[code] = (term.incremental_ohm(volts, amps, VTT),
-                       term.chord_ohm(volts, amps, VTT - 0.3, VTT),
-                       term.chord_ohm(volts, amps, VTT, VTT + 0.3))
-    return table
-
-
-def nearest(table, target):
-    return min(table, key=lambda code: (abs(table[code][0] - target), code))
-
-
-# ------------------------------------------------------------------------------
-# Vref code nearest VTT
-# ------------------------------------------------------------------------------
-
-def vref_codes():
-    lines = deck_head("rx_vref taps")
-    lines += [f"vdd vdd 0 {VDD}"] + [f"vv{k} v{k} 0 0" for k in range(5)]
-    lines += ["xvref vref vref_mid v0 v1 v2 v3 v4 vdd 0 rx_vref", ".control", "set num_threads=1"]
-    for code in range(32):
-        lines += [f"alter vv{k} dc={level(bit)}" for k, bit in enumerate(bits_of(code, 5))]
-        lines += ["op", "let tap = v(vref)", f'echo "vref_tap {code} $&tap"']
-    lines += [".endc"]
-    out = ngspice("vref", lines)
-    taps = {int(code): float(volts) for code, volts in re.findall(r"(?m)^vref_tap (\d+) (\S+)\s*$", out)}
-    if sorted(taps) != list(range(32)):
-        raise SimulationError(f"rx_vref gave {len(taps)} of 32 taps; see {RUN / 'vref.log'}")
-    return taps
-
-
-# ------------------------------------------------------------------------------
-# Strobe path delay per code
-# ------------------------------------------------------------------------------
-
-STROBE_SWING = 0.35         # DQS at the far pad, about VTT
-STROBE_EDGE  = 150e-12
-CODE_TIME    = 4e-9
-
-
-def strobe_delays():
-    """Delay from a DQS rising crossing at the pad to the next rx_ck rising edge.
-
-    The code steps every CODE_TIME in one transient; each step is measured on its
-    last strobe cycle, after the line has settled.
-    """
-    cycles = int(64 * CODE_TIME / 1e-9) + 2
-    lines = deck_head("strobe path delay per code")
-    lines += [f"vdd vdd 0 {VDD}", f"vtt vtt 0 {VTT}", f"vgate gate 0 {VDD}",
-              f"vsrc src 0 {stim.pwl_clock(T0, 1e-9, cycles, VTT - STROBE_SWING, VTT + STROBE_SWING, STROBE_EDGE)}",
-              "rsrc src pad 25",
-              f"vreset reset 0 pwl(0 {VDD} {T0:.4g} {VDD} {T0 + 100e-12:.4g} 0)",
-              f"vmid vmid 0 {VTT}"]
-    for k in range(6):
-        bits = [(code >> k) & 1 for code in range(64)]
-        lines.append(f"vc{k} c{k} 0 {stim.pwl_bits(bits, 0.5e-9, CODE_TIME, 0.0, VDD)}")
-    lines += ["xpad pad vdd 0 dq_pad",
-              "xstrobe pad vmid gate strobe vdd 0 rx_strobe",
-              "xdelay strobe delayed c0 c1 c2 c3 c4 c5 vdd 0 rx_delay",
-              "xdivider delayed reset rx_ck rx_ck_b ck500i ck500q ck250i ck250q vdd 0 rx_divider",
-              # clock loads of the slice
-              "xslicer_even pad vmid rx_ck q_even q_even_b vdd 0 rx_slicer",
-              "xslicer_odd pad vmid rx_ck_b q_odd q_odd_b vdd 0 rx_slicer",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 10p {0.5e-9 + 64 * CODE_TIME:.4g} 0 20p",
-              "wrdata strobe.txt v(pad) v(rx_ck)", ".endc"]
-    ngspice("strobe", lines)
-
-    data = waves.read_wrdata(RUN / "strobe.txt", ["v(pad)", "v(rx_ck)"])
-    pad_rise = waves.crossings(data["t"], data["v(pad)"], VTT, "rise")
-    clock_rise = waves.crossings(data["t"], data["v(rx_ck)"], VDD / 2, "rise")
-    delays = {}
-    for code in range(64):
-        end = 0.5e-9 + (code + 1) * CODE_TIME
-        edges = pad_rise[(pad_rise > end - 2.6e-9) & (pad_rise < end - 1.6e-9)]
-        if len(edges) != 1:
-            raise SimulationError(f"strobe code {code}: {len(edges)} DQS edges in its window")
-        after = clock_rise[clock_rise > edges[0]]
-        if not len(after):
-            raise SimulationError(f"strobe code {code}: no rx_ck edge after DQS")
-        delays[code] = after[0] - edges[0]
-    return delays
-
 
 def driver_extracted():
     """1 when the netlist's tx_driver differs from its schematic, so it came from the layout."""
@@ -170,14 +72,6 @@ def driver_extracted():
     netlist = Path(CORNER.netlist).read_text()
     schematic = (ROOT / "circuits" / "tx_driver.spice").read_text()
     return int(body(netlist) != body(schematic))
-
-
-def sampling_code(delays):
-    """Code whose strobe delay puts the slicer clock nearest mid-UI."""
-    def distance(code):
-        phase = (delays[code] - UI / 2) % UI
-        return min(phase, UI - phase)
-    return min(delays, key=lambda code: (distance(code), code))
 
 
 # ------------------------------------------------------------------------------
@@ -303,7 +197,7 @@ def demux_bits(data):
 
 def pad_loads(codes, table):
     """AC runs of everything on the receiving DQ pad, whole and block by block."""
-    near45, near55 = nearest(table, 45.0), nearest(table, 55.0)
+    near45, near55 = characterise.nearest(table, 45.0), characterise.nearest(table, 55.0)
     variants = {"cal": codes["term"], "r45": near45, "r55": near55}
     lines = deck_head("receiver pad AC")
     lines += [f"vdd vdd 0 {VDD}", f"vtt vtt 0 {VTT}", f"vhi hi 0 {VDD}", "vlo lo 0 0"]
@@ -350,13 +244,8 @@ def pad_loads(codes, table):
 # ------------------------------------------------------------------------------
 
 def main():
-    table = termination()
-    term_code = nearest(table, TERM_OHM)
-    taps = vref_codes()
-    vref_code = min(taps, key=lambda code: (abs(taps[code] - VTT), code))
-    delays = strobe_delays()
-    delay_code = sampling_code(delays)
-    codes = {"term": term_code, "vref": vref_code, "delay": delay_code}
+    trained = model.run_model(CORNER)
+    codes, table = trained["codes"], trained["term_table"]
 
     loss, caps, variants = pad_loads(codes, table)
 
@@ -371,19 +260,20 @@ def main():
     opening = eye.measure(data["t"], data["v(b_dq)"], starts[0], UI, pattern, grid)
     eye.plot(RUN / "eye.png", data["t"], data["v(b_dq)"], starts[0], UI, opening,
              f"Receiver pad, {CORNER.name}, {len(pattern)} PRBS7 bits (schematic)")
+    agree = lanemodel.agreement_pct(trained["eye_height_mv"], opening.height * 1e3)
 
     data_energy = sum(energy[f"{kind}_{side}"] for side in "ab" for kind in ("vdd", "vtt"))
     strobe_energy = sum(energy[f"{kind}_{side}"] for side in "ab" for kind in ("vdds", "vtts"))
-    r_vtt, chord_low, chord_high = table[term_code]
+    r_vtt, chord_low, chord_high = table[codes["term"]]
 
-    figures = [
+    figures = [(f"model_{name}", value) for name, value in trained["figures"] if not name.startswith("cpu_")]
+    figures += [
         ("driver_extracted", driver_extracted()),
         ("bit_errors", errors), ("demux_errors", demux_errors), ("bits", compared),
         ("slicer_lag", lag), ("demux_lag", demux_lag),
         ("eye_height_mv", opening.height * 1e3), ("eye_width_ui", opening.width_ui),
-        ("eye_threshold_mv", opening.threshold * 1e3),
-        ("term_code", term_code), ("vref_code", vref_code), ("delay_code", delay_code),
-        ("vref_v", taps[vref_code]), ("strobe_delay_ps", delays[delay_code] * 1e12),
+        ("eye_threshold_mv", opening.threshold * 1e3), ("agree_pct", agree),
+        ("term_code", codes["term"]), ("vref_code", codes["vref"]), ("delay_code", codes["delay"]),
         ("term_ohm", r_vtt), ("term_ohm", chord_low), ("term_ohm", chord_high),
         ("term_vtt_ohm", r_vtt), ("term_chord_low_ohm", chord_low), ("term_chord_high_ohm", chord_high),
         ("return_loss_db", loss["cal"][0]), ("return_loss_worst_ghz", loss["cal"][1] / 1e9),
@@ -396,7 +286,9 @@ def main():
         ("energy_vtt_pj", sum(energy[f"vtt_{side}"] for side in "ab") / len(pattern) * 1e12),
         ("strobe_energy_pj", strobe_energy / len(pattern) * 1e12),
     ]
+    figures += [(name, value) for name, value in trained["figures"] if name.startswith("cpu_")]
     figures += [(f"cpu_{name}_s", seconds) for name, seconds in CORNER.cpu.items()]
+    figures.append(("cpu_s", model.cpu_seconds()))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

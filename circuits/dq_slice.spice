@@ -51,10 +51,12 @@ xvref vref vref_mid vref0 vref1 vref2 vref3 vref4 vdd vss rx_vref
 xslicer_even dq vref rx_ck   q_even q_even_b vdd vss rx_slicer
 xslicer_odd  dq vref rx_ck_b q_odd  q_odd_b  vdd vss rx_slicer
 
-xdemux_even q_even ck500i ck500q rx_ck250 ck250q rx_data0 rx_data2 rx_data4 rx_data6 vdd vss rx_demux
-* The odd slicer's output changes half a clock after the even one's, so its
-* demux runs on the quadrature phase.
-xdemux_odd  q_odd  ck500q ck500i rx_ck250 ck250q rx_data1 rx_data3 rx_data5 rx_data7 vdd vss rx_demux
+* The even slicer's output settles about 135 ps after rx_ck rises, so its
+* first demux stage closes on the quadrature phase, midway between changes,
+* and the odd one on the in-phase edge. Each word then holds the odd bit
+* ahead of its even partner, so the odd demux drives streams 0, 2, 4 and 6.
+xdemux_even q_even ck500q ck500i rx_ck250 ck250q rx_data1 rx_data3 rx_data5 rx_data7 vdd vss rx_demux
+xdemux_odd  q_odd  ck500i ck500q rx_ck250 ck250q rx_data0 rx_data2 rx_data4 rx_data6 vdd vss rx_demux
 
 * strobe
 xstrobe  dqs vref_mid dqs_gate strobe vdds vss rx_strobe

@@ -227,17 +227,61 @@ step at ff is 1.52 on the mean and 1.64 on the largest step, and the range at
 ff (1.365 UI) was set from it (design review R9).
 
 4.14 Slicer too slow at ss and stuck at ss_cold
------------------------------------------------
-The slicer's output changes 420 to 514 ps after its clock at tt, 591 to 682 ps
-at ss, against the plan's 150 to 250 ps, and its decision follows the input
-well after the clock edge. At ss the lane then takes the level before a
-falling transition for 21 of 127 bits (each one a 0 after a 1), although the
-eye at the pad is 666 mV by 0.93 UI and the clock sits within 35 ps of its
-centre (``signoff run signoff/dq.toml``, lane at ss). At ss_cold both slicer
-outputs stay high, so 63 bits are wrong, and the capture bench finds no demux
-output changes. At tt and ff the capture bench is error-free. Not fixed: the
-StrongARM and its output stage must be made faster at the slow corners, and
-the delay-code rule must then take the slicer's aperture delay into account.
+------------------------------------------------
+The first slicer had a regular-threshold input pair at L = 0.35 um, a
+two-inverter clock buffer and a NOR SR latch behind output inverters. Its
+output changed 420 to 514 ps after its clock at tt and 591 to 682 ps at ss,
+so at ss the precharge wiped decisions still in progress and the SR latch kept
+the previous bit. The lane then made 21 errors at ss (each a 0 after a 1) with
+an eye of 666 mV by 0.93 UI at the pad, and at ss_cold both outputs stayed high
+(63 errors). The slicer delay bench, which alternates the input at 10 mV
+overdrive so that every decision flips the latch, gave 561 ps at tt, 762 ps at
+ss, 411 ps at ff and no decision at ss_cold.
+
+The following table gives the attempts that missed 250 ps, each from the
+slicer delay bench.
+
+================================================================  ===  =======  =======  =======
+Change (delay in ps)                                              tt   ss       ss_cold  ff
+================================================================  ===  =======  =======  =======
+Low-threshold pair, W = 4 um, L = 0.25 um, direct latch pull-ups  321  428      440      262
+Same pair with the NOR latch kept                                 408  not run  554      not run
+Low-threshold cross pair, L = 0.15 um, pair drains not reset      256  not run  358      not run
+Tail on the clock pin, precharge buffered, pair W = 8 um          184  236      229      151
+Every clocked device on the clock pin, no equaliser               179  not run  245      not run
+================================================================  ===  =======  =======  =======
+
+The two-inverter clock buffer alone took 82 ps at tt and 98 ps at ss_cold. With
+the tail on the clock pin and the precharge still behind the buffer, the
+outputs were not reset at ss_cold (1.29 V and 1.62 V at the next clock edge),
+because the unreset pair drains and the tail draw charge through the cross
+pair. The 229 ps at ss_cold therefore carried a memory of the previous bit.
+Without the equaliser the outputs still stood at 1.36 V and 1.60 V at the edge.
+
+The first design that met 250 ps (210 ps at ss) pulled each latch output up
+with a standard PMOS gated by outn or outp. Its flip coupled back onto the
+StrongARM outputs through the gate-drain capacitance and gave 8.1 mV of
+hysteresis at ff against 3.2 mV at tt and 1.2 mV for the first slicer at ff,
+and the capture bench made 24 errors at 10 mV overdrive at ff with a clock to q of
+245 ps. Pull-ups behind a second inverter removed the hysteresis (1.1 mV) but
+took 259 ps at ss. High-threshold pull-ups gated by outn and outp turn on only
+once the StrongARM has nearly decided, which leaves 0.15 mV of hysteresis at
+ff and 219 ps at ss.
+
+The faster slicer also broke the capture path at first. Its output changed
+135 ps after rx_ck, only 95 to 155 ps before the first demux stage closed on
+ck500i, so the capture bench made 17 to 19 errors at tt and 17 at ss_cold while the
+slicers themselves made none. The demux phases had been chosen for the slow
+slicer. Fixed: the even demux takes ck500q and the odd one ck500i on their
+first stages, whose edges now fall midway between the slicer output changes.
+
+Fixed: the input and cross pairs are low-threshold devices, every clocked device
+takes rx_ck directly, an equaliser replaces the reset of the pair drains, and
+high-threshold pull-ups drive the latch outputs. The slicer delay bench gives
+165 ps at tt, 219 ps at ss, 218 ps at ss_cold and 133 ps at ff, the capture
+bench makes no error at 10 mV or 300 mV at any corner, and the offset is at
+most 21.2 mV (mean and 3 sigma of 16 samples, ff). The lane has not been run
+with this slicer.
 
 5. Benches and measurement
 ==========================
@@ -271,3 +315,19 @@ drivers in read mode), whose inner blocks have static inputs in that mode, and
 the largest time step is 40 ps. On a 37 ns lane at tt the 40 ps step moved the
 eye height by 0.4 % and the strobe edges by 14 ps against a 10 ps step, and cut
 the time from 20 to 14 minutes.
+
+5.5 Subcircuit expansion dominated every lane run
+-------------------------------------------------
+Each kit transistor is a subcircuit that holds about 60 binned model cards,
+and ngspice copied them for every instance, so the lane deck spent about 405 s
+expanding and 92 s parsing before its first step, and the lane cost 2,324 CPU s
+at tt. Every ngspice run of the command benches now starts from a
+``.spiceinit`` in its run folder with ``set ngbehavior=hs``, which shares the
+copies, and the lane's transient uses KLU. On the full lane at tt
+(``signoff sim signoff/dq.toml lane --corner tt``, rule-based codes) the
+slicers and the demux streams still gave 0 errors in 127 bits, the eye height
+moved from 776 to 774.5 mV (0.2 %) and the width stayed 0.90 UI. The
+transient fell from 1,922 to 612 CPU s and the strobe-code run from 358 to
+151 CPU s, so the bench fell from 2,324 to about 790 CPU s. With KLU the idle
+latches may settle to another operating point at time zero, which the
+preamble absorbs.

@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py   Lane model trained by the logic in Verilator
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dqsim import characterise, eye, lanemodel, prbs, spice, waves    # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Timing of tb_model
+# ------------------------------------------------------------------------------
+
+UI_PS      = 500.0
+FIRST_PS   = 1000.0        # first CK250 rising edge, as in the transistor pulse run
+WORD_PS    = 4000.0
+LEAD       = [0] * 16      # driver on and low before the lane's record
+PREAMBLE   = [1, 0] * 8
+POSTAMBLE  = [1, 0] * 8 + [0]
+PULSE      = [bit for word in characterise.PULSE_WORDS for bit in word]
+PULSE_WORD = characterise.PULSE_WORD
+PULSE_LEAD = 4             # words of zeros that settle the model's pad, which starts at VTT
+MAX_CLOCKS = 200000
+SEED       = 1
+GRID_PS    = 2.0
+
+SOURCES = [ROOT / "model" / name for name in ("dq_model_pkg.sv", "dq_lane_model.sv", "dq_lane.sv", "tb_model.sv")]
+SimulationError = spice.SimulationError
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def whole_words(bits):
+    return list(bits) + [0] * (-len(bits) % 8)
+
+
+# ------------------------------------------------------------------------------
+# Build and runs
+# ------------------------------------------------------------------------------
+
+class LaneModel:
+    """tb_model built in the run folder, with the corner's parameter file."""
+
+    def __init__(self, folder, params_path):
+        self.folder = Path(folder)
+        self.params_path = Path(params_path)
+        self.binary = self.folder / "obj_model" / "Vtb_model"
+
+    def build(self):
+        logic = sorted((ROOT / "rtl").glob("*.sv"))
+        if not logic:
+            raise SimulationError("no logic sources under rtl/")
+        command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", "tb_model",
+                   "-Mdir", str(self.folder / "obj_model")] + [str(path) for path in SOURCES + logic]
+        self._call("build", command, cwd=self.folder)
+        if not self.binary.exists():
+            raise SimulationError(f"Verilator left no {self.binary}")
+
+    def run(self, name, plusargs):
+        return self._call(name, [str(self.binary), f"+params={self.params_path}", f"+seed={SEED}"] + plusargs,
+                          cwd=self.folder)
+
+    def _call(self, name, command, cwd):
+        log = self.folder / f"{name}.log"
+        try:
+            done = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+        except OSError as error:
+            raise SimulationError(f"{name}: cannot start {command[0]}: {error}") from None
+        log.write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise SimulationError(f"{name} failed with exit code {done.returncode}; see {log}")
+        return done.stdout
+
+    def train(self, trace):
+        out = self.run("train", ["+mode=train", f"+max_clocks={MAX_CLOCKS}", f"+trace={trace}"])
+        found = lanemodel.figures(out, ["status", "train_clocks"])
+        if found["status"] & 0b1110 or not found["status"] & 1:
+            raise SimulationError(f"training ended with status {found['status']:#06b} after "
+                                  f"{found['train_clocks']} word clocks; see {self.folder / 'train.log'}")
+        return lanemodel.figures(out, ["status", "train_clocks", "term_code", "vref_code", "delay_code"])
+
+    def far_pad(self, name, serial, main_only, stop_ps):
+        """Far DQ pad of the model for a serial record, word 0 on the first CK250 edge."""
+        bits = self.folder / f"{name}_bits.txt"
+        wave = self.folder / f"{name}.txt"
+        bits.write_text("".join(str(bit) for bit in whole_words(serial)) + "\n")
+        if wave.exists():
+            wave.unlink()
+        self.run(name, ["+mode=eye", f"+bits={bits}", f"+stop_ps={stop_ps:.1f}", f"+wave={wave}"]
+                 + (["+main_only"] if main_only else []))
+        try:
+            data = waves.read_wrdata(wave, ["v(dq)"])
+        except ValueError as error:
+            raise SimulationError(f"{name}: {error}") from None
+        return data["t"], data["v(dq)"]
+
+
+def launch_ps(params, index):
+    """Instant at which the model's equivalent source takes serial bit index."""
+    return FIRST_PS + params["tx_latency_ps"] + index * UI_PS
+
+
+def arrival_ps(params):
+    """Half-swing point of the step table, the flight time of a bit."""
+    step = params["step"]
+    half = 0.5 * step[-1]
+    for k in range(1, len(step)):
+        if step[k] >= half:
+            return params["step_dt_ps"] * (k - 1 + (half - step[k - 1]) / (step[k] - step[k - 1]))
+    raise SimulationError("the step table never reaches half its final value")
+
+
+# ------------------------------------------------------------------------------
+# Eye of the lane's record
+# ------------------------------------------------------------------------------
+
+def eye_run(model, params, main_only, name):
+    pattern = prbs.prbs7(127)
+    serial = LEAD + PREAMBLE + pattern + POSTAMBLE
+    first = len(LEAD) + len(PREAMBLE)
+    flight = arrival_ps(params)
+    start = launch_ps(params, first) * 1e-12
+    delays = [(flight + k * GRID_PS - 0.5 * UI_PS) * 1e-12 for k in range(int(2 * UI_PS / GRID_PS) + 1)]
+    stop = launch_ps(params, len(whole_words(serial))) + flight + 2 * UI_PS
+    t, v = model.far_pad(name, serial, main_only, stop)
+    try:
+        return t, v, start, eye.measure(t, v, start, UI_PS * 1e-12, pattern, delays)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+
+def pulse_error(model, params, corner, term_code):
+    """Peak of the model's 0001000 against the transistors', as a share of theirs.
+
+    The transistor run uses the termination code of the step table, so both
+    see the same far-end load.
+    """
+    flight = arrival_ps(params)
+    serial = [0] * (8 * PULSE_LEAD) + PULSE
+    stop = launch_ps(params, len(serial)) + flight + 4 * UI_PS
+    t, v = model.far_pad("pulse", serial, False, stop)
+    t = t - (FIRST_PS + (PULSE_LEAD + PULSE_WORD) * WORD_PS) * 1e-12
+    reference_t, reference_v = characterise.driver_pulse(corner, term_code)
+
+    # both from the instant the 1 leaves, when the far pad still shows zeros
+    leaves = params["tx_latency_ps"] * 1e-12
+    model_kept = t >= leaves
+    reference_kept = reference_t >= leaves
+    try:
+        return lanemodel.pulse_error_pct((t[model_kept], v[model_kept]),
+                                         (reference_t[reference_kept], reference_v[reference_kept]),
+                                         params["vtt"])
+    except ValueError as error:
+        raise SimulationError(f"pulse: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Whole run
+# ------------------------------------------------------------------------------
+
+def run_model(corner):
+    """Characterise, build, train and measure the model at the corner."""
+    folder = corner.folder
+    begin = cpu_seconds()
+    params = characterise.characterise(corner)
+    params_path = folder / f"params_{corner.name}.txt"
+    characterise.write_params(params_path, params)
+    characterised = cpu_seconds()
+
+    model = LaneModel(folder, params_path)
+    model.build()
+    built = cpu_seconds()
+
+    trace = folder / "training.txt"
+    trained = model.train(trace)
+    finished = cpu_seconds()
+
+    codes = {"term": trained["term_code"], "vref": trained["vref_code"], "delay": trained["delay_code"]}
+    try:
+        points = lanemodel.read_trace(trace)
+        lanemodel.plot_training(folder / "training.png", points, (codes["vref"], codes["delay"]),
+                                f"Training at {corner.name} (model)")
+    except ValueError as error:
+        raise SimulationError(f"training trace: {error}") from None
+
+    t, v, start, preset = eye_run(model, params, False, "eye_preset")
+    eye.plot(folder / "eye_model.png", t, v, start, UI_PS * 1e-12, preset,
+             f"Far pad, {corner.name}, 127 PRBS7 bits (model)")
+    main = eye_run(model, params, True, "eye_main")[3]
+    try:
+        gain = lanemodel.preset_gain_pct(preset.height, main.height)
+    except ValueError as error:
+        raise SimulationError(f"preset gain: {error}") from None
+    pulse = pulse_error(model, params, corner, params["details"]["term_code"])
+
+    figures = [
+        ("train_clocks", trained["train_clocks"]),
+        ("term_code", codes["term"]), ("vref_code", codes["vref"]), ("delay_code", codes["delay"]),
+        ("term_ohm", params["term_table"][codes["term"]][0]),
+        ("eye_height_mv", preset.height * 1e3), ("eye_width_ui", preset.width_ui),
+        ("eye_height_main_mv", main.height * 1e3), ("eye_width_main_ui", main.width_ui),
+        ("preset_gain_pct", gain), ("pulse_error_pct", pulse),
+        ("cpu_characterise_s", characterised - begin), ("cpu_build_s", built - characterised),
+        ("cpu_train_s", finished - built),
+    ]
+    return {"codes": codes, "term_table": params["term_table"], "eye_height_mv": preset.height * 1e3,
+            "figures": figures}
+
+
+def main():
+    result = run_model(spice.Corner())
+    for name, value in result["figures"]:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)

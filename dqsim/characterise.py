@@ -1,0 +1,1021 @@
+# ==============================================================================
+# characterise.py   Block characterisation for the real-number model
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from dqsim import spice, stim, term, waves
+
+ROOT = Path(__file__).resolve().parents[1]
+LEVELS = [ROOT / "circuits" / "dq_tx.spice", ROOT / "circuits" / "dq_slice.spice"]
+CHANNEL = ROOT / "channel" / "dq_channel.spice"
+SimulationError = spice.SimulationError
+
+# ------------------------------------------------------------------------------
+# Bench constants
+# ------------------------------------------------------------------------------
+
+UI             = 500e-12
+TERM_OHM       = 50.0
+ZQ_OHM         = 200.0
+STEP_DT        = 5e-12
+STEP_LENGTH    = 15e-9
+STEP_START     = 0.2e-9
+SOURCE_EDGE    = 50e-12       # equivalent source, 0 to 100 %
+STROBE_SWING   = 0.35         # DQS at the far pad, about VTT
+STROBE_EDGE    = 150e-12
+STROBE_OHM     = 25.0         # channel and far termination in parallel
+RAMP_STEP      = 1e-3         # offset ramp, per clock cycle
+RAMP_SPAN      = 12e-3
+APERTURE_SWING = 0.1          # input step of the aperture run, each side of Vref
+
+# The calibration comparator is carried without offset. Its nominal circuit is
+# symmetric, and the logic's swapped second search cancels an offset to first
+# order. A ramp gave no reliable figure: clocked at 1 GHz the comparator made no
+# decisions, and at 250 MHz kickback onto the reference divider, which depends
+# on the history of decisions, showed as 18 mV of hysteresis.
+CAL_OFFSET_MV = 0.0
+
+# Leg groups of tx_driver that fire together, by number of legs: A1 alone,
+# then A0, A3 and A2 added as the A-FFE rule allows.
+LEG_GROUPS = {5: (1,), 6: (1, 0), 7: (1, 0, 3), 8: (1, 2), 9: (1, 2, 0), 10: (1, 2, 0, 3)}
+
+# Names, counts and order of the parameter file; 0 is any count of two or more.
+PARAMETERS = [
+    ("corner", 1), ("vdd", 1), ("vtt", 1), ("ui_ps", 1), ("drv_ohm", 1),
+    ("drv_up_v", 6), ("drv_dn_v", 6), ("step_dt_ps", 1), ("step", 0),
+    ("term_ohm", 64), ("rep_ohm", 64), ("cal_offset_mv", 1), ("vref_v", 32),
+    ("slicer_offset_mv", 1), ("slicer_noise_mv", 1), ("aperture_ps", 1),
+    ("strobe_path_ps", 64), ("tx_latency_ps", 1),
+]
+
+# KLU as in the lane, and bypass: a device whose terminals have not moved is
+# not evaluated again, which cut the strobe run by 40 % and moved no delay by
+# more than 0.1 ps.
+TRAN_OPTIONS = "option klu bypass=1"
+
+# Every control block; wrdata keeps numdgt digits, and six would merge the
+# close time points that a transient takes at a breakpoint.
+CONTROL = ["set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
+
+
+# ------------------------------------------------------------------------------
+# Deck helpers
+# ------------------------------------------------------------------------------
+
+def _bits(code, width):
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def _level(bit, vdd):
+    return f"{vdd if bit else 0.0:.4g}"
+
+
+def _pins(code, width):
+    return " ".join("hi" if bit else "0" for bit in _bits(code, width))
+
+
+def _head(corner, title, channel=False):
+    includes = list(LEVELS) + ([CHANNEL] if channel else [])
+    return corner.head(title, includes)
+
+
+def _echoes(out, tag, count, fields, deck):
+    """Rows printed as 'tag index value...' by a control loop, one per index."""
+    pattern = re.compile(rf"(?m)^{tag} (\d+)((?: \S+){{{fields}}})\s*$")
+    rows = {}
+    for index, values in pattern.findall(out):
+        try:
+            rows[int(index)] = [float(value) for value in values.split()]
+        except ValueError:
+            raise SimulationError(f"{deck}: unparsed {tag} row {index}: {values.strip()}") from None
+    if sorted(rows) != list(range(count)):
+        raise SimulationError(f"{deck}: {len(rows)} of {count} {tag} rows")
+    if not np.all(np.isfinite([rows[k] for k in rows])):
+        raise SimulationError(f"{deck}: {tag} rows that are not finite")
+    return rows
+
+
+def read_tran(path, names):
+    """Transient vectors of a wrdata file, plus 't'.
+
+    ngspice can write one time point twice at a breakpoint; a row that repeats
+    the time before it is dropped, and time that runs back is an error.
+    """
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    expected = ["time"] + ["".join(name.split()).lower() for name in names]
+    if not lines or lines[0].lower().split() != expected:
+        raise ValueError(f"{path}: header differs from {expected}")
+    try:
+        table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: a row that is not a list of numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(expected) or len(table) < 2:
+        raise ValueError(f"{path}: rows of {len(expected)} numbers expected")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: values that are not finite")
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise ValueError(f"{path}: time runs back")
+    table = table[np.concatenate([steps > 0, [True]])]
+    return {"t": table[:, 0], **{name: table[:, 1 + k] for k, name in enumerate(names)}}
+
+
+def read_sweeps(path, names, count):
+    """A wrdata file of count DC sweeps written one after another, as count dicts with 'v'."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise ValueError(f"{path} is empty")
+    header = lines[0].lower().split()
+    expected = ["v-sweep"] + ["".join(name.split()).lower() for name in names]
+    if header != expected:
+        raise ValueError(f"{path}: header {header} differs from {expected}")
+    try:
+        table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: a row that is not a list of numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(expected) or len(table) % count or len(table) < 2 * count:
+        raise ValueError(f"{path}: {len(lines) - 1} rows do not split into {count} sweeps of {len(expected)} columns")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: values that are not finite")
+    sweeps = []
+    for part in np.split(table, count):
+        if np.any(np.diff(part[:, 0]) <= 0):
+            raise ValueError(f"{path}: a sweep whose voltage does not rise")
+        sweeps.append({"v": part[:, 0], **{name: part[:, 1 + k] for k, name in enumerate(names)}})
+    return sweeps
+
+
+def read_code_rows(path, names, count, high):
+    """Rows of a DC run whose two swept code bits step from 0 to high; bit 0 is the inner sweep."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    expected = ["v-sweep"] + ["".join(name.split()).lower() for name in names]
+    if not lines or lines[0].lower().split() != expected:
+        raise ValueError(f"{path}: header differs from {expected}")
+    try:
+        table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: a row that is not a list of numbers") from None
+    if table.shape != (count, len(expected)) or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: {len(lines) - 1} rows, {count} of {len(expected)} numbers expected")
+    inner = [0.0, high] * (count // 2)
+    if not np.allclose(table[:, 0], inner, atol=1e-6):
+        raise ValueError(f"{path}: the inner code bit steps {list(table[:, 0])}, not {inner}")
+    return [list(row[1:]) for row in table]
+
+
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+
+def crossing_level(v, i_one, i_other):
+    """Pad voltage where two currents against pad voltage meet, interpolated."""
+    v = np.asarray(v, dtype=float)
+    difference = np.asarray(i_other, dtype=float) - np.asarray(i_one, dtype=float)
+    signs = np.sign(difference)
+    changes = np.nonzero(signs[:-1] * signs[1:] <= 0)[0]
+    if len(changes) != 1:
+        raise ValueError(f"the curves meet {len(changes)} times inside {v[0]:.3g} to {v[-1]:.3g} V")
+    k = changes[0]
+    if difference[k] == difference[k + 1]:
+        return float(v[k])
+    return float(v[k] + (v[k + 1] - v[k]) * difference[k] / (difference[k] - difference[k + 1]))
+
+
+def equivalent_level(v, i_driver, i_load, r_source):
+    """Level behind r_source that gives the driver's DC pad voltage on this load.
+
+    i_driver is the current the driver sends out of its pad and i_load the current
+    the load takes in, both against the rising pad voltage v. Returns the level,
+    the pad voltage and the pad current.
+    """
+    v = np.asarray(v, dtype=float)
+    i_driver = np.asarray(i_driver, dtype=float)
+    i_load = np.asarray(i_load, dtype=float)
+    if v.ndim != 1 or v.size < 2 or i_driver.shape != v.shape or i_load.shape != v.shape:
+        raise ValueError("driver and load currents need one sweep of at least two points")
+    if not (np.all(np.isfinite(i_driver)) and np.all(np.isfinite(i_load))):
+        raise ValueError("the currents hold values that are not finite")
+    if np.any(np.diff(v) <= 0):
+        raise ValueError("the pad voltage does not rise")
+    pad = crossing_level(v, i_load, i_driver)
+    current = float(np.interp(pad, v, i_driver))
+    return pad + current * r_source, pad, current
+
+
+def rail_ohm(v, i_out, at, rail):
+    """Resistance from a driver's rail to its pad at the given voltage: (rail - at) / current out."""
+    v = np.asarray(v, dtype=float)
+    i_out = np.asarray(i_out, dtype=float)
+    if v.ndim != 1 or v.size < 2 or i_out.shape != v.shape or np.any(np.diff(v) <= 0):
+        raise ValueError("the driver sweep needs a rising voltage and one current a point")
+    if not v[0] <= at <= v[-1]:
+        raise ValueError(f"{at:.4g} V lies outside the sweep")
+    current = float(np.interp(at, v, i_out))
+    if current == 0 or np.sign(current) != np.sign(rail - at):
+        raise ValueError(f"the driver sends {current:.3g} A at {at:.4g} V, not toward the pad from {rail:.4g} V")
+    return (rail - at) / current
+
+
+def step_table(t, v, start, dt, length, swing):
+    """Samples of (v - v(start)) / swing every dt from the step's start."""
+    t = np.asarray(t, dtype=float)
+    if swing == 0:
+        raise ValueError("the step has no swing")
+    times = start + np.arange(int(round(length / dt)) + 1) * dt
+    values = waves.sample(t, v, times)
+    return (values - values[0]) / swing
+
+
+def pulse_peak(step, samples_per_ui):
+    """Peak of a one-bit pulse built from a unit step table."""
+    step = np.asarray(step, dtype=float)
+    if samples_per_ui < 1 or len(step) <= samples_per_ui:
+        raise ValueError("the step table is shorter than a bit")
+    pulse = step[samples_per_ui:] - step[:-samples_per_ui]
+    pulse = np.concatenate([step[:samples_per_ui], pulse])
+    index = int(np.argmax(np.abs(pulse)))
+    return float(pulse[index]), index
+
+
+def flip_offset(inputs, decisions, threshold):
+    """Input difference at the first decision change of a rising and a falling ramp.
+
+    inputs holds the input difference at each clock edge and decisions the
+    output level after it; the ramp rises, then falls. Returns the mean of the
+    two flips and their difference (hysteresis).
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    decided = np.asarray(decisions, dtype=float) > threshold
+    if inputs.shape != decided.shape or inputs.size < 4:
+        raise ValueError("inputs and decisions need one length of at least four")
+    top = int(np.argmax(inputs))
+    rising, falling = slice(0, top + 1), slice(top, inputs.size)
+    up = np.nonzero(decided[rising])[0]
+    down = np.nonzero(~decided[falling])[0]
+    if not len(up) or decided[0] or not decided[top]:
+        raise ValueError("the rising ramp does not flip the decision from 0 to 1")
+    if not len(down) or decided[-1]:
+        raise ValueError("the falling ramp does not flip the decision from 1 to 0")
+    flip_up = inputs[rising][up[0]]
+    flip_down = inputs[falling][down[0]]
+    return (flip_up + flip_down) / 2, flip_up - flip_down
+
+
+def aperture_time(offsets, decisions, threshold):
+    """Step time after the clock edge at which the decision flips.
+
+    Each entry is one cycle whose input stepped up at offsets[k] after the clock
+    edge; a step before the sampling instant gives 1, after it 0.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    decided = np.asarray(decisions, dtype=float) > threshold
+    if offsets.shape != decided.shape or offsets.size < 2:
+        raise ValueError("offsets and decisions need one length of at least two")
+    order = np.argsort(offsets)
+    offsets, decided = offsets[order], decided[order]
+    flips = np.nonzero(decided[:-1] != decided[1:])[0]
+    if len(flips) != 1 or not decided[0] or decided[-1]:
+        raise ValueError("the decision does not flip exactly once from 1 to 0 as the step moves later")
+    k = flips[0]
+    return float((offsets[k] + offsets[k + 1]) / 2)
+
+
+def window_sigma(freq, density, window):
+    """RMS of an input noise density (V/sqrt(Hz)) seen through a window of the given length.
+
+    The slicer integrates its input for about the window, whose power response
+    is sinc^2(pi f T); white noise of density S gives S^2 / (2 T).
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise ValueError("frequency and density need one length of at least two")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError("frequencies must be positive and rise")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+        raise ValueError("the noise density must be finite and not negative")
+    if window <= 0:
+        raise ValueError("the window must be positive")
+    power = density ** 2 * np.sinc(freq * window) ** 2
+    return float(np.sqrt(np.trapezoid(power, freq)))
+
+
+def strobe_pairs(t, pad, clock, level, clock_level, windows):
+    """Delay from each window's rising pad crossing to the first clock rising edge after it.
+
+    windows holds (start, end) times; each must contain exactly one rising pad
+    crossing, and the clock edge must follow it inside the window.
+    """
+    pad_rise = waves.crossings(t, pad, level, "rise")
+    clock_rise = waves.crossings(t, clock, clock_level, "rise")
+    delays = []
+    for number, (start, end) in enumerate(windows):
+        edges = pad_rise[(pad_rise >= start) & (pad_rise < end)]
+        if len(edges) != 1:
+            raise ValueError(f"window {number}: {len(edges)} rising pad crossings")
+        after = clock_rise[(clock_rise > edges[0]) & (clock_rise < end)]
+        if len(after) != 1:
+            raise ValueError(f"window {number}: {len(after)} clock edges before the window closes")
+        delays.append(after[0] - edges[0])
+    return np.array(delays)
+
+
+# ------------------------------------------------------------------------------
+# Termination by code
+# ------------------------------------------------------------------------------
+
+def termination(corner):
+    """{code: (ohm at VTT, chord to VTT - 0.3 V, chord to VTT + 0.3 V)} of rx_term."""
+    vdd = corner.vdd
+    vtt = vdd / 2
+    lines = _head(corner, "rx_term DC sweep by code")
+    lines += [f"vtt vtt 0 {vtt}", f"vdd vdd 0 {vdd}", f"von odt_en 0 {vdd}", f"vpad pad 0 {vtt}"]
+    lines += [f"vt{k} t{k} 0 0" for k in range(6)]
+    lines += ["xterm pad vtt odt_en t0 t1 t2 t3 t4 t5 vdd 0 rx_term",
+              ".control", *CONTROL, TRAN_OPTIONS]
+    # Each analysis start costs more than its points, so the lowest code bit is
+    # the outer sweep and one run covers two codes.
+    for pair in range(32):
+        lines += [f"alter vt{k} dc={_level(bit, vdd)}" for k, bit in enumerate(_bits(2 * pair, 6)) if k]
+        lines += [f"dc vpad {vtt - 0.325:.4f} {vtt + 0.325:.4f} 0.025 vt0 0 {vdd} {vdd}",
+                  "let ipad = -i(vpad)",
+                  f"wrdata term_{pair:02d}.txt ipad"]
+    lines += [".endc"]
+    corner.run("term", lines)
+
+    table = {}
+    for pair in range(32):
+        try:
+            sweeps = read_sweeps(corner.folder / f"term_{pair:02d}.txt", ["ipad"], 2)
+            for bit, data in enumerate(sweeps):
+                volts, amps = data["v"], data["ipad"]
+                table[2 * pair + bit] = (term.incremental_ohm(volts, amps, vtt),
+                                         term.chord_ohm(volts, amps, vtt - 0.3, vtt),
+                                         term.chord_ohm(volts, amps, vtt, vtt + 0.3))
+        except ValueError as error:
+            raise SimulationError(f"term codes {2 * pair} and {2 * pair + 1}: {error}") from None
+    return table
+
+
+def nearest(values, target):
+    """Key whose value (or first value) lies nearest target; the lower key on a tie."""
+    def distance(key):
+        value = values[key]
+        value = value[0] if isinstance(value, (tuple, list)) else value
+        return (abs(value - target), key)
+    return min(values, key=distance)
+
+
+# ------------------------------------------------------------------------------
+# Vref taps and replica by code
+# ------------------------------------------------------------------------------
+
+def taps_and_replica(corner):
+    """rx_vref tap by code, and rx_termcal's replica resistance at its balance drop by code."""
+    vdd = corner.vdd
+    vtt = vdd / 2
+    balance = vtt + (vdd - vtt) / 2
+    # Two decks: solved together, every point fell back to gmin stepping and
+    # cost four times as much.
+    lines = _head(corner, "rx_vref taps by code")
+    lines += [f"vdd vdd 0 {vdd}"] + [f"vv{k} v{k} 0 0" for k in range(5)]
+    lines += ["xvref vref vref_mid v0 v1 v2 v3 v4 vdd 0 rx_vref", ".control", *CONTROL, TRAN_OPTIONS]
+    # The two lowest code bits are swept, four codes a run.
+    for group in range(8):
+        lines += [f"alter vv{k} dc={_level(bit, vdd)}" for k, bit in enumerate(_bits(4 * group, 5)) if k > 1]
+        lines += [f"dc vv0 0 {vdd} {vdd} vv1 0 {vdd} {vdd}", f"wrdata vref_{group}.txt v(vref) v(vref_mid)"]
+    lines += [".endc"]
+    corner.run("vref", lines)
+
+    lines = _head(corner, "rx_termcal replica by code")
+    lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vzq zq 0 {balance:.6g}"]
+    lines += [f"vt{k} t{k} 0 0" for k in range(6)]
+    # comparator clock low: the replica alone draws current from ZQ
+    lines += ["xcal zq vtt t0 t1 t2 t3 t4 t5 0 0 cal_out vdd 0 rx_termcal", ".control", *CONTROL, TRAN_OPTIONS]
+    for group in range(16):
+        lines += [f"alter vt{k} dc={_level(bit, vdd)}" for k, bit in enumerate(_bits(4 * group, 6)) if k > 1]
+        lines += [f"dc vt0 0 {vdd} {vdd} vt1 0 {vdd} {vdd}", "let izq = -i(vzq)", f"wrdata replica_{group:02d}.txt izq"]
+    lines += [".endc"]
+    corner.run("replica", lines)
+
+    taps, replica, middle = {}, {}, []
+    try:
+        for group in range(8):
+            rows = read_code_rows(corner.folder / f"vref_{group}.txt", ["v(vref)", "v(vref_mid)"], 4, vdd)
+            for offset, (tap, mid) in enumerate(rows):
+                taps[4 * group + offset] = tap
+                middle.append(mid)
+        for group in range(16):
+            rows = read_code_rows(corner.folder / f"replica_{group:02d}.txt", ["izq"], 4, vdd)
+            for offset, (amps,) in enumerate(rows):
+                code = 4 * group + offset
+                if amps <= 0:
+                    raise ValueError(f"replica code {code} draws {amps:.3g} A from ZQ at the balance point")
+                replica[code] = (balance - vtt) / amps
+    except ValueError as error:
+        raise SimulationError(f"vref or replica: {error}") from None
+    return taps, float(np.mean(middle)), replica
+
+
+# ------------------------------------------------------------------------------
+# Driver levels against the channel's DC load
+# ------------------------------------------------------------------------------
+
+def _predrv_sources(vdd):
+    return [f"vin_{name} in_{name} 0 0" for name in ("up0", "dn0", "up1", "dn1", "up2", "dn2", "up3", "dn3")] + \
+           [f"ven tx_en 0 {vdd}"]
+
+
+def _near_loads(pad):
+    """The writer's own pad blocks: dq_pad and the idle read half on DQ."""
+    return [f"xnear_pad {pad} vdd 0 dq_pad",
+            f"xnear_term {pad} vtt 0 0 0 0 0 0 0 vdd 0 rx_term",
+            f"xnear_se {pad} vtt 0 nse nseb vdd 0 rx_slicer",
+            f"xnear_so {pad} vtt 0 nso nsob vdd 0 rx_slicer"]
+
+
+def _far_loads(pad, code):
+    """The reader's pad blocks: dq_pad, rx_term, both slicers and the idle write half.
+
+    The slicer clocks are held low, so the step carries no kickback.
+    """
+    return [f"xfar_pad {pad} vdd 0 dq_pad",
+            f"xfar_term {pad} vtt hi {_pins(code, 6)} vdd 0 rx_term",
+            f"xfar_se {pad} vtt 0 fse fseb vdd 0 rx_slicer",
+            f"xfar_so {pad} vtt 0 fso fsob vdd 0 rx_slicer",
+            "xfar_pre 0 0 0 0 0 0 0 0 0 fpg0 fng0 fpg1 fng1 fpg2 fng2 fpg3 fng3 vdd 0 tx_predrv",
+            f"xfar_drv {pad} fpg0 fng0 fpg1 fng1 fpg2 fng2 fpg3 fng3 vdd 0 tx_driver"]
+
+
+def driver_levels(corner, term_code):
+    """drv_ohm and the equivalent levels for 5 to 10 legs pulling up and down."""
+    vdd = corner.vdd
+    vtt = vdd / 2
+    # Driver and load run apart: in one deck every point of a sweep would
+    # solve both, which cost four times as much.
+    lines = _head(corner, "tx_driver legs by group, pad forced")
+    lines += [f"vdd vdd 0 {vdd}"] + _predrv_sources(vdd)
+    lines += [f"rin_{name} in_{name} {name} 50" for name in ("up0", "dn0", "up1", "dn1", "up2", "dn2", "up3", "dn3")]
+    lines += ["xpre up0 dn0 up1 dn1 up2 dn2 up3 dn3 tx_en pg0 ng0 pg1 ng1 pg2 ng2 pg3 ng3 vdd 0 tx_predrv",
+              "xdrv dpad pg0 ng0 pg1 ng1 pg2 ng2 pg3 ng3 vdd 0 tx_driver",
+              f"vdpad dpad 0 {vtt}",
+              ".control", *CONTROL, TRAN_OPTIONS]
+    for legs, groups in LEG_GROUPS.items():
+        for side in ("up", "dn"):
+            lines += [f"alter vin_{side}{group} dc={vdd}" for group in groups]
+            lines += [f"dc vdpad 0 {vdd} 0.025", "let idrv = i(vdpad)", f"wrdata drv_{side}{legs}.txt idrv"]
+            lines += [f"alter vin_{side}{group} dc=0" for group in groups]
+    lines += [".endc"]
+    corner.run("driver", lines)
+
+    lines = _head(corner, "channel DC load at the near pad", channel=True)
+    lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vhi hi 0 {vdd}", f"vlpad lpad 0 {vtt}"]
+    lines += _near_loads("lpad") + ["xch lpad fpad dq_channel"] + _far_loads("fpad", term_code)
+    lines += [".control", *CONTROL, TRAN_OPTIONS,
+              f"dc vlpad 0 {vdd} 0.025", "let iload = -i(vlpad)", "wrdata load.txt iload", ".endc"]
+    corner.run("load", lines)
+
+    def curve(name, column):
+        try:
+            data = waves.read_wrdata_dc(corner.folder / f"{name}.txt", [column])
+        except ValueError as error:
+            raise SimulationError(f"driver: {error}") from None
+        return data["v"], data[column]
+
+    volts, load = curve("load", "iload")
+    up = {legs: curve(f"drv_up{legs}", "idrv")[1] for legs in LEG_GROUPS}
+    down = {legs: curve(f"drv_dn{legs}", "idrv")[1] for legs in LEG_GROUPS}
+    try:
+        # A1's resistance is taken from its rail to a pad at VTT, as the legs were sized
+        r_up = rail_ohm(volts, up[5], vtt, vdd)
+        r_down = rail_ohm(volts, down[5], vtt, 0.0)
+        ohm = (r_up + r_down) / 2
+        levels = {}
+        for legs in LEG_GROUPS:
+            levels[("up", legs)] = equivalent_level(volts, up[legs], load, ohm)
+            levels[("dn", legs)] = equivalent_level(volts, down[legs], load, ohm)
+    except ValueError as error:
+        raise SimulationError(f"driver: {error}") from None
+    return ohm, r_up, r_down, levels
+
+
+# ------------------------------------------------------------------------------
+# Step response of the equivalent source through the channel
+# ------------------------------------------------------------------------------
+
+def step_response(corner, drv_ohm, term_code):
+    """Far-pad step table for a 1 V step behind drv_ohm, from the step's start."""
+    vdd = corner.vdd
+    vtt = vdd / 2
+    low, high = vtt - 0.5, vtt + 0.5
+    stop = STEP_START + STEP_LENGTH + 0.1e-9
+    lines = _head(corner, "equivalent source step through the channel", channel=True)
+    lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vhi hi 0 {vdd}",
+              f"vsrc src 0 pwl(0 {low:.6g} {STEP_START:.6g} {low:.6g} {STEP_START + SOURCE_EDGE:.6g} {high:.6g})",
+              f"rsrc src npad {drv_ohm:.6g}"]
+    lines += _near_loads("npad") + ["xch npad fpad dq_channel"] + _far_loads("fpad", term_code)
+    lines += [".control", *CONTROL,
+              "save v(npad) v(fpad)", TRAN_OPTIONS,
+              f"tran {STEP_DT:.3g} {stop:.4g} 0 {STEP_DT:.3g}",
+              "linearize v(npad) v(fpad)",
+              "wrdata step.txt v(npad) v(fpad)", ".endc"]
+    corner.run("step", lines)
+
+    try:
+        data = read_tran(corner.folder / "step.txt", ["v(npad)", "v(fpad)"])
+        return step_table(data["t"], data["v(fpad)"], STEP_START, STEP_DT, STEP_LENGTH, high - low)
+    except ValueError as error:
+        raise SimulationError(f"step: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Slicer and calibration comparator
+# ------------------------------------------------------------------------------
+
+def _ramp(center, span, cycles, t0, period):
+    """Rises from center - span to center + span over cycles clock periods, then falls back."""
+    rise_end = t0 + cycles * period
+    fall_end = rise_end + cycles * period
+    return (f"pwl(0 {center - span:.6g} {t0:.6g} {center - span:.6g} {rise_end:.6g} {center + span:.6g} "
+            f"{fall_end:.6g} {center - span:.6g})"), fall_end
+
+
+def aperture_wave(edges, offsets, center, swing, edge=30e-12, back=0.6e-9):
+    """Input stepping from center - swing to center + swing at each offset after its clock edge."""
+    points = [(0.0, center - swing)]
+    for at, offset in zip(edges, offsets):
+        start = at + offset - edge / 2
+        points += [(start, center - swing), (start + edge, center + swing),
+                   (at + back, center + swing), (at + back + edge, center - swing)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def slicer(corner, vref_code, tap):
+    """Slicer offset and aperture delay from one transient of two slicers."""
+    vdd = corner.vdd
+    t0, period = 1e-9, 1e-9
+    cycles = int(round(2 * RAMP_SPAN / RAMP_STEP))
+    slicer_ramp, ramp_end = _ramp(tap, RAMP_SPAN, cycles, t0 + 0.75e-9, period)
+
+    # aperture: the second slicer's input steps once a cycle, swept across the edge
+    offsets = [(-40 + 5 * k) * 1e-12 for k in range(2 * cycles)]
+    edges = [t0 + (k + 1) * period for k in range(len(offsets))]
+    clock_count = 2 * cycles + 2
+
+    lines = _head(corner, "rx_slicer offset and aperture")
+    lines += [f"vdd vdd 0 {vdd}"]
+    lines += [f"vv{k} v{k} 0 {_level(bit, vdd)}" for k, bit in enumerate(_bits(vref_code, 5))]
+    lines += ["xvref vref vref_mid v0 v1 v2 v3 v4 vdd 0 rx_vref"]
+
+    # slicers, loaded by a demux latch input and its wiring
+    lines += [f"vck sck 0 {stim.pwl_clock(t0, period, clock_count, 0.0, vdd)}", "rck sck ck 50",
+              f"vin sin 0 {slicer_ramp}", "rin sin inp 50",
+              "xs inp vref ck q qb vdd 0 rx_slicer", "cq q 0 6f", "cqb qb 0 6f",
+              f"vap sap 0 {aperture_wave(edges, offsets, tap, APERTURE_SWING)}", "rap sap ap 50",
+              "xa ap vref ck qa qab vdd 0 rx_slicer", "cqa qa 0 6f", "cqab qab 0 6f"]
+    probes = ["v(inp)", "v(vref)", "v(ck)", "v(q)", "v(ap)", "v(qa)"]
+    lines += [".control", *CONTROL,
+              "save " + " ".join(probes), TRAN_OPTIONS,
+              f"tran 2p {ramp_end + 1e-9:.4g} 0 20p",
+              "wrdata slicer.txt " + " ".join(probes), ".endc"]
+    corner.run("slicer", lines)
+
+    try:
+        data = read_tran(corner.folder / "slicer.txt", probes)
+        t = data["t"]
+        clock = waves.crossings(t, data["v(ck)"], vdd / 2, "rise")
+        ramp = clock[(clock > t0 + 0.5e-9) & (clock < ramp_end)]
+        offset, hysteresis = flip_offset(waves.sample(t, data["v(inp)"] - data["v(vref)"], ramp),
+                                         waves.sample(t, data["v(q)"], ramp + 0.9e-9), vdd / 2)
+
+        sampled = clock[(clock > edges[0] - 0.5e-9)][:len(offsets)]
+        steps = waves.crossings(t, data["v(ap)"], tap, "rise")
+        steps = steps[steps > edges[0] - 0.5e-9][:len(offsets)]
+        if len(sampled) != len(offsets) or len(steps) != len(offsets):
+            raise ValueError(f"{len(sampled)} clock edges and {len(steps)} input steps "
+                             f"in the aperture sweep, {len(offsets)} expected")
+        aperture = aperture_time(steps - sampled, waves.sample(t, data["v(qa)"], sampled + 0.9e-9), vdd / 2)
+    except ValueError as error:
+        raise SimulationError(f"slicer: {error}") from None
+    return {"offset": offset, "hysteresis": hysteresis, "aperture": aperture}
+
+
+NOISE_CLOCKS = (0.30, 0.34, 0.38, 0.42, 0.46, 0.50)    # clock levels tried, fractions of VDD
+
+
+def noise_bias(levels, outputs, vdd, held=0.9, split=1e-3):
+    """Highest clock level whose outputs both stay above held * vdd and within split of each other.
+
+    At such a level the precharge devices hold the outputs, so the pair
+    integrates without regeneration, as at the start of a decision.
+    """
+    best = None
+    for level, (outp, outn) in sorted(zip(levels, outputs)):
+        if min(outp, outn) >= held * vdd and abs(outp - outn) <= split:
+            best = level
+    if best is None:
+        raise ValueError("no clock level holds the outputs without regeneration")
+    return best
+
+
+def slicer_noise(corner, vref_code, window):
+    """Input-referred noise sigma of the slicer over its integration window.
+
+    A StrongARM has no DC operating point that looks like a decision, so the
+    clock is held at a DC level that turns the tail on while the precharge
+    devices still hold both outputs. The pair then sees its integration bias,
+    and the .noise run refers its noise to the input.
+    """
+    vdd = corner.vdd
+    lines = _head(corner, "rx_slicer input noise")
+    lines += [f"vdd vdd 0 {vdd}"]
+    lines += [f"vv{k} v{k} 0 {_level(bit, vdd)}" for k, bit in enumerate(_bits(vref_code, 5))]
+    lines += ["xvref vref vref_mid v0 v1 v2 v3 v4 vdd 0 rx_vref",
+              f"vck ck 0 {NOISE_CLOCKS[0] * vdd:.4g}",
+              "vdiff inp vref dc 0 ac 1",
+              "xs inp vref ck q qb vdd 0 rx_slicer", "cq q 0 6f", "cqb qb 0 6f",
+              ".control", *CONTROL]
+    for k, fraction in enumerate(NOISE_CLOCKS):
+        lines += [f"alter vck dc={fraction * vdd:.4g}", "op",
+                  "let outp = v(xs.outp)", "let outn = v(xs.outn)", f'echo "noise_bias {k} $&outp $&outn"',
+                  "noise v(xs.outp, xs.outn) vdiff dec 10 1e6 1e11",
+                  "setplot previous", f"wrdata noise_{k}.txt inoise_spectrum", "destroy all"]
+    lines += [".endc"]
+    out = corner.run("noise", lines)
+
+    biases = _echoes(out, "noise_bias", len(NOISE_CLOCKS), 2, "noise")
+    try:
+        chosen = noise_bias(range(len(NOISE_CLOCKS)), [biases[k] for k in range(len(NOISE_CLOCKS))], vdd)
+        table = waves._table(corner.folder / f"noise_{chosen}.txt", "frequency", ["inoise_spectrum"], 1)
+        return window_sigma(table[:, 0], table[:, 1], window), NOISE_CLOCKS[chosen]
+    except ValueError as error:
+        raise SimulationError(f"noise: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Strobe path delay by code
+# ------------------------------------------------------------------------------
+
+def _strobe_bench(corner, vref_code):
+    vdd = corner.vdd
+    vtt = vdd / 2
+    lines = [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vgate gate 0 {vdd}", f"vreset reset 0 {vdd}",
+             f"vclin clin 0 {vtt + 0.1:.4g}"]
+    lines += [f"vv{k} v{k} 0 {_level(bit, vdd)}" for k, bit in enumerate(_bits(vref_code, 5))]
+    lines += [f"rsrc src pad {STROBE_OHM}",
+              "xvref vref vref_mid v0 v1 v2 v3 v4 vdd 0 rx_vref",
+              "xpad pad vdd 0 dq_pad",
+              "xstrobe pad vref_mid gate strobe vdd 0 rx_strobe",
+              "xdelay strobe delayed c0 c1 c2 c3 c4 c5 vdd 0 rx_delay",
+              # The divider is held in reset, so only its clock buffers switch;
+              # their load on the line and on rx_ck is the same as when it runs.
+              "xdivider delayed reset rx_ck rx_ck_b ck500i ck500q ck250i ck250q vdd 0 rx_divider",
+              "xse clin vref rx_ck qe qeb vdd 0 rx_slicer",
+              "xso clin vref rx_ck_b qo qob vdd 0 rx_slicer"]
+    return lines
+
+
+def _strobe_ends(corner, vref_code):
+    """Delays at codes 63 and 0 from single DQS edges, to plan the code sweep."""
+    vdd = corner.vdd
+    vtt = vdd / 2
+    low, high = vtt - STROBE_SWING, vtt + STROBE_SWING
+    edge_at = 0.1e-9
+    lines = _head(corner, "strobe path delay at codes 0 and 63")
+    lines += _strobe_bench(corner, vref_code)
+    lines += [f"vsrc src 0 pwl(0 {low:.4g} {edge_at:.4g} {low:.4g} {edge_at + STROBE_EDGE:.4g} {high:.4g})"]
+    lines += [f"vc{k} c{k} 0 {vdd}" for k in range(6)]
+    lines += [".control", *CONTROL, TRAN_OPTIONS, "save v(pad) v(rx_ck)",
+              "tran 5p 3.2n 0 20p",
+              f"meas tran pad63 when v(pad)={vtt} rise=1",
+              f"meas tran ck63 when v(rx_ck)={vdd / 2} rise=1",
+              "let end0 = ck63 + 0.1n", 'set end0 = "$&end0"',
+              "let delay63 = ck63 - pad63", 'echo "strobe_end 63 $&delay63"']
+    lines += [f"alter vc{k} dc=0" for k in range(6)]
+    lines += ["tran 5p $end0 0 20p",
+              f"meas tran pad0 when v(pad)={vtt} rise=1",
+              f"meas tran ck0 when v(rx_ck)={vdd / 2} rise=1",
+              "let delay0 = ck0 - pad0", 'echo "strobe_end 0 $&delay0"', ".endc"]
+    out = corner.run("strobe_ends", lines)
+    found = {int(code): float(value) for code, value in re.findall(r"(?m)^strobe_end (\d+) (\S+)\s*$", out)}
+    if sorted(found) != [0, 63] or not all(0 < value < 3.2e-9 for value in found.values()):
+        raise SimulationError(f"strobe_ends: delays {found}; see {corner.folder / 'strobe_ends.log'}")
+    return found[0], found[63]
+
+
+def strobe_schedule(first, last, codes, settle=150e-12, after=60e-12, start=0.3e-9):
+    """Windows of the strobe sweep, one a code: (code start, DQS rising edge start, window end).
+
+    Each window lasts the delay expected at its code, interpolated from codes 0
+    and 63 with a tenth of the range to spare, so the next code is set only
+    once the measured edge has reached rx_ck. Tighter windows (100 ps to set
+    the code, 2 % of the range to spare) left the composed delays 4 to 8 ps
+    off their checks at ss and ff.
+    """
+    if not 0 < first < last:
+        raise ValueError("the delays at codes 0 and 63 must be positive and rising")
+    spare = 0.1 * (last - first) + after
+    windows = []
+    code_at = 0.0
+    for number, code in enumerate(codes):
+        rise = max(code_at + settle, start) if number == 0 else code_at + settle
+        end = rise + STROBE_EDGE / 2 + first + (last - first) * code / 63 + spare
+        windows.append((code_at, rise, end))
+        code_at = end
+    return windows
+
+
+# Codes whose delays are simulated: the binary part alone, both ends and the
+# middle of every thermometer segment, and a check code in each segment.
+STROBE_BINARY    = list(range(16))
+STROBE_SEGMENTS  = [16, 24, 31, 32, 40, 47, 48, 56, 63]
+STROBE_CHECKS    = [20, 36, 52]
+STROBE_TOLERANCE = 5e-12
+
+
+def compose_delays(measured):
+    """Delay of every code from the binary codes and each segment's ends and middle.
+
+    A load slows the edge that the next loads see, so the binary steps grow
+    with the segment's load and bow across it. Each segment takes segment 0's
+    binary delays scaled to its own span, plus a bow b(15 - b) fitted to its middle.
+    """
+    missing = [code for code in STROBE_BINARY + STROBE_SEGMENTS if code not in measured]
+    if missing:
+        raise ValueError(f"delays of codes {missing} are missing")
+    span = measured[15] - measured[0]
+    if span <= 0:
+        raise ValueError("the binary codes add no delay")
+
+    def straight(code):
+        base, binary = 16 * (code // 16), code % 16
+        return measured[base] + (measured[binary] - measured[0]) * (measured[base + 15] - measured[base]) / span
+
+    delays = {}
+    for code in range(64):
+        base, binary = 16 * (code // 16), code % 16
+        bow = (measured[base + 8] - straight(base + 8)) / 56 if base else 0.0
+        delays[code] = straight(code) + bow * binary * (15 - binary)
+    return delays
+
+
+def strobe_delays(corner, vref_code, every_code=False):
+    """DQS crossing of VTT at the pad to rx_ck rising, by delay code.
+
+    The binary codes and the ends and middle of every thermometer segment are
+    simulated, and the other codes are composed from them and checked against
+    one more code in each segment. every_code simulates all 64.
+    """
+    vdd = corner.vdd
+    vtt = vdd / 2
+    low, high = vtt - STROBE_SWING, vtt + STROBE_SWING
+    first, last = _strobe_ends(corner, vref_code)
+    codes = list(range(64)) if every_code else STROBE_BINARY + STROBE_SEGMENTS + STROBE_CHECKS
+    windows = strobe_schedule(first, last, codes)
+    stop = windows[-1][2]
+
+    # DQS high for half of each window, from its rising edge
+    points = [(0.0, low)]
+    for _, rise, end in windows:
+        fall = rise + (end - rise) / 2
+        points += [(rise, low), (rise + STROBE_EDGE, high), (fall, high), (fall + STROBE_EDGE, low)]
+    dqs = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+    lines = _head(corner, "strobe path delay by code")
+    lines += _strobe_bench(corner, vref_code) + [f"vsrc src 0 {dqs}"]
+    for k in range(6):
+        points = [(0.0, vdd * (codes[0] >> k & 1))]
+        for number in range(1, len(codes)):
+            before, now = codes[number - 1] >> k & 1, codes[number] >> k & 1
+            if before != now:
+                at = windows[number][0]
+                points += [(at, vdd * before), (at + 50e-12, vdd * now)]
+        lines.append(f"vc{k} c{k} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
+    lines += [".control", *CONTROL, TRAN_OPTIONS, "save v(pad) v(rx_ck)",
+              f"tran 5p {stop:.4g} 0 20p",
+              "wrdata strobe.txt v(pad) v(rx_ck)", "rusage all", ".endc"]
+    corner.run("strobe", lines)
+
+    try:
+        data = read_tran(corner.folder / "strobe.txt", ["v(pad)", "v(rx_ck)"])
+        found = strobe_pairs(data["t"], data["v(pad)"], data["v(rx_ck)"], vtt, vdd / 2,
+                             [(rise - 1e-12, end) for _, rise, end in windows])
+        measured = {code: float(delay) for code, delay in zip(codes, found)}
+        if every_code:
+            return measured, {"ends": (first, last), "worst_check": 0.0}
+        delays = compose_delays(measured)
+    except ValueError as error:
+        raise SimulationError(f"strobe: {error}") from None
+    worst = max(abs(delays[code] - measured[code]) for code in STROBE_CHECKS)
+    if worst > STROBE_TOLERANCE:
+        raise SimulationError(f"strobe: composed delays miss the simulated checks by {worst * 1e12:.1f} ps")
+    return delays, {"ends": (first, last), "worst_check": worst}
+
+
+# ------------------------------------------------------------------------------
+# Transmit path: isolated bit and latency
+# ------------------------------------------------------------------------------
+
+T0          = 1.0e-9        # first rising edge of every bench clock
+ARRIVAL     = 1.0e-9        # streams change this long after CK250 rising
+WORD        = 4e-9
+PULSE_WORDS = [[0] * 8, [1] + [0] * 7, [0] * 8, [0] * 8, [0] * 8]
+PULSE_WORD  = 1             # word that carries the isolated 1, as its first bit
+
+
+def _transmit_run(corner, term_code):
+    """dq_tx in the programmed preset sending one isolated 1, into the channel."""
+    cached = getattr(corner, "_transmit_run", None)
+    if cached is not None and cached[0] == term_code:
+        return cached[1]
+    vdd = corner.vdd
+    vtt = vdd / 2
+    serial = [bit for word in PULSE_WORDS for bit in word]
+    stop = T0 + PULSE_WORD * WORD + 12e-9
+    lines = _head(corner, "transmit path, isolated bit", channel=True)
+    lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vhi hi 0 {vdd}"]
+    clocks = {"ck1g": (1e-9, 0.0), "ck1g_b": (1e-9, 0.5e-9), "ck500": (2e-9, 0.0), "ck250": (4e-9, 0.0)}
+    for name, (period, shift) in clocks.items():
+        count = int(stop / period) + 2
+        lines += [f"vs_{name} s_{name} 0 {stim.pwl_clock(T0 + shift, period, count, 0.0, vdd)}",
+                  f"rs_{name} s_{name} {name} 50"]
+    for k, stream in enumerate(stim.streams(serial)):
+        lines += [f"vs_d{k} s_d{k} 0 {stim.pwl_bits(stream, T0 + ARRIVAL, WORD, 0.0, vdd)}",
+                  f"rs_d{k} s_d{k} d{k} 50"]
+    lines += ["xtx ck1g ck1g_b ck500 ck250 d0 d1 d2 d3 d4 d5 d6 d7 hi hi hi hi npad vdd 0 dq_tx"]
+    lines += _near_loads("npad") + ["xch npad fpad dq_channel"] + _far_loads("fpad", term_code)
+    lines += [".control", *CONTROL,
+              "save v(npad) v(fpad) v(ck250)", TRAN_OPTIONS,
+              f"tran 10p {stop:.4g} 0 20p",
+              "wrdata transmit.txt v(npad) v(fpad) v(ck250)", ".endc"]
+    corner.run("transmit", lines)
+    try:
+        data = read_tran(corner.folder / "transmit.txt", ["v(npad)", "v(fpad)", "v(ck250)"])
+    except ValueError as error:
+        raise SimulationError(f"transmit: {error}") from None
+    corner._transmit_run = (term_code, data)
+    return data
+
+
+def launch_latency(t, pad, clock, level, clock_level, word):
+    """Time from the CK250 rising edge that launches a word to the pad's one rising crossing after it."""
+    edges = waves.crossings(t, clock, clock_level, "rise")
+    if len(edges) <= word:
+        raise ValueError(f"{len(edges)} CK250 edges, word {word} needs {word + 1}")
+    launch = edges[word]
+    rises = waves.crossings(t, pad, level, "rise")
+    rises = rises[rises > launch]
+    if len(rises) != 1:
+        raise ValueError(f"the pad rises {len(rises)} times after the launching edge, once expected")
+    return float(rises[0] - launch), float(launch)
+
+
+def tx_latency(corner, term_code):
+    """Time from the CK250 rising edge after which the streams carry a word to its first bit at the near pad.
+
+    The first bit is the isolated 1, timed at its VTT crossing.
+    """
+    data = _transmit_run(corner, term_code)
+    vdd = corner.vdd
+    try:
+        latency, _ = launch_latency(data["t"], data["v(npad)"], data["v(ck250)"], vdd / 2, vdd / 2, PULSE_WORD)
+    except ValueError as error:
+        raise SimulationError(f"transmit: {error}") from None
+    return latency
+
+
+def driver_pulse(corner, term_code=None):
+    """Far-pad voltage for 0001000 at 2 Gb/s in the programmed preset, on transistors.
+
+    Time runs from the CK250 rising edge that launches the word whose first bit
+    is the 1, the reference of tx_latency_ps.
+    """
+    if term_code is None:
+        term_code = nearest(termination(corner), TERM_OHM)
+    data = _transmit_run(corner, term_code)
+    vdd = corner.vdd
+    edges = waves.crossings(data["t"], data["v(ck250)"], vdd / 2, "rise")
+    if len(edges) <= PULSE_WORD:
+        raise SimulationError("transmit: too few CK250 edges")
+    return data["t"] - edges[PULSE_WORD], data["v(fpad)"]
+
+
+# ------------------------------------------------------------------------------
+# Whole characterisation
+# ------------------------------------------------------------------------------
+
+def characterise(corner):
+    """Every model parameter of the corner, from block simulations."""
+    vdd = corner.vdd
+    vtt = vdd / 2
+
+    table = termination(corner)
+    term_code = nearest(table, TERM_OHM)
+    taps, vref_mid, replica = taps_and_replica(corner)
+    vref_code = nearest(taps, vtt)
+    rep_code = nearest(replica, ZQ_OHM)
+
+    ohm, r_up, r_down, levels = driver_levels(corner, term_code)
+    step = step_response(corner, ohm, term_code)
+    slicing = slicer(corner, vref_code, taps[vref_code])
+    noise, noise_clock = slicer_noise(corner, vref_code, slicing["aperture"])
+    delays, strobe_check = strobe_delays(corner, vref_code)
+    latency = tx_latency(corner, term_code)
+
+    params = {
+        "corner": corner.name, "vdd": vdd, "vtt": vtt, "ui_ps": UI * 1e12, "drv_ohm": ohm,
+        "drv_up_v": [levels[("up", legs)][0] for legs in sorted(LEG_GROUPS)],
+        "drv_dn_v": [levels[("dn", legs)][0] for legs in sorted(LEG_GROUPS)],
+        "step_dt_ps": STEP_DT * 1e12, "step": [float(value) for value in step],
+        "term_ohm": [table[code][0] for code in range(64)],
+        "rep_ohm": [replica[code] for code in range(64)],
+        "cal_offset_mv": CAL_OFFSET_MV,
+        "vref_v": [taps[code] for code in range(32)],
+        "slicer_offset_mv": slicing["offset"] * 1e3,
+        "slicer_noise_mv": noise * 1e3,
+        "aperture_ps": slicing["aperture"] * 1e12,
+        "strobe_path_ps": [delays[code] * 1e12 for code in range(64)],
+        "tx_latency_ps": latency * 1e12,
+        "term_table": table,
+    }
+    params["details"] = {
+        "term_code": term_code, "vref_code": vref_code, "rep_code": rep_code, "vref_mid": vref_mid,
+        "drv_up_ohm": r_up, "drv_dn_ohm": r_down,
+        "pads": {key: value[1] for key, value in levels.items()},
+        "slicer_hysteresis_mv": slicing["hysteresis"] * 1e3, "noise_clock_fraction": noise_clock,
+        "strobe_ends_ps": tuple(value * 1e12 for value in strobe_check["ends"]),
+        "strobe_check_ps": strobe_check["worst_check"] * 1e12,
+    }
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def write_params(path, params):
+    """One parameter a line, in the fixed order."""
+    lines = [f"# model parameters at {params['corner']}"]
+    for name, count in PARAMETERS:
+        value = params[name]
+        if name == "corner":
+            if not re.fullmatch(r"\w+", str(value)):
+                raise ValueError(f"corner {value!r} is not a word")
+            lines.append(f"{name:<17} {value}")
+            continue
+        values = list(value) if isinstance(value, (list, tuple, np.ndarray)) else [value]
+        if (count and len(values) != count) or (not count and len(values) < 2):
+            raise ValueError(f"{name} holds {len(values)} values")
+        if not np.all(np.isfinite(np.asarray(values, dtype=float))):
+            raise ValueError(f"{name} holds values that are not finite")
+        lines.append(f"{name:<17} " + " ".join(f"{float(item):.7g}" for item in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """The parameter file as a dict; any missing, extra, miscounted or unparsed line raises."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.split("#", 1)[0].strip()
+        if line:
+            fields = line.split()
+            rows.append((number, fields[0], fields[1:]))
+    names = [name for _, name, _ in rows]
+    expected = [name for name, _ in PARAMETERS]
+    if names != expected:
+        raise ValueError(f"{path}: parameters {names} differ from {expected}")
+
+    params = {}
+    for (number, name, fields), (_, count) in zip(rows, PARAMETERS):
+        if (count and len(fields) != count) or (not count and len(fields) < 2):
+            raise ValueError(f"{path} line {number}: {name} holds {len(fields)} values")
+        if name == "corner":
+            if not re.fullmatch(r"\w+", fields[0]):
+                raise ValueError(f"{path} line {number}: corner {fields[0]!r} is not a word")
+            params[name] = fields[0]
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path} line {number}: {name} holds a value that is not a number") from None
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{path} line {number}: {name} holds values that are not finite")
+        params[name] = values[0] if count == 1 else values
+    return params

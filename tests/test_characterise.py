@@ -1,0 +1,366 @@
+# ==============================================================================
+# test_characterise.py   Tests of the model characterisation code
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dqsim import characterise as ch
+
+CASES = ROOT / "tests" / "cases"
+PARAMS = CASES / "params_test.txt"
+VTT = 0.9
+
+
+def edited(tmp_path, change):
+    lines = PARAMS.read_text().splitlines()
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def test_read_case():
+    params = ch.read_params(PARAMS)
+    assert params["corner"] == "test"
+    assert params["drv_ohm"] == 48.0
+    assert params["drv_up_v"][-1] == 2.25 and params["drv_dn_v"][0] == -0.25
+    assert params["step"] == [0, 0.1, 0.3, 0.45, 0.48]
+    assert len(params["term_ohm"]) == 64 and params["term_ohm"][1] == 62.25
+    assert len(params["vref_v"]) == 32
+    assert params["slicer_offset_mv"] == -1.5
+    assert params["strobe_path_ps"][63] == 990 + 13 * 63
+
+
+def test_round_trip(tmp_path):
+    params = ch.read_params(PARAMS)
+    params["drv_ohm"] = 47.99077028719835
+    params["step"] = list(np.linspace(0, 0.5, 300))
+    path = tmp_path / "again.txt"
+    ch.write_params(path, params)
+    again = ch.read_params(path)
+    assert again["drv_ohm"] == pytest.approx(47.99077028719835, rel=1e-6)
+    assert again["step"] == pytest.approx(params["step"], abs=1e-7)
+    assert again["corner"] == "test"
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if not line.startswith("aperture_ps")],
+    lambda lines: lines + ["aperture_ps 30"],
+    lambda lines: [line.replace("drv_up_v          1.9 ", "drv_up_v          ") for line in lines],
+    lambda lines: [line + " 0.6" if line.startswith("vref_v") else line for line in lines],
+    lambda lines: [line.replace("27.5", "27.5x") for line in lines],
+    lambda lines: [line.replace("-1.5", "nan") for line in lines],
+    lambda lines: [line.replace("step              0 0.1 0.3 0.45 0.48", "step 0") for line in lines],
+    lambda lines: [lines[0], lines[2], lines[1]] + lines[3:],
+    lambda lines: [line.replace("corner            test", "corner  tt ss") for line in lines],
+])
+def test_garbled_files_raise(tmp_path, change):
+    with pytest.raises(ValueError):
+        ch.read_params(edited(tmp_path, change))
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(ValueError):
+        ch.read_params(tmp_path / "none.txt")
+
+
+def test_write_refuses_wrong_count(tmp_path):
+    params = ch.read_params(PARAMS)
+    params["drv_up_v"] = params["drv_up_v"][:5]
+    with pytest.raises(ValueError):
+        ch.write_params(tmp_path / "bad.txt", params)
+
+
+# ------------------------------------------------------------------------------
+# Simulator output files
+# ------------------------------------------------------------------------------
+
+def test_repeated_time_point_dropped():
+    data = ch.read_tran(CASES / "tran_repeat.txt", ["v(a)", "v(b)"])
+    assert list(data["t"]) == [0.0, 1e-12, 2e-12, 3e-12]
+    assert list(data["v(b)"]) == [1.8, 1.8, 1.7, 1.6]
+
+
+def test_time_running_back_raises(tmp_path):
+    text = (CASES / "tran_repeat.txt").read_text().replace("2.000000000000e-12", "0.500000000000e-12")
+    path = tmp_path / "back.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        ch.read_tran(path, ["v(a)", "v(b)"])
+
+
+def test_tran_header_must_match():
+    with pytest.raises(ValueError):
+        ch.read_tran(CASES / "tran_repeat.txt", ["v(b)", "v(a)"])
+
+
+def test_two_sweeps():
+    first, second = ch.read_sweeps(CASES / "sweeps_two.txt", ["ipad"], 2)
+    assert np.gradient(first["v"], first["ipad"])[3] == pytest.approx(50.0, rel=1e-6)
+    assert np.gradient(second["v"], second["ipad"])[3] == pytest.approx(25.0, rel=1e-6)
+    with pytest.raises(ValueError):
+        ch.read_sweeps(CASES / "sweeps_two.txt", ["ipad"], 3)
+
+
+def test_code_rows():
+    rows = ch.read_code_rows(CASES / "code_rows.txt", ["v(vref)", "v(vref_mid)"], 4, 1.8)
+    assert [row[0] for row in rows] == [0.5, 0.6, 0.7, 0.8]
+    with pytest.raises(ValueError):
+        ch.read_code_rows(CASES / "code_rows.txt", ["v(vref)", "v(vref_mid)"], 4, 1.71)
+    with pytest.raises(ValueError):
+        ch.read_code_rows(CASES / "missing.txt", ["v(vref)"], 4, 1.8)
+
+
+def test_echoed_rows():
+    out = "vref_tap 1 0.6 0.9\nvref_tap 0 0.5 0.9\n"
+    assert ch._echoes(out, "vref_tap", 2, 2, "deck") == {0: [0.5, 0.9], 1: [0.6, 0.9]}
+    with pytest.raises(ch.SimulationError):
+        ch._echoes(out, "vref_tap", 3, 2, "deck")
+    with pytest.raises(ch.SimulationError):
+        ch._echoes("vref_tap 0 0.5 nan\n", "vref_tap", 1, 2, "deck")
+
+
+# ------------------------------------------------------------------------------
+# Driver levels
+# ------------------------------------------------------------------------------
+
+V = np.linspace(0.0, 1.8, 73)
+
+
+def driver(rail, ohm):
+    return (rail - V) / ohm
+
+
+def load(ohm):
+    return (V - VTT) / ohm
+
+
+@pytest.mark.parametrize("rail", [1.8, 0.0])
+def test_level_of_a_resistor_driver_is_its_rail(rail):
+    level, pad, current = ch.equivalent_level(V, driver(rail, 24.0), load(54.0), 24.0)
+    assert pad == pytest.approx(VTT + (rail - VTT) * 54 / 78, abs=1e-9)
+    assert current == pytest.approx((pad - VTT) / 54, rel=1e-9)
+    assert level == pytest.approx(rail, abs=1e-9)
+
+
+def test_level_behind_another_resistance():
+    # 24 ohm legs from 1.8 V seen behind 48 ohm: the pad must come out the same
+    level, pad, _ = ch.equivalent_level(V, driver(1.8, 24.0), load(54.0), 48.0)
+    assert VTT + (level - VTT) * 54 / (54 + 48) == pytest.approx(pad, abs=1e-9)
+    assert level == pytest.approx(0.9 + 0.9 * 54 / 78 * 102 / 54, abs=1e-9)
+
+
+def test_level_needs_a_crossing():
+    with pytest.raises(ValueError):
+        ch.equivalent_level(V, driver(1.8, 24.0) + 1.0, load(54.0), 48.0)
+
+
+@pytest.mark.parametrize("rail", [1.8, 0.0])
+def test_rail_resistance(rail):
+    assert ch.rail_ohm(V, driver(rail, 48.0), VTT, rail) == pytest.approx(48.0, rel=1e-9)
+
+
+def test_rail_resistance_wrong_way_raises():
+    with pytest.raises(ValueError):
+        ch.rail_ohm(V, driver(0.0, 48.0), VTT, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Step response
+# ------------------------------------------------------------------------------
+
+TAU = 100e-12
+
+
+def rc(t, start, swing):
+    return np.where(t < start, 0.0, swing * (1 - np.exp(-(t - start) / TAU)))
+
+
+def test_step_table_of_an_rc():
+    t = np.linspace(0, 3e-9, 30001)
+    table = ch.step_table(t, 0.3 + rc(t, 0.2e-9, 2.0), 0.2e-9, 5e-12, 2e-9, 2.0)
+    assert len(table) == 401
+    assert table[20] == pytest.approx(1 - np.exp(-1), abs=1e-4)
+    assert table[-1] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_pulse_peak_of_an_rc():
+    samples = np.arange(401) * 5e-12
+    step = 1 - np.exp(-samples / TAU)
+    peak, index = ch.pulse_peak(step, 100)
+    assert peak == pytest.approx(1 - np.exp(-5), abs=1e-6)
+    assert index == 100
+    peak, _ = ch.pulse_peak(-step, 100)
+    assert peak == pytest.approx(-(1 - np.exp(-5)), abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Offsets and aperture
+# ------------------------------------------------------------------------------
+
+def ramp(offset, hysteresis=0.0, span=5e-3, step=0.5e-3):
+    up = np.arange(-span, span + step / 2, step)
+    down = up[::-1][1:]
+    decisions = list((up > offset + hysteresis / 2).astype(float) * 1.8)
+    decisions += list((down > offset - hysteresis / 2).astype(float) * 1.8)
+    return np.concatenate([up, down]), decisions
+
+
+@pytest.mark.parametrize("offset", [2.2e-3, -2.2e-3])
+def test_flip_offset_sign(offset):
+    inputs, decisions = ramp(offset)
+    found, hysteresis = ch.flip_offset(inputs, decisions, 0.9)
+    assert found == pytest.approx(offset, abs=0.3e-3)
+    assert hysteresis == pytest.approx(0.5e-3, abs=1e-9)
+
+
+def test_flip_offset_with_hysteresis():
+    inputs, decisions = ramp(1e-3, hysteresis=2e-3)
+    found, hysteresis = ch.flip_offset(inputs, decisions, 0.9)
+    assert found == pytest.approx(1e-3, abs=0.3e-3)
+    assert hysteresis == pytest.approx(2.5e-3, abs=1e-9)
+
+
+def test_flip_offset_out_of_range_raises():
+    inputs, decisions = ramp(7e-3)
+    with pytest.raises(ValueError):
+        ch.flip_offset(inputs, decisions, 0.9)
+
+
+def test_aperture_in_both_orders():
+    offsets = np.arange(-40, 160, 5) * 1e-12
+    decisions = np.where(offsets < 27.5e-12, 1.8, 0.0)
+    assert ch.aperture_time(offsets, decisions, 0.9) == pytest.approx(27.5e-12, abs=1e-15)
+    assert ch.aperture_time(offsets[::-1], decisions[::-1], 0.9) == pytest.approx(27.5e-12, abs=1e-15)
+
+
+def test_aperture_swapped_edge_raises():
+    offsets = np.arange(-40, 160, 5) * 1e-12
+    with pytest.raises(ValueError):
+        ch.aperture_time(offsets, np.where(offsets < 27.5e-12, 0.0, 1.8), 0.9)
+    with pytest.raises(ValueError):
+        ch.aperture_time(offsets, np.full(offsets.shape, 1.8), 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def test_white_noise_through_a_window():
+    freq = np.logspace(6, 13, 2000)
+    density = np.full(freq.shape, 10e-9)
+    sigma = ch.window_sigma(freq, density, 50e-12)
+    assert sigma == pytest.approx(10e-9 / np.sqrt(2 * 50e-12), rel=0.03)
+    assert ch.window_sigma(freq, density, 100e-12) == pytest.approx(sigma / np.sqrt(2), rel=0.03)
+
+
+def test_noise_input_checks():
+    freq = np.logspace(6, 11, 10)
+    with pytest.raises(ValueError):
+        ch.window_sigma(freq[::-1], np.ones(10), 50e-12)
+    with pytest.raises(ValueError):
+        ch.window_sigma(freq, np.full(10, np.nan), 50e-12)
+
+
+def test_noise_bias_picks_highest_held_level():
+    levels = [0.30, 0.34, 0.38, 0.42]
+    outputs = [(1.79, 1.79), (1.78, 1.78), (1.60, 1.60), (1.45, 1.45)]
+    assert ch.noise_bias(levels, outputs, 1.8) == 0.34
+    assert ch.noise_bias(levels[::-1], outputs[::-1], 1.8) == 0.34
+    assert ch.noise_bias(levels, [(1.79, 1.79), (1.78, 0.05)] + outputs[2:], 1.8) == 0.30
+    with pytest.raises(ValueError):
+        ch.noise_bias(levels, [(1.0, 1.0)] * 4, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Strobe path
+# ------------------------------------------------------------------------------
+
+def square_pair(delays, period=2e-9, dt=1e-12):
+    t = np.arange(0, period * len(delays) + 1e-9, dt)
+    pad = np.zeros(t.shape)
+    clock = np.zeros(t.shape)
+    for k, delay in enumerate(delays):
+        rise = 0.3e-9 + k * period
+        pad[(t >= rise) & (t < rise + period / 2)] = 1.0
+        clock[(t >= rise + delay) & (t < rise + delay + period / 2)] = 1.0
+    return t, pad, clock
+
+
+def test_strobe_pairs_known_delays():
+    delays = [1.0e-9, 1.2e-9, 0.9e-9]
+    t, pad, clock = square_pair(delays)
+    windows = [(0.3e-9 + k * 2e-9 - 0.1e-9, 0.3e-9 + (k + 1) * 2e-9 - 0.1e-9) for k in range(3)]
+    found = ch.strobe_pairs(t, pad, clock, 0.5, 0.5, windows)
+    assert found == pytest.approx(delays, abs=2e-12)
+
+
+def test_strobe_pairs_late_clock_raises():
+    t, pad, clock = square_pair([1.0e-9, 2.5e-9, 0.9e-9])
+    windows = [(0.3e-9 + k * 2e-9 - 0.1e-9, 0.3e-9 + (k + 1) * 2e-9 - 0.1e-9) for k in range(3)]
+    with pytest.raises(ValueError):
+        ch.strobe_pairs(t, pad, clock, 0.5, 0.5, windows)
+
+
+def test_composed_delays_exact_for_a_quadratic():
+    truth = {code: 1000e-12 + 10e-12 * code + 0.05e-12 * code ** 2 for code in range(64)}
+    measured = {code: truth[code] for code in ch.STROBE_BINARY + ch.STROBE_SEGMENTS}
+    delays = ch.compose_delays(measured)
+    assert max(abs(delays[code] - truth[code]) for code in range(64)) < 1e-18
+    del measured[40]
+    with pytest.raises(ValueError):
+        ch.compose_delays(measured)
+
+
+def test_composed_delays_keep_segment_steps():
+    # a segment adding twice the binary span doubles its binary steps
+    measured = {code: 1e-9 + 10e-12 * (code % 16) for code in ch.STROBE_BINARY}
+    for base in (16, 32, 48):
+        for binary in (0, 8, 15):
+            measured[base + binary] = 1e-9 + base * 20e-12 + 20e-12 * binary
+    delays = ch.compose_delays(measured)
+    assert delays[37] - delays[36] == pytest.approx(20e-12, abs=1e-18)
+    assert delays[5] - delays[4] == pytest.approx(10e-12, abs=1e-18)
+
+
+def test_schedule_windows_follow_the_delay():
+    windows = ch.strobe_schedule(1.0e-9, 1.8e-9, [0, 63])
+    assert windows[0][1] >= 0.3e-9
+    assert windows[0][2] - windows[0][1] > 1.0e-9
+    assert windows[1][2] - windows[1][1] > 1.8e-9
+    assert windows[1][0] == windows[0][2]
+    with pytest.raises(ValueError):
+        ch.strobe_schedule(1.8e-9, 1.0e-9, [0, 63])
+
+
+# ------------------------------------------------------------------------------
+# Transmit latency
+# ------------------------------------------------------------------------------
+
+def test_launch_latency():
+    t = np.arange(0, 20e-9, 1e-12)
+    clock = ((t % 4e-9) >= 1e-9) & ((t % 4e-9) < 3e-9)
+    pad = np.where((t > 10.6e-9) & (t < 11.1e-9), 1.5, 0.3)
+    latency, launch = ch.launch_latency(t, pad, clock * 1.8, 0.9, 0.9, 1)
+    assert launch == pytest.approx(5e-9, abs=2e-12)
+    assert latency == pytest.approx(5.6e-9, abs=2e-12)
+    with pytest.raises(ValueError):
+        ch.launch_latency(t, pad, clock * 1.8, 0.9, 0.9, 9)
+
+
+def test_launch_latency_needs_one_bit():
+    t = np.arange(0, 20e-9, 1e-12)
+    clock = ((t % 4e-9) >= 1e-9) & ((t % 4e-9) < 3e-9)
+    pad = np.where(((t > 10.6e-9) & (t < 11.1e-9)) | ((t > 12.6e-9) & (t < 13.1e-9)), 1.5, 0.3)
+    with pytest.raises(ValueError):
+        ch.launch_latency(t, pad, clock * 1.8, 0.9, 0.9, 1)

@@ -1,0 +1,182 @@
+# ==============================================================================
+# test_model.py   Tests of the lane model's readings
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dqsim import lanemodel
+
+CASES = ROOT / "tests" / "cases"
+VTT = 0.9
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+
+RUN = """- V e r i l a t i o n
+tb: status = 1
+tb: train_clocks = 43631
+tb: term_code = 41
+- tb_model.sv:126: Verilog $finish
+"""
+
+
+def test_figures_read():
+    found = lanemodel.figures(RUN, ["train_clocks", "term_code", "status"])
+    assert found == {"train_clocks": 43631, "term_code": 41, "status": 1}
+
+
+@pytest.mark.parametrize("text", [
+    RUN.replace("tb: term_code = 41\n", ""),
+    RUN + "tb: term_code = 40\n",
+    RUN.replace("= 41", "= 4l"),
+    "",
+])
+def test_figures_missing_twice_or_garbled_raise(text):
+    with pytest.raises(ValueError):
+        lanemodel.figures(text, ["train_clocks", "term_code"])
+
+
+# ------------------------------------------------------------------------------
+# Training trace
+# ------------------------------------------------------------------------------
+
+def test_trace_sums_visits_and_maps_passes():
+    points = lanemodel.read_trace(CASES / "training_trace.txt")
+    assert points[(15, 16)] == (480, 0)
+    assert points[(15, 17)] == (320, 4)
+    grid = lanemodel.pass_map(points)
+    assert grid.shape == (32, 64)
+    assert grid[15, 16] == 1 and grid[15, 17] == 0 and grid[31, 63] == 0
+    assert grid[0, 0] == -1 and grid[16, 15] == -1
+    assert (grid == -1).sum() == 32 * 64 - 3
+
+
+@pytest.mark.parametrize("text", [
+    "15 16 320\n",
+    "15 16 320 0 1\n",
+    "15 16 320 x\n",
+    "32 0 10 0\n",
+    "0 64 10 0\n",
+    "0 0 10 11\n",
+    "-1 0 10 0\n",
+    "# header only\n",
+])
+def test_bad_trace_raises(tmp_path, text):
+    path = tmp_path / "trace.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        lanemodel.read_trace(path)
+
+
+def test_missing_trace_raises(tmp_path):
+    with pytest.raises(ValueError):
+        lanemodel.read_trace(tmp_path / "none.txt")
+
+
+def test_plot_writes_small_png(tmp_path):
+    points = lanemodel.read_trace(CASES / "training_trace.txt")
+    path = tmp_path / "training.png"
+    lanemodel.plot_training(path, points, (15, 16), "test map")
+    data = path.read_bytes()
+    assert data.startswith(b"\x89PNG")
+    assert 1000 < len(data) < 100_000
+
+
+@pytest.mark.parametrize("chosen", [(32, 0), (0, 64), (-1, 5)])
+def test_plot_point_off_the_map_raises(tmp_path, chosen):
+    points = lanemodel.read_trace(CASES / "training_trace.txt")
+    with pytest.raises(ValueError):
+        lanemodel.plot_training(tmp_path / "training.png", points, chosen, "test map")
+
+
+# ------------------------------------------------------------------------------
+# Preset gain
+# ------------------------------------------------------------------------------
+
+def test_preset_gain_both_orders():
+    assert lanemodel.preset_gain_pct(0.600, 0.500) == pytest.approx(20.0)
+    assert lanemodel.preset_gain_pct(0.500, 0.600) == pytest.approx(-100.0 / 6)
+    assert lanemodel.preset_gain_pct(1.000, 0.500) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("main_only", [0.0, -0.05, float("nan")])
+def test_preset_gain_closed_main_only_raises(main_only):
+    with pytest.raises(ValueError):
+        lanemodel.preset_gain_pct(0.3, main_only)
+
+
+# ------------------------------------------------------------------------------
+# Pulse error
+# ------------------------------------------------------------------------------
+
+def pulse(peak, centre, low=-0.44, width=0.2e-9, start=0.0, stop=10e-9):
+    """Gaussian bit of the given peak above VTT on a low level, 5 ps grid."""
+    t = np.arange(start, stop, 5e-12)
+    return t, VTT + low + (peak - low) * np.exp(-((t - centre) / width) ** 2)
+
+
+def test_pulse_error_known_and_both_orders():
+    high, low = pulse(0.50, 5e-9), pulse(0.40, 5e-9)
+    assert lanemodel.pulse_error_pct(high, low, VTT) == pytest.approx(25.0, rel=1e-3)
+    assert lanemodel.pulse_error_pct(low, high, VTT) == pytest.approx(20.0, rel=1e-3)
+    assert lanemodel.pulse_error_pct(pulse(0.80, 5e-9), low, VTT) == pytest.approx(100.0, rel=1e-3)
+
+
+def test_pulse_error_ignores_time_shift_and_low_level():
+    shifted = pulse(0.40, 5.2e-9)
+    assert lanemodel.pulse_error_pct(shifted, pulse(0.40, 5e-9), VTT) == pytest.approx(0.0, abs=0.1)
+    inverted = (shifted[0], 2 * VTT - shifted[1])
+    assert lanemodel.pulse_error_pct(pulse(0.40, 5e-9, low=-0.7), pulse(0.40, 5e-9), VTT) == \
+        pytest.approx(0.0, abs=0.1)
+    with pytest.raises(ValueError):
+        lanemodel.pulse_error_pct(inverted, pulse(0.40, 5e-9), VTT)
+
+
+def test_pulse_error_compares_only_shared_time():
+    t, v = pulse(0.40, 5e-9, stop=20e-9)
+    v = np.where(t > 15e-9, VTT + 1.0, v)
+    reference = pulse(0.40, 5e-9, stop=12e-9)
+    assert lanemodel.pulse_error_pct((t, v), reference, VTT) == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("model", [
+    pulse(0.40, 5e-9, start=11e-9, stop=20e-9),
+    (np.array([0.0]), np.array([1.2])),
+    (np.linspace(0, 10e-9, 100), np.full(99, 1.2)),
+    (np.linspace(0, 10e-9, 100), np.full(100, np.nan)),
+    (np.linspace(10e-9, 0, 100), np.full(100, 1.2)),
+    (np.linspace(0, 10e-9, 100), np.full(100, 0.5)),
+])
+def test_bad_pulse_raises(model):
+    with pytest.raises(ValueError):
+        lanemodel.pulse_error_pct(model, pulse(0.40, 5e-9), VTT)
+
+
+# ------------------------------------------------------------------------------
+# Agreement on eye height
+# ------------------------------------------------------------------------------
+
+def test_agreement_known_and_both_orders():
+    assert lanemodel.agreement_pct(700.0, 800.0) == pytest.approx(12.5)
+    assert lanemodel.agreement_pct(800.0, 700.0) == pytest.approx(100.0 / 7)
+    assert lanemodel.agreement_pct(1600.0, 800.0) == pytest.approx(100.0)
+    assert lanemodel.agreement_pct(781.03, 776.0) == pytest.approx(0.648, abs=1e-3)
+
+
+def test_agreement_with_a_closed_transistor_eye_is_large():
+    assert lanemodel.agreement_pct(700.0, -100.0) == pytest.approx(800.0)
+
+
+@pytest.mark.parametrize("model, transistors", [(700.0, 0.0), (float("nan"), 700.0), (700.0, float("inf"))])
+def test_agreement_without_a_share_raises(model, transistors):
+    with pytest.raises(ValueError):
+        lanemodel.agreement_pct(model, transistors)
