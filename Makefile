@@ -65,8 +65,20 @@ logic-lint:
 # Crossed corners, outside CI
 # ------------------------------------------------------------------------------
 
+CROSSED         := benches/crossed.toml
+CROSSED_CORNERS := ff_hot,ss_passives_low,ff_passives_high
+CROSSED_BENCHES := tx_driver term termcal vref strobe_vref strobe tx_core rx_capture
+CROSSED_RUNS    := build/signoff/crossed
+
 crossed: deps
-	$(SIGNOFF) sim benches/crossed.toml tx_driver term termcal vref strobe strobe_vref tx_core rx_capture slicer slicer_delay
+	@status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	  $(SIGNOFF) sim $(CROSSED) $$bench --corner $(CROSSED_CORNERS) --samples 0 \
+	    --out $(CROSSED_RUNS).$$bench || status=1; \
+	done; \
+	$(SIGNOFF) sim $(CROSSED) slicer slicer_delay --corner $(CROSSED_CORNERS) --samples 4 \
+	  --out $(CROSSED_RUNS).slicer || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -41,14 +41,17 @@ The following table holds the findings of the first review of the plan.
      - high
      - Each stream carries PRBS7 with its own checker, the 2-D search runs
        first and alignment follows at the chosen point.
-     - Not covered yet: the logic is not built (``signoff/pending``).
+     - Logic bench (``signoff sim signoff/dq.toml logic``): strobe shifted by
+       0, 0.25, 0.5 and 0.75 UI with reset delay codes 0, 16, 32 and 48 at
+       the parameters of every corner, each trained in 44,333 to 44,341 word
+       clocks; the lane at the trained codes, error-free at every corner.
    * - R4
      - Both demux stages closed on one rx_ck500 edge while the slicer output
        was still moving, so small inputs were taken as the previous bit.
      - high
      - Each demux stage runs on the divider phase midway between its input's
        changes, and the lane compares the eight streams (row ``demux``).
-     - Rows ``capture_small`` and ``capture_large`` (rx_capture bench, PRBS7 at +-10 and +-300 mV, every corner) and the locked row ``demux``: error-free at tt and ff, open at ss and ss_cold (section 2, case S5).
+     - Rows ``capture_small`` and ``capture_large`` (rx_capture bench, PRBS7 at +-10 and +-300 mV, every corner) and the locked row ``demux``: error-free at every corner (section 3, V1).
    * - R5
      - The TX load window's edges fell on CK1G rising edges, so skew decided
        whether a word was loaded once, twice or never.
@@ -75,7 +78,9 @@ The following table holds the findings of the first review of the plan.
      - high
      - DQS gate, divider reset released on the first gated edge, alignment
        checked again.
-     - Not covered yet: the logic is not built (``signoff/pending``).
+     - Logic bench case ``turnaround``: 12 bursts of 1 to 250 words with
+       1 to 300 idle clocks between them, 498 words sent and 498 received
+       without error.
    * - R9
      - The delay line's range at ff and step at ss need a bounded ss/ff ratio.
      - medium
@@ -106,26 +111,29 @@ by reading; S5 to S8 were found by simulation.
      - high
      - After the search the sender switches to a fixed 16-bit word unlike all
        its rotations, and alignment tries all 16 positions or times out.
-     - Not built: the logic does not exist yet (``signoff/pending``,
-       ``word_alignment``).
+     - Logic bench cases ``slip_1`` to ``slip_15`` (receive latency moved by
+       1 to 15 bits) and ``rx_late`` (receiver one rx_ck250 late), each
+       trained and checked 271 user words without error.
    * - S2
      - On write-to-read the DQS gate opens at an uncontrolled strobe edge, so
        the divider may start a strobe cycle off or on a runt.
      - high
      - The sender drives DQS low for two word clocks before the preamble, and
        the divider is released and the gate opened in that interval.
-     - Not built (``dqs_preamble_low``). The gate holds rx_strobe's output
-       low with DQS parked at VTT, and a gate opened while DQS is low gives a
-       normal first edge (a scratch deck run while designing rx_strobe, at
-       tt and ss, not kept in the repository).
+     - Logic bench case ``turnaround``: the sender holds DQS low four word
+       clocks before each preamble, and the receiver releases the divider
+       and opens the gate in that interval. On transistors the gate holds
+       rx_strobe's output low with DQS parked at VTT (a scratch deck run
+       while designing rx_strobe, at tt and ss, not kept in the repository).
    * - S3
      - Without a postamble the last word stays in the demux and gearbox when
        the strobe stops, and DQS parked at the threshold can clock noise.
      - high
      - DQS toggles for two more words after the data, then is driven low
        until the gate closes; the postamble words are discarded.
-     - Not built in the logic (``postamble``). The lane sends 17 postamble
-       bits and keeps DQS running.
+     - Logic bench case ``turnaround``: a two-word postamble, discarded by
+       the receiver, then DQS low until the gate closes. The lane sends 17
+       postamble bits and keeps DQS running.
    * - S4
      - The rows for the extracted driver can pass on the schematic driver,
        since the lane cannot tell which it simulates.
@@ -140,8 +148,8 @@ by reading; S5 to S8 were found by simulation.
      - high
      - A faster StrongARM and output stage, and a delay rule that includes
        the slicer's aperture delay.
-     - Rows ``prbs``, ``demux``, ``capture_small`` and ``capture_large``,
-       open (``signoff/pending``).
+     - Rows ``prbs``, ``demux``, ``capture_small``, ``capture_large`` and
+       ``slicer_delay`` (section 3, V1).
    * - S6
      - A termination leg with its switch at VTT has half the gate drive, so
        the off trim legs put 700 fF on the pad against 70 fF.
@@ -161,5 +169,102 @@ by reading; S5 to S8 were found by simulation.
      - medium
      - The 2-D search scans Vref in serpentine order, so every change is one
        step (12.4 ns).
-     - ``benches/vref.sp``; the scan order is open until the logic exists
-       (``vref_serpentine``).
+     - ``benches/vref.sp``; the search changes Vref by one code a row, and
+       the final Vref scan of the chosen delay column steps from code 31 to
+       0 one code at a time (``rtl/dq_train.sv``, logic bench).
+
+3. Review of the first lane and of the logic and model
+======================================================
+
+The following table holds the findings of the review of the first transistor
+lane (V1 to V6) and of the review of the logic, model and run-time plan (P1 to
+P4). Lane figures come from ``signoff sim signoff/dq.toml lane --corner C``,
+run on this revision at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The slicer decided 420 to 514 ps after its clock at tt and 590 to
+       680 ps at ss, and never at ss_cold, so the precharge wiped decisions
+       and the SR latch kept the previous bit.
+     - high
+     - Low-threshold input and cross pairs, every clocked device on rx_ck,
+       an output equaliser and high-threshold latch pull-ups; the demux
+       phases follow the faster output.
+     - Row ``slicer_delay`` (165, 219, 218 and 133 ps at tt, ss, ss_cold and
+       ff against 250 ps), rows ``capture_small`` and ``capture_large`` (0
+       errors at every corner) and the lane (0 slicer and 0 demux errors at
+       every corner).
+   * - V2
+     - The lane spent about 405 s expanding subcircuits, and cost 2,324 CPU s
+       at tt.
+     - high
+     - ``set ngbehavior=hs`` in every command bench's run folder and KLU in
+       the lane's transient (design failures, section 5.5).
+     - The CPU figures that every command bench prints, and the sum that CI
+       prints.
+   * - V3
+     - A sampling point placed at mid-UI ignores the slicer's aperture delay.
+     - high
+     - The model bench characterises the aperture delay at each corner
+       (27.5, 42.3, 37.4 and 17.8 ps at tt, ss, ss_cold and ff) and the model
+       samples there.
+     - The lane at the codes the logic trained on the model, error-free at
+       every corner.
+   * - V4
+     - One of 8 mismatch samples at ss gave a largest delay step of 27.9 ps.
+     - medium
+     - See the row ``strobe_step_mismatch`` below.
+     - Row ``strobe_step_mismatch`` (strobe bench, 8 samples at ss).
+   * - V5
+     - The termination legs are split pairs to VDD and VSS, not legs to VTT,
+       and draw about 9 mA from VDD in read mode.
+     - medium
+     - Accepted. The datasheet states the split legs and their static
+       current.
+     - The datasheet, section 6.1; the lane's energy figures.
+   * - V6
+     - The strobe-code run took 358 CPU s a corner only to pick a delay code.
+     - medium
+     - The model bench times 28 codes in one pipelined transient and
+       composes the others, checked against simulated codes.
+     - The model bench's ``cpu_strobe_s`` (29 s at tt).
+   * - P1
+     - A four-entry receive FIFO drops every fifth word at some phases of
+       rx_ck250.
+     - high
+     - Eight entries, read from half full.
+     - Logic bench case ``fifo_phase``: 320 phases of rx_ck250 across 8 ns
+       with the flops' delays modelled, 38,400 words checked, 0 wrong.
+   * - P2
+     - The model's driver had no equalisation, since every bit sat behind
+       48 ohm at the rail.
+     - high
+     - An equivalent source behind A1's resistance that gives the DC pad
+       voltage of the legs that fire.
+     - The model bench's ``pulse_error_pct`` against a transistor run of the
+       driver into the channel (0.63, 1.29, 7.14 and 2.35 % at tt, ss,
+       ss_cold and ff) and ``preset_gain_pct`` (26.4, 34.1, 30.7 and 21.9 %).
+   * - P3
+     - A silent sender passes every point of the search.
+     - high
+     - A point passes only with every expected word received and at least
+       one 1 on every stream.
+     - Logic bench cases ``silent_sender`` (search time-out) and
+       ``late_sender`` (trains to the codes of a prompt sender), and the
+       planted fault ``prbs_zero_stream``.
+   * - P4
+     - The lane simulates about 188 UI, over its CPU budget.
+     - medium
+     - 600 CPU s for the lane's transient at tt, 810 s for the whole lane
+       bench.
+     - The lane's ``cpu_lane_s`` and ``cpu_s``: not met (listed in
+       ``signoff/pending`` as ``lane_cpu``).
+

@@ -218,13 +218,60 @@ inverter.
 
 4.13 Delay step uniformity and mismatch
 ---------------------------------------
-The largest step is 1.29 times the mean at ss and 1.20 at ff, against the
-plan's 1.1, because the steps grow from about 12 to 20 ps across the codes
-(``benches/strobe.sp``, ss and ff). In three mismatch samples at ss the largest
-step was 20.5, 27.9 and 24.8 ps, so the nominal 21.3 ps has no margin under
-mismatch. Neither is fixed yet. The measured ratio of the step at ss to the
-step at ff is 1.52 on the mean and 1.64 on the largest step, and the range at
-ff (1.365 UI) was set from it (design review R9).
+The first line put its units on sixteen adjacent stages behind switches of
+minimum width, with each gate line driven by the min-size decode. Its largest
+step at ss was 21.3 ps against a mean of 16.5 ps (1.29 times) and 1.20 times
+the mean at ff, because the steps grew from about 12 to 20 ps across the codes.
+In 8 mismatch samples at ss the largest step reached 27.9 ps, always at a carry
+(15 to 16, 31 to 32 or 47 to 48), and the smallest fell to 5.9 ps.
+
+Three causes were found. A switch of minimum width hides much of the load
+behind it while the edges are fast, so each unit weighed more as the codes
+slowed the edges. Loads on adjacent stages interact, because a loaded stage
+driven by a slow edge weighs more, so the same unit weighed about 1 ps more for
+each loaded neighbour. And the gate lines of the segments, behind the min-size
+decode, loaded the line about 5% more per unit than those of the binary bits,
+whose true lines the bench drives directly, so every carry step was too large.
+
+The following table gives the attempts that missed, each from the strobe bench
+with the variant in place of rx_delay (ss at 105 C and 1.71 V, ff at 0 C and
+1.89 V, nominal unless a seed is named). The first two rows measured 12
+codes around the carries, the others all 64. Steps are in ps.
+
+=====================================================================  ========  =======  ==========  ============================
+Change                                                                 ss mean   ss max   ff range    Miss
+=====================================================================  ========  =======  ==========  ============================
+Switches 0.84 um wide                                                  25.5      31.6     not run     step
+Switches 1.26 um wide                                                  none      none     not run     code 63 gave no output edge
+Switches 0.84 um, gate loads L = 0.25 um                               20.1      24.3     not run     step, seed 2 gave 27.1
+Gate loads 0.42 x 0.15 um, chain PMOS 1.9 um                           18.2      21.5     1.37 UI     step, carries 1.18 x mean
+Chain 1.05 / 2.4 um                                                    14.1      17.1     1.07 UI     carries 1.22 x mean
+Groups placed by measured node weights                                 14.8      17.2     1.12 UI     carries and bit 2 step
+Loads on every other stage                                             11.6      20.1     0.98 UI     carries 1.73 x mean, range
+Strong gate line drivers                                               11.4      12.2     0.97 UI     range
+Gate loads 0.52 um wide                                                12.1      12.9     1.03 UI     range, 3% to spare
+Chain 0.84 / 1.93 um, loads of one polarity                            14.3      15.1     1.22 UI     falling step 8% above rising
+=====================================================================  ========  =======  ==========  ============================
+
+The last attempt held every one of 8 mismatch samples at ss to 17.9 ps, but
+with every loaded node of one polarity the falling step ran 15.36 ps against
+14.26 ps for the rising one at ss (8.73 against 9.66 ps at ff), so the
+duty-cycle distortion of the line's output grew from 41 ps at code 0 to 110 ps
+at code 63 at ss. rx_ck and rx_ck_b are the line's output and its complement,
+so this moved the odd slicer's sampling point by up to 0.22 UI against the even
+one.
+
+Fixed: the switches are 0.84 um wide, the gate loads 0.52 by 0.15 um, an
+unloaded stage separates any two loaded nodes, the loaded nodes of the first
+half are of one polarity and those of the second half of the other, and every
+gate line, true and complement, has its own inverter of 2.0 and 4.0 um. The
+line has 36 stages instead of 20. At ss the largest step is 16.31 ps against a
+mean of 14.81 ps (1.10 times), the 8 mismatch samples give 15.77 to 19.37 ps,
+no step reverses, and the duty-cycle distortion stays between 29 and 34 ps over
+the codes. At ff the range is 1.158 UI with a largest step of 10.44 ps (1.14
+times the mean of 9.19 ps). Bit 0 is a single unit of one polarity, so odd and
+even steps still differ by about 1.3 ps at ss. The insertion delay at code 0
+rose from 1139 to 1866 ps at ss.
 
 4.14 Slicer too slow at ss and stuck at ss_cold
 ------------------------------------------------
