@@ -245,6 +245,9 @@ def pad_loads(codes, table):
 
 def main():
     trained = model.run_model(CORNER)
+    if not trained["done"]:
+        raise SimulationError(f"training on the model ended with status {trained['status']:#06b}, "
+                              "so the lane has no trained codes")
     codes, table = trained["codes"], trained["term_table"]
 
     loss, caps, variants = pad_loads(codes, table)

@@ -82,10 +82,6 @@ class LaneModel:
 
     def train(self, trace):
         out = self.run("train", ["+mode=train", f"+max_clocks={MAX_CLOCKS}", f"+trace={trace}"])
-        found = lanemodel.figures(out, ["status", "train_clocks"])
-        if found["status"] & 0b1110 or not found["status"] & 1:
-            raise SimulationError(f"training ended with status {found['status']:#06b} after "
-                                  f"{found['train_clocks']} word clocks; see {self.folder / 'train.log'}")
         return lanemodel.figures(out, ["status", "train_clocks", "term_code", "vref_code", "delay_code"])
 
     def far_pad(self, name, serial, main_only, stop_ps):
@@ -184,13 +180,21 @@ def run_model(corner):
     trained = model.train(trace)
     finished = cpu_seconds()
 
+    # A time-out is a result, not a failed run: the training row stays
+    # unmeasured and the codes the logic left are still judged.
+    status = trained["status"]
+    done = bool(status & 1) and not status & 0b1110
     codes = {"term": trained["term_code"], "vref": trained["vref_code"], "delay": trained["delay_code"]}
-    try:
-        points = lanemodel.read_trace(trace)
-        lanemodel.plot_training(folder / "training.png", points, (codes["vref"], codes["delay"]),
-                                f"Training at {corner.name} (model)")
-    except ValueError as error:
-        raise SimulationError(f"training trace: {error}") from None
+    if done:
+        try:
+            points = lanemodel.read_trace(trace)
+            lanemodel.plot_training(folder / "training.png", points, (codes["vref"], codes["delay"]),
+                                    f"Training at {corner.name} (model)")
+        except ValueError as error:
+            raise SimulationError(f"training trace: {error}") from None
+    else:
+        print(f"model: training ended with status {status:#06b} after {trained['train_clocks']} word clocks, "
+              f"so train_clocks is not printed; see {folder / 'train.log'}", file=sys.stderr)
 
     t, v, start, preset = eye_run(model, params, False, "eye_preset")
     eye.plot(folder / "eye_model.png", t, v, start, UI_PS * 1e-12, preset,
@@ -202,8 +206,10 @@ def run_model(corner):
         raise SimulationError(f"preset gain: {error}") from None
     pulse = pulse_error(model, params, corner, params["details"]["term_code"])
 
-    figures = [
-        ("train_clocks", trained["train_clocks"]),
+    figures = [("train_status", status)]
+    if done:
+        figures.append(("train_clocks", trained["train_clocks"]))
+    figures += [
         ("term_code", codes["term"]), ("vref_code", codes["vref"]), ("delay_code", codes["delay"]),
         ("term_ohm", params["term_table"][codes["term"]][0]),
         ("eye_height_mv", preset.height * 1e3), ("eye_width_ui", preset.width_ui),
@@ -212,8 +218,8 @@ def run_model(corner):
         ("cpu_characterise_s", characterised - begin), ("cpu_build_s", built - characterised),
         ("cpu_train_s", finished - built),
     ]
-    return {"codes": codes, "term_table": params["term_table"], "eye_height_mv": preset.height * 1e3,
-            "figures": figures}
+    return {"done": done, "status": status, "codes": codes, "term_table": params["term_table"],
+            "eye_height_mv": preset.height * 1e3, "figures": figures}
 
 
 def main():

@@ -8,7 +8,7 @@ interface in SKY130 at 1.8 V and 2 Gb/s (UI = 500 ps). Its transmitter is a
 1149 um2 Single-Ended Inverter-based 4-tap Addition-Only Feed-Forward
 Equalization Transmitter* (ISSCC 2022, paper 28.4). Every figure below is
 labelled schematic, model or extracted and names the run that made it. No
-figure is extracted yet, and the model is not written yet.
+figure is extracted yet, because the driver has no layout.
 
 1. Operation
 ============
@@ -38,7 +38,9 @@ The receiver terminates the pad to VDD/2 with split legs, compares it with a
 demultiplexes each slicer 1:4. The strobe transmitter sends 1010 with the data
 preset; a low-threshold differential pair compares DQS with a fixed mid tap, a
 64-code switched-load line delays it, and a latch divider makes the slicer and
-demux clocks.
+demux clocks. The logic of each slice calibrates the termination, finds the
+Vref and strobe delay codes and the word alignment on the real-number model,
+and the transistor lane runs with the codes it found.
 
 2. Blocks
 =========
@@ -60,10 +62,10 @@ dq_pad      200 fF pad capacitor, two kit ESD diodes              0
 rx_term     Split 50 ohm termination to VDD/2, 6-bit trim         54
 rx_termcal  Quarter-scale replica, StrongARM, input swap          77
 rx_vref     32-tap poly ladder, 0.54 to 1.26 V, fixed mid tap     364
-rx_slicer   StrongARM, output inverters, NOR SR latch             27
+rx_slicer   Low-threshold StrongARM, equaliser, latch                 22
 rx_demux    1:4 latch demux on divider phases                     206
 rx_strobe   Low-threshold differential pair, gate                 14
-rx_delay    64-code switched-load line, thermometer top bits      316
+rx_delay    64-code switched-load line, thermometer top bits      370
 rx_divider  rx_ck, rx_ck_b and quadrature divide-by-2 and by-4    84
 ==========  ====================================================  ===========
 
@@ -92,101 +94,116 @@ Ladder nodes                           47
 4. Lane
 =======
 
-The lane bench (``benches/lane.py``) joins two slices by two copies of the
-channel, one slice writing and the other reading. Each slice carries its idle
-half as the blocks on its pads. The writer's clocks and streams come through
-50 ohm with 60 ps edges. The bench computes its codes from block simulations
-at the corner (section 4.2), sends 16 preamble bits, 127 bits of PRBS7 and 17
-postamble bits, and compares the slicer outputs and the demux streams with
-what was sent.
+The lane bench (``benches/lane.py``) first does the model bench's work at its
+corner (section 8): it characterises the blocks, builds the model and both
+slices' logic in Verilator and trains from reset. It then joins two slices on
+transistors by two copies of the channel, one slice writing and the other
+reading at the codes that the logic found. Each slice carries its idle half
+as the blocks on its pads. The writer's clocks, data streams and strobe
+streams (1010 on every word) come through 50 ohm with 60 ps edges. The lane
+sends 16 preamble bits, 127 bits of PRBS7 and 17 postamble bits, and compares
+the slicer outputs and the eight demux streams with what was sent at the
+latency with fewest errors. A run of 127 bits proves no low error rate, and
+ngspice's devices are silent in transient.
 
 4.1 Figures
 -----------
 
-The following table gives the lane's figures from ``signoff run
-signoff/dq.toml`` as CI runs it (schematic).
+The following table gives the lane's figures (schematic; the driver is not
+extracted yet) from the lane bench of ``signoff run signoff/dq.toml`` as CI
+runs it (``bash .ci/run`` on a clean clone), at the codes that the logic
+trained on the model at the same corner.
 
 =====================================  =========  =========  =========  =========  ============
 Figure                                 tt         ss         ss_cold    ff         Limit
 =====================================  =========  =========  =========  =========  ============
-PRBS7 errors at the slicers, 127 bits  0          21         63         0          0
-Errors on the eight demux streams      0          21         61         0          0
-Eye height at the receiver pad         776 mV     666 mV     694 mV     859 mV     100 mV at ss
-Eye width at the receiver pad          0.90 UI    0.93 UI    0.92 UI    0.89 UI    0.40 UI at ss
-Termination at VTT                     49.86 ohm  50.12 ohm  49.86 ohm  49.83 ohm  45 to 55 ohm
-Return loss to 2 GHz                   17.5 dB    17.4 dB    17.4 dB    17.7 dB    15 dB
-Return loss, codes nearest 45 ohm      17.5 dB    17.6 dB    17.4 dB    17.6 dB    15 dB
-Return loss, codes nearest 55 ohm      16.5 dB    16.4 dB    16.4 dB    16.8 dB    15 dB
-Pad capacitance, whole receiver pad    430 fF     434 fF     436 fF     423 fF     450 fF (plan)
+PRBS7 errors at the slicers, 127 bits  0          0          0          0          0
+Errors on the eight demux streams      0          0          0          0          0
+Eye height at the receiver pad         773 mV     652 mV     690 mV     860 mV     100 mV at ss
+Eye width at the receiver pad          0.91 UI    0.93 UI    0.92 UI    0.89 UI    0.40 UI at ss
+Eye height at the far pad, model       781 mV     696 mV     717 mV     852 mV
+Model against transistors              1.0 %      6.7 %      3.8 %      0.9 %      20 %
+Codes: termination / Vref / delay      28/14/18   56/15/44   42/14/15   9/14/48    trained
+Termination at VTT                     49.86 ohm  48.80 ohm  49.86 ohm  50.26 ohm  45 to 55 ohm
+Chords to VTT -/+ 0.3 V                49.85/49.86  48.78/48.83  49.86/49.87  50.26/50.26  45 to 55 ohm
+Return loss to 2 GHz                   17.4 dB    17.5 dB    17.3 dB    17.5 dB    15 dB
+Return loss, codes nearest 45 ohm      17.4 dB    17.5 dB    17.3 dB    17.5 dB    15 dB
+Return loss, codes nearest 55 ohm      16.4 dB    16.3 dB    16.3 dB    16.7 dB    15 dB
+Pad capacitance, whole receiver pad    433 fF     435 fF     440 fF     427 fF     450 fF (plan)
 dq_pad on the pad                      260 fF     269 fF     266 fF     252 fF
 High-impedance driver on the pad       118 fF     125 fF     124 fF     110 fF     90 fF (plan)
-Termination on the pad                 46 fF      34 fF      40 fF      55 fF      70 fF (plan)
-Two slicers on the pad                 5.8 fF     5.9 fF     5.8 fF     5.9 fF
-Energy, data bit                       19.0 pJ    16.5 pJ    16.7 pJ    21.6 pJ    40 pJ at tt
-Energy, strobe                         17.4 pJ    15.1 pJ    15.1 pJ    20.1 pJ    reported
+Termination on the pad                 46 fF      31 fF      40 fF      56 fF      70 fF (plan)
+Two slicers on the pad                 9.4 fF     9.8 fF     9.7 fF     9.2 fF
+Energy, data bit                       19.0 pJ    16.7 pJ    16.7 pJ    21.4 pJ    40 pJ at tt
+Energy, strobe                         17.5 pJ    15.4 pJ    15.2 pJ    20.2 pJ    reported
 =====================================  =========  =========  =========  =========  ============
 
-At ff the code nearest 55 ohm is code 0 (54.5 ohm), so 55 ohm itself lies just
-outside the trim range there; the calibrated code at ff is 10.
+At ff the code nearest 55 ohm is code 0, so 55 ohm itself lies just outside
+the trim range there.
 
 .. image:: plots/eye_tt.png
 
 The eye figures are folded at the pad over the 127 PRBS7 bits at the delay of
 largest opening, and the width is taken at the mid-point of that opening. The
-errors at ss and ss_cold come from the slicer, whose decision lands 590 to
-680 ps after its clock at ss and whose output stays high at ss_cold. The data
-energy counts VDD and VTT of both slices over the 127 bits, transmit clock
-buffers included; the termination's split legs draw 9.0 mA from VDD at tt
-(8.1 pJ/bit), and the strobe figure counts the strobe's own supplies, its
-transmitter and the receive divider included.
+agreement is the distance of the model's eye height at the far pad (the same
+127 bits at the trained codes) from the transistors', as a share of theirs.
+The data energy counts VDD and VTT of both slices over the 127 bits, transmit
+clock buffers included. The termination's split legs draw 9.0 mA from VDD at
+tt (8.1 pJ/bit, section 6.1), and the strobe figure counts the strobe's own
+supplies, its transmitter and the receive divider included.
 
-4.2 Codes
----------
+The odd slicer's demux drives streams 0, 2, 4 and 6 and the even one's streams
+1, 3, 5 and 7. With the faster slicer the even demux takes the quadrature
+phase of rx_ck500 and the odd one the in-phase edge, so each word holds the
+odd slicer's bit ahead of its even partner, and this order keeps every word's
+bits in time order.
 
-Until the logic trains the slice on the model, the lane takes its codes from
-block simulations at its corner: the termination code whose resistance at VTT
-in a DC sweep of rx_term is nearest 50 ohm, the rx_vref tap nearest VTT, and
-the delay code whose strobe-path delay lies nearest the middle of a UI. The
-following table gives them.
-
-===========  ==  ==  =======
-Code         tt  ss  ss_cold
-===========  ==  ==  =======
-Termination  28  51  42
-Vref         15  15  15
-Delay        24  59  34
-===========  ==  ==  =======
-
-4.3 Run time
+4.2 Run time
 ------------
 
-The lane's 89 ns transient took 1,922 CPU seconds at tt (1,480 at ss, 1,614 at
-ss_cold, 2,466 at ff), and the block runs for its codes about 400 s more,
-against a budget of 300 s for the whole lane. Two whole
-slices took about 45 CPU seconds a nanosecond; carrying the idle halves as
-their pad loads and a 40 ps largest step brought that to about 22.
+The following table gives the lane bench's CPU seconds in the same CI run.
+Characterisation, build and training are the model bench's work, which the
+lane repeats at its corner because benches share no results.
+
+==============================  ======  ======  =======  ======  ======
+Part                            tt      ss      ss_cold  ff      Budget
+==============================  ======  ======  =======  ======  ======
+Characterisation of the blocks  157     170     159      152     120
+Model and logic build           21      21      20       22      60
+Training                        14      10      11       13      30
+Pad AC runs                     4       5       4       5
+Lane transient, 89 ns           731     498     593      802     600
+Whole bench                     928     706     789      995     810
+==============================  ======  ======  =======  ======  ======
+
+All four corners ran at once with the rest of CI on 8 cores. An earlier run
+at tt on a less loaded machine, before the demux streams were rewired
+(section 4.1), cost 829 CPU s with a transient of 651 s, so these figures carry
+some load. The lane misses its budget at tt either way.
 
 5. Strobe path
 ==============
 
-The following table gives the strobe delay line's figures (``signoff run
-signoff/dq.toml``, strobe bench, schematic). The ratio of the mean step at ss
-to that at ff is 1.52 (1.64 on the largest step), and the range at ff was set
-from it.
+The delay line puts its unit loads on every other stage of a 36-stage chain,
+with each code line driven by its own inverter, so that neighbouring loads do
+not interact and every segment weighs the same. The following table gives its
+figures from ``signoff sim signoff/dq.toml strobe --corner C`` (schematic).
+The ratio of the mean step at ss to that at ff is 1.61 (1.56 on the largest
+step).
 
-===================  =======  ========  ===========
-Figure               ss       ff        Limit
-===================  =======  ========  ===========
-Range over 64 codes  2.08 UI  1.365 UI  1 UI at ff
-Largest step         21.3 ps  13.0 ps   25 ps at ss
-Mean step            16.5 ps  10.8 ps
-Reversals            0        0         0 at ss
-Delay of code 0      1139 ps  660 ps
-===================  =======  ========  ===========
+==================  =========  ========  =========  ========  ===========
+Figure              tt         ss        ss_cold    ff        Limit
+==================  =========  ========  =========  ========  ===========
+Range over 64 codes 1.432 UI   1.866 UI  1.792 UI   1.158 UI  1 UI at ff
+Largest step        12.54 ps   16.31 ps  15.34 ps   10.44 ps  25 ps at ss
+Mean step           11.37 ps   14.81 ps  14.22 ps   9.19 ps
+Reversals           0          0         0          0         0 at ss
+==================  =========  ========  =========  ========  ===========
 
-Over 8 mismatch samples at ss there was no reversal; the largest step ranged
-up to 27.9 ps, above the nominal limit, which the specification holds without
-mismatch.
+Over 8 mismatch samples at ss the largest step lies between 15.77 and
+19.37 ps and no step reverses (rows ``strobe_step_mismatch`` and
+``strobe_monotonic_mismatch``). The first delay line reached 27.9 ps in one of
+those samples.
 
 6. Termination, Vref and slicer
 ===============================
@@ -221,7 +238,8 @@ and up to six at ss (``doc/failures.rst``, section 4.5).
 --------
 
 The following table gives the Vref ladder's figures from ``signoff sim
-signoff/dq.toml vref --corner tt`` (two slicers clocked at 1 GHz as load).
+signoff/dq.toml vref --corner tt`` (two slicers clocked at 1 GHz as load,
+schematic).
 
 ==========================================  ===============================
 Figure                                      tt
@@ -230,20 +248,39 @@ Taps 0 / 15 / 16 / 31                       0.538 / 0.888 / 0.912 / 1.262 V
 Step                                        23.4 mV
 Fixed mid tap                               0.900 V
 Ladder current                              111.4 uA
-Settling of one step to half a step         12.4 ns
+Settling of one step to half a step         12.2 ns
 Error 32 ns after a jump from code 31 to 0  77.7 mV (limit 11.7 mV)
-Kickback of two slicers                     2.02 mV (plan: 2 mV)
+Kickback of two slicers                     2.36 mV (plan: 2 mV)
 ==========================================  ===============================
+
+The low-threshold input pair of the faster slicer raised the kickback from
+2.02 to 2.36 mV at tt (2.73 mV at ff). At ss_cold a clocked load leaves the
+output 14.8 mV below its tap, so one step does not settle to half a step
+within 32 ns there. The training search changes Vref one code at a time.
 
 6.3 Slicer
 ----------
 
-The slicer's untrimmed offset over 16 mismatch samples at tt is 22.3 mV (mean
-and three sigma), against 30 mV (``signoff run signoff/dq.toml``). Its clock to
-output delay in the capture bench (``rx_capture``, same run) is 514 / 420 ps at
-tt (10 / 300 mV overdrive), 682 / 591 ps at ss and 360 / 296 ps at ff; the
-capture bench is error-free at tt and ff, makes 31 and 32 errors at ss, and
-gets no output at ss_cold.
+The slicer is a StrongARM with a low-threshold input and cross pair, every
+clocked device on rx_ck, an output equaliser and high-threshold latch
+pull-ups. The following table gives its figures (schematic): clock to output
+from ``signoff sim signoff/dq.toml slicer_delay --corner C`` (10 mV overdrive,
+every decision flipping the latch), offset from the slicer bench over 16
+mismatch samples, and the capture bench (``rx_capture``, divider, slicers and
+demuxes with PRBS7 at 10 and 300 mV overdrive).
+
+==================================  ========  ========  ========  ========  ==========
+Figure                              tt        ss        ss_cold   ff        Limit
+==================================  ========  ========  ========  ========  ==========
+Clock to q and qb, worse direction  165 ps    219 ps    218 ps    133 ps    250 ps
+Offset, mean and 3 sigma            20.2 mV   19.4 mV   19.4 mV   21.2 mV   30 mV
+Capture errors at 10 / 300 mV       0 / 0     0 / 0     0 / 0     0 / 0     0
+==================================  ========  ========  ========  ========  ==========
+
+Both slicers load the pad with 9.4 fF while their clocks are low, and rx_ck
+with 7.1 to 9.0 fF, about two and a half small inverters. The first slicer
+decided 420 to 514 ps after its clock at tt and never at ss_cold (design
+failures, section 4.14).
 
 7. Transmitter
 ==============
@@ -276,10 +313,146 @@ Legs set to 240 ohm at VTT are saturated there, so a long run on A1 swings
 more than a linear 48 ohm source would (0.44 V) and sits 32 mV below VTT. The
 high-impedance driver puts 117.7 fF on the pad against the plan's 90 fF.
 
-8. Open items
-=============
+8. Model
+========
+
+The model (``model/``) is real-number SystemVerilog run with the logic in
+Verilator. The far pad is the sum of every bit's step through the channel,
+each step the change of an equivalent source behind A1's resistance whose
+level gives the DC pad voltage of the legs that bit fires. DQS takes the same
+path through its own channel, its crossings of VTT start the strobe path's
+delay by code, and each slicer samples after its aperture delay with its
+offset and a seeded Gaussian input noise. The calibration comparator compares
+the ZQ node of the replica with the mid-point of VDD and VTT. Every parameter
+comes from block simulations at the corner, made by the model bench
+(``benches/model.py``, ``dqsim/characterise.py``). ``make model-params``
+writes the parameter sets of the four corners to ``model/params/`` for the
+logic bench.
+
+The following table gives the model's figures from ``signoff sim
+signoff/dq.toml model --corner C`` on the parameter sets in ``model/params/``
+(model).
+
+=======================================  =======  =======  =======  =======  ==============
+Figure                                   tt       ss       ss_cold  ff       Limit
+=======================================  =======  =======  =======  =======  ==============
+Training from reset, word clocks         44,341   44,333   44,337   44,341   100,000
+Codes: termination / Vref / delay        28/14/18 56/15/44 42/14/15 9/14/48
+Eye height at the far pad, preset        781 mV   696 mV   717 mV   852 mV
+Eye height at the far pad, main-only     618 mV   520 mV   548 mV   699 mV
+Preset gain over main-only               26.4 %   34.1 %   30.7 %   21.9 %   20 % at ss
+Isolated bit against transistors         0.63 %   1.29 %   7.14 %   2.35 %
+A1 resistance of the equivalent source   48.0     58.8     57.6     40.4     ohm
+Slicer noise, sigma                      5.08 mV  3.85 mV  4.58 mV  2.66 mV
+Slicer aperture delay                    27.5 ps  42.3 ps  37.4 ps  17.8 ps
+=======================================  =======  =======  =======  =======  ==============
+
+The slicer noise is referred to the input from a .noise run with the clock
+held at the highest DC level at which the precharge still holds both outputs
+equal, integrated over a window as long as the aperture delay. It is an
+estimate: a window twice as long gives a sigma smaller by the square root of
+two. The calibration comparator's offset is taken as zero, because the
+comparator made no decisions at a 1 GHz clock and kickback onto its reference
+gave 18 mV of history-dependent hysteresis at 4 ns, and the swapped search
+cancels the offset to first order.
+
+.. image:: plots/training_tt.png
+
+The training trace shows the pass map of the 2-D search at tt, Vref code
+against delay code, with the trained point circled.
+
+9. Logic
+========
+
+The logic of each slice (``rtl/``, synthesisable SystemVerilog) turns 16-bit
+words into the eight 250 Mb/s streams of the transmitter on CK250, takes the
+eight received streams on rx_ck250 through an eight-entry FIFO with Gray-coded
+pointers, and holds the PRBS generator and checkers, the training sequencer
+and the register block. In a lane the reader asks its writer for each burst
+over a two-wire stand-in for the command bus, which ``rtl/dq_logic.sv``
+defines.
+
+9.1 Training
+------------
+
+Training runs calibration, the 2-D search and alignment in turn. Calibration
+probes codes 0 and 63 and then runs a successive approximation of term_code,
+once with cal_swap low and once high, and takes the mean flip code. The search
+scans Vref upward a row at a time with the delay sweeping up and down in turn,
+21 clocks a point (4 words of settling, 16 checked and one to decide), keeps
+the longest run of passing delays, and then scans the column of its centre
+delay again from Vref 31 to 0 for the Vref centre. A point passes only if
+every stream received all 16 words without error and saw a 1. Alignment tries
+16 positions of the word 0x358E for 4 words each, and a second burst finds the
+first data word. The following table gives the training at each corner from
+the logic bench (model, committed parameter sets), which the lane bench's own
+training at each corner in the CI run matched code for code.
+
+======================  ======  ======  =======  ======
+Figure                  tt      ss      ss_cold  ff
+======================  ======  ======  =======  ======
+Word clocks to done     44,341  44,333  44,337   44,341
+Termination code        28      56      42       9
+Vref code               14      15      14       14
+Delay code              18      44      15       48
+======================  ======  ======  =======  ======
+
+The specification allows 100,000 word clocks. Every case of the bench that
+trained took at most 44,349.
+
+9.2 Logic bench
+---------------
+
+The logic bench (``benches/logic.py``, ``tb/``) builds both slices and the
+lane model in Verilator once and runs 44 cases of its own, two at a time. The
+following table lists them. Every case that trains then sends user words
+(64, 7 and 200) from the writer and checks every word at the reader.
+
+=========================================  ==========================================  ==========
+Case                                       Condition                                   Outcome
+=========================================  ==========================================  ==========
+train at tt, ss, ss_cold, ff               Corner's parameter set                      done
+zq_missing, zq_2k, zq_20                   ZQ resistor missing, 2 kohm, 20 ohm         cal. time-out
+no_passing_point                           Slicer offset -1,500 mV                     search time-out
+strobe, every corner                       Shift 0.25, 0.5, 0.75 UI, reset delay 16, 32, 48  done
+rx_late                                    Divider starts one rx_ck250 late            done
+slip_1 to slip_15                          Every other alignment position              done
+turnaround                                 12 bursts of 1 to 250 words, 1 to 300 idle clocks  done
+prbs15, main_only                          Pattern PRBS15, writer main-only            done
+offset_plus, offset_minus                  Slicer offset of 22 mV either way           done
+fifo_phase                                 rx_ck250 phase over 8 ns in 25 ps steps     no lost word
+silent_sender                              Writer's DQ held low, strobe running        search time-out
+late_sender                                Writer's DQ held low for 12,000 clocks      done, codes of train_tt
+=========================================  ==========================================  ==========
+
+The train cases stand for shift 0 with reset delay code 0 and for slip 0.
+The bench's synchroniser delays its input by 500 ps (clock-to-output and
+setup), so a clock edge within that window of a pointer's change takes the old
+value. With these delays a four-entry FIFO read from two entries dropped words
+at 41 of the 320 phases, and the eight-entry FIFO read from half full dropped
+none. In the CI run (``bash .ci/run`` on a clean clone) the bench printed 0
+failures, 3 calibration time-outs reported and 665 CPU seconds, and the reset
+test in Icarus left 0 outputs unknown.
+
+10. Crossed corners
+===================
+
+Each block's shortest bench was run once, outside CI, at crossings of the
+specification's ranges that the locked corners miss (``make crossed``,
+``benches/crossed.toml``): fast transistors at 105 C and 1.71 V with nominal
+passives, slow transistors with low passives at 1.71 V and 0 C, and fast
+transistors with high passives at 1.89 V and 0 C. No row of
+``signoff/dq.toml`` failed there. The strobe range at ff and 105 C is 1.391 UI,
+the mux margin 200 ps, the capture benches made no error, and the slicer
+offset stayed within 11.4 mV (4 samples). With slow transistors and low
+passives the termination's code nearest 50 ohm is 6, six codes from the end of
+the trim against the plan's eight, and Vref kickback lies between 2.09 and
+2.48 mV at the three crossings.
+
+11. Open items
+==============
 
 Every row not yet met and every part not yet built is listed in
-``signoff/pending``, which CI prints. The main ones are the real-number model,
-the logic, the driver's layout (so no figure is extracted), the OpenROAD flow
-and the four planted faults.
+``signoff/pending``, which CI prints. The main ones are the driver's layout
+(so no figure is extracted), the OpenROAD flow of the logic, the layout fault,
+the error-rate estimate, and the CPU budgets of the lane and of CI.

@@ -2,8 +2,8 @@
 yanaffedq design failures
 ======================================
 
-Each failure met while building the first transistor lane is kept here with its
-cause and its fix. Figures name the run that showed them.
+Each failure met while building the transistor lane, the logic and the model
+is kept here with its cause and its fix. Figures name the run that showed them.
 
 1. Channel
 ==========
@@ -330,6 +330,19 @@ bench makes no error at 10 mV or 300 mV at any corner, and the offset is at
 most 21.2 mV (mean and 3 sigma of 16 samples, ff). The lane has not been run
 with this slicer.
 
+4.15 Odd bits grouped ahead of their even partners
+--------------------------------------------------
+With the faster slicer the even demux takes ck500q and the odd one ck500i on
+their first stages (section 4.14). The capture bench accepts a word read with
+either slicer first, but the lane reads the eight streams in order, and its
+first run with the new slicer and the trained codes made 0 slicer errors and
+27 demux errors at tt, all on streams 1, 3, 5 and 7
+(``signoff sim signoff/dq.toml lane --corner tt``). Each word now held the odd
+slicer's bit ahead of its even partner: read in the order 1, 0, 3, 2, 5, 4, 7, 6
+the same record gave 0 errors. The odd demux now drives streams 0, 2, 4 and 6
+and the even one streams 1, 3, 5 and 7, so every word holds its bits in time
+order and the logic's rotation search covers every alignment.
+
 5. Benches and measurement
 ==========================
 
@@ -373,8 +386,127 @@ at tt. Every ngspice run of the command benches now starts from a
 copies, and the lane's transient uses KLU. On the full lane at tt
 (``signoff sim signoff/dq.toml lane --corner tt``, rule-based codes) the
 slicers and the demux streams still gave 0 errors in 127 bits, the eye height
-moved from 776 to 774.5 mV (0.2 %) and the width stayed 0.90 UI. The
+moved from 776 mV (the same lane without either setting, in the CI run of the
+first lane) to 774.5 mV (0.2 %) and the width stayed 0.90 UI. The
 transient fell from 1,922 to 612 CPU s and the strobe-code run from 358 to
 151 CPU s, so the bench fell from 2,324 to about 790 CPU s. With KLU the idle
 latches may settle to another operating point at time zero, which the
 preamble absorbs.
+
+5.6 Characterisation analyses cost more to start than to run
+-------------------------------------------------------------
+Each ``op`` or DC sweep cost about 0.2 s to start, so 64 separate termination
+sweeps took 9.1 CPU s. Two codes now share each sweep (the lowest bit as the
+outer source), and the Vref and replica decks take four codes a run, which
+brought the termination deck to about 3 s.
+
+5.7 Blocks solved together fell back to gmin stepping
+-----------------------------------------------------
+The Vref ladder and the termination replica in one deck sent 74 DC points into
+gmin stepping (13.4 CPU s at ss_cold), and apart they took 3.3 s. The driver
+groups and the channel load in one deck cost 23.8 s (142 s without KLU and
+bypass at 10 mV steps), and apart 7 s.
+
+5.8 Delay codes do not add
+--------------------------
+Taking each code's delay as its binary part plus its segment part was 68 ps
+short at code 63 at tt, because each load slows the edge that the next loads
+see. Each segment is now composed from segment 0's binary delays, scaled to
+its own span with a bow fitted to its middle code, which stays within 5.2 ps
+of a run of every code at tt, ss and ff. A composed code more than 5 ps from
+one of the simulated check codes fails the run.
+
+5.9 Repeated time rows and lost measures
+----------------------------------------
+ngspice writes some breakpoint time points twice, which the waveform reader
+rejects. The characterisation reader drops a row that repeats the time before
+it and fails on time that runs back. A ``meas`` result is lost once the next
+``tran`` starts a new plot, so it is read before that run.
+
+5.10 Slicer ramp missed at ff
+-----------------------------
+Slicer kickback raises the Vref output about 5 mV above its DC tap while
+clocked at ff, so a +-5 mV ramp never flipped the slicer. The ramp is now
++-12 mV at 1 mV a cycle.
+
+5.11 A training time-out stopped the model bench
+------------------------------------------------
+The model bench first raised an error whenever training ended with a time-out
+status. In the first CI run the planted replica fault (three series resistors
+of four in each replica unit) moved the termination trained at tt to 59.7 ohm,
+but at ff the replica read so low that no code balanced it, calibration timed
+out after 44 word clocks and the bench exited with an error, so signoff took
+the row as unmeasured and the fault as not caught. A time-out is a result of
+the training, not a failed simulation. The bench now prints the status
+register as ``train_status`` and the codes that the logic left, prints
+``train_clocks`` only when training is done, so the training row stays
+unmeasured and fails, and the lane refuses to run without trained codes.
+
+6. Model
+========
+
+6.1 Queue of reals indexed slowly
+---------------------------------
+The step table was first held in a SystemVerilog queue, which Verilator keeps
+as a double-ended queue, and a training run on a stand-in parameter file took
+48.6 CPU s for 525 us of simulated time, above the 30 s budget of a whole
+training. Widening the DQS crossing search from a 20 ps to a 50 ps grid, with
+two steps of false position inside it, halved that, and holding the table in a
+fixed array halved it again, to 12.0 s. The pass map kept every point except
+three at the edge of the eye, where one or two of about 500 samples changed.
+
+6.2 Pulse compared against an unsettled model pad
+-------------------------------------------------
+The model's pad starts at VTT, while the transistor run of 0001000 starts
+from its operating point with the driver already low. Read 4 ns after the
+model's first bit, the model's low level was still 34 mV short of its final
+value at ss_cold, and the pulse error read 9.4 % at ss_cold and 2.7 % at tt.
+Four words of zeros now lead the model's record, and the errors are 7.1 % and
+0.6 %. The rest at ss_cold is the transistor pulse, which peaks 21 mV lower
+than the model's (0.296 V against 0.318 V above VTT).
+
+6.3 Model's far pad late by the near pad's delay
+------------------------------------------------
+The model starts each bit's step at tx_latency_ps after CK250 rising, but that
+figure ends at the near pad's crossing of VTT, which comes after the start of
+the equivalent source's step. In the pulse runs the model's far pad crosses
+VTT 61 to 71 ps after the transistors' at every corner. DQ and DQS move
+together, so the trained codes and the eye are not affected. Not fixed.
+
+7. Logic
+========
+
+7.1 Reset from time zero left every output unknown
+--------------------------------------------------
+The first reset test in Icarus held rst_n low from time zero. With no falling
+edge the asynchronous resets did not fire before the first clock edge, and all
+17 outputs of dq_logic read unknown. The test now asserts reset after time
+zero, and the count is 0.
+
+7.2 Enumerated state from a conditional expression
+--------------------------------------------------
+Icarus refused three assignments of the sequencer's state from a conditional
+expression ("This assignment requires an explicit cast"). They are written as
+if statements.
+
+7.3 Late sender moved the Vref centre
+-------------------------------------
+The Vref centre was first taken from the rows of the grid. A sender that
+started 12,000 clocks into the scan left the rows before it failing, and the
+Vref code came out 19 against 15 for a prompt sender. After the grid the
+column of the centre delay is now scanned again over all 32 Vref codes (672
+clocks), which also replaces the table of rows. The late sender now trains to
+the codes of a prompt one, and training rose from 43,629 to 44,347 word clocks.
+
+7.4 Reader with no user request
+-------------------------------
+The lane top ties the reader's user inputs, so a reader cannot be asked by its
+user to read. The writer now offers its words over the peer pair and marks
+every data slot that holds one, and the trained reader asks for a burst while
+words are offered and delivers only the marked slots.
+
+7.5 No-eye case kept an eye
+---------------------------
+A slicer offset of -600 mV still left an eye at the top Vref codes (training
+ended done at Vref 29), so that case did not test the search time-out. It now
+uses -1,500 mV, which makes every decision a 1.

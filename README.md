@@ -6,74 +6,93 @@ addition-only feed-forward equaliser (A-FFE) built of inverter segments:
 precursor and postcursor taps fire only on transitions and drive toward the
 current bit, so pull-up and pull-down never fight. Every block of the data path
 is a hand-written SPICE subcircuit on the kit's devices, with half-rate
-clocking, and a lane of two slices carries PRBS7 through the project's own
-channel model in ngspice.
+clocking. The logic of each slice (SystemVerilog) calibrates the termination
+and trains the Vref, the strobe delay and the word alignment on a real-number
+model of the lane, and a lane of two slices then carries PRBS7 on transistors
+through the project's own channel model in ngspice at the codes the logic
+found.
 
 ## 1 Block diagram
 
 The diagram shows the write direction of a lane. Every block named is one file
-under `circuits/`.
+under `circuits/`. The logic (`rtl/dq_logic.sv`) sends the eight data and
+eight strobe streams and takes the eight received streams on rx_ck250.
 
 ```
  8 x 250 Mb/s                                                       DQ channel              far slice
  --> tx_shift -> tx_decode -> tx_retime -> tx_mux -> tx_predrv -> tx_driver -> dq_pad ~~~~~ dq_pad -+-> rx_term
                                                                                                     +-> rx_slicer x2 -> rx_demux x2 --> 8 x 250 Mb/s
- 1,0 -> tx_shift -> tx_decode -> tx_retime -> tx_mux -> tx_predrv -> tx_driver -> dq_pad ~~~~~ dq_pad -+-> rx_term
+ 1010 > tx_shift -> tx_decode -> tx_retime -> tx_mux -> tx_predrv -> tx_driver -> dq_pad ~~~~~ dq_pad -+-> rx_term
                                                        DQS channel                                  +-> rx_strobe -> rx_delay -> rx_divider -> slicer, demux clocks
  clk_buf: CK1G, CK500, CK250 from the bench     rx_vref: swept Vref to slicers, mid tap to rx_strobe     rx_termcal: replica and StrongARM on ZQ
 ```
 
 ## 2 Results
 
-Every figure below is from the schematic (no block is extracted yet, and the
-model is not written yet). Unless a row says otherwise it comes from
-`signoff run signoff/dq.toml` as CI runs it (`bash .ci/run` on a clean clone),
-the lane bench (`benches/lane.py`) at the corner named. The following table
-gives the lane's figures.
+Every figure below is from the schematic or the model, as labelled; no block
+is extracted yet, because the driver has no layout. Unless a row says
+otherwise it comes from `signoff run signoff/dq.toml` as CI runs it
+(`bash .ci/run` on a clean clone). The lane bench (`benches/lane.py`) first
+trains both slices' logic on the real-number model at its corner, then runs
+the transistor lane at the codes the logic found. The following table gives
+the lane's figures.
 
-| Figure                               | tt      | ss      | ss_cold | ff      | Limit          |
-|--------------------------------------|---------|---------|---------|---------|----------------|
-| PRBS7 errors at the slicers (127 bits) | 0     | 21      | 63      | 0       | 0              |
-| Errors on the eight demux streams    | 0       | 21      | 61      | 0       | 0              |
-| Eye height at the receiver pad       | 776 mV  | 666 mV  | 694 mV  | 859 mV  | 100 mV at ss   |
-| Eye width at the receiver pad        | 0.90 UI | 0.93 UI | 0.92 UI | 0.89 UI | 0.40 UI at ss  |
-| Termination at VTT, calibrated code  | 49.86 ohm | 50.12 ohm | 49.86 ohm | 49.83 ohm | 45 to 55 ohm |
-| Termination chords to VTT -/+ 0.3 V  | 49.85 / 49.86 | 50.11 / 50.15 | 49.86 / 49.87 | 49.84 / 49.83 | 45 to 55 ohm |
-| Return loss to 2 GHz, calibrated code | 17.5 dB | 17.4 dB | 17.4 dB | 17.7 dB | 15 dB          |
-| Pad capacitance, whole receiver pad  | 430 fF  | 434 fF  | 436 fF  | 423 fF  | 450 fF at tt (plan) |
-| Energy, data bit (VDD and VTT)       | 19.0 pJ | 16.5 pJ | 16.7 pJ | 21.6 pJ | 40 pJ at tt    |
-| Energy, strobe (own supplies)        | 17.4 pJ | 15.1 pJ | 15.1 pJ | 20.1 pJ | reported       |
-| Codes: termination, Vref, delay      | 28, 15, 24 | 51, 15, 59 | 42, 15, 34 | 10, 15, 47 | by the rule below |
+| Figure                                   | tt        | ss        | ss_cold   | ff        | Limit          |
+|------------------------------------------|-----------|-----------|-----------|-----------|----------------|
+| PRBS7 errors at the slicers (127 bits)   | 0         | 0         | 0         | 0         | 0              |
+| Errors on the eight demux streams        | 0         | 0         | 0         | 0         | 0              |
+| Eye height at the receiver pad           | 773 mV    | 652 mV    | 690 mV    | 860 mV    | 100 mV at ss   |
+| Eye width at the receiver pad            | 0.91 UI   | 0.93 UI   | 0.92 UI   | 0.89 UI   | 0.40 UI at ss  |
+| Model against transistors, eye height    | 1.0 %     | 6.7 %     | 3.8 %     | 0.9 %     | 20 %           |
+| Trained codes: termination, Vref, delay  | 28, 14, 18 | 56, 15, 44 | 42, 14, 15 | 9, 14, 48 | model       |
+| Termination at VTT, trained code         | 49.86 ohm | 48.80 ohm | 49.86 ohm | 50.26 ohm | 45 to 55 ohm   |
+| Return loss to 2 GHz, trained code       | 17.4 dB   | 17.5 dB   | 17.3 dB   | 17.5 dB   | 15 dB          |
+| Pad capacitance, whole receiver pad      | 433 fF    | 435 fF    | 440 fF    | 427 fF    | 450 fF at tt (plan) |
+| Energy, data bit (VDD and VTT)           | 19.0 pJ   | 16.7 pJ   | 16.7 pJ   | 21.4 pJ   | 40 pJ at tt    |
+| Energy, strobe (own supplies)            | 17.5 pJ   | 15.4 pJ   | 15.2 pJ   | 20.2 pJ   | reported       |
+| Lane bench, CPU seconds (transient)      | 928 (731) | 706 (498) | 789 (593) | 995 (802) | 810 (600) at tt |
+
+The following table gives the model's figures (model), from the model bench
+of the same run.
+
+| Figure                                   | tt        | ss        | ss_cold   | ff        | Limit          |
+|------------------------------------------|-----------|-----------|-----------|-----------|----------------|
+| Training from reset, word clocks         | 44,341    | 44,333    | 44,337    | 44,341    | 100,000        |
+| Eye height at the far pad, preset        | 781 mV    | 696 mV    | 717 mV    | 852 mV    |                |
+| Eye height at the far pad, main-only     | 618 mV    | 520 mV    | 548 mV    | 699 mV    |                |
+| Preset gain over main-only               | 26.4 %    | 34.1 %    | 30.7 %    | 21.9 %    | 20 % at ss (stretch) |
+| Isolated bit against transistors         | 0.63 %    | 1.29 %    | 7.14 %    | 2.35 %    |                |
+| Estimated bit error rate                 | not built | not built | not built | not built | 1e-12 (stretch) |
 
 The eye at tt is `doc/plots/eye_tt.png`, written by the lane bench
-(`make lane`). The errors at ss and ss_cold come from the slicer, not from the
-eye: at ss its decision lands 590 to 680 ps after its clock, and at ss_cold its
-output stays high (`doc/failures.rst`, section 4.14).
+(`make lane`), and the training trace at tt, the pass map of the 2-D search
+with the trained point, is `doc/plots/training_tt.png` (`make model`).
 
 The following table gives the short benches' figures from the same run.
 
-| Figure                                   | Value                         | Limit            |
-|------------------------------------------|-------------------------------|------------------|
-| Strobe delay range at ff                 | 1.365 UI                      | 1 UI             |
-| Largest strobe delay step at ss          | 21.3 ps (mean 16.5 ps)        | 25 ps            |
-| Delay reversals at ss, nominal and 8 mismatch samples | 0              | 0                |
-| Slicer offset at tt, 16 mismatch samples | 22.3 mV (mean and 3 sigma)    | 30 mV            |
-| TX mux input margin, ss / ss_cold / ff   | 148 / 138 / 165 ps            | 100 ps (project) |
-| TX load window sweep, ss and ff          | 0 errors in 160 bits each     | 0 (project)      |
+| Figure                                           | Value                              | Limit            |
+|--------------------------------------------------|------------------------------------|------------------|
+| Slicer clock to output at 10 mV, tt / ss / ss_cold / ff | 165 / 219 / 218 / 133 ps    | 250 ps (project) |
+| Slicer offset at tt, 16 mismatch samples         | 20.2 mV (mean and 3 sigma)         | 30 mV            |
+| Capture errors at 10 and 300 mV, every corner    | 0                                  | 0 (project)      |
+| Strobe delay range at ff                         | 1.158 UI                           | 1 UI             |
+| Largest strobe delay step at ss                  | 16.31 ps (mean 14.81 ps)           | 25 ps            |
+| Largest step over 8 mismatch samples at ss       | 19.37 ps                           | 25 ps (project)  |
+| Delay reversals at ss, nominal and 8 samples     | 0                                  | 0                |
+| Termination at the code trained on the model     | 48.80 to 50.26 ohm                 | 45 to 55 ohm (project) |
+| TX mux input margin, ss / ss_cold / ff           | 148 / 138 / 165 ps                 | 100 ps (project) |
+| TX load window sweep, ss and ff                  | 0 errors in 160 bits each          | 0 (project)      |
+| Logic bench (Verilator, model, every corner)     | 0 failures, 3 time-outs reported   | 0, at least 1    |
+| Reset test (Icarus)                              | 0 outputs unknown                  | 0                |
 
-Until the logic trains the slice on the model, the lane computes its codes at
-its corner from block simulations by a fixed rule: the termination code is the
-one whose resistance at VTT in a DC sweep of rx_term is nearest 50 ohm, the
-Vref code is the tap of rx_vref nearest VTT, and the delay code is the one
-whose strobe-path delay (DQS pad crossing to rx_ck rising, rx_strobe,
-rx_delay and rx_divider loaded by both slicers) lies nearest the middle of a
-UI. The lane sends 16 preamble bits, 127 bits of PRBS7 and 17 postamble bits
-from one slice to the other through two copies of the channel, and compares
-the slicer outputs and the demux streams with what was sent at the latency
-with fewest errors. Each slice carries its idle half as the blocks on its
-pads. The lane costs 32 to 48 CPU minutes a corner (1,922 s for its 89 ns
-transient at tt and 358 s for the strobe-code run), far above the 300 s
-budget, and the whole CI run took about 51 minutes on 8 cores.
+The logic bench runs 44 cases on the committed model parameter sets of the
+four corners (`model/params/`): training from reset, calibration with the ZQ
+resistor missing or far out of range, no passing point, the strobe shifted by
+up to 0.75 UI, all 16 alignment positions, turnaround bursts, PRBS15,
+main-only, slicer offsets of 3 sigma, rx_ck250's phase swept over 8 ns, and a
+silent and a late sender. The datasheet (`doc/datasheet.rst`) gives every
+figure with its run, the design review (`doc/design_review.rst`) the test of
+every finding, and `doc/failures.rst` every design failure met.
 
 ## 3 Sign-off
 
@@ -83,8 +102,12 @@ of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is on the
 list of open items, `signoff/pending`, which CI prints.
 
 The test command is `make test`: the unit tests of the measurement code, then
-`signoff run signoff/dq.toml`, whole. CI (`.ci/run`) installs the Python
-packages of `requirements.txt` and runs it.
+`signoff run signoff/dq.toml`, whole. CI (`.ci/run`) checks that ngspice,
+Verilator, Icarus, Yosys and signoff are on the machine, installs the Python
+packages of `requirements.txt`, runs `make test` and prints the CPU seconds of
+the whole run. Every command bench prints its own CPU seconds (`cpu_s` and its
+parts); the plain ngspice decks print none, so their cost shows only in the
+whole run's figure.
 
 ## 4 Layout of the repository
 
@@ -98,6 +121,9 @@ The following table lists the folders.
 | `dqsim/`      | Stimulus, waveform and measurement code of the benches            |
 | `tests/`      | Unit tests; `tests/cases/` holds inputs written here              |
 | `signoff/`    | Sign-off configuration, locked limits and open items              |
+| `rtl/`        | Logic of a slice, synthesisable SystemVerilog                     |
+| `model/`      | Real-number model of the lane, its parameter sets and testbench   |
+| `tb/`         | Reset test and self-checking bench of the logic                   |
 | `doc/`        | Datasheet, design review, design failures and plots               |
 
 ## 5 Make targets
@@ -108,7 +134,12 @@ the one-corner targets.
 | Target                  | Runs                                                          |
 |-------------------------|---------------------------------------------------------------|
 | `make lane`             | The lane at tt, its figures and `doc/plots/eye_tt.png`        |
-| `make strobe`, `slicer` | Strobe delay line and slicer offset benches                   |
+| `make model`            | The model bench at tt and `doc/plots/training_tt.png`         |
+| `make model-params`     | The model's parameter sets of every corner, in `model/params/` |
+| `make logic`            | Reset test and self-checking logic bench                      |
+| `make logic-lint`       | Verilator lint and Yosys synthesis of the logic               |
+| `make strobe`, `slicer`, `slicer_delay` | Strobe delay line, slicer offset and slicer delay benches |
+| `make crossed`          | Short benches at crossed corners, outside CI                  |
 | `make tx_core`, `tx_window`, `rx_capture` | Design-review benches of the transmit core and the capture path |
 | `make tx_driver`, `term`, `termcal`, `vref`, `strobe_vref` | Block benches of the driver, termination, calibration, Vref and strobe |
 | `make channel`          | Regenerates `channel/dq_channel.spice` and its loss plot      |
