@@ -163,7 +163,9 @@ bits in time order.
 
 The following table gives the lane bench's CPU seconds in the same CI run.
 Characterisation, build and training are the model bench's work, which the
-lane repeats at its corner because benches share no results.
+lane repeats at its corner because benches share no results. A second CI run
+of the same circuits and benches gave 1,002, 787, 894 and 1,102 s for the
+whole bench, so the figures move by about 10 % with the machine's load.
 
 ==============================  ======  ======  =======  ======  ======
 Part                            tt      ss      ss_cold  ff      Budget
