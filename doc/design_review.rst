@@ -146,8 +146,8 @@ by reading; S5 to S8 were found by simulation.
      - The slicer decides 590 to 680 ps after its clock at ss and its output
        stays high at ss_cold, so the lane makes 21 and 63 errors there.
      - high
-     - A faster StrongARM and output stage, and a delay rule that includes
-       the slicer's aperture delay.
+     - A faster StrongARM and output stage, and training on a model that
+       samples after the slicer's aperture delay.
      - Rows ``prbs``, ``demux``, ``capture_small``, ``capture_large`` and
        ``slicer_delay`` (section 3, V1).
    * - S6

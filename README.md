@@ -52,6 +52,12 @@ the lane's figures.
 | Energy, strobe (own supplies)            | 17.5 pJ   | 15.4 pJ   | 15.2 pJ   | 20.2 pJ   | reported       |
 | Lane bench, CPU seconds (transient)      | 928 (731) | 706 (498) | 789 (593) | 995 (802) | 810 (600) at tt |
 
+The CPU seconds come from the first of two CI runs of the same circuits and
+benches. The second gave 1,002, 787, 894 and 1,102 s for the whole bench, so
+they move by about 10 % with the machine's load, and the lane misses its budget
+at tt in both. The whole CI run took 26.7 and 31.3 minutes on 8 cores and 172
+and 196 CPU minutes, against an aim of 30 minutes and 110 CPU minutes.
+
 The following table gives the model's figures (model), from the model bench
 of the same run.
 
