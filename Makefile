@@ -8,7 +8,7 @@ CONFIG  := signoff/dq.toml
 CORNER  ?= tt
 RUNS    := build/signoff/dq.sim
 
-.PHONY: all deps channel lane model model-params logic logic-lint strobe slicer slicer_delay tx_core tx_window rx_capture \
+.PHONY: all deps channel rx_delay lane model model-params logic logic-lint strobe slicer slicer_delay tx_core tx_window rx_capture \
         tx_driver term termcal vref strobe_vref crossed test unit signoff clean
 
 all: lane
@@ -22,6 +22,13 @@ deps:
 
 channel: deps
 	$(PYTHON) channel/make_channel.py --plot doc/plots/channel_loss.png
+
+# ------------------------------------------------------------------------------
+# Generated netlist
+# ------------------------------------------------------------------------------
+
+rx_delay:
+	$(PYTHON) circuits/rx_delay.py
 
 # ------------------------------------------------------------------------------
 # Benches, one corner

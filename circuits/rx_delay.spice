@@ -1,6 +1,7 @@
 * ==============================================================================
 * rx_delay.spice   64-code switched-load strobe delay line
 * ==============================================================================
+* Written by circuits/rx_delay.py; change the generator, not this file.
 
 .subckt rx_delay in out c0 c1 c2 c3 c4 c5 vdd vss
 

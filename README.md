@@ -148,6 +148,7 @@ the one-corner targets.
 | `make crossed`          | Short benches at crossed corners, outside CI                  |
 | `make tx_core`, `tx_window`, `rx_capture` | Design-review benches of the transmit core and the capture path |
 | `make tx_driver`, `term`, `termcal`, `vref`, `strobe_vref` | Block benches of the driver, termination, calibration, Vref and strobe |
+| `make rx_delay`         | Rewrites `circuits/rx_delay.spice` from its generator `circuits/rx_delay.py` |
 | `make channel`          | Regenerates `channel/dq_channel.spice` and its loss plot      |
 | `make unit`             | Unit tests                                                    |
 | `make test`             | Unit tests, then the whole sign-off run                       |
