@@ -9,7 +9,7 @@ CORNER  ?= tt
 RUNS    := build/signoff/dq.sim
 
 .PHONY: all deps channel rx_delay lane model model-params logic logic-lint strobe slicer slicer_delay tx_core tx_window rx_capture \
-        tx_driver term termcal vref strobe_vref crossed test unit signoff clean
+        tx_driver term termcal vref strobe_vref crossed layout layout-plot driver_hiz test unit signoff clean
 
 all: lane
 
@@ -29,6 +29,24 @@ channel: deps
 
 rx_delay:
 	$(PYTHON) circuits/rx_delay.py
+
+# ------------------------------------------------------------------------------
+# Driver layout
+# ------------------------------------------------------------------------------
+
+# Magic writes the GDS in seconds, so the layout is always redrawn.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_driver.tcl < /dev/null
+	test -s build/layout/tx_driver.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/tx_driver.gds doc/plots/layout_tx_driver.png
+
+driver_hiz: layout
+	$(SIGNOFF) sim signoff/tx_driver.toml driver_hiz --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Benches, one corner
@@ -94,8 +112,15 @@ crossed: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration in signoff/; the limits files are included, not run.
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
+signoff: layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 test: unit signoff
 

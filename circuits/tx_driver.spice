@@ -1,5 +1,5 @@
 * ==============================================================================
-* tx_driver.spice   Ten-leg summing driver of 240 ohm segments
+* tx_driver.spice   Ten-leg summing driver of 320 ohm segments
 * ==============================================================================
 
 .subckt tx_driver pad pg0 ng0 pg1 ng1 pg2 ng2 pg3 ng3 vdd vss
@@ -22,19 +22,16 @@ xleg8  pad pg2 ng2 vdd vss tx_driver_leg
 * A3 postcursor 2
 xleg9  pad pg3 ng3 vdd vss tx_driver_leg
 
-* wire estimates
-cw_pad pad vss 6f    $ wire estimate, 60 um met3 bus joining the ten legs
-
 .ends tx_driver
 
 * ------------------------------------------------------------------------------
-* One 240 ohm leg
+* One 320 ohm leg
 * ------------------------------------------------------------------------------
 
 * Fingers share their drains in pairs to halve the drain junction on the pad.
 * The pull-down is low-threshold, which cuts its width and the pad capacitance.
 
 .subckt tx_driver_leg pad pg ng vdd vss
-xmp pad pg vdd vdd sky130_fd_pr__pfet_01v8     w=4.21 l=0.15 m=6 ad=0.6105 as=0.8139 pd=4.50 ps=6.00   $ 6 x 4.21 um, 240 ohm at VTT, tt
-xmn pad ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3.68 l=0.15 m=2 ad=0.5336 as=1.0672 pd=3.97 ps=7.94   $ 2 x 3.68 um, 240 ohm at VTT, tt
+xmp pad pg vdd vdd sky130_fd_pr__pfet_01v8     w=3.21 l=0.15 m=6 ad=0.5297 as=0.6848 pd=3.540 ps=4.707   $ 6 x 3.21 um, 320 ohm at VTT, tt
+xmn pad ng vss vss sky130_fd_pr__nfet_01v8_lvt w=2.78 l=0.15 m=2 ad=0.4587 as=0.8618 pd=3.110 ps=6.180   $ 2 x 2.78 um, 320 ohm at VTT, tt
 .ends tx_driver_leg

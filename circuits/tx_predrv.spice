@@ -35,15 +35,16 @@ xpd2c dn2 tx_en ng2 vdd vss tx_predrv_pull_down
 xpu3a up3 tx_en pg3 vdd vss tx_predrv_pull_up
 xpd3a dn3 tx_en ng3 vdd vss tx_predrv_pull_down
 
-* wire estimates
-cw_pg0 pg0 vss 3f    $ wire estimate, 25 um met2 to one leg
-cw_ng0 ng0 vss 3f    $ wire estimate, 25 um met2 to one leg
-cw_pg1 pg1 vss 8f    $ wire estimate, 60 um met2 along five legs
-cw_ng1 ng1 vss 8f    $ wire estimate, 60 um met2 along five legs
-cw_pg2 pg2 vss 6f    $ wire estimate, 45 um met2 along three legs
-cw_ng2 ng2 vss 6f    $ wire estimate, 45 um met2 along three legs
-cw_pg3 pg3 vss 3f    $ wire estimate, 25 um met2 to one leg
-cw_ng3 ng3 vss 3f    $ wire estimate, 25 um met2 to one leg
+* wire estimates, the link to the driver's gate tracks alone
+* The tracks along the legs are in the driver's extraction.
+cw_pg0 pg0 vss 2f    $ wire estimate, 20 um met2 link
+cw_ng0 ng0 vss 2f    $ wire estimate, 20 um met2 link
+cw_pg1 pg1 vss 2f    $ wire estimate, 20 um met2 link
+cw_ng1 ng1 vss 2f    $ wire estimate, 20 um met2 link
+cw_pg2 pg2 vss 2f    $ wire estimate, 20 um met2 link
+cw_ng2 ng2 vss 2f    $ wire estimate, 20 um met2 link
+cw_pg3 pg3 vss 2f    $ wire estimate, 20 um met2 link
+cw_ng3 ng3 vss 2f    $ wire estimate, 20 um met2 link
 
 .ends tx_predrv
 

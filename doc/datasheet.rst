@@ -57,7 +57,7 @@ tx_decode   A-FFE pull-up and pull-down enables of both halves    114
 tx_retime   Odd enables through flip-flops, even through latches  288
 tx_mux      Eight 2:1 muxes on CK1G                               64
 tx_predrv   Tapered chains with tx_en gating, one per leg         140
-tx_driver   Ten legs of 240 ohm at VTT (1, 5, 3, 1)               20
+tx_driver   Ten legs of 320 ohm at VTT (1, 5, 3, 1), drawn        20
 dq_pad      200 fF pad capacitor, two kit ESD diodes              0
 rx_term     Split 50 ohm termination to VDD/2, 6-bit trim         54
 rx_termcal  Quarter-scale replica, StrongARM, input swap          77
@@ -287,33 +287,92 @@ failures, section 4.14).
 7. Transmitter
 ==============
 
-The following table gives the transmitter's figures (schematic). The driver
-figures come from ``signoff sim signoff/dq.toml tx_driver --corner tt`` (one
-driver with its predriver into dq_pad and 50 ohm to VTT), the core figures
-from the tx_core bench of ``signoff run signoff/dq.toml``.
+7.1 Driver
+----------
+
+The driver is ten legs of 320 ohm at VTT at tt, each a PMOS pull-up of six
+3.21 um fingers and a low-threshold NMOS pull-down of two 2.78 um fingers,
+with separate gates. A1 alone gives 64 ohm and all ten legs 32 ohm. The
+specification leaves the driver unmatched, because the far-end termination
+absorbs reflections, and legs of 240 ohm could not meet the 140 fF limit of
+the high-impedance driver once drawn (section 7.2). The following table gives
+the driver's figures (extracted driver, schematic predriver and dq_pad) from
+``signoff sim signoff/dq.toml tx_driver --corner tt``, one driver with its
+predriver into dq_pad and 50 ohm to VTT.
+
+================================================  =====================
+Figure                                            Value
+================================================  =====================
+Leg resistance at VTT, pull-up / pull-down        320.7 / 320.2 ohm
+A1 alone (5 legs), pull-up / pull-down            64.1 / 64.0 ohm
+All ten legs, pull-up / pull-down                 32.1 / 32.0 ohm
+Long run on A1 into 50 ohm to VTT, above / below  469 / 536 mV
+1010 with the preset, above / below VTT           639 / 676 mV
+Pad edges, 20 to 80 %, rise / fall                37 / 32 ps
+High-impedance driver on the pad, 1 GHz           123.3 fF
+dq_pad (pad and ESD), 1 GHz                       259.9 fF
+Pad leakage, tx_en low                            2.5 nA
+================================================  =====================
+
+Legs set to 320 ohm at VTT are saturated there, so a long run on A1 swings
+more than a linear 64 ohm source would (0.38 V) and sits 34 mV below VTT. The
+high-impedance driver is over the plan's budget of 90 fF and within the
+specification's 140 fF.
+
+7.2 Driver layout
+-----------------
+
+The driver is drawn by ``layout/tx_driver.tcl``, a Magic script on the kit's
+device generators (``make layout`` writes ``build/layout/tx_driver.gds``). The
+ten legs stand in a row at a pitch of 3.90 um, each PMOS above its NMOS. Each
+tap group's gates join on its own piece of an met2 track above the PMOS row
+(pull-up) and below the NMOS row (pull-down), and the VDD and VSS straps run
+along the top and bottom on their tap rows. The pad bus is 1 um of met3 over
+the PMOS drains, reached by a via stack at every drain. Drain metal covers only
+the middle of each drain stripe and source metal only the ends of each source
+stripe, so pad and supply metal seldom run side by side. Only capacitance is
+extracted. The li left bare adds an estimated 3 to 5 ohm to each leg, which
+the simulations do not include.
+
+.. image:: plots/layout_tx_driver.png
+
+The following table gives the sign-off of the drawn driver (extracted) from
+``signoff run signoff/tx_driver.toml``, which ended SIGNOFF PASS.
+
+================================================  ======================================
+Figure                                            Value
+================================================  ======================================
+Size                                              39.35 x 12.65 um, 497.8 um2
+Devices extracted                                 80 fingers, 20 devices after merging
+DRC, Magic full rules and the kit's KLayout deck  0 errors
+LVS, netgen                                       20 devices and 11 ports match
+Wiring capacitance, every net                     111.6 fF
+High-impedance pad capacitance, tt / ss           123.3 / 129.3 fF
+High-impedance pad capacitance, ss_cold / ff      128.2 / 117.2 fF
+Limit, every corner                               140 fF
+================================================  ======================================
+
+At tt the devices give 88.4 fF of the pad capacitance and the wiring 34.9 fF,
+of which the li stripes of neighbouring drains and sources take about 0.26 fF
+per finger. The planted fault ``driver_leg_drain_open`` leaves leg 0's drains
+off the pad bus, and LVS catches it.
+
+7.3 Transmit core
+-----------------
+
+The following table gives the transmit core's figures (schematic core,
+extracted driver) from the tx_core and tx_window benches of ``signoff run
+signoff/dq.toml`` in CI.
 
 ================================================  =====================  ==========================
 Figure                                            Value                  Run
 ================================================  =====================  ==========================
-Leg resistance at VTT, pull-up / pull-down        240.0 / 239.9 ohm      tx_driver, tt
-A1 alone (5 legs), pull-up / pull-down            48.0 / 48.0 ohm        tx_driver, tt
-All ten legs                                      24.0 ohm               tx_driver, tt
-Long run on A1 into 50 ohm to VTT, above / below  544 / 609 mV           tx_driver, tt
-1010 with the preset, above / below VTT           700 / 726 mV           tx_driver, tt
-Pad edges, 20 to 80 %                             32 / 30 ps             tx_driver, tt
-High-impedance driver on the pad, 1 GHz           117.7 fF               tx_driver, tt
-dq_pad (pad and ESD), 1 GHz                       259.9 fF               tx_driver, tt
-Pad leakage, tx_en low                            2.2 nA                 tx_driver, tt
 Mux input margin to its select window             148 / 138 / 165 ps     tx_core, ss / ss_cold / ff
 PRBS7 errors at the mux outputs and the pad       0 in 142 bits          tx_core, ss / ss_cold / ff
 Load window, arrival 0.3 to 2.2 ns after CK250    0 errors, 160 bits     tx_window, ss and ff
 CK1G to CK1G_B skew at the mux                    5.8 / 4.3 / 4.7 ps     tx_core, ss / ss_cold / ff
 Core energy (shift to mux)                        0.92 / 0.89 / 1.11 pJ  tx_core, ss / ss_cold / ff
 ================================================  =====================  ==========================
-
-Legs set to 240 ohm at VTT are saturated there, so a long run on A1 swings
-more than a linear 48 ohm source would (0.44 V) and sits 32 mV below VTT. The
-high-impedance driver puts 117.7 fF on the pad against the plan's 90 fF.
 
 8. Model
 ========

@@ -2,8 +2,8 @@
 yanaffedq design failures
 ======================================
 
-Each failure met while building the transistor lane, the logic and the model
-is kept here with its cause and its fix. Figures name the run that showed them.
+Each failure met while building the transistor lane, the logic, the model and
+the driver's layout is kept here with its cause and its fix. Figures name the run that showed them.
 
 1. Channel
 ==========
@@ -75,8 +75,10 @@ overlapped for 16 ps on falls. Both chains were resized, and the pad edges are
 Legs sized for 240 ohm at VTT at tt put 117.7 fF on the pad (tt) against the
 plan's 90 fF, even with low-threshold NMOS pull-downs. Scaling the legs to
 0.7x would give about 84 fF but would no longer be 240 ohm at VTT, which sets
-the output impedance, so the legs were kept and the miss is carried by the
-return-loss figure. Not fixed.
+the output impedance, so the legs were kept at first. The drawn driver showed
+that legs of 240 ohm cannot meet the specification's 140 fF, and the legs are
+now 320 ohm (sections 8.1 and 8.3). The extracted driver puts 123.3 fF on the
+pad at tt, still over the plan's 90 fF.
 
 2.5 Long-run swing above the plan's estimate
 --------------------------------------------
@@ -510,3 +512,47 @@ words are offered and delivers only the marked slots.
 A slicer offset of -600 mV still left an eye at the top Vref codes (training
 ended done at Vref 29), so that case did not test the search time-out. It now
 uses -1,500 mV, which makes every decision a 1.
+
+8. Driver layout
+================
+
+8.1 Legs of 240 ohm over the pad-capacitance limit
+--------------------------------------------------
+Drawn with the kit's generators, legs of 240 ohm at VTT extracted to 164.3,
+172.2, 170.7 and 156.4 fF at tt, ss, ss_cold and ff against the 140 fF limit of
+the high-impedance driver (``signoff sim signoff/tx_driver.toml driver_hiz``).
+The devices alone gave 115.9 fF at tt, and the li stripes of neighbouring
+drains and sources add about 0.26 fF per finger, so no wiring could bring the
+driver under the limit. Overlap and fringe capacitance dominate and scale with
+width, and no other kit device gives less capacitance for the same conductance
+at VTT. Because the driver is unmatched, the legs were raised to 320 ohm
+(section 8.3), which gives 123.3, 129.3, 128.2 and 117.2 fF.
+
+8.2 Full generator metal on every stripe
+----------------------------------------
+With the generator's metal on every drain and source stripe, drain and source
+metal ran side by side on every finger and the driver extracted 186 fF at tt.
+Drain metal now covers only the middle of each drain stripe and source metal
+only the two ends of each source stripe, which took 23 fF off the pad. The li
+left bare adds an estimated 3 to 5 ohm to a 320 ohm leg, which a
+capacitance-only extraction does not show.
+
+8.3 Legs of 300 ohm still over the margin
+-----------------------------------------
+The first resize, to legs of 300 ohm, extracted 130.8, 137.2, 136.0 and
+124.3 fF, 2.8 fF inside the limit at ss. The wiring shrank to 86 % and not with
+the width, because the leg pitch is set by the six PMOS fingers. A narrower
+pad bus (1 um of met3), a via stack under the bus at every drain and an met3
+riser from each NMOS drain cut the wiring from 41.4 to 36.9 fF, and the legs
+were taken to 320 ohm for a margin of 10 fF at ss.
+
+8.4 N-well enclosure of the tap row
+-----------------------------------
+Magic's rule diff/tap.10 (n-well over the n-tap by 0.18 um) failed at both
+ends of the VDD tap row. The tap row is inset 0.30 um from the well edge.
+
+8.5 Extraction refused after a resize
+-------------------------------------
+``signoff extract`` refused the layout at the new widths because the schematic
+still gave the old sizes. The schematic is changed first, then the layout's
+two width variables.
