@@ -7,8 +7,9 @@ interface in SKY130 at 1.8 V and 2 Gb/s (UI = 500 ps). Its transmitter is a
 4-tap addition-only FFE of inverter segments, after *A 20 Gb/s/pin 1.18 pJ/b
 1149 um2 Single-Ended Inverter-based 4-tap Addition-Only Feed-Forward
 Equalization Transmitter* (ISSCC 2022, paper 28.4). Every figure below is
-labelled schematic, model or extracted and names the run that made it. No
-figure is extracted yet, because the driver has no layout.
+labelled schematic, model or extracted and names the run that made it. The
+summing driver is the one drawn block, and every bench that holds it
+simulates its extracted netlist.
 
 1. Operation
 ============
@@ -109,34 +110,40 @@ ngspice's devices are silent in transient.
 4.1 Figures
 -----------
 
-The following table gives the lane's figures (schematic; the driver is not
-extracted yet) from the lane bench of ``signoff run signoff/dq.toml`` as CI
+The following table gives the lane's figures (extracted driver, every other
+block schematic) from the lane bench of ``signoff run signoff/dq.toml`` as CI
 runs it (``bash .ci/run`` on a clean clone), at the codes that the logic
-trained on the model at the same corner.
+trained on the model at the same corner. ``signoff sim signoff/dq.toml lane
+--corner tt,ss,ss_cold,ff`` on the same revision gave the same figures.
 
-=====================================  =========  =========  =========  =========  ============
-Figure                                 tt         ss         ss_cold    ff         Limit
-=====================================  =========  =========  =========  =========  ============
-PRBS7 errors at the slicers, 127 bits  0          0          0          0          0
-Errors on the eight demux streams      0          0          0          0          0
-Eye height at the receiver pad         773 mV     652 mV     690 mV     860 mV     100 mV at ss
-Eye width at the receiver pad          0.91 UI    0.93 UI    0.92 UI    0.89 UI    0.40 UI at ss
-Eye height at the far pad, model       781 mV     696 mV     717 mV     852 mV
-Model against transistors              1.0 %      6.7 %      3.8 %      0.9 %      20 %
-Codes: termination / Vref / delay      28/14/18   56/15/44   42/14/15   9/14/48    trained
-Termination at VTT                     49.86 ohm  48.80 ohm  49.86 ohm  50.26 ohm  45 to 55 ohm
-Chords to VTT -/+ 0.3 V                49.85/49.86  48.78/48.83  49.86/49.87  50.26/50.26  45 to 55 ohm
-Return loss to 2 GHz                   17.4 dB    17.5 dB    17.3 dB    17.5 dB    15 dB
-Return loss, codes nearest 45 ohm      17.4 dB    17.5 dB    17.3 dB    17.5 dB    15 dB
-Return loss, codes nearest 55 ohm      16.4 dB    16.3 dB    16.3 dB    16.7 dB    15 dB
-Pad capacitance, whole receiver pad    433 fF     435 fF     440 fF     427 fF     450 fF (plan)
-dq_pad on the pad                      260 fF     269 fF     266 fF     252 fF
-High-impedance driver on the pad       118 fF     125 fF     124 fF     110 fF     90 fF (plan)
-Termination on the pad                 46 fF      31 fF      40 fF      56 fF      70 fF (plan)
-Two slicers on the pad                 9.4 fF     9.8 fF     9.7 fF     9.2 fF
-Energy, data bit                       19.0 pJ    16.7 pJ    16.7 pJ    21.4 pJ    40 pJ at tt
-Energy, strobe                         17.5 pJ    15.4 pJ    15.2 pJ    20.2 pJ    reported
-=====================================  =========  =========  =========  =========  ============
+=====================================  ============  ============  ============  ============  ============
+Figure                                 tt            ss            ss_cold       ff            Limit
+=====================================  ============  ============  ============  ============  ============
+PRBS7 errors at the slicers, 127 bits  0             0             0             0             0
+Errors on the eight demux streams      0             0             0             0             0
+Eye height at the receiver pad         717 mV        593 mV        635 mV        808 mV        100 mV at ss
+Eye width at the receiver pad          0.92 UI       0.93 UI       0.92 UI       0.89 UI       0.40 UI at ss
+Eye height at the far pad, model       726 mV        635 mV        659 mV        800 mV
+Model against transistors              1.1 %         7.1 %         3.8 %         1.0 %         20 %
+Codes: termination / Vref / delay      28/14/17      56/15/44      42/13/15      9/14/48       trained
+Termination at VTT                     49.86 ohm     48.80 ohm     49.86 ohm     50.26 ohm     45 to 55 ohm
+Chords to VTT -/+ 0.3 V                49.85/49.86   48.78/48.83   49.86/49.87   50.26/50.26   45 to 55 ohm
+Return loss to 2 GHz                   17.3 dB       17.4 dB       17.2 dB       17.4 dB       15 dB
+Return loss, codes nearest 45 ohm      17.3 dB       17.4 dB       17.2 dB       17.4 dB       15 dB
+Return loss, codes nearest 55 ohm      16.3 dB       16.2 dB       16.2 dB       16.6 dB       15 dB
+Pad capacitance, whole receiver pad    439 fF        439 fF        444 fF        434 fF        450 fF (plan)
+dq_pad on the pad                      260 fF        269 fF        266 fF        252 fF
+Extracted driver on the pad            123 fF        129 fF        128 fF        117 fF        140 fF
+Termination on the pad                 46 fF         31 fF         40 fF         56 fF         70 fF (plan)
+Two slicers on the pad                 9.4 fF        9.8 fF        9.7 fF        9.2 fF
+Energy, data bit                       18.3 pJ       16.1 pJ       16.1 pJ       20.7 pJ       40 pJ at tt
+Energy, strobe                         16.8 pJ       14.8 pJ       14.6 pJ       19.5 pJ       reported
+=====================================  ============  ============  ============  ============  ============
+
+The schematic driver of legs of 240 ohm put 117.7 fF on the pad at tt, and
+the lane on it gave eye heights of 773, 652, 690 and 860 mV. The extracted
+driver of legs of 320 ohm (section 7) puts 123.3 fF there, and its weaker legs
+cost 6 to 9 % of eye height and save 0.6 pJ/bit at tt.
 
 At ff the code nearest 55 ohm is code 0, so 55 ohm itself lies just outside
 the trim range there.
@@ -367,7 +374,7 @@ signoff/dq.toml`` in CI.
 ================================================  =====================  ==========================
 Figure                                            Value                  Run
 ================================================  =====================  ==========================
-Mux input margin to its select window             148 / 138 / 165 ps     tx_core, ss / ss_cold / ff
+Mux input margin to its select window             148 / 138 / 164 ps     tx_core, ss / ss_cold / ff
 PRBS7 errors at the mux outputs and the pad       0 in 142 bits          tx_core, ss / ss_cold / ff
 Load window, arrival 0.3 to 2.2 ns after CK250    0 errors, 160 bits     tx_window, ss and ff
 CK1G to CK1G_B skew at the mux                    5.8 / 4.3 / 4.7 ps     tx_core, ss / ss_cold / ff
@@ -391,22 +398,27 @@ writes the parameter sets of the four corners to ``model/params/`` for the
 logic bench.
 
 The following table gives the model's figures from ``signoff sim
-signoff/dq.toml model --corner C`` on the parameter sets in ``model/params/``
-(model).
+signoff/dq.toml model --corner tt,ss,ss_cold,ff`` (``make model-params``,
+which wrote the parameter sets in ``model/params/``), with the driver's
+parameters taken from its extracted netlist (model).
 
 =======================================  =======  =======  =======  =======  ==============
 Figure                                   tt       ss       ss_cold  ff       Limit
 =======================================  =======  =======  =======  =======  ==============
 Training from reset, word clocks         44,341   44,333   44,337   44,341   100,000
-Codes: termination / Vref / delay        28/14/18 56/15/44 42/14/15 9/14/48
-Eye height at the far pad, preset        781 mV   696 mV   717 mV   852 mV
-Eye height at the far pad, main-only     618 mV   520 mV   548 mV   699 mV
-Preset gain over main-only               26.4 %   34.1 %   30.7 %   21.9 %   20 % at ss
-Isolated bit against transistors         0.63 %   1.29 %   7.14 %   2.35 %
-A1 resistance of the equivalent source   48.0     58.8     57.6     40.4     ohm
+Codes: termination / Vref / delay        28/14/17 56/15/44 42/13/15 9/14/48
+Eye height at the far pad, preset        726 mV   635 mV   659 mV   800 mV
+Eye height at the far pad, main-only     535 mV   437 mV   465 mV   617 mV
+Preset gain over main-only               35.6 %   45.2 %   41.6 %   29.6 %   20 % at ss
+Isolated bit against transistors         0.97 %   1.17 %   5.79 %   2.20 %
+A1 resistance of the equivalent source   64.1     78.5     77.0     54.6     ohm
 Slicer noise, sigma                      5.08 mV  3.85 mV  4.58 mV  2.66 mV
 Slicer aperture delay                    27.5 ps  42.3 ps  37.4 ps  17.8 ps
 =======================================  =======  =======  =======  =======  ==============
+
+The taps' legs are a larger share of the conductance against the weaker A1,
+so the preset gains more over main-only than with legs of 240 ohm (34.1 % at
+ss).
 
 The slicer noise is referred to the input from a .noise run with the clock
 held at the highest DC level at which the precharge still holds both outputs
@@ -454,8 +466,8 @@ Figure                  tt      ss      ss_cold  ff
 ======================  ======  ======  =======  ======
 Word clocks to done     44,341  44,333  44,337   44,341
 Termination code        28      56      42       9
-Vref code               14      15      14       14
-Delay code              18      44      15       48
+Vref code               14      15      13       14
+Delay code              17      44      15       48
 ======================  ======  ======  =======  ======
 
 The specification allows 100,000 word clocks. Every case of the bench that
@@ -505,7 +517,12 @@ passives, slow transistors with low passives at 1.71 V and 0 C, and fast
 transistors with high passives at 1.89 V and 0 C. No row of
 ``signoff/dq.toml`` failed there. The strobe range at ff and 105 C is 1.391 UI,
 the mux margin 200 ps, the capture benches made no error, and the slicer
-offset stayed within 11.4 mV (4 samples). With slow transistors and low
+offset stayed within 11.4 mV (4 samples). Those runs held the schematic driver
+of legs of 240 ohm. The tx_driver and tx_core benches were run again there on
+the extracted driver of legs of 320 ohm (``signoff sim benches/crossed.toml
+tx_driver`` and ``tx_core``): the driver puts 118.1, 128.2 and 117.2 fF on the
+pad, the mux margin is 200, 138 and 164 ps and the transmit core makes no
+error. The other benches hold no driver and were not run again. With slow transistors and low
 passives the termination's code nearest 50 ohm is 6, six codes from the end of
 the trim against the plan's eight, and Vref kickback lies between 2.09 and
 2.48 mV at the three crossings.
@@ -514,6 +531,7 @@ the trim against the plan's eight, and Vref kickback lies between 2.09 and
 ==============
 
 Every row not yet met and every part not yet built is listed in
-``signoff/pending``, which CI prints. The main ones are the driver's layout
-(so no figure is extracted), the OpenROAD flow of the logic, the layout fault,
-the error-rate estimate, and the CPU budgets of the lane and of CI.
+``signoff/pending``, which CI prints. The main ones are the OpenROAD flow of
+the logic, the error-rate estimate, the CPU budgets of the lane and of CI, and
+the plan's budget of 90 fF for the high-impedance driver, which the extracted
+driver exceeds while it meets the specification's 140 fF.

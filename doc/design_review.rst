@@ -268,3 +268,71 @@ run on this revision at each corner.
      - The lane's ``cpu_lane_s`` and ``cpu_s``: not met (listed in
        ``signoff/pending`` as ``lane_cpu``).
 
+
+4. Review of the drawn driver
+=============================
+
+Drawn with legs of 240 ohm, the driver missed the specification's 140 fF on
+the pad (164.3 fF at tt, 172.2 fF at ss). The plan's change to legs of 300 ohm
+was reviewed by small ngspice decks and a redrawn copy of the layout, with
+ideal gate edges and an ideal termination resistor where the lane is not
+needed. The lane, the strobe benches and mismatch were not run in that review.
+The legs were then taken to 320 ohm (D1). The following table holds the
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Legs of 300 ohm, redrawn on the same floorplan, extract to 141.7 fF at
+       ss and 140.6 fF at ss_cold, because the wiring shrinks only to 86 %
+       while the devices shrink to 80 %.
+     - high
+     - Legs of 320 ohm, a 1 um met3 bus and a via stack at every drain, so
+       the wiring fell from 41.4 to 34.9 fF at tt.
+     - Row ``hiz_pad_capacitance`` of ``signoff/tx_driver.toml``: 123.3,
+       129.3, 128.2 and 117.2 fF at tt, ss, ss_cold and ff.
+   * - D2
+     - The layout script held coordinates for one leg width, so a new width
+       drew 60 DRC errors and tied every gate to its supply.
+     - medium
+     - The script takes both finger widths from two variables and derives
+       every coordinate from them.
+     - DRC (Magic and the kit's KLayout deck) and LVS of
+       ``signoff run signoff/tx_driver.toml``.
+   * - D3
+     - The receiver pad reaches the plan's 450 fF at tt with no margin.
+     - low
+     - None. The budget is the plan's, the row is return loss.
+     - The lane's pad capacitance: 439 fF at tt, 444 fF at ss_cold. Return
+       loss 16.2 dB at worst at the code nearest 55 ohm.
+   * - D4
+     - The plan's long-run swing and equivalent source assume 48 ohm.
+     - low
+     - The datasheet gives the driver's own figures. The model characterises
+       A1 and the tap levels from the extracted driver, so it needs no edit.
+     - ``signoff sim signoff/dq.toml tx_driver --corner tt``: 469 and 536 mV
+       above and below VTT on A1, A1 64.1 ohm. The model's
+       ``pulse_error_pct`` 0.97 to 5.79 %.
+   * - D5
+     - The strobe's swing at ss drops with the weaker legs, while the strobe
+       benches drive DQS from a fixed source of +-0.29 V taken as the slow
+       corner's.
+     - medium
+     - None. The benches' swing is still the smaller.
+     - The lane at every corner (``signoff sim signoff/dq.toml lane``), read
+       from its saved far DQS pad after 20 ns: peaks 300 to 479 mV either
+       side of VDD/2, the least +300 mV at ss_cold; 0 slicer and 0 demux
+       errors at the trained delay codes.
+
+The review found no fault in the eye at ss (its deck gave 679 mV with legs of
+300 ohm against 731 mV), the preset's gain, reflections from the 40 ohm
+package (a round-trip echo of at most 2.6 mV per volt), return loss, or the
+predriver on the smaller gates (gate edges 8 to 12 % faster, the same overlap
+of pull-up and pull-down).

@@ -29,34 +29,49 @@ eight strobe streams and takes the eight received streams on rx_ck250.
 
 ## 2 Results
 
-Every figure below is from the schematic or the model, as labelled; no block
-is extracted yet, because the driver has no layout. Unless a row says
-otherwise it comes from `signoff run signoff/dq.toml` as CI runs it
-(`bash .ci/run` on a clean clone). The lane bench (`benches/lane.py`) first
+The summing driver is drawn (`layout/tx_driver.tcl`) and every bench that
+holds it simulates its extracted netlist; every other block is simulated from
+its schematic, and each figure below is labelled as extracted, schematic or
+model. Unless a row says otherwise a figure comes from `signoff run` as CI runs
+it (`bash .ci/run` on a clean clone). The lane bench (`benches/lane.py`) first
 trains both slices' logic on the real-number model at its corner, then runs
 the transistor lane at the codes the logic found. The following table gives
-the lane's figures.
+the lane's figures (extracted driver, schematic elsewhere).
 
 | Figure                                   | tt        | ss        | ss_cold   | ff        | Limit          |
 |------------------------------------------|-----------|-----------|-----------|-----------|----------------|
 | PRBS7 errors at the slicers (127 bits)   | 0         | 0         | 0         | 0         | 0              |
 | Errors on the eight demux streams        | 0         | 0         | 0         | 0         | 0              |
-| Eye height at the receiver pad           | 773 mV    | 652 mV    | 690 mV    | 860 mV    | 100 mV at ss   |
-| Eye width at the receiver pad            | 0.91 UI   | 0.93 UI   | 0.92 UI   | 0.89 UI   | 0.40 UI at ss  |
-| Model against transistors, eye height    | 1.0 %     | 6.7 %     | 3.8 %     | 0.9 %     | 20 %           |
-| Trained codes: termination, Vref, delay  | 28, 14, 18 | 56, 15, 44 | 42, 14, 15 | 9, 14, 48 | model       |
+| Eye height at the receiver pad           | 717 mV    | 593 mV    | 635 mV    | 808 mV    | 100 mV at ss   |
+| Eye width at the receiver pad            | 0.92 UI   | 0.93 UI   | 0.92 UI   | 0.89 UI   | 0.40 UI at ss  |
+| Model against transistors, eye height    | 1.1 %     | 7.1 %     | 3.8 %     | 1.0 %     | 20 %           |
+| Trained codes: termination, Vref, delay  | 28, 14, 17 | 56, 15, 44 | 42, 13, 15 | 9, 14, 48 | model       |
 | Termination at VTT, trained code         | 49.86 ohm | 48.80 ohm | 49.86 ohm | 50.26 ohm | 45 to 55 ohm   |
-| Return loss to 2 GHz, trained code       | 17.4 dB   | 17.5 dB   | 17.3 dB   | 17.5 dB   | 15 dB          |
-| Pad capacitance, whole receiver pad      | 433 fF    | 435 fF    | 440 fF    | 427 fF    | 450 fF at tt (plan) |
-| Energy, data bit (VDD and VTT)           | 19.0 pJ   | 16.7 pJ   | 16.7 pJ   | 21.4 pJ   | 40 pJ at tt    |
-| Energy, strobe (own supplies)            | 17.5 pJ   | 15.4 pJ   | 15.2 pJ   | 20.2 pJ   | reported       |
-| Lane bench, CPU seconds (transient)      | 928 (731) | 706 (498) | 789 (593) | 995 (802) | 810 (600) at tt |
+| Return loss to 2 GHz, trained code       | 17.3 dB   | 17.4 dB   | 17.2 dB   | 17.4 dB   | 15 dB          |
+| Pad capacitance, whole receiver pad      | 439 fF    | 439 fF    | 444 fF    | 434 fF    | 450 fF at tt (plan) |
+| Extracted driver on the pad              | 123 fF    | 129 fF    | 128 fF    | 117 fF    | 140 fF         |
+| Energy, data bit (VDD and VTT)           | 18.3 pJ   | 16.1 pJ   | 16.1 pJ   | 20.7 pJ   | 40 pJ at tt    |
+| Energy, strobe (own supplies)            | 16.8 pJ   | 14.8 pJ   | 14.6 pJ   | 19.5 pJ   | reported       |
+| Lane bench, CPU seconds (transient)      | 859 (687) | 713 (512) | 747 (559) | 975 (784) | 810 (600) at tt |
 
-The CPU seconds come from the first of two CI runs of the same circuits and
-benches. The second gave 1,002, 787, 894 and 1,102 s for the whole bench, so
-they move by about 10 % with the machine's load, and the lane misses its budget
-at tt in both. The whole CI run took 26.7 and 31.3 minutes on 8 cores and 172
-and 196 CPU minutes, against an aim of 30 minutes and 110 CPU minutes.
+The CPU seconds come from `signoff sim signoff/dq.toml lane --corner
+tt,ss,ss_cold,ff` on this revision, the four corners at once on 8 cores with
+other runs, and the lane misses its budget at tt.
+
+The driver is ten legs of 320 ohm at VTT, drawn in a row with each PMOS above
+its NMOS and the pad bus on met3. The following table gives its own sign-off
+(extracted), from `signoff run signoff/tx_driver.toml`, which ends SIGNOFF
+PASS.
+
+| Figure                                           | Value                              | Limit            |
+|--------------------------------------------------|------------------------------------|------------------|
+| Size                                             | 39.35 x 12.65 um, 497.8 um2        |                  |
+| DRC, Magic full rules and the kit's KLayout deck | 0 errors                           | 0                |
+| LVS, netgen                                      | 20 devices and 11 ports match      | match            |
+| High-impedance pad capacitance, tt / ss / ss_cold / ff | 123.3 / 129.3 / 128.2 / 117.2 fF | 140 fF      |
+| Planted fault: leg 0's drains off the pad bus    | caught by LVS                      | caught           |
+
+![Layout of tx_driver](doc/plots/layout_tx_driver.png)
 
 The following table gives the model's figures (model), from the model bench
 of the same run.
@@ -64,10 +79,10 @@ of the same run.
 | Figure                                   | tt        | ss        | ss_cold   | ff        | Limit          |
 |------------------------------------------|-----------|-----------|-----------|-----------|----------------|
 | Training from reset, word clocks         | 44,341    | 44,333    | 44,337    | 44,341    | 100,000        |
-| Eye height at the far pad, preset        | 781 mV    | 696 mV    | 717 mV    | 852 mV    |                |
-| Eye height at the far pad, main-only     | 618 mV    | 520 mV    | 548 mV    | 699 mV    |                |
-| Preset gain over main-only               | 26.4 %    | 34.1 %    | 30.7 %    | 21.9 %    | 20 % at ss (stretch) |
-| Isolated bit against transistors         | 0.63 %    | 1.29 %    | 7.14 %    | 2.35 %    |                |
+| Eye height at the far pad, preset        | 726 mV    | 635 mV    | 659 mV    | 800 mV    |                |
+| Eye height at the far pad, main-only     | 535 mV    | 437 mV    | 465 mV    | 617 mV    |                |
+| Preset gain over main-only               | 35.6 %    | 45.2 %    | 41.6 %    | 29.6 %    | 20 % at ss (stretch) |
+| Isolated bit against transistors         | 0.97 %    | 1.17 %    | 5.79 %    | 2.20 %    |                |
 | Estimated bit error rate                 | not built | not built | not built | not built | 1e-12 (stretch) |
 
 The eye at tt is `doc/plots/eye_tt.png`, written by the lane bench
@@ -86,7 +101,7 @@ The following table gives the short benches' figures from the same run.
 | Largest step over 8 mismatch samples at ss       | 19.37 ps                           | 25 ps (project)  |
 | Delay reversals at ss, nominal and 8 samples     | 0                                  | 0                |
 | Termination at the code trained on the model     | 48.80 to 50.26 ohm                 | 45 to 55 ohm (project) |
-| TX mux input margin, ss / ss_cold / ff           | 148 / 138 / 165 ps                 | 100 ps (project) |
+| TX mux input margin, ss / ss_cold / ff           | 148 / 138 / 164 ps                 | 100 ps (project) |
 | TX load window sweep, ss and ff                  | 0 errors in 160 bits each          | 0 (project)      |
 | Logic bench (Verilator, model, every corner)     | 0 failures, 3 time-outs reported   | 0, at least 1    |
 | Reset test (Icarus)                              | 0 outputs unknown                  | 0                |
@@ -108,8 +123,11 @@ of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is on the
 list of open items, `signoff/pending`, which CI prints.
 
 The test command is `make test`: the unit tests of the measurement code, then
-`signoff run signoff/dq.toml`, whole. CI (`.ci/run`) checks that ngspice,
-Verilator, Icarus, Yosys and signoff are on the machine, installs the Python
+the driver's layout (`make layout`) and `signoff run`, whole, on every
+configuration in `signoff/`: `signoff/dq.toml` (the slice, kind models) and
+`signoff/tx_driver.toml` (the drawn driver, kind analog). CI (`.ci/run`)
+checks that ngspice, Verilator, Icarus, Yosys, Magic, Netgen, KLayout and
+signoff are on the machine, installs the Python
 packages of `requirements.txt`, runs `make test` and prints the CPU seconds of
 the whole run. Every command bench prints its own CPU seconds (`cpu_s` and its
 parts); the plain ngspice decks print none, so their cost shows only in the
@@ -122,6 +140,7 @@ The following table lists the folders.
 | Folder        | Contents                                                          |
 |---------------|-------------------------------------------------------------------|
 | `circuits/`   | Leaf blocks, one subcircuit a file, and the levels above them     |
+| `layout/`     | Magic script of the driver's layout and its picture script        |
 | `channel/`    | Channel generator (scikit-rf) and the subcircuit it writes         |
 | `benches/`    | ngspice decks and Python command benches                          |
 | `dqsim/`      | Stimulus, waveform and measurement code of the benches            |
@@ -148,10 +167,13 @@ the one-corner targets.
 | `make crossed`          | Short benches at crossed corners, outside CI                  |
 | `make tx_core`, `tx_window`, `rx_capture` | Design-review benches of the transmit core and the capture path |
 | `make tx_driver`, `term`, `termcal`, `vref`, `strobe_vref` | Block benches of the driver, termination, calibration, Vref and strobe |
+| `make layout`           | Draws the driver into `build/layout/tx_driver.gds` (Magic, batch) |
+| `make layout-plot`      | Writes `doc/plots/layout_tx_driver.png` from that GDS (KLayout) |
+| `make driver_hiz`       | Pad capacitance of the drawn driver alone, extracted          |
 | `make rx_delay`         | Rewrites `circuits/rx_delay.spice` from its generator `circuits/rx_delay.py` |
 | `make channel`          | Regenerates `channel/dq_channel.spice` and its loss plot      |
 | `make unit`             | Unit tests                                                    |
-| `make test`             | Unit tests, then the whole sign-off run                       |
+| `make test`             | Unit tests, then the whole sign-off run of every configuration |
 
 Further documents are `doc/datasheet.rst`, `doc/design_review.rst` and
 `doc/failures.rst`.
