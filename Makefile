@@ -35,7 +35,8 @@ rx_delay:
 # ------------------------------------------------------------------------------
 
 # Magic writes the GDS in seconds, so the layout is always redrawn.
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
 	mkdir -p build/layout
