@@ -140,6 +140,11 @@ Energy, data bit                       18.3 pJ       16.1 pJ       16.1 pJ      
 Energy, strobe                         16.8 pJ       14.8 pJ       14.6 pJ       19.5 pJ       reported
 =====================================  ============  ============  ============  ============  ============
 
+Signoff's table calls these rows met on the schematic, because fifteen of the
+sixteen blocks are simulated from their schematics. The lane prints
+``driver_extracted = 1`` when its driver is the extraction, and the row
+``extracted_driver`` holds it at every corner.
+
 The schematic driver of legs of 240 ohm put 117.7 fF on the pad at tt, and
 the lane on it gave eye heights of 773, 652, 690 and 860 mV. The extracted
 driver of legs of 320 ohm (section 7) puts 123.3 fF there, and its weaker legs
@@ -168,27 +173,26 @@ bits in time order.
 4.2 Run time
 ------------
 
-The following table gives the lane bench's CPU seconds in the same CI run.
-Characterisation, build and training are the model bench's work, which the
-lane repeats at its corner because benches share no results. A second CI run
-of the same circuits and benches gave 1,002, 787, 894 and 1,102 s for the
-whole bench, so the figures move by about 10 % with the machine's load.
+The following table gives the lane bench's CPU seconds in the CI run of this
+revision. Characterisation, build and training are the model bench's work,
+which the lane repeats at its corner because benches share no results.
 
 ==============================  ======  ======  =======  ======  ======
 Part                            tt      ss      ss_cold  ff      Budget
 ==============================  ======  ======  =======  ======  ======
-Characterisation of the blocks  157     170     159      152     120
-Model and logic build           21      21      20       22      60
-Training                        14      10      11       13      30
-Pad AC runs                     4       5       4       5
-Lane transient, 89 ns           731     498     593      802     600
-Whole bench                     928     706     789      995     810
+Characterisation of the blocks  118     132     133      139     120
+Model and logic build           18      18      17       18      60
+Training                        10      12      10       10      30
+Pad AC runs                     5       6       5        7
+Lane transient, 89 ns           627     463     519      718     600
+Whole bench                     780     632     685      893     810
 ==============================  ======  ======  =======  ======  ======
 
-All four corners ran at once with the rest of CI on 8 cores. An earlier run
-at tt on a less loaded machine, before the demux streams were rewired
-(section 4.1), cost 829 CPU s with a transient of 651 s, so these figures carry
-some load. The lane misses its budget at tt either way.
+All four corners ran at once with the rest of CI on 8 cores. The same bench
+run by ``signoff sim`` on the same revision, with other runs on the machine,
+cost 859 s at tt (transient 687 s), and earlier CI runs of the schematic
+driver 875 to 1,002 s, so the figures move by about 10 % with the machine's
+load. The transient misses its budget at tt in every run.
 
 5. Strobe path
 ==============
@@ -504,7 +508,7 @@ setup), so a clock edge within that window of a pointer's change takes the old
 value. With these delays a four-entry FIFO read from two entries dropped words
 at 41 of the 320 phases, and the eight-entry FIFO read from half full dropped
 none. In the CI run (``bash .ci/run`` on a clean clone) the bench printed 0
-failures, 3 calibration time-outs reported and 665 CPU seconds, and the reset
+failures, 3 calibration time-outs reported and 524 CPU seconds, and the reset
 test in Icarus left 0 outputs unknown.
 
 10. Crossed corners

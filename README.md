@@ -52,11 +52,13 @@ the lane's figures (extracted driver, schematic elsewhere).
 | Extracted driver on the pad              | 123 fF    | 129 fF    | 128 fF    | 117 fF    | 140 fF         |
 | Energy, data bit (VDD and VTT)           | 18.3 pJ   | 16.1 pJ   | 16.1 pJ   | 20.7 pJ   | 40 pJ at tt    |
 | Energy, strobe (own supplies)            | 16.8 pJ   | 14.8 pJ   | 14.6 pJ   | 19.5 pJ   | reported       |
-| Lane bench, CPU seconds (transient)      | 859 (687) | 713 (512) | 747 (559) | 975 (784) | 810 (600) at tt |
+| Lane bench, CPU seconds (transient)      | 780 (627) | 632 (463) | 685 (519) | 893 (718) | 810 (600) at tt |
 
-The CPU seconds come from `signoff sim signoff/dq.toml lane --corner
-tt,ss,ss_cold,ff` on this revision, the four corners at once on 8 cores with
-other runs, and the lane misses its budget at tt.
+The CPU seconds come from the CI run. They move by about 10 % with the
+machine's load (`signoff sim` of the same bench gave 859 s at tt), and the
+lane's transient misses its budget at tt. The whole CI run took 23.5 minutes
+on 8 cores and 149.4 CPU minutes, against an aim of 30 minutes and 110 CPU
+minutes.
 
 The driver is ten legs of 320 ohm at VTT, drawn in a row with each PMOS above
 its NMOS and the pad bus on met3. The following table gives its own sign-off
