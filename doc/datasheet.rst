@@ -342,8 +342,13 @@ along the top and bottom on their tap rows. The pad bus is 1 um of met3 over
 the PMOS drains, reached by a via stack at every drain. Drain metal covers only
 the middle of each drain stripe and source metal only the ends of each source
 stripe, so pad and supply metal seldom run side by side. Only capacitance is
-extracted. The li left bare adds an estimated 3 to 5 ohm to each leg, which
-the simulations do not include.
+extracted, so no simulation holds the legs' contact and li resistance. With
+the values of the kit's Magic technology file (585 ohm for each licon on p+
+diffusion and 185 ohm on n+), the 63 licons of a PMOS and the 24 of an NMOS
+would add about 38 ohm to a leg's pull-up and 35 ohm to its pull-down, about
+11 % of 320 ohm, and the li left bare an estimated 3 to 5 ohm more. Widening
+the legs to make this up would take the pad capacitance to about 140 fF at
+ss.
 
 .. image:: plots/layout_tx_driver.png
 
