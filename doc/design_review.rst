@@ -294,8 +294,9 @@ findings.
        ss and 140.6 fF at ss_cold, because the wiring shrinks only to 86 %
        while the devices shrink to 80 %.
      - high
-     - Legs of 320 ohm, a 1 um met3 bus and a via stack at every drain, so
-       the wiring fell from 41.4 to 34.9 fF at tt.
+     - A 1 um met3 bus and a via stack at every drain cut the wiring of the
+       300 ohm legs from 41.4 to 36.9 fF, and legs of 320 ohm leave 34.9 fF
+       of wiring at tt.
      - Row ``hiz_pad_capacitance`` of ``signoff/tx_driver.toml``: 123.3,
        129.3, 128.2 and 117.2 fF at tt, ss, ss_cold and ff.
    * - D2
