@@ -369,8 +369,7 @@ Limit, every corner                               140 fF
 ================================================  ======================================
 
 At tt the devices give 88.4 fF of the pad capacitance and the wiring 34.9 fF,
-of which the li stripes of neighbouring drains and sources take about 0.26 fF
-per finger. The planted fault ``driver_leg_drain_open`` leaves leg 0's drains
+the li stripes of neighbouring drains and sources included. The planted fault ``driver_leg_drain_open`` leaves leg 0's drains
 off the pad bus, and LVS catches it.
 
 7.3 Transmit core
