@@ -173,8 +173,9 @@ bits in time order.
 4.2 Run time
 ------------
 
-The following table gives the lane bench's CPU seconds in the CI run of this
-revision. Characterisation, build and training are the model bench's work,
+The following table gives the lane bench's CPU seconds in the first CI run
+of these circuits and benches. The second gave 810, 622, 689 and 915 s for the
+whole bench (transients 670, 473, 528 and 760 s). Characterisation, build and training are the model bench's work,
 which the lane repeats at its corner because benches share no results.
 
 ==============================  ======  ======  =======  ======  ======
@@ -512,7 +513,8 @@ setup), so a clock edge within that window of a pointer's change takes the old
 value. With these delays a four-entry FIFO read from two entries dropped words
 at 41 of the 320 phases, and the eight-entry FIFO read from half full dropped
 none. In the CI run (``bash .ci/run`` on a clean clone) the bench printed 0
-failures, 3 calibration time-outs reported and 524 CPU seconds, and the reset
+failures, 3 calibration time-outs reported and 524 CPU seconds (618 s in a
+second run), and the reset
 test in Icarus left 0 outputs unknown.
 
 10. Crossed corners

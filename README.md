@@ -54,11 +54,11 @@ the lane's figures (extracted driver, schematic elsewhere).
 | Energy, strobe (own supplies)            | 16.8 pJ   | 14.8 pJ   | 14.6 pJ   | 19.5 pJ   | reported       |
 | Lane bench, CPU seconds (transient)      | 780 (627) | 632 (463) | 685 (519) | 893 (718) | 810 (600) at tt |
 
-The CPU seconds come from the CI run. They move by about 10 % with the
-machine's load (`signoff sim` of the same bench gave 859 s at tt), and the
-lane's transient misses its budget at tt. The whole CI run took 23.5 minutes
-on 8 cores and 149.4 CPU minutes, against an aim of 30 minutes and 110 CPU
-minutes.
+The CPU seconds come from the first of two CI runs of these circuits and
+benches. The second gave 810, 622, 689 and 915 s, so they move with the
+machine's load, and the lane's transient misses its budget at tt in both. The
+two CI runs took 23.5 and 23.6 minutes on 8 cores and 149.4 and 152.6 CPU
+minutes, against an aim of 30 minutes and 110 CPU minutes.
 
 The driver is ten legs of 320 ohm at VTT, drawn in a row with each PMOS above
 its NMOS and the pad bus on met3. The following table gives its own sign-off
