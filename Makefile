@@ -9,7 +9,8 @@ CORNER  ?= tt
 RUNS    := build/signoff/dq.sim
 
 .PHONY: all deps channel rx_delay lane model model-params logic logic-lint strobe slicer slicer_delay tx_core tx_window rx_capture \
-        tx_driver term termcal vref strobe_vref crossed layout layout-plot driver_hiz test unit signoff clean
+        tx_driver term termcal vref strobe_vref crossed layout layout-plot driver_hiz flow flow-plot \
+        spec-table test unit signoff clean
 
 all: lane
 
@@ -36,6 +37,7 @@ rx_delay:
 
 # Magic writes the GDS in seconds, so the layout is always redrawn.
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
@@ -61,6 +63,7 @@ lane: deps layout
 model: deps layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 	cp $(RUNS).model/spec/model/$(CORNER)/training.png doc/plots/training_$(CORNER).png
+	cp $(RUNS).model/spec/model/$(CORNER)/bathtub.png doc/plots/bathtub_$(CORNER).png
 
 tx_core tx_window tx_driver: deps layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
@@ -85,6 +88,13 @@ model-params: deps layout
 
 logic: deps
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# The stock OpenROAD flow, at its own slow and fast corners
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
+
+flow-plot:
+	$(PYTHON) benches/flow.py --plot doc/plots/flow_dq_logic.png
 
 logic-lint:
 	verilator --lint-only -Wall --top-module dq_logic rtl/*.sv
@@ -127,6 +137,13 @@ signoff: layout
 	exit $$status
 
 test: unit signoff
+
+# Specification rows of a finished sign-off run, for the datasheet
+REPORTS ?= build/signoff
+
+spec-table:
+	@test -n "$(RUN)" || { echo "spec-table: give the run's label, RUN=..." >&2; exit 1; }
+	$(PYTHON) doc/spec_table.py --run $(RUN) $(REPORTS)/dq/report.json $(REPORTS)/tx_driver/report.json
 
 clean:
 	rm -rf build

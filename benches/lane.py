@@ -244,7 +244,7 @@ def pad_loads(codes, table):
 # ------------------------------------------------------------------------------
 
 def main():
-    trained = model.run_model(CORNER)
+    trained = model.run_model(CORNER, estimate=False)
     if not trained["done"]:
         raise SimulationError(f"training on the model ended with status {trained['status']:#06b}, "
                               "so the lane has no trained codes")
@@ -261,8 +261,10 @@ def main():
     starts = [T0 + (n // 8) * WORD + (n % 8) * UI for n in range(first, first + len(pattern))]
     grid = [k * 2e-12 for k in range(int(2e-9 / 2e-12), int(14e-9 / 2e-12))]
     opening = eye.measure(data["t"], data["v(b_dq)"], starts[0], UI, pattern, grid)
+    extracted = driver_extracted()
+    source = "extracted driver, schematic elsewhere" if extracted else "schematic"
     eye.plot(RUN / "eye.png", data["t"], data["v(b_dq)"], starts[0], UI, opening,
-             f"Receiver pad, {CORNER.name}, {len(pattern)} PRBS7 bits (schematic)")
+             f"Receiver pad, {CORNER.name}, {len(pattern)} PRBS7 bits ({source})")
     agree = lanemodel.agreement_pct(trained["eye_height_mv"], opening.height * 1e3)
 
     data_energy = sum(energy[f"{kind}_{side}"] for side in "ab" for kind in ("vdd", "vtt"))
@@ -271,7 +273,7 @@ def main():
 
     figures = [(f"model_{name}", value) for name, value in trained["figures"] if not name.startswith("cpu_")]
     figures += [
-        ("driver_extracted", driver_extracted()),
+        ("driver_extracted", extracted),
         ("bit_errors", errors), ("demux_errors", demux_errors), ("bits", compared),
         ("slicer_lag", lag), ("demux_lag", demux_lag),
         ("eye_height_mv", opening.height * 1e3), ("eye_width_ui", opening.width_ui),
@@ -289,6 +291,7 @@ def main():
         ("energy_vtt_pj", sum(energy[f"vtt_{side}"] for side in "ab") / len(pattern) * 1e12),
         ("strobe_energy_pj", strobe_energy / len(pattern) * 1e12),
     ]
+    figures += [(f"energy_{name}_pj", energy[name] / len(pattern) * 1e12) for name in sorted(energy)]
     figures += [(name, value) for name, value in trained["figures"] if name.startswith("cpu_")]
     figures += [(f"cpu_{name}_s", seconds) for name, seconds in CORNER.cpu.items()]
     figures.append(("cpu_s", model.cpu_seconds()))

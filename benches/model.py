@@ -8,10 +8,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dqsim import characterise, eye, lanemodel, prbs, spice, waves    # noqa: E402
+from dqsim import ber, characterise, eye, lanemodel, prbs, spice, waves    # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Timing of tb_model
@@ -29,6 +31,10 @@ PULSE_LEAD = 4             # words of zeros that settle the model's pad, which s
 MAX_CLOCKS = 200000
 SEED       = 1
 GRID_PS    = 2.0
+CHECK_MV   = 0.1           # largest miss of the estimate's far pad against the model's record
+DQS_GRID   = 5.0           # ps, DQS wave that drives the strobe path's edge run
+DQS_SIDE   = 250.0         # ps of DQS kept before its rising and after its falling crossing
+SETTLE_PS  = 100.0         # edge run beyond the strobe path's delay after the DQS wave ends
 
 SOURCES = [ROOT / "model" / name for name in ("dq_model_pkg.sv", "dq_lane_model.sv", "dq_lane.sv", "tb_model.sv")]
 SimulationError = spice.SimulationError
@@ -160,11 +166,79 @@ def pulse_error(model, params, corner, term_code):
 
 
 # ------------------------------------------------------------------------------
+# Error rate estimate
+# ------------------------------------------------------------------------------
+
+def model_check(params, t, v):
+    """Largest difference (mV) between the estimate's far pad and the model's preset record.
+
+    The record opens on the model's first CK250 edge, which tb_model places
+    one picosecond after FIRST_PS, so launches are timed from its first sample.
+    """
+    serial = whole_words(LEAD + PREAMBLE + prbs.prbs7(127) + POSTAMBLE)
+    rebuilt = ber.far_pad(params, serial, t * 1e12, t[0] * 1e12 + params["tx_latency_ps"])
+    return float(np.max(np.abs(rebuilt - v))) * 1e3
+
+
+def ber_estimate(corner, params, codes, record):
+    """Statistical eye at the trained codes, with the strobe path's jitter from its noise."""
+    folder = corner.folder
+    try:
+        check = model_check(params, *record)
+    except ValueError as error:
+        raise SimulationError(f"estimate: {error}") from None
+    if check > CHECK_MV:
+        raise SimulationError(f"estimate: the far pad rebuilt from the parameters misses the model's record "
+                              f"by {check:.3g} mV")
+
+    # model DQS around one rising and one falling edge
+    try:
+        rise, fall = ber.strobe_crossings(params)
+    except ValueError as error:
+        raise SimulationError(f"estimate: {error}") from None
+    grid = np.arange(rise - DQS_SIDE, UI_PS + fall + DQS_SIDE, DQS_GRID)
+    volts = ber.strobe_wave(params, grid)
+    times = np.concatenate(([0.0], (grid - grid[0] + DQS_GRID) * 1e-12))
+    volts = np.concatenate(([volts[0]], volts))
+    settle = (params["strobe_path_ps"][codes["delay"]] + SETTLE_PS) * 1e-12
+    jitter, rows = characterise.strobe_jitter(corner, codes["vref"], codes["delay"], (times, volts), settle)
+    lines = [f"{'slicer':<6} {'block':<8} {'from':<14} {'to':<14} {'delay_ps':>9} {'slope_v_ns':>11} {'sigma_fs':>9}"]
+    lines += [f"{slicer:<6} {block:<8} {source:<14} {target:<14} {delay * 1e12:9.1f} {slope * 1e-9:11.2f} "
+              f"{sigma * 1e15:9.1f}" for slicer, block, source, target, delay, slope, sigma in rows]
+    (folder / "jitter_stages.txt").write_text("\n".join(lines) + "\n")
+
+    try:
+        result = ber.estimate(params, codes["vref"], codes["delay"],
+                              {slicer: parts["total"] * 1e12 for slicer, parts in jitter.items()})
+        ber.plot_bathtub(folder / "bathtub.png", result, UI_PS, f"Bathtub at {corner.name} (model estimate)")
+    except ValueError as error:
+        raise SimulationError(f"estimate: {error}") from None
+    return result, jitter, check
+
+
+def ber_figures(result, jitter, check):
+    judged = result["judged"]
+    slicer = result["slicers"][judged]
+    printed, was_floored = ber.floored(slicer["log10_ber"])
+    figures = [("log10_ber", printed), ("log10_ber_floored", was_floored)]
+    figures += [(f"log10_ber_{name}", ber.floored(result["slicers"][name]["log10_ber"])[0])
+                for name in sorted(result["slicers"])]
+    figures += [("ber_noise_mv", result["noise_mv"]), ("ber_jitter_ps", slicer["jitter_ps"])]
+    figures += [(f"jitter_{block}_ps", jitter[judged][block] * 1e12) for block in characterise.STROBE_BLOCKS]
+    figures += [("ber_phase_ui", slicer["phase_ps"] / UI_PS), ("bathtub_width_ui", slicer["width_ui"]),
+                ("ber_model_check_mv", check)]
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Whole run
 # ------------------------------------------------------------------------------
 
-def run_model(corner):
-    """Characterise, build, train and measure the model at the corner."""
+def run_model(corner, estimate=True):
+    """Characterise, build, train and measure the model at the corner.
+
+    estimate adds the error rate estimate at the trained codes.
+    """
     folder = corner.folder
     begin = cpu_seconds()
     params = characterise.characterise(corner)
@@ -206,6 +280,10 @@ def run_model(corner):
         raise SimulationError(f"preset gain: {error}") from None
     pulse = pulse_error(model, params, corner, params["details"]["term_code"])
 
+    measured = cpu_seconds()
+    estimated = ber_figures(*ber_estimate(corner, params, codes, (t, v))) if estimate else []
+    estimated_cpu = cpu_seconds() - measured
+
     figures = [("train_status", status)]
     if done:
         figures.append(("train_clocks", trained["train_clocks"]))
@@ -215,9 +293,14 @@ def run_model(corner):
         ("eye_height_mv", preset.height * 1e3), ("eye_width_ui", preset.width_ui),
         ("eye_height_main_mv", main.height * 1e3), ("eye_width_main_ui", main.width_ui),
         ("preset_gain_pct", gain), ("pulse_error_pct", pulse),
+    ]
+    figures += estimated
+    figures += [
         ("cpu_characterise_s", characterised - begin), ("cpu_build_s", built - characterised),
         ("cpu_train_s", finished - built),
     ]
+    if estimate:
+        figures.append(("cpu_ber_s", estimated_cpu))
     return {"done": done, "status": status, "codes": codes, "term_table": params["term_table"],
             "eye_height_mv": preset.height * 1e3, "figures": figures}
 

@@ -3,6 +3,7 @@
 # rx_capture.py   Slicers, demuxes and divider capturing PRBS7
 # ==============================================================================
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -224,6 +225,8 @@ def main():
         print(f"rx_capture: {error}", file=sys.stderr)
         return 1
     figures["bits"] = COMPARED
+    times = os.times()
+    figures["cpu_s"] = times.user + times.system + times.children_user + times.children_system
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

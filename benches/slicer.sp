@@ -60,6 +60,14 @@ meas tran n_down find v(inn) at=$&edge_down
 let offset_mv = 500*(p_up - n_up + p_down - n_down)
 let hysteresis_mv = 1000*(p_up - n_up - p_down + n_down)
 print offset_mv hysteresis_mv
+
+* ------------------------------------------------------------------------------
+* CPU time
+* ------------------------------------------------------------------------------
+
+* rusage reports wall time in this build, so the CPU time is read from the
+* record of the ngspice process, the parent of the shell.
+shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); t = open('/proc/%s/stat' % s[1]).read().rsplit(')', 1)[1].split(); print('cpu_s = %.1f' % ((int(t[11]) + int(t[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

@@ -79,6 +79,14 @@ end
 
 * report
 print clk_to_q_rise_ps clk_to_q_fall_ps clk_to_q_ps
+
+* ------------------------------------------------------------------------------
+* CPU time
+* ------------------------------------------------------------------------------
+
+* rusage reports wall time in this build, so the CPU time is read from the
+* record of the ngspice process, the parent of the shell.
+shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); t = open('/proc/%s/stat' % s[1]).read().rsplit(')', 1)[1].split(); print('cpu_s = %.1f' % ((int(t[11]) + int(t[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

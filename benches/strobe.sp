@@ -117,6 +117,14 @@ let delay63_ps = rises[63]*1e12
 let dcd_ps = vecmax(abs(falls - rises))*1e12
 print range_ui step_ps mean_step_ps reversals delay0_ps delay63_ps dcd_ps
 print rises falls > delays.txt
+
+* ------------------------------------------------------------------------------
+* CPU time
+* ------------------------------------------------------------------------------
+
+* rusage reports wall time in this build, so the CPU time is read from the
+* record of the ngspice process, the parent of the shell.
+shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); t = open('/proc/%s/stat' % s[1]).read().rsplit(')', 1)[1].split(); print('cpu_s = %.1f' % ((int(t[11]) + int(t[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

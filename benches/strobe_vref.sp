@@ -89,6 +89,14 @@ let mid_ripple_mv = (mid_max - mid_min)*1000
 meas tran strobe_current avg i(vdds) from=3n to=35n > /dev/null
 let energy_pj = -strobe_current*supply*1e-9*1e12
 print rx_ck_edges missing_edges duty_pct duty_spread_pct mid_ripple_mv energy_pj
+
+* ------------------------------------------------------------------------------
+* CPU time
+* ------------------------------------------------------------------------------
+
+* rusage reports wall time in this build, so the CPU time is read from the
+* record of the ngspice process, the parent of the shell.
+shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); t = open('/proc/%s/stat' % s[1]).read().rsplit(')', 1)[1].split(); print('cpu_s = %.1f' % ((int(t[11]) + int(t[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

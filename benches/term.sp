@@ -214,5 +214,13 @@ setplot $store
 let term_pad_cap_1g_ff = 1e15 * {$sweep}.cap[0]
 let term_pad_cap_2g_ff = 1e15 * {$sweep}.cap[10]
 print term_pad_cap_cal_1g_ff term_pad_cap_cal_2g_ff term_pad_cap_1g_ff term_pad_cap_2g_ff
+
+* ------------------------------------------------------------------------------
+* CPU time
+* ------------------------------------------------------------------------------
+
+* rusage reports wall time in this build, so the CPU time is read from the
+* record of the ngspice process, the parent of the shell.
+shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); t = open('/proc/%s/stat' % s[1]).read().rsplit(')', 1)[1].split(); print('cpu_s = %.1f' % ((int(t[11]) + int(t[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

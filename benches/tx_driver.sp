@@ -291,6 +291,14 @@ echo "skew_a0_ps = $&skew_a0_ps"
 meas tran q_vdd integ i(vdd_tx) from=1n to=17n
 let energy_pj = -q_vdd*$vd/32*1e12
 echo "energy_pj = $&energy_pj"
+
+* ------------------------------------------------------------------------------
+* CPU time
+* ------------------------------------------------------------------------------
+
+* rusage reports wall time in this build, so the CPU time is read from the
+* record of the ngspice process, the parent of the shell.
+shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); t = open('/proc/%s/stat' % s[1]).read().rsplit(')', 1)[1].split(); print('cpu_s = %.1f' % ((int(t[11]) + int(t[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

@@ -95,5 +95,13 @@ meas tran vref_low  min v(vref) from=30n to=45n
 meas tran vref_mean avg v(vref) from=30n to=45n
 let vref_kick_mv = 1000 * max(vref_high - vref_mean, vref_mean - vref_low)
 print vref_settle_step_ns vref_full_error_mv vref_kick_mv
+
+* ------------------------------------------------------------------------------
+* CPU time
+* ------------------------------------------------------------------------------
+
+* rusage reports wall time in this build, so the CPU time is read from the
+* record of the ngspice process, the parent of the shell.
+shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); t = open('/proc/%s/stat' % s[1]).read().rsplit(')', 1)[1].split(); print('cpu_s = %.1f' % ((int(t[11]) + int(t[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -4,8 +4,18 @@ yanaffedq design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand
 calculation, and again after the first blocks were simulated. Each finding
-below was shown with a failing case. The table gives the case, its severity,
-the fix and the test or run that covers it; a run is named by its command.
+below was shown with a failing case. The tables give the case, its severity,
+the fix and the test or run that covers it. A sign-off row is named with its
+bench, a unit test by its function and file, a planted fault by its name, and
+a run outside CI by its make target.
+
+Figures marked CI-9 come from the CI run of revision 8191db6 (``bash .ci/run``
+on a clean clone), which took 23.6 minutes on 8 cores and exited 0. In that
+run 324 unit tests passed, the slice's sign-off was open only on the three
+rows of the logic's OpenROAD flow, which had no bench yet, and the driver's
+sign-off passed. CI does not run the benches that no row uses (tx_driver,
+term, termcal, vref and strobe_vref), so their figures come from their make
+targets and name them.
 
 1. First review
 ===============
@@ -28,72 +38,124 @@ The following table holds the findings of the first review of the plan.
      - Odd enables pass a flip-flop on CK1G rising, even ones a latch open
        while CK1G is low, so each mux input moves only while the other is
        selected.
-     - Row ``mux_margin`` of ``signoff/dq.toml`` (tx_core bench at ss, ss_cold and ff, PRBS7 then 1100): 148, 138 and 165 ps against 100 ps; and the lane's eye width.
+     - Row ``mux_margin`` (tx_core bench, shift registers to driver into
+       50 ohm to VTT, PRBS7 then 1100, at ss, ss_cold and ff): 137.85 ps at
+       worst (ss_cold) and 164.37 ps at best against 100 ps in CI-9. Row
+       ``eye_width`` (lane bench, ss): 0.931 UI in CI-9. Unit tests
+       ``test_margins_catch_an_edge_inside_its_window`` and
+       ``test_margin_picks_the_worst_in_either_order``
+       (``tests/test_tx_core.py``) check the margin measurement.
    * - R2
      - The strobe receiver compared DQS with the swept Vref, so the extreme
        Vref codes gave runts and the divider slipped.
      - high
      - rx_strobe compares with a fixed mid tap at VTT, decoupled on its own.
-     - ``signoff sim signoff/dq.toml strobe_vref --corner tt``: DQS at +-0.29 V while the data Vref ramps 0.54 to 1.26 V gives 32 of 32 rx_ck edges, duty 50.5 % with a spread of 0.03 %. Not run at ss from this configuration. No model case yet.
+     - ``make strobe_vref`` at tt, outside CI: DQS at +-0.29 V through 50 ohm
+       while the data Vref ramps from 0.54 to 1.26 V gave 32 of 32 rx_ck
+       edges and a duty cycle of 50.5 % with a spread of 0.03 %. That run
+       predates the present slicer and delay line and has not been repeated.
+       DQS comes from a source, not through the channel. Not run at ss. No
+       model case yet.
    * - R3
      - Word alignment ran at the reset delay code, which can sample in the
        crossing at some corner.
      - high
      - Each stream carries PRBS7 with its own checker, the 2-D search runs
        first and alignment follows at the chosen point.
-     - Logic bench (``signoff sim signoff/dq.toml logic``): strobe shifted by
-       0, 0.25, 0.5 and 0.75 UI with reset delay codes 0, 16, 32 and 48 at
-       the parameters of every corner, each trained in 44,333 to 44,341 word
-       clocks; the lane at the trained codes, error-free at every corner.
+     - Logic bench cases ``train_tt`` to ``train_ff`` and
+       ``strobe_0.25_delay_16_tt`` to ``strobe_0.75_delay_48_ff`` at the
+       parameters of every corner. They pair the strobe shifts with the reset
+       delay codes (0 UI with 0, 0.25 UI with 16, 0.5 UI with 32 and 0.75 UI
+       with 48), and each must train within 100,000 word clocks and pass 271
+       user words. Row ``logic_bench``: 0 failures in CI-9. Row ``training``
+       (model bench): 44,333 to 44,341 word clocks over the four corners in
+       CI-9. Rows ``prbs`` and ``demux`` (lane bench at the trained codes): 0
+       errors at every corner in CI-9.
    * - R4
      - Both demux stages closed on one rx_ck500 edge while the slicer output
        was still moving, so small inputs were taken as the previous bit.
      - high
      - Each demux stage runs on the divider phase midway between its input's
        changes, and the lane compares the eight streams (row ``demux``).
-     - Rows ``capture_small`` and ``capture_large`` (rx_capture bench, PRBS7 at +-10 and +-300 mV, every corner) and the locked row ``demux``: error-free at every corner (section 3, V1).
+     - Rows ``capture_small`` and ``capture_large`` (rx_capture bench,
+       divider, slicers and demuxes, PRBS7 at +-10 and +-300 mV, every
+       corner) and the locked row ``demux`` (lane bench): 0 errors at each
+       corner in CI-9 (section 3, V1). Unit test
+       ``test_demux_words_in_either_interleave``
+       (``tests/test_rx_capture.py``) checks the demux comparison.
    * - R5
      - The TX load window's edges fell on CK1G rising edges, so skew decided
        whether a word was loaded once, twice or never.
      - medium
      - The window is retimed on CK1G falling and placed 3 ns after CK250
-       rising.
-     - Row ``load_window`` (tx_window bench, arrival swept 0.3 to 2.2 ns in 0.1 ns steps at ss and ff): 0 errors in 160 bits at each.
+       rising, and the logic's flow bounds the streams' output delay.
+     - Row ``load_window`` (tx_window bench, arrival swept from 0.3 to
+       2.2 ns after CK250 rising in 0.1 ns steps, 160 bits compared at the
+       mux outputs and the pad, at ss and ff): 0 errors at each in CI-9.
+       The flow bench constrains the streams to that window (output delay
+       against ck250 of at most 1.8 ns and at least -0.3 ns) and holds them
+       in rows ``setup_slack`` and ``hold_slack`` at its slow and fast
+       corners, CI-10.
    * - R6
      - An NMOS switch at VTT has little overdrive at ss_cold, so a leg
        calibrated at a 0.45 V drop lands low at VTT.
      - high
      - Base segment plus 6-bit trim, switches sized at ss_cold, operating
        point in the calibration budget, corner ss_cold added.
-     - The lane's ``term_ohm`` at VTT and as chords to VTT +- 0.3 V at every corner, ss_cold included (49.86 to 50.15 ohm at tt, ss and ss_cold); ``benches/term.sp``.
+     - Row ``termination`` (lane bench, rx_term at VTT and as chords to VTT
+       +- 0.3 V at the trained code, every corner, ss_cold included): 48.785
+       to 50.264 ohm over its twelve values in CI-9, the least at ss. Row
+       ``calibrated_termination`` (model bench): 48.804 to 50.259 ohm in
+       CI-9. The planted fault ``replica_three_units`` was caught by
+       ``calibrated_termination`` in CI-9 (60.97 ohm at ss_cold). ``make
+       term`` and ``make crossed`` run the termination bench outside CI, and
+       at slow transistors with low passives the code nearest 50 ohm leaves
+       six spare codes against the plan's eight (open item
+       ``term_trim_spare``).
    * - R7
      - The pad capacitance of driver, trim legs and ESD exceeded the return
        loss budget.
      - high
      - Driver sized at tt, base and trim split, small ESD, budget 450 fF.
-     - The lane's AC run at the calibrated code and at the codes nearest 45 and 55 ohm, printing the pad capacitance of each block: 17.4 to 17.6 dB at the calibrated code (section 2, cases S2 and S3).
+     - Row ``return_loss`` (lane bench, AC run of the whole receiver pad at
+       the calibrated code, every corner): 17.23 dB at worst (ss_cold) to
+       17.40 dB against 15 dB in CI-9. The lane also prints the return loss
+       at the codes nearest 45 and 55 ohm and the pad capacitance of each
+       block, but no row holds them (section 5.2). Unit tests
+       ``test_known_values`` and ``test_capacitance_recovered``
+       (``tests/test_retloss.py``) check both measurements.
    * - R8
      - After a turnaround the divider started at any phase and three reads in
        four came back rotated.
      - high
      - DQS gate, divider reset released on the first gated edge, alignment
        checked again.
-     - Logic bench case ``turnaround``: 12 bursts of 1 to 250 words with
-       1 to 300 idle clocks between them, 498 words sent and 498 received
-       without error.
+     - Logic bench case ``turnaround``: 12 bursts of 1 to 250 words with 1 to
+       300 idle clocks between them, the writer's driver off and its pad at
+       VTT in between. The case fails unless all 498 words arrive in order
+       and unchanged. Row ``logic_bench``: 0 failures in CI-9. The reader
+       never writes in the case, and no kept transistor bench parks DQS at
+       VTT and restarts it (section 5.2).
    * - R9
      - The delay line's range at ff and step at ss need a bounded ss/ff ratio.
      - medium
      - MOS-gate load cells, thermometer top bits, range set from the measured
        ratio.
-     - The strobe bench at ss and ff and its 8 mismatch samples at ss: ratio of mean steps 1.52, range 1.365 UI at ff, largest step 21.3 ps at ss, no reversal.
+     - Rows ``strobe_range`` (ff) 1.158 UI, ``strobe_step`` (ss) 16.31 ps
+       and ``strobe_monotonic`` (ss) 0 in CI-9 (strobe bench). Over 8
+       mismatch samples at ss, ``strobe_step_mismatch`` gave 15.77 to
+       19.37 ps and ``strobe_monotonic_mismatch`` 0 in every sample in CI-9.
+       The ratio of the mean steps at ss and ff is 1.61, from ``make strobe``
+       at both corners (the datasheet, section 5). The largest step is 1.10
+       times the mean at ss and 1.14 at ff against the plan's 1.1 (open item
+       ``delay_uniformity``).
 
 2. Findings of the first simulations
 ====================================
 
 The following table holds the faults of the plan that the first block and lane
 simulations showed. S1 to S4 are cases of a second review of the plan, worked
-by reading; S5 to S8 were found by simulation.
+by reading. S5 to S8 were found by simulation.
 
 .. list-table::
    :header-rows: 1
@@ -106,14 +168,17 @@ by reading; S5 to S8 were found by simulation.
      - Covered by
    * - S1
      - A word is two 8-bit groups, so word alignment has 16 positions, not
-       8, and PRBS7 read from any offset is still PRBS7: a receiver one
+       8, and PRBS7 read from any offset is still PRBS7. A receiver one
        rx_ck250 late joins halves of two words and every checker passes.
      - high
      - After the search the sender switches to a fixed 16-bit word unlike all
        its rotations, and alignment tries all 16 positions or times out.
      - Logic bench cases ``slip_1`` to ``slip_15`` (receive latency moved by
-       1 to 15 bits) and ``rx_late`` (receiver one rx_ck250 late), each
-       trained and checked 271 user words without error.
+       1 to 15 bits) and ``rx_late`` (divider started four DQS edges, one
+       rx_ck250 cycle, late), each of which must train and pass 271 user
+       words. Row ``logic_bench``: 0 failures in CI-9. Unit test
+       ``test_slip_moves_the_word_by_its_bits`` (``tests/test_model_sv.py``)
+       checks the model's slip.
    * - S2
      - On write-to-read the DQS gate opens at an uncontrolled strobe edge, so
        the divider may start a strobe cycle off or on a runt.
@@ -122,18 +187,21 @@ by reading; S5 to S8 were found by simulation.
        the divider is released and the gate opened in that interval.
      - Logic bench case ``turnaround``: the sender holds DQS low four word
        clocks before each preamble, and the receiver releases the divider
-       and opens the gate in that interval. On transistors the gate holds
-       rx_strobe's output low with DQS parked at VTT (a scratch deck run
-       while designing rx_strobe, at tt and ss, not kept in the repository).
+       and opens the gate in that interval. Row ``logic_bench``: 0 failures
+       in CI-9. On transistors the gate was seen to hold rx_strobe's output
+       low with DQS parked at VTT only in a scratch deck run while rx_strobe
+       was designed, at tt and ss, which is not kept (section 5.2).
    * - S3
      - Without a postamble the last word stays in the demux and gearbox when
        the strobe stops, and DQS parked at the threshold can clock noise.
      - high
      - DQS toggles for two more words after the data, then is driven low
-       until the gate closes; the postamble words are discarded.
+       until the gate closes, and the postamble words are discarded.
      - Logic bench case ``turnaround``: a two-word postamble, discarded by
-       the receiver, then DQS low until the gate closes. The lane sends 17
-       postamble bits and keeps DQS running.
+       the receiver, then DQS low until the gate closes. Row
+       ``logic_bench``: 0 failures in CI-9. The lane sends 17 postamble bits
+       and keeps DQS running, so no transistor run parks DQS at the
+       threshold (section 5.2).
    * - S4
      - The rows for the extracted driver can pass on the schematic driver,
        since the lane cannot tell which it simulates.
@@ -141,45 +209,56 @@ by reading; S5 to S8 were found by simulation.
      - The lane prints ``driver_extracted``, 1 only when its tx_driver
        differs from the schematic, and the project row ``extracted_driver``
        requires it.
-     - Row ``extracted_driver``, open until the driver is drawn.
+     - Row ``extracted_driver`` (lane bench): 1 at every corner in CI-9.
    * - S5
      - The slicer decides 590 to 680 ps after its clock at ss and its output
        stays high at ss_cold, so the lane makes 21 and 63 errors there.
      - high
      - A faster StrongARM and output stage, and training on a model that
        samples after the slicer's aperture delay.
-     - Rows ``prbs``, ``demux``, ``capture_small``, ``capture_large`` and
-       ``slicer_delay`` (section 3, V1).
+     - Rows ``prbs`` and ``demux`` (lane bench) and ``capture_small`` and
+       ``capture_large`` (rx_capture bench): 0 errors at every corner in
+       CI-9. Row ``slicer_delay`` (slicer_delay bench): 132.71 to 218.98 ps
+       against 250 ps in CI-9, the worst at ss (section 3, V1).
    * - S6
      - A termination leg with its switch at VTT has half the gate drive, so
        the off trim legs put 700 fF on the pad against 70 fF.
      - high
      - Split legs to VDD and VSS whose rail switches short the rail end of
-       each leg; 46 fF at the calibrated code and 71 fF at code 0 at tt.
-     - ``benches/term.sp`` and the lane's pad capacitance by block.
+       each leg. ``make term`` at tt, outside CI, gives 46 fF at the
+       calibrated code and 71 fF at code 0 (the datasheet, section 6.1).
+     - Row ``return_loss`` (lane bench): 17.23 dB at worst in CI-9, which
+       700 fF of termination on the pad could not give. The lane prints the
+       termination's own share (``pad_cap_rx_term_ff``), which no row holds.
    * - S7
      - Legs of 240 ohm at VTT at tt put 118 fF on the pad against 90 fF.
      - medium
-     - None yet: the legs set the output impedance. The whole pad is 434 fF
-       at ss, within the 500 fF of the return-loss budget.
-     - The lane's ``pad_cap_tx_driver_ff`` and ``return_loss_db``.
+     - None. The legs set the output impedance, and the whole pad stays
+       within the 500 fF of the return-loss budget at ss.
+     - Row ``hiz_pad_capacitance`` of ``signoff/tx_driver.toml``
+       (driver_hiz bench, extracted driver of legs of 320 ohm): 117.24 to
+       129.33 fF against 140 fF in CI-9. Row ``return_loss`` (lane bench):
+       17.23 dB at worst in CI-9. The plan's 90 fF is still exceeded (open
+       item ``driver_pad_cap``).
    * - S8
      - A passive Vref ladder cannot settle a jump from code 31 to 0 within
        32 ns (77.7 mV off, limit 11.7 mV).
      - medium
-     - The 2-D search scans Vref in serpentine order, so every change is one
-       step (12.4 ns).
-     - ``benches/vref.sp``; the search changes Vref by one code a row, and
-       the final Vref scan of the chosen delay column steps from code 31 to
-       0 one code at a time (``rtl/dq_train.sv``, logic bench).
+     - The 2-D search scans Vref in serpentine order, so every change of the
+       scan is one step, which settles in 12.2 ns at tt (``make vref``, the
+       datasheet, section 6.2).
+     - Reading of ``rtl/dq_train.sv``: the grid raises Vref by one code a
+       row, and the scan of the chosen delay column steps from code 31 to 0
+       one code at a time. ``make vref`` runs the ladder bench outside CI.
+       The model holds Vref ideal, so the logic bench cannot see the ladder
+       settle (section 5.2).
 
 3. Review of the first lane and of the logic and model
 ======================================================
 
 The following table holds the findings of the review of the first transistor
 lane (V1 to V6) and of the review of the logic, model and run-time plan (P1 to
-P4). Lane figures come from ``signoff sim signoff/dq.toml lane --corner C``,
-run on this revision at each corner.
+P4).
 
 .. list-table::
    :header-rows: 1
@@ -196,12 +275,12 @@ run on this revision at each corner.
        and the SR latch kept the previous bit.
      - high
      - Low-threshold input and cross pairs, every clocked device on rx_ck,
-       an output equaliser and high-threshold latch pull-ups; the demux
+       an output equaliser and high-threshold latch pull-ups. The demux
        phases follow the faster output.
-     - Row ``slicer_delay`` (165, 219, 218 and 133 ps at tt, ss, ss_cold and
-       ff against 250 ps), rows ``capture_small`` and ``capture_large`` (0
-       errors at every corner) and the lane (0 slicer and 0 demux errors at
-       every corner).
+     - Row ``slicer_delay`` (slicer_delay bench, 10 mV overdrive, every
+       corner): 132.71 to 218.98 ps against 250 ps in CI-9, the worst at ss.
+       Rows ``capture_small`` and ``capture_large`` (rx_capture bench) and
+       the lane's ``prbs`` and ``demux``: 0 errors at every corner in CI-9.
    * - V2
      - The lane spent about 405 s expanding subcircuits, and cost 2,324 CPU s
        at tt.
@@ -209,65 +288,95 @@ run on this revision at each corner.
      - ``set ngbehavior=hs`` in every command bench's run folder and KLU in
        the lane's transient (design failures, section 5.5).
      - The CPU figures that every command bench prints, and the sum that CI
-       prints.
+       prints. CI-9 took 152.6 CPU minutes against the plan's 110, and its
+       lane cost 810 CPU s at tt with a transient of 670 s, as the open items
+       ``lane_cpu`` and ``ci_cpu`` record. No row holds CPU time (section
+       5.2).
    * - V3
      - A sampling point placed at mid-UI ignores the slicer's aperture delay.
      - high
      - The model bench characterises the aperture delay at each corner
-       (27.5, 42.3, 37.4 and 17.8 ps at tt, ss, ss_cold and ff) and the model
-       samples there.
-     - The lane at the codes the logic trained on the model, error-free at
-       every corner.
+       (27.5, 42.3, 37.4 and 17.8 ps at tt, ss, ss_cold and ff from ``make
+       model-params``) and the model samples there.
+     - The lane at the codes that the logic trained on the model: rows
+       ``prbs`` and ``demux`` 0 errors at every corner and row ``agreement``
+       1.01 to 7.06 % in CI-9. Unit tests ``test_aperture_in_both_orders``
+       and ``test_aperture_swapped_edge_raises``
+       (``tests/test_characterise.py``) check the aperture measurement.
    * - V4
      - One of 8 mismatch samples at ss gave a largest delay step of 27.9 ps.
      - medium
-     - See the row ``strobe_step_mismatch`` below.
-     - Row ``strobe_step_mismatch`` (strobe bench, 8 samples at ss).
+     - Unit loads on every other stage of the chain, each code line driven
+       by its own inverter (design failures, section 4.13).
+     - Row ``strobe_step_mismatch`` (strobe bench, 8 mismatch samples at
+       ss): 15.77 to 19.37 ps against 25 ps in CI-9.
    * - V5
      - The termination legs are split pairs to VDD and VSS, not legs to VTT,
        and draw about 9 mA from VDD in read mode.
      - medium
      - Accepted. The datasheet states the split legs and their static
        current.
-     - The datasheet, section 6.1; the lane's energy figures.
+     - The datasheet, section 6.1 (9.04 mA from VDD at tt, 8.1 pJ/bit, from
+       ``make term``). Row ``energy`` (lane bench, tt): 18.35 pJ/bit against
+       40 pJ/bit in CI-9, the split legs' current included.
    * - V6
      - The strobe-code run took 358 CPU s a corner only to pick a delay code.
      - medium
      - The model bench times 28 codes in one pipelined transient and
        composes the others, checked against simulated codes.
-     - The model bench's ``cpu_strobe_s`` (29 s at tt).
+     - The lane bench prints ``cpu_strobe_s`` for the strobe run of its
+       characterisation, and the model bench counts it in
+       ``cpu_characterise_s``. No row holds them and the CI-9 report does not
+       carry them (section 5.2). The model bench fails when the composed delays
+       miss the simulated check codes by more than 5 ps. Unit tests
+       ``test_composed_delays_exact_for_a_quadratic`` and
+       ``test_strobe_pairs_known_delays`` (``tests/test_characterise.py``)
+       check the composition and the delay measurement.
    * - P1
      - A four-entry receive FIFO drops every fifth word at some phases of
        rx_ck250.
      - high
      - Eight entries, read from half full.
      - Logic bench case ``fifo_phase``: 320 phases of rx_ck250 across 8 ns
-       with the flops' delays modelled, 38,400 words checked, 0 wrong.
+       in 25 ps steps, with a bench synchroniser that delays its input by
+       500 ps of clock-to-output and setup. A phase fails unless at least 100
+       words arrive in order, one on every clock once reading starts. Row
+       ``logic_bench``: 0 failures in CI-9.
    * - P2
      - The model's driver had no equalisation, since every bit sat behind
        48 ohm at the rail.
      - high
      - An equivalent source behind A1's resistance that gives the DC pad
        voltage of the legs that fire.
-     - The model bench's ``pulse_error_pct`` against a transistor run of the
-       driver into the channel (0.63, 1.29, 7.14 and 2.35 % at tt, ss,
-       ss_cold and ff) and ``preset_gain_pct`` (26.4, 34.1, 30.7 and 21.9 %).
+     - Row ``agreement`` (lane bench, model against transistors on eye
+       height, every corner): 1.01 to 7.06 % against 20 % in CI-9, the worst
+       at ss. Row ``preset_gain`` (stretch, model bench at ss): 45.15 % in
+       CI-9. The model bench's ``pulse_error_pct`` (0001000 against a
+       transistor run of the driver into the channel) is held by no row. It
+       gave 0.97, 1.17, 5.79 and 2.20 % at tt, ss, ss_cold and ff in ``make
+       model-params`` (the datasheet, section 8). Unit tests
+       ``test_each_tap_adds_its_legs`` and ``test_main_only_fires_a1_alone``
+       (``tests/test_model_sv.py``) check the equivalent source.
    * - P3
      - A silent sender passes every point of the search.
      - high
      - A point passes only with every expected word received and at least
        one 1 on every stream.
      - Logic bench cases ``silent_sender`` (search time-out) and
-       ``late_sender`` (trains to the codes of a prompt sender), and the
-       planted fault ``prbs_zero_stream``.
+       ``late_sender`` (must train within two codes of ``train_tt``). Row
+       ``logic_bench``: 0 failures in CI-9. The planted fault
+       ``prbs_zero_stream`` drops the rule and was caught by
+       ``logic_bench`` in CI-9 (2 failures). Unit test
+       ``test_late_sender_moved_three_codes_fails_either_way``
+       (``tests/test_logic.py``) checks the code comparison.
    * - P4
      - The lane simulates about 188 UI, over its CPU budget.
      - medium
      - 600 CPU s for the lane's transient at tt, 810 s for the whole lane
        bench.
-     - The lane's ``cpu_lane_s`` and ``cpu_s``: not met (listed in
-       ``signoff/pending`` as ``lane_cpu``).
-
+     - The lane's ``cpu_lane_s`` and ``cpu_s``: 670 and 810 CPU s at tt in
+       CI-9, as the open item ``lane_cpu`` records. Not met. No row holds CPU
+       time (section 5.2).
 
 4. Review of the drawn driver
 =============================
@@ -297,43 +406,236 @@ findings.
      - A 1 um met3 bus and a via stack at every drain cut the wiring of the
        300 ohm legs from 41.4 to 36.9 fF, and legs of 320 ohm leave 34.9 fF
        of wiring at tt.
-     - Row ``hiz_pad_capacitance`` of ``signoff/tx_driver.toml``: 123.3,
-       129.3, 128.2 and 117.2 fF at tt, ss, ss_cold and ff.
+     - Row ``hiz_pad_capacitance`` of ``signoff/tx_driver.toml`` (driver_hiz
+       bench, extracted driver, every corner): 117.24 to 129.33 fF against
+       140 fF in CI-9, the worst at ss.
    * - D2
      - The layout script held coordinates for one leg width, so a new width
        drew 60 DRC errors and tied every gate to its supply.
      - medium
      - The script takes both finger widths from two variables and derives
        every coordinate from them.
-     - DRC (Magic and the kit's KLayout deck) and LVS of
-       ``signoff run signoff/tx_driver.toml``.
+     - DRC (Magic and the kit's KLayout deck) and LVS of ``signoff run
+       signoff/tx_driver.toml``: no violation, and 20 devices and 11 ports
+       match in CI-9. The planted fault ``driver_leg_drain_open`` leaves leg
+       0's drains off the pad bus and was caught by LVS in CI-9.
    * - D3
      - The receiver pad reaches the plan's 450 fF at tt with no margin.
      - low
      - None. The budget is the plan's, the row is return loss.
-     - The lane's pad capacitance: 439 fF at tt, 444 fF at ss_cold. Return
-       loss 16.2 dB at worst at the code nearest 55 ohm.
+     - Row ``return_loss`` (lane bench): 17.23 dB at worst (ss_cold) against
+       15 dB in CI-9. The lane prints the pad capacitance (439 fF at tt,
+       444 fF at ss_cold) and the return loss at the code nearest 55 ohm
+       (16.2 dB at worst), which no row holds (the datasheet, section 4.1).
    * - D4
      - The plan's long-run swing and equivalent source assume 48 ohm.
      - low
      - The datasheet gives the driver's own figures. The model characterises
        A1 and the tap levels from the extracted driver, so it needs no edit.
-     - ``signoff sim signoff/dq.toml tx_driver --corner tt``: 469 and 536 mV
-       above and below VTT on A1, A1 64.1 ohm. The model's
-       ``pulse_error_pct`` 0.97 to 5.79 %.
+     - ``make tx_driver`` at tt, outside CI: 469 and 536 mV above and below
+       VTT on A1, A1 64.1 ohm (the datasheet, section 7.1). Row
+       ``agreement`` (lane bench): 1.01 to 7.06 % in CI-9. The model bench's
+       ``pulse_error_pct``, 0.97 to 5.79 % in ``make model-params``, is held
+       by no row.
    * - D5
      - The strobe's swing at ss drops with the weaker legs, while the strobe
-       benches drive DQS from a fixed source of +-0.29 V taken as the slow
-       corner's.
+       benches drive DQS from fixed sources of +-0.29 and +-0.30 V taken as
+       the slow corner's.
      - medium
-     - None. The benches' swing is still the smaller.
-     - The lane at every corner (``signoff sim signoff/dq.toml lane``), read
-       from its saved far DQS pad after 20 ns: peaks 300 to 479 mV either
-       side of VDD/2, the least +300 mV at ss_cold; 0 slicer and 0 demux
-       errors at the trained delay codes.
+     - None. The strobe benches' swing is no larger than the least that the
+       lane showed.
+     - Rows ``prbs`` and ``demux`` (lane bench, DQS through its own channel,
+       at the trained delay codes): 0 errors at every corner in CI-9. The
+       lane under ``signoff sim`` at every corner, read from its saved far
+       DQS pad after 20 ns, gave peaks of 300 to 479 mV either side of
+       VDD/2, the least +300 mV at ss_cold. No bench prints the DQS swing,
+       and the model bench characterises the strobe path at +-0.35 V
+       (section 5.2).
 
 The review found no fault in the eye at ss (its deck gave 679 mV with legs of
 300 ohm against 731 mV), the preset's gain, reflections from the 40 ohm
 package (a round-trip echo of at most 2.6 mV per volt), return loss, or the
 predriver on the smaller gates (gate edges 8 to 12 % faster, the same overlap
 of pull-up and pull-down).
+
+5. Coverage
+===========
+
+5.1 Status by finding
+---------------------
+
+A finding is covered when every test that its review asked for runs and is
+held, and partly covered when a part of it is not run or is printed without a
+row. The following table gives the status of every finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Finding
+     - Covering test or run
+     - Status
+   * - R1
+     - ``mux_margin`` (tx_core), ``eye_width`` (lane), CI-9
+     - covered
+   * - R2
+     - ``make strobe_vref`` at tt, outside CI
+     - partly covered
+   * - R3
+     - Logic bench strobe and train cases, ``training``, ``prbs``,
+       ``demux``, CI-9
+     - covered
+   * - R4
+     - ``capture_small``, ``capture_large`` (rx_capture), ``demux`` (lane),
+       CI-9
+     - covered
+   * - R5
+     - ``load_window`` (tx_window), CI-9; ``setup_slack``, ``hold_slack``
+       (flow), CI-10
+     - covered
+   * - R6
+     - ``termination`` (lane), ``calibrated_termination`` (model), fault
+       ``replica_three_units``, CI-9
+     - covered
+   * - R7
+     - ``return_loss`` (lane), CI-9
+     - partly covered
+   * - R8
+     - Logic bench case ``turnaround``, CI-9
+     - partly covered
+   * - R9
+     - ``strobe_range``, ``strobe_step``, ``strobe_monotonic`` and their
+       mismatch rows (strobe), CI-9
+     - covered
+   * - S1
+     - Logic bench cases ``slip_1`` to ``slip_15`` and ``rx_late``, CI-9
+     - covered
+   * - S2
+     - Logic bench case ``turnaround``, CI-9
+     - partly covered
+   * - S3
+     - Logic bench case ``turnaround``, CI-9
+     - partly covered
+   * - S4
+     - ``extracted_driver`` (lane), CI-9
+     - covered
+   * - S5
+     - ``prbs``, ``demux`` (lane), ``capture_small``, ``capture_large``
+       (rx_capture), ``slicer_delay``, CI-9
+     - covered
+   * - S6
+     - ``return_loss`` (lane), CI-9
+     - covered
+   * - S7
+     - ``hiz_pad_capacitance`` (driver_hiz), ``return_loss`` (lane), CI-9
+     - covered
+   * - S8
+     - Reading of ``rtl/dq_train.sv``, ``make vref`` at tt
+     - partly covered
+   * - V1
+     - ``slicer_delay``, ``capture_small``, ``capture_large``, ``prbs``,
+       ``demux``, CI-9
+     - covered
+   * - V2
+     - CPU figures of every bench and of CI, CI-9
+     - partly covered
+   * - V3
+     - ``prbs``, ``demux``, ``agreement`` (lane), CI-9
+     - covered
+   * - V4
+     - ``strobe_step_mismatch`` (strobe), CI-9
+     - covered
+   * - V5
+     - The datasheet, section 6.1, ``energy`` (lane), CI-9
+     - covered
+   * - V6
+     - ``cpu_strobe_s`` (lane) and ``cpu_characterise_s`` (model), printed
+     - partly covered
+   * - P1
+     - Logic bench case ``fifo_phase``, CI-9
+     - covered
+   * - P2
+     - ``agreement`` (lane), ``preset_gain`` (model), CI-9
+     - covered
+   * - P3
+     - Logic bench cases ``silent_sender`` and ``late_sender``, fault
+       ``prbs_zero_stream``, CI-9
+     - covered
+   * - P4
+     - ``cpu_lane_s`` and ``cpu_s`` (lane), CI-9
+     - partly covered
+   * - D1
+     - ``hiz_pad_capacitance`` (driver_hiz), CI-9
+     - covered
+   * - D2
+     - DRC and LVS of the driver, fault ``driver_leg_drain_open``, CI-9
+     - covered
+   * - D3
+     - ``return_loss`` (lane), CI-9
+     - covered
+   * - D4
+     - ``agreement`` (lane), CI-9, and ``make tx_driver`` at tt
+     - covered
+   * - D5
+     - ``prbs``, ``demux`` (lane), CI-9
+     - partly covered
+
+Of the 32 findings, 21 are covered and 11 partly covered.
+
+5.2 Findings not covered
+------------------------
+
+Every finding has some cover. The following table lists the parts of the
+partly covered findings that no test or run covers, with the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - Part not covered
+     - Reason
+   * - R2
+     - The strobe receiver at ss, with DQS through the channel, on the
+       present slicer and delay line, and a model case with weak DQS.
+     - The strobe_vref bench is run only by its make target, was last run
+       before the slicer and delay line were redrawn, and drives DQS from a
+       source. The model has no weak-DQS case.
+   * - R7
+     - Return loss at the codes nearest 45 and 55 ohm, and the 450 fF
+       budget of the pad.
+     - The lane prints them, but no row holds them.
+   * - R8
+     - A write between two reads, and DQS parked at VTT and restarted on
+       transistors.
+     - The logic bench's reader never writes, and no transistor strobe
+       bench of that case is kept.
+   * - S2
+     - The DQS gate holding rx_strobe's output low with DQS parked at VTT.
+     - It was seen only in a scratch deck, which is not kept.
+   * - S3
+     - DQS parked at the threshold on transistors.
+     - The lane keeps DQS running after the postamble.
+   * - S8
+     - The ladder's settling during the search and after the final jump to
+       the chosen Vref code, and settling at ss_cold.
+     - The model holds Vref ideal. The jump from code 0 to the chosen code
+       before alignment is not one step, and at ss_cold one step does not
+       settle to half a step within 32 ns (open item ``vref_settle_cold``).
+   * - V2
+     - The budgets of 3 CPU s a bit for the lane and 110 CPU minutes for CI.
+     - No row holds CPU time, and both budgets were missed in CI-9.
+   * - V6
+     - A recorded CPU time of the strobe characterisation.
+     - It is printed in every run but held by no row, and the CI-9 report
+       does not carry it.
+   * - P4
+     - The lane's budgets of 600 CPU s for the transient and 810 s for the
+       bench.
+     - No row holds CPU time, and the transient missed its budget in CI-9.
+   * - D5
+     - The DQS swing at the far pad, and the strobe characterisation at the
+       least swing.
+     - No bench prints the swing, which was read from saved waveforms, and
+       the model bench characterises the strobe path at +-0.35 V, above the
+       lane's least peak of 300 mV.

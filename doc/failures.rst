@@ -164,12 +164,22 @@ body is a voltage-dependent behavioural resistor; the legs use
 
 4.5 Replica reads above the termination
 ---------------------------------------
-The calibration replica flips 2 (tt, ss_cold), 4 (ff) and 6 (ss) codes above
-the code nearest 50 ohm, so calibration lands at 48.2 to 49.3 ohm
-(``benches/termcal.sp``, all corners). Both swap settings agree, so the
-comparator's offset is ruled out, and a DC operating point balances within
-1 mV, so the error arises while the comparator is clocked. More capacitance
-on ZQ and a stiffer reference divider both made it worse. Not fixed.
+The calibration replica flipped 2 (tt, ss_cold), 4 (ff) and 6 (ss) codes above
+the code nearest 50 ohm, so calibration landed at 48.2 to 49.3 ohm
+(``benches/termcal.sp``, all corners). Two causes were found. The larger was
+the comparator's hysteresis (section 4.16), now fixed, after which tt and
+ss_cold land on the code nearest 50 ohm. The rest is the replica's static
+match. The replica is an exact four-fold copy of rx_term, and at one bias
+their ratio is 4.0000 at every code and corner. The termination's pull-down
+and pull-up halves are not equal, however, and the replica is read at
+0.75 VDD, where the pull-down half weighs three times the pull-up half, so it
+reads the termination's imbalance e = (R_dn - R_up) / (R_dn + R_up) twice,
+as a ratio of about 4 (1 + 2e). At ss (105 C) e is +0.95 % and the replica
+balances at code 56 against 51 (48.8 ohm), at ff e is -0.49 % and it balances
+at 9 against 10 (50.3 ohm); both lie within the specification's 45 to
+55 ohm. No single code read at one bias can do better than e. Separate
+pull-up and pull-down codes, each calibrated at VTT, would remove it, at the
+cost of a second code register and a second replica, so it is not fixed.
 
 4.6 Vref full-scale settling
 ----------------------------
@@ -345,6 +355,24 @@ the same record gave 0 errors. The odd demux now drives streams 0, 2, 4 and 6
 and the even one streams 1, 3, 5 and 7, so every word holds its bits in time
 order and the logic's rotation search covers every alignment.
 
+4.16 Calibration comparator held its last decision
+--------------------------------------------------
+rx_termcal's StrongARM drove its NAND SR latch straight from its outputs. The
+latch's state loads the two outputs unequally, so the comparator kept its last
+decision until the input overdrove it: about +-10 mV at tt and +-16 mV at ff
+with ideal inputs, several termination codes. The swap cannot cancel it,
+because it follows the last decision on ZQ, not the comparator's sides. Under
+the logic's timing the old circuit flipped 16 codes apart rising and falling
+at tt, and at ss never flipped on a rising sweep, so calibration would have
+timed out there. It was hidden because the old termcal bench swept only
+upward at 100 MHz, where kickback on the reference divider partly cancelled
+it, and the model carries the comparator without hysteresis. It is the slicer's
+fault of section 4.1 met again in a second block. Two inverters on each
+output now isolate the latch, as in rx_slicer, and the bench decides at
+the logic's 176 ns step in both directions and both swaps: the flips rising
+and falling agree at every corner (``signoff sim signoff/dq.toml termcal
+--corner tt,ss,ss_cold,ff``).
+
 5. Benches and measurement
 ==========================
 
@@ -444,6 +472,28 @@ register as ``train_status`` and the codes that the logic left, prints
 ``train_clocks`` only when training is done, so the training row stays
 unmeasured and fails, and the lane refuses to run without trained codes.
 
+5.12 Trip points found by a DC sweep
+------------------------------------
+The jitter estimate biases each inverter of the strobe path at its trip
+point. A DC sweep found it but cost 55 CPU s at a corner, because every point
+solves the whole deck. Secant steps on output minus input reach the same trip
+point within 5 uV in five operating points, about 1.2 CPU s.
+
+5.13 Edge slopes read low at a coarse time step
+-----------------------------------------------
+The jitter of a stage is its noise divided by the slope of its input at the
+crossing. With a 20 ps largest time step the slopes came out up to 20 % low,
+which would have overstated the jitter by as much. At 10 ps they lie within
+2 % of a 2 ps run, and the edge run now uses 10 ps.
+
+5.14 Statistical eye too slow
+-----------------------------
+The first statistical eye took 10 CPU s a corner, most of it carrying empty
+bins of the ISI histogram and a fine phase grid over the whole UI. Only the
+occupied span of the histogram is kept now, and the phase grid is 5 ps, refined
+to 1 ps near the trained phases and the 1e-12 crossings, so it takes about
+3 CPU s.
+
 6. Model
 ========
 
@@ -513,6 +563,15 @@ A slicer offset of -600 mV still left an eye at the top Vref codes (training
 ended done at Vref 29), so that case did not test the search time-out. It now
 uses -1,500 mV, which makes every decision a 1.
 
+7.6 Calibration mean wrapped to code 0
+--------------------------------------
+The calibration takes the mean of the two flip codes, each one above the last
+code kept, so two flips at 64 summed to a mean of 64, which a 6-bit code
+wraps to 0, the highest termination resistance. It needs code 63 to fall on
+code 0's side in the successive approximation after probe 1 found it on the
+other, so no bench met it; it was found by reading the logic. The mean now
+saturates at code 63.
+
 8. Driver layout
 ================
 
@@ -556,3 +615,44 @@ ends of the VDD tap row. The tap row is inset 0.30 um from the well edge.
 ``signoff extract`` refused the layout at the new widths because the schematic
 still gave the old sizes. The schematic is changed first, then the layout's
 two width variables.
+
+9. Logic implementation
+=======================
+
+9.1 Search bookkeeping too deep for the slow corner
+---------------------------------------------------
+The first routed logic missed setup by 2.17 ns at the slow corner (ss, 1.60 V,
+-40 C, 5 % derate). The worst path ran from the PRBS checkers' pass flag
+through the run length's increment, its compare with the row's longest run and
+that row's compare with the best row into the best row's codes, two magnitude
+compares in series behind a 16-input check. Every input but the pass flag holds
+still through a search point, so the compares are now registered while the
+point settles and only the pass flag selects among them at the decision.
+
+9.2 Error count, alignment and FIFO paths
+-----------------------------------------
+With the search fixed three more paths missed at the slow corner. The PRBS
+error count summed 16 mismatch bits in the clock that found them (-0.97 ns),
+and now sums them a clock later. The alignment compared a barrel shift of the
+last two words with the alignment word (-0.57 ns), and now matches the word at
+all 16 offsets in parallel and registers the matches, so the sequencer decides
+a clock later with the same sequence of tries. The receive FIFO's full flag
+came from Gray decoding, a subtraction and a compare ahead of the write enable
+of every entry (-0.68 ns at 4 ns). A registered flag computed through the next
+write pointer still missed by 0.03 ns, so full is now the Gray pointers'
+compare, taken on the edges between writes, which alternate with rx_ck250.
+
+9.3 Flow settings
+-----------------
+The stock flow takes ABC's clock period from the first period it finds in the
+constraints, which here is a variable, so the period is given in the
+configuration. The kit's full-adder cells take over a nanosecond a stage at the
+slow corner and put the error count 3.2 ns short, so adders are left to ABC's
+gates. With a minimum input delay of 0 the flow buffered rst_n for hold and
+reset recovery then failed at the slow corner, so the word-clock inputs take a
+quarter of the period as both their minimum and maximum delay. The last metal 4
+stripe fell at the core's edge beside the edge pins and left 13 metal 3 spacing
+violations that the router could not clear, so the core has a 4 um margin. A
+tie cell touched its neighbour until each is padded by a site on both sides
+before legalisation.
+

@@ -32,11 +32,10 @@ RAMP_STEP      = 1e-3         # offset ramp, per clock cycle
 RAMP_SPAN      = 12e-3
 APERTURE_SWING = 0.1          # input step of the aperture run, each side of Vref
 
-# The calibration comparator is carried without offset. Its nominal circuit is
-# symmetric, and the logic's swapped second search cancels an offset to first
-# order. A ramp gave no reliable figure: clocked at 1 GHz the comparator made no
-# decisions, and at 250 MHz kickback onto the reference divider, which depends
-# on the history of decisions, showed as 18 mV of hysteresis.
+# The calibration comparator is carried without offset or hysteresis. Its
+# circuit is symmetric and buffers keep the latch's state off the regeneration
+# nodes, so the termcal bench finds the same flip code rising and falling in
+# each swap setting at all four corners.
 CAL_OFFSET_MV = 0.0
 
 # Leg groups of tx_driver that fire together, by number of legs: A1 alone,
@@ -823,6 +822,219 @@ def strobe_delays(corner, vref_code, every_code=False):
     if worst > STROBE_TOLERANCE:
         raise SimulationError(f"strobe: composed delays miss the simulated checks by {worst * 1e12:.1f} ps")
     return delays, {"ends": (first, last), "worst_check": worst}
+
+
+# ------------------------------------------------------------------------------
+# Strobe path jitter
+# ------------------------------------------------------------------------------
+
+# Stages of the strobe path from the DQS pad to each slicer clock: block,
+# input node, output node, whether it inverts, the measured stage whose
+# input-referred noise density it takes, and the gate width (n + p, um) of
+# that stage over its own. At one length and ratio the input-referred density
+# scales as one over the square root of the width.
+LINE_UNIT    = 0.84 + 1.93
+DIVIDER_UNIT = 1.0 + 2.0
+RECEIVER_STAGES = [
+    ("strobe", "pad",             "xstrobe.amp",  False, "pair", 1.0),
+    ("strobe", "xstrobe.amp",     "xstrobe.ampb", True,  "line", LINE_UNIT / (0.42 + 1.58)),
+    ("strobe", "xstrobe.ampb",    "strobe",       True,  "line", LINE_UNIT / (0.84 + 3.36)),
+]
+LINE_STAGES = [("delay", "strobe", "xdelay.n0", True, "line", 1.0)] + \
+    [("delay", f"xdelay.n{k}", f"xdelay.n{k + 1}", True, "line", 1.0) for k in range(33)] + \
+    [("delay", "xdelay.n33", "xdelay.n34", True, "line", LINE_UNIT / (0.84 + 2.10)),
+     ("delay", "xdelay.n34", "delayed",    True, "line", LINE_UNIT / (1.68 + 4.20))]
+# The pass gate in front of rx_ck has no gain, so it is given no noise.
+STROBE_PATHS = {
+    "even": RECEIVER_STAGES + LINE_STAGES + [
+        ("divider", "delayed",       "xdivider.n1", True,  "divider", 1.0),
+        ("divider", "xdivider.n1",   "xdivider.n2", False, None,      0.0),
+        ("divider", "xdivider.n2",   "rx_ck",       True,  "divider", DIVIDER_UNIT / (3.0 + 6.0))],
+    "odd": RECEIVER_STAGES + LINE_STAGES + [
+        ("divider", "delayed",       "xdivider.n1", True,  "divider", 1.0),
+        ("divider", "xdivider.n1",   "xdivider.n3", True,  "divider", 1.0),
+        ("divider", "xdivider.n3",   "rx_ck_b",     True,  "divider", DIVIDER_UNIT / (3.0 + 6.0))],
+}
+STROBE_BLOCKS = ("strobe", "delay", "divider")
+JITTER_NOISE  = "dec 10 1e6 1e11"
+JITTER_SLOPE  = 1e-12          # half span of the slope estimate at a crossing
+JITTER_STEP   = 10e-12         # largest time step of the edge run
+TRIP_MATCH    = 10e-3          # largest input-output difference of a biased inverter
+TRIP_STEPS    = 2              # secant steps after the first two points
+
+
+def edge_slope(t, v, at, half=JITTER_SLOPE):
+    """|dv/dt| at the instant at, from the linear trace half each side."""
+    t, v = waves._trace(t, v)
+    if not (t[0] <= at - half and at + half <= t[-1]):
+        raise ValueError(f"the slope at {at:.4g} s needs the trace around it")
+    before, after = np.interp([at - half, at + half], t, v)
+    return abs(after - before) / (2 * half)
+
+
+def stage_jitter(freq, density, window, slope):
+    """Crossing-time sigma of one stage (s).
+
+    The stage turns its input's noise into timing while it switches, so the
+    input-referred density is taken through a window of the stage's own delay
+    (sinc^2 power response, as window_sigma) and divided by the input slope at
+    the crossing.
+    """
+    if not (np.isfinite(slope) and slope > 0):
+        raise ValueError(f"the input slope {slope!r} must be positive")
+    return window_sigma(freq, density, window) / slope
+
+
+def stage_edges(t, nodes, stages, levels, start, rising):
+    """(delay, input slope) of each stage along a path, from the pad edge after start.
+
+    nodes maps node names to traces and levels maps them to crossing levels.
+    Each output must cross in the expected direction after its input did.
+    """
+    name = stages[0][1]
+    edge = "rise" if rising else "fall"
+    found = waves.crossings(t, nodes[name], levels[name], edge)
+    found = found[found > start]
+    if not len(found):
+        raise ValueError(f"{name} has no {edge} crossing after {start:.4g} s")
+    at = found[0]
+    rows = []
+    for _, source, target, inverts, _, _ in stages:
+        if source != name:
+            raise ValueError(f"the path breaks between {name} and {source}")
+        slope = edge_slope(t, nodes[source], at)
+        if inverts:
+            rising = not rising
+        edge = "rise" if rising else "fall"
+        later = waves.crossings(t, nodes[target], levels[target], edge)
+        later = later[later > at]
+        if not len(later):
+            raise ValueError(f"{target} has no {edge} crossing after {source}'s at {at:.4g} s")
+        rows.append((later[0] - at, slope))
+        name, at = target, later[0]
+    return rows
+
+
+def _code_sources(code, vdd):
+    return [f"vc{k} c{k} 0 {_level(bit, vdd)}" for k, bit in enumerate(_bits(code, 6))]
+
+
+def strobe_noise(corner, vref_code, delay_code):
+    """Input-referred noise densities of the strobe path's measured stages.
+
+    The receiver's pair is biased with the pad at the mid tap, and the input
+    inverters of rx_delay and rx_divider at their own trip points. Returns
+    the frequencies, the densities by stage ("pair", "line", "divider"), and
+    the mid tap and the balanced pair's output level.
+    """
+    vdd = corner.vdd
+    vtt = vdd / 2
+    lines = _head(corner, "strobe path input noise")
+    lines += [f"vdd vdd 0 {vdd}", f"vgate gate 0 {vdd}", f"vreset reset 0 {vdd}"]
+    lines += [f"vv{k} v{k} 0 {_level(bit, vdd)}" for k, bit in enumerate(_bits(vref_code, 5))]
+    lines += _code_sources(delay_code, vdd)
+    lines += ["xvref vref vref_mid v0 v1 v2 v3 v4 vdd 0 rx_vref",
+              f"vpad pad 0 dc {vtt:.4g} ac 1", "xstrobe pad vref_mid gate strobe vdd 0 rx_strobe",
+              f"vline lin 0 dc {vtt:.4g} ac 1", "xline lin lout c0 c1 c2 c3 c4 c5 vdd 0 rx_delay",
+              f"vdiv din 0 dc {vtt:.4g} ac 1",
+              "xdiv din reset dck dckb d500i d500q d250i d250q vdd 0 rx_divider"]
+    # The inverters' trip points come from secant steps on output minus input,
+    # which is near linear there. A DC sweep of the line cost ten times as much.
+    lines += [".control", *CONTROL,
+              "op", "let mid = v(vref_mid)", 'set mid = "$&mid"', "alter vpad dc=$mid"]
+    inverters = (("line", "vline", "v(xline.n0) - v(lin)"), ("divider", "vdiv", "v(xdiv.n1) - v(din)"))
+    for stage, _, _ in inverters:
+        lines += [f'set {stage}_x0 = "{0.5 * vdd:.4g}"', f'set {stage}_x1 = "{0.5 * vdd - 0.02:.4g}"']
+    for k in range(TRIP_STEPS + 2):
+        lines += [f"alter {source} dc=${stage}_x{k}" for stage, source, _ in inverters] + ["op"]
+        for stage, _, difference in inverters:
+            lines += [f"let {stage}_f = {difference}", f'set {stage}_f{k} = "$&{stage}_f"']
+            if k:
+                lines += [f"let {stage}_x = ${stage}_x{k} - ${stage}_f{k} * (${stage}_x{k} - (${stage}_x{k - 1}))"
+                          f" / (${stage}_f{k} - (${stage}_f{k - 1}))",
+                          f'set {stage}_x{k + 1} = "$&{stage}_x"']
+    lines += [f"alter {source} dc=${stage}_x{TRIP_STEPS + 2}" for stage, source, _ in inverters]
+    lines += ["op",
+              "let pad = v(pad)", "let amp = v(xstrobe.amp)", "let lin = v(lin)", "let lout = v(xline.n0)",
+              "let din = v(din)", "let dout = v(xdiv.n1)",
+              'echo "jitter_pair 0 $&pad $&amp"', 'echo "jitter_line 0 $&lin $&lout"',
+              'echo "jitter_divider 0 $&din $&dout"']
+    for stage, output, source in (("pair", "xstrobe.amp", "vpad"), ("line", "xline.n0", "vline"),
+                                  ("divider", "xdiv.n1", "vdiv")):
+        lines += [f"noise v({output}) {source} {JITTER_NOISE}", "setplot previous",
+                  f"wrdata jitter_{stage}.txt inoise_spectrum", "destroy all"]
+    lines += [".endc"]
+    out = corner.run("jitter_noise", lines)
+
+    pair = _echoes(out, "jitter_pair", 1, 2, "jitter_noise")[0]
+    for stage in ("line", "divider"):
+        into, outof = _echoes(out, f"jitter_{stage}", 1, 2, "jitter_noise")[0]
+        if abs(outof - into) > TRIP_MATCH:
+            raise SimulationError(f"jitter_noise: the {stage} input inverter sits {outof - into:+.3g} V "
+                                  "off its trip point")
+    try:
+        tables = {stage: waves._table(corner.folder / f"jitter_{stage}.txt", "frequency", ["inoise_spectrum"], 1)
+                  for stage in ("pair", "line", "divider")}
+    except ValueError as error:
+        raise SimulationError(f"jitter_noise: {error}") from None
+    freq = tables["pair"][:, 0]
+    if any(not np.array_equal(table[:, 0], freq) for table in tables.values()):
+        raise SimulationError("jitter_noise: the noise runs differ in frequency")
+    return freq, {stage: table[:, 1] for stage, table in tables.items()}, pair[0], pair[1]
+
+
+def strobe_jitter(corner, vref_code, delay_code, dqs, settle):
+    """Gaussian sigma (s) of each slicer clock's edge from the strobe path's noise.
+
+    dqs holds (times, volts) of the far-pad DQS that drives the pad, with a
+    rising and then a falling crossing of VTT, and the run goes on for settle
+    after its last point. The even slicer follows the rising edge and the odd
+    slicer the falling one. The stages' variances add.
+    Returns {"even": {block: sigma, ..., "total": sigma}, "odd": {...}} and
+    the rows of every stage.
+    """
+    vdd = corner.vdd
+    vtt = vdd / 2
+    freq, densities, mid, amp = strobe_noise(corner, vref_code, delay_code)
+
+    times, volts = (np.asarray(values, dtype=float) for values in dqs)
+    rises = waves.crossings(times, volts, vtt, "rise")
+    if not len(rises):
+        raise SimulationError("strobe_edges: the DQS wave never rises through VTT")
+    stop = times[-1] + settle
+    dqs_wave = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, volts)) + ")"
+    names = sorted({node for path in STROBE_PATHS.values() for stage in path for node in stage[1:3]})
+    probes = [f"v({name})" for name in names]
+    lines = _head(corner, "strobe path edges at the trained delay code")
+    lines += _strobe_bench(corner, vref_code)
+    # The pad is forced to the model's DQS, which already holds the pad loads.
+    # src carries the same wave, so rsrc carries no current.
+    lines += [f"vsrc src 0 {dqs_wave}", f"vforce pad 0 {dqs_wave}"] + _code_sources(delay_code, vdd)
+    lines += [".control", *CONTROL, TRAN_OPTIONS, "save " + " ".join(probes),
+              f"tran 5p {stop:.4g} 0 {JITTER_STEP:.3g}",
+              "wrdata strobe_edges.txt " + " ".join(probes), "rusage all", ".endc"]
+    corner.run("strobe_edges", lines)
+
+    try:
+        data = read_tran(corner.folder / "strobe_edges.txt", probes)
+        nodes = {name: data[f"v({name})"] for name in names}
+        levels = {name: vdd / 2 for name in names}
+        levels["pad"], levels["xstrobe.amp"] = mid, amp
+        result, rows = {}, []
+        for slicer, rising in (("even", True), ("odd", False)):
+            stages = STROBE_PATHS[slicer]
+            edges = stage_edges(data["t"], nodes, stages, levels, rises[0] - STROBE_EDGE, rising)
+            variance = dict.fromkeys(STROBE_BLOCKS, 0.0)
+            for (block, source, target, _, measured, ratio), (delay, slope) in zip(stages, edges):
+                sigma = 0.0 if measured is None else stage_jitter(freq, densities[measured] * np.sqrt(ratio),
+                                                                  delay, slope)
+                variance[block] += sigma ** 2
+                rows.append((slicer, block, source, target, delay, slope, sigma))
+            result[slicer] = {block: float(np.sqrt(value)) for block, value in variance.items()}
+            result[slicer]["total"] = float(np.sqrt(sum(variance.values())))
+    except ValueError as error:
+        raise SimulationError(f"strobe_edges: {error}") from None
+    return result, rows
 
 
 # ------------------------------------------------------------------------------

@@ -63,21 +63,39 @@ module dq_prbs (
   logic [3:0]  seeded_next  [8];
   logic [1:0]  mismatch     [8];
   logic [4:0]  mismatch_count;
+  logic [15:0] mismatch_seen;
+  logic        count_seen;
   logic [3:0]  seed_length;
 
   assign seed_length = long_pattern ? 4'd15 : 4'd7;
 
   always_comb begin
-    mismatch_count = '0;
     for (int j = 0; j < 8; j++) begin
       history_next[j] = history[j];
       seeded_next[j]  = seeded[j];
       for (int half = 0; half < 2; half++) begin
         mismatch[j][half] = (seeded_next[j] >= seed_length) &&
                             (rx_pair[8*half + j] != predict(history_next[j][14:13], history_next[j][6:5], long_pattern));
-        mismatch_count  = mismatch_count + {4'd0, mismatch[j][half]};
         history_next[j] = {history_next[j][13:0], rx_pair[8*half + j]};
         if (seeded_next[j] != 4'd15) seeded_next[j] = seeded_next[j] + 4'd1;
+      end
+    end
+  end
+
+  always_comb begin
+    mismatch_count = '0;
+    for (int k = 0; k < 16; k++) mismatch_count = mismatch_count + {4'd0, mismatch_seen[k]};
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mismatch_seen <= '0;
+      count_seen    <= 1'b0;
+    end else begin
+      count_seen <= rx_valid && check && !restart;
+      for (int j = 0; j < 8; j++) begin
+        mismatch_seen[2*j]   <= mismatch[j][0];
+        mismatch_seen[2*j+1] <= mismatch[j][1];
       end
     end
   end
@@ -107,8 +125,8 @@ module dq_prbs (
             if (rx_pair[j] || rx_pair[8+j]) ones[j] <= 1'b1;
           end
         end
-        if (check) bit_errors <= mismatch_count;
       end
+      if (count_seen) bit_errors <= mismatch_count;
     end
   end
 

@@ -40,11 +40,16 @@ module dq_rx_fifo #(
   // Write side
   // ---------------------------------------------------------------------------
 
-  logic [Bits:0] rptr_seen;
-  logic          full;
+  logic full;
 
-  assign rptr_seen = from_gray(rgray_sync);
-  assign full      = ((wptr - rptr_seen) == (Bits+1)'(Depth));
+  // write is high on every other wclk edge, so full is taken from the Gray
+  // pointers on the edges between writes and holds through a write. That
+  // keeps the pointer compare off the write enable of every entry, and the
+  // read pointer it sees only lags, which overstates the level.
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n)      full <= 1'b0;
+    else if (!write) full <= (wptr_gray == {~rgray_sync[Bits:Bits-1], rgray_sync[Bits-2:0]});
+  end
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin

@@ -154,6 +154,28 @@ module dq_train (
   assign aligned_valid = raw_valid && raw_count != '0;
   assign aligned_index = raw_count - 1'b1;
 
+  // The alignment word is matched at every offset and registered with the
+  // word's valid and index, so the sequencer decides a clock later but
+  // without the barrel shift in its path.
+  logic [15:0] match_seen;
+  logic        seen_valid;
+  logic [15:0] seen_index;
+  logic        seen_match;
+
+  assign seen_match = match_seen[offset];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      match_seen <= '0;
+      seen_valid <= 1'b0;
+      seen_index <= '0;
+    end else begin
+      for (int k = 0; k < 16; k++) match_seen[k] <= raw_both[k +: 16] == AlignWord;
+      seen_valid <= aligned_valid;
+      seen_index <= aligned_index;
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       raw_last  <= '0;
@@ -219,7 +241,9 @@ module dq_train (
   // The peer marks a data slot one clock after it sends it, which this slice
   // registers, so the mark of a request on clock t arrives on clock t + 8.
   assign mark_ready = (mark_in != mark_out);
-  assign data_word  = aligned_valid && aligned_index >= frame_start;
+  // raw_count > frame_start is aligned_index >= frame_start without the
+  // decrement, which the slow corner cannot afford ahead of rx_word.
+  assign data_word  = raw_valid && raw_count > frame_start;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -254,13 +278,31 @@ module dq_train (
   logic [6:0]   row_length_next;
   logic [5:0]   row_low_next, row_high_next;
 
+  // The runs and codes hold still through a point, so their compares are
+  // registered while it settles, to keep them off the path from the checkers.
+  logic         beats_row, beats_best, row_beats_best, start_below;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      beats_row      <= 1'b0;
+      beats_best     <= 1'b0;
+      row_beats_best <= 1'b0;
+      start_below    <= 1'b0;
+    end else begin
+      beats_row      <= run_length + 1'b1 > row_length;
+      beats_best     <= run_length + 1'b1 > best_length;
+      row_beats_best <= row_length > best_length;
+      start_below    <= run_length != '0 && run_start < delay_code;
+    end
+  end
+
   always_comb begin
     point_pass   = prbs_pass && words == 5'(PointCheck);
     point_start  = (run_length == '0) ? delay_code : run_start;
     point_length = point_pass ? run_length + 1'b1 : '0;
-    point_low    = (point_start < delay_code) ? point_start : delay_code;
-    point_high   = (point_start < delay_code) ? delay_code : point_start;
-    point_longer = point_pass && point_length > row_length;
+    point_low    = start_below ? point_start : delay_code;
+    point_high   = start_below ? delay_code : point_start;
+    point_longer = point_pass && beats_row;
 
     row_length_next = point_longer ? point_length : row_length;
     row_low_next    = point_longer ? point_low    : row_low;
@@ -417,7 +459,9 @@ module dq_train (
                     cal_probe    <= 3'd0;
                     term_code    <= 6'd0;
                   end else begin
-                    term_code <= 6'((cal_flip_sum + 8'(cal_kept) + 8'd2) >> 1);
+                    // both flips at 64 would wrap to code 0
+                    term_code <= (cal_flip_sum + 8'(cal_kept) + 8'd2 > 8'd127)
+                               ? 6'd63 : 6'((cal_flip_sum + 8'(cal_kept) + 8'd2) >> 1);
                     cal_swap     <= 1'b0;
                     state        <= SearchOpen;
                     phase_clocks <= '0;
@@ -479,7 +523,7 @@ module dq_train (
               if (!row_end) begin
                 delay_code <= rising ? delay_code + 1'b1 : delay_code - 1'b1;
               end else begin
-                if (row_length_next > best_length) begin
+                if (point_longer ? beats_best : row_beats_best) begin
                   best_length <= row_length_next;
                   best_low    <= row_low_next;
                   best_high   <= row_high_next;
@@ -538,13 +582,13 @@ module dq_train (
             align_timeout <= 1'b1;
             finished      <= 1'b1;
             state         <= AlignClose;
-          end else if (aligned_valid && aligned_index >= 16'(AlignSkip)) begin
+          end else if (seen_valid && seen_index >= 16'(AlignSkip)) begin
             tries    <= tries + 1'b1;
-            try_good <= try_good && aligned == AlignWord;
+            try_good <= try_good && seen_match;
             if (tries == 3'd3) begin
               tries    <= '0;
               try_good <= 1'b1;
-              if (try_good && aligned == AlignWord) begin
+              if (try_good && seen_match) begin
                 state <= AlignClose;
               end else if (offset == 4'd15) begin
                 align_timeout <= 1'b1;
@@ -575,20 +619,20 @@ module dq_train (
             align_timeout <= 1'b1;
             finished      <= 1'b1;
             state         <= FrameClose;
-          end else if (aligned_valid) begin
+          end else if (seen_valid) begin
             if (!try_good) begin
-              if (aligned == AlignWord) begin
-                frame_start <= aligned_index;
+              if (seen_match) begin
+                frame_start <= seen_index;
                 try_good    <= 1'b1;
                 tries       <= 3'd1;
-              end else if (aligned_index == 16'(FrameLimit)) begin
+              end else if (seen_index == 16'(FrameLimit)) begin
                 align_timeout <= 1'b1;
                 finished      <= 1'b1;
                 state         <= FrameClose;
               end
             end else begin
               tries <= tries + 1'b1;
-              if (aligned != AlignWord) begin
+              if (!seen_match) begin
                 align_timeout <= 1'b1;
                 finished      <= 1'b1;
                 state         <= FrameClose;

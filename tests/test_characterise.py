@@ -283,6 +283,67 @@ def test_noise_bias_picks_highest_held_level():
 
 
 # ------------------------------------------------------------------------------
+# Strobe path jitter
+# ------------------------------------------------------------------------------
+
+def test_stage_jitter_of_white_noise():
+    freq = np.logspace(6, 13, 2000)
+    density = np.full(freq.shape, 10e-9)
+    # 10 nV/sqrt(Hz) over 50 ps is 1 mV, and at 5 V/ns that is 0.2 ps
+    assert ch.stage_jitter(freq, density, 50e-12, 5e9) == pytest.approx(0.2e-12, rel=0.03)
+    assert ch.stage_jitter(freq, density, 50e-12, 10e9) == pytest.approx(0.1e-12, rel=0.03)
+    assert ch.stage_jitter(freq, 2 * density, 50e-12, 5e9) == pytest.approx(0.4e-12, rel=0.03)
+    for slope in (0.0, -5e9, np.nan):
+        with pytest.raises(ValueError):
+            ch.stage_jitter(freq, density, 50e-12, slope)
+
+
+def edge(t, at, slope, low=0.0, high=1.8):
+    return np.clip((low + high) / 2 + slope * (t - at), low, high)
+
+
+def test_edge_slope():
+    t = np.arange(0, 1e-9, 1e-12)
+    assert ch.edge_slope(t, edge(t, 0.5e-9, 20e9), 0.5e-9) == pytest.approx(20e9, rel=1e-6)
+    assert ch.edge_slope(t, edge(t, 0.5e-9, -20e9), 0.5e-9) == pytest.approx(20e9, rel=1e-6)
+    with pytest.raises(ValueError):
+        ch.edge_slope(t, edge(t, 0.5e-9, 20e9), 1e-9)
+
+
+STAGES = [("strobe", "pad", "a", True, "line", 1.0), ("delay", "a", "b", False, "line", 1.0)]
+
+
+def test_stage_edges_along_a_path():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    nodes = {"pad": edge(t, 0.4e-9, 3e9, 0.55, 1.25), "a": edge(t, 0.45e-9, -30e9), "b": edge(t, 0.48e-9, -40e9)}
+    levels = {"pad": 0.9, "a": 0.9, "b": 0.9}
+    rows = ch.stage_edges(t, nodes, STAGES, levels, 0.2e-9, True)
+    assert [delay for delay, _ in rows] == pytest.approx([50e-12, 30e-12], abs=0.1e-12)
+    assert [slope for _, slope in rows] == pytest.approx([3e9, 30e9], rel=1e-6)
+
+
+def test_stage_edges_wrong_direction_or_broken_path():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    levels = {"pad": 0.9, "a": 0.9, "b": 0.9, "c": 0.9}
+    nodes = {"pad": edge(t, 0.4e-9, 3e9, 0.55, 1.25), "a": edge(t, 0.45e-9, 30e9), "b": edge(t, 0.48e-9, 40e9),
+             "c": edge(t, 0.5e-9, 40e9)}
+    with pytest.raises(ValueError):
+        ch.stage_edges(t, nodes, STAGES, levels, 0.2e-9, True)
+    with pytest.raises(ValueError):
+        ch.stage_edges(t, nodes, [STAGES[0], ("delay", "b", "c", False, "line", 1.0)], levels, 0.2e-9, False)
+    with pytest.raises(ValueError):
+        ch.stage_edges(t, nodes, STAGES, levels, 1.0e-9, True)
+
+
+def test_strobe_paths_are_chains():
+    for stages in ch.STROBE_PATHS.values():
+        assert stages[0][1] == "pad"
+        assert all(before[2] == after[1] for before, after in zip(stages, stages[1:]))
+        assert {stage[0] for stage in stages} == set(ch.STROBE_BLOCKS)
+    assert ch.STROBE_PATHS["even"][-1][2] == "rx_ck" and ch.STROBE_PATHS["odd"][-1][2] == "rx_ck_b"
+
+
+# ------------------------------------------------------------------------------
 # Strobe path
 # ------------------------------------------------------------------------------
 

@@ -29,93 +29,47 @@ eight strobe streams and takes the eight received streams on rx_ck250.
 
 ## 2 Results
 
-The summing driver is drawn (`layout/tx_driver.tcl`) and every bench that
-holds it simulates its extracted netlist; every other block is simulated from
-its schematic, and each figure below is labelled as extracted, schematic or
-model. Unless a row says otherwise a figure comes from `signoff run` as CI runs
-it (`bash .ci/run` on a clean clone). The lane bench (`benches/lane.py`) first
-trains both slices' logic on the real-number model at its corner, then runs
-the transistor lane at the codes the logic found. The following table gives
-the lane's figures (extracted driver, schematic elsewhere).
+Every figure below comes from run CI-9, `bash .ci/run` with CI=true and an
+empty HOME on a clean clone of revision 8191db6 (2026-12-20, 23.6 minutes on 8
+cores, 152.6 CPU minutes). The summing driver is drawn (`layout/tx_driver.tcl`)
+and every bench that holds it simulates its extracted netlist. Every other
+block is simulated from its schematic. The lane bench first trains both
+slices' logic on the real-number model at its corner, then runs the transistor
+lane at the codes that the logic found. The following table gives the main
+figures, each labelled as the datasheet labels it.
 
-| Figure                                   | tt        | ss        | ss_cold   | ff        | Limit          |
-|------------------------------------------|-----------|-----------|-----------|-----------|----------------|
-| PRBS7 errors at the slicers (127 bits)   | 0         | 0         | 0         | 0         | 0              |
-| Errors on the eight demux streams        | 0         | 0         | 0         | 0         | 0              |
-| Eye height at the receiver pad           | 717 mV    | 593 mV    | 635 mV    | 808 mV    | 100 mV at ss   |
-| Eye width at the receiver pad            | 0.92 UI   | 0.93 UI   | 0.92 UI   | 0.89 UI   | 0.40 UI at ss  |
-| Model against transistors, eye height    | 1.1 %     | 7.1 %     | 3.8 %     | 1.0 %     | 20 %           |
-| Trained codes: termination, Vref, delay  | 28, 14, 17 | 56, 15, 44 | 42, 13, 15 | 9, 14, 48 | model       |
-| Termination at VTT, trained code         | 49.86 ohm | 48.80 ohm | 49.86 ohm | 50.26 ohm | 45 to 55 ohm   |
-| Return loss to 2 GHz, trained code       | 17.3 dB   | 17.4 dB   | 17.2 dB   | 17.4 dB   | 15 dB          |
-| Pad capacitance, whole receiver pad      | 439 fF    | 439 fF    | 444 fF    | 434 fF    | 450 fF at tt (plan) |
-| Extracted driver on the pad              | 123 fF    | 129 fF    | 128 fF    | 117 fF    | 140 fF         |
-| Energy, data bit (VDD and VTT)           | 18.3 pJ   | 16.1 pJ   | 16.1 pJ   | 20.7 pJ   | 40 pJ at tt    |
-| Energy, strobe (own supplies)            | 16.8 pJ   | 14.8 pJ   | 14.6 pJ   | 19.5 pJ   | reported       |
-| Lane bench, CPU seconds (transient)      | 780 (627) | 632 (463) | 685 (519) | 893 (718) | 810 (600) at tt |
+| Figure                                 | tt        | ss        | ss_cold   | ff        | Limit                | Source                      |
+|----------------------------------------|-----------|-----------|-----------|-----------|----------------------|-----------------------------|
+| PRBS7 errors at the slicers (127 bits) | 0         | 0         | 0         | 0         | 0                    | schematic, extracted driver |
+| Errors on the eight demux streams      | 0         | 0         | 0         | 0         | 0                    | schematic, extracted driver |
+| Eye height at the receiver pad         | 717 mV    | 593 mV    | 635 mV    | 808 mV    | 100 mV at ss         | schematic, extracted driver |
+| Eye width at the receiver pad          | 0.92 UI   | 0.93 UI   | 0.92 UI   | 0.89 UI   | 0.40 UI at ss        | schematic, extracted driver |
+| Model against transistors, eye height  | 1.1 %     | 7.1 %     | 3.8 %     | 1.0 %     | 20 %                 | model, schematic            |
+| Termination at VTT, trained code       | 49.86 ohm | 48.80 ohm | 49.86 ohm | 50.26 ohm | 45 to 55 ohm         | schematic, extracted driver |
+| Return loss to 2 GHz, trained code     | 17.3 dB   | 17.4 dB   | 17.2 dB   | 17.4 dB   | 15 dB                | schematic, extracted driver |
+| High-impedance driver on the pad       | 123 fF    | 129 fF    | 128 fF    | 117 fF    | 140 fF               | extracted                   |
+| Energy, data bit (VDD and VTT)         | 18.3 pJ   | 16.1 pJ   | 16.1 pJ   | 20.7 pJ   | 40 pJ at tt          | schematic, extracted driver |
+| Energy, strobe (own supplies)          | 16.8 pJ   | 14.8 pJ   | 14.6 pJ   | 19.5 pJ   | reported             | schematic, extracted driver |
+| Training from reset, word clocks       | 44,341    | 44,333    | 44,337    | 44,341    | 100,000              | model                       |
+| Preset gain over main-only             | 35.6 %    | 45.2 %    | 41.6 %    | 29.6 %    | 20 % at ss (stretch) | model                       |
+| Estimated bit error rate               | not built | not built | not built | not built | 1e-12 (stretch)      | model                       |
+| Lane bench, CPU seconds (transient)    | 810 (670) | 622 (473) | 689 (528) | 915 (760) | 810 (600) at tt      | run time                    |
 
-The CPU seconds come from the first of two CI runs of these circuits and
-benches. The second gave 810, 622, 689 and 915 s, so they move with the
-machine's load, and the lane's transient misses its budget at tt in both. The
-two CI runs took 23.5 and 23.6 minutes on 8 cores and 149.4 and 152.6 CPU
-minutes, against an aim of 30 minutes and 110 CPU minutes.
+The drawn driver's own configuration (`signoff/tx_driver.toml`) ended SIGNOFF
+PASS, with no DRC error in Magic or the kit's KLayout deck, an LVS match of 20
+devices and 11 ports, and its planted fault caught by LVS. The slice's
+configuration (`signoff/dq.toml`) ended SIGNOFF OPEN, because the OpenROAD flow
+of the logic is not written yet, so its three locked rows stand open. The
+logic bench passed its 44 cases with 3 calibration time-outs reported, and the
+reset test in Icarus left no output unknown. The lane's transient misses its
+CPU budget at tt, and the whole run misses the aim of 110 CPU minutes.
 
-The driver is ten legs of 320 ohm at VTT, drawn in a row with each PMOS above
-its NMOS and the pad bus on met3. The following table gives its own sign-off
-(extracted), from `signoff run signoff/tx_driver.toml`, which ends SIGNOFF
-PASS.
-
-| Figure                                           | Value                              | Limit            |
-|--------------------------------------------------|------------------------------------|------------------|
-| Size                                             | 39.35 x 12.65 um, 497.8 um2        |                  |
-| DRC, Magic full rules and the kit's KLayout deck | 0 errors                           | 0                |
-| LVS, netgen                                      | 20 devices and 11 ports match      | match            |
-| High-impedance pad capacitance, tt / ss / ss_cold / ff | 123.3 / 129.3 / 128.2 / 117.2 fF | 140 fF      |
-| Planted fault: leg 0's drains off the pad bus    | caught by LVS                      | caught           |
-
-![Layout of tx_driver](doc/plots/layout_tx_driver.png)
-
-The following table gives the model's figures (model), from the model bench
-of the same run.
-
-| Figure                                   | tt        | ss        | ss_cold   | ff        | Limit          |
-|------------------------------------------|-----------|-----------|-----------|-----------|----------------|
-| Training from reset, word clocks         | 44,341    | 44,333    | 44,337    | 44,341    | 100,000        |
-| Eye height at the far pad, preset        | 726 mV    | 635 mV    | 659 mV    | 800 mV    |                |
-| Eye height at the far pad, main-only     | 535 mV    | 437 mV    | 465 mV    | 617 mV    |                |
-| Preset gain over main-only               | 35.6 %    | 45.2 %    | 41.6 %    | 29.6 %    | 20 % at ss (stretch) |
-| Isolated bit against transistors         | 0.97 %    | 1.17 %    | 5.79 %    | 2.20 %    |                |
-| Estimated bit error rate                 | not built | not built | not built | not built | 1e-12 (stretch) |
-
-The eye at tt is `doc/plots/eye_tt.png`, written by the lane bench
-(`make lane`), and the training trace at tt, the pass map of the 2-D search
-with the trained point, is `doc/plots/training_tt.png` (`make model`).
-
-The following table gives the short benches' figures from the same run.
-
-| Figure                                           | Value                              | Limit            |
-|--------------------------------------------------|------------------------------------|------------------|
-| Slicer clock to output at 10 mV, tt / ss / ss_cold / ff | 165 / 219 / 218 / 133 ps    | 250 ps (project) |
-| Slicer offset at tt, 16 mismatch samples         | 20.2 mV (mean and 3 sigma)         | 30 mV            |
-| Capture errors at 10 and 300 mV, every corner    | 0                                  | 0 (project)      |
-| Strobe delay range at ff                         | 1.158 UI                           | 1 UI             |
-| Largest strobe delay step at ss                  | 16.31 ps (mean 14.81 ps)           | 25 ps            |
-| Largest step over 8 mismatch samples at ss       | 19.37 ps                           | 25 ps (project)  |
-| Delay reversals at ss, nominal and 8 samples     | 0                                  | 0                |
-| Termination at the code trained on the model     | 48.80 to 50.26 ohm                 | 45 to 55 ohm (project) |
-| TX mux input margin, ss / ss_cold / ff           | 148 / 138 / 164 ps                 | 100 ps (project) |
-| TX load window sweep, ss and ff                  | 0 errors in 160 bits each          | 0 (project)      |
-| Logic bench (Verilator, model, every corner)     | 0 failures, 3 time-outs reported   | 0, at least 1    |
-| Reset test (Icarus)                              | 0 outputs unknown                  | 0                |
-
-The logic bench runs 44 cases on the committed model parameter sets of the
-four corners (`model/params/`): training from reset, calibration with the ZQ
-resistor missing or far out of range, no passing point, the strobe shifted by
-up to 0.75 UI, all 16 alignment positions, turnaround bursts, PRBS15,
-main-only, slicer offsets of 3 sigma, rx_ck250's phase swept over 8 ns, and a
-silent and a late sender. The datasheet (`doc/datasheet.rst`) gives every
-figure with its run, the design review (`doc/design_review.rst`) the test of
-every finding, and `doc/failures.rst` every design failure met.
+The datasheet gives every row of the specification with its figure at each
+corner and the runs it quotes (section 5, Specification), the figures of each
+bench (sections 7 to 13, Lane to Crossed corners), the energy by block
+(section 14), the plots (section 17) and every open item (section 18). The
+design review keeps the test of every finding, and the design failures every
+failure met.
 
 ## 3 Sign-off
 
@@ -128,12 +82,14 @@ The test command is `make test`: the unit tests of the measurement code, then
 the driver's layout (`make layout`) and `signoff run`, whole, on every
 configuration in `signoff/`: `signoff/dq.toml` (the slice, kind models) and
 `signoff/tx_driver.toml` (the drawn driver, kind analog). CI (`.ci/run`)
-checks that ngspice, Verilator, Icarus, Yosys, Magic, Netgen, KLayout and
-signoff are on the machine, installs the Python
+checks that ngspice, Verilator, Icarus, Yosys, OpenROAD with
+OpenROAD-flow-scripts, Magic, Netgen, KLayout and its Python module, the
+sky130A kit and signoff are on the machine, installs the Python
 packages of `requirements.txt`, runs `make test` and prints the CPU seconds of
-the whole run. Every command bench prints its own CPU seconds (`cpu_s` and its
-parts); the plain ngspice decks print none, so their cost shows only in the
-whole run's figure.
+the whole run. Every bench prints its own CPU seconds (`cpu_s`, and its parts
+where a command bench has several); a plain ngspice deck reads its process's
+CPU time from /proc at its end, because `rusage` gives wall time in this
+ngspice build.
 
 ## 4 Layout of the repository
 
@@ -149,6 +105,7 @@ The following table lists the folders.
 | `tests/`      | Unit tests; `tests/cases/` holds inputs written here              |
 | `signoff/`    | Sign-off configuration, locked limits and open items              |
 | `rtl/`        | Logic of a slice, synthesisable SystemVerilog                     |
+| `flow/`       | Stock OpenROAD flow settings and constraints of the logic         |
 | `model/`      | Real-number model of the lane, its parameter sets and testbench   |
 | `tb/`         | Reset test and self-checking bench of the logic                   |
 | `doc/`        | Datasheet, design review, design failures and plots               |
@@ -165,6 +122,9 @@ the one-corner targets.
 | `make model-params`     | The model's parameter sets of every corner, in `model/params/` |
 | `make logic`            | Reset test and self-checking logic bench                      |
 | `make logic-lint`       | Verilator lint and Yosys synthesis of the logic               |
+| `make flow`             | The logic through the stock OpenROAD flow, slow and fast corners |
+| `make flow-plot`        | Runs the flow and writes `doc/plots/flow_dq_logic.png`        |
+| `make spec-table RUN=label` | Rewrites `doc/spec_rows.rst` from `build/signoff`'s reports |
 | `make strobe`, `slicer`, `slicer_delay` | Strobe delay line, slicer offset and slicer delay benches |
 | `make crossed`          | Short benches at crossed corners, outside CI                  |
 | `make tx_core`, `tx_window`, `rx_capture` | Design-review benches of the transmit core and the capture path |
@@ -177,5 +137,5 @@ the one-corner targets.
 | `make unit`             | Unit tests                                                    |
 | `make test`             | Unit tests, then the whole sign-off run of every configuration |
 
-Further documents are `doc/datasheet.rst`, `doc/design_review.rst` and
-`doc/failures.rst`.
+Further documents, under `doc/`, are the datasheet, the design review and the
+design failures met.
