@@ -115,7 +115,7 @@ tx_predrv   Tapered chains with tx_en gating, one per leg         140
 tx_driver   Ten legs of 320 ohm at VTT (1, 5, 3, 1), drawn        20
 dq_pad      200 fF pad capacitor, two kit ESD diodes              0
 rx_term     Split 50 ohm termination to VDD/2, 6-bit trim         54
-rx_termcal  Quarter-scale replica, StrongARM, input swap          77
+rx_termcal  Quarter-scale replica, StrongARM, input swap          85
 rx_vref     32-tap poly ladder, 0.54 to 1.26 V, fixed mid tap     364
 rx_slicer   Low-threshold StrongARM, equaliser, latch             22
 rx_demux    1:4 latch demux on divider phases                     206
@@ -275,14 +275,14 @@ differs from every rotation of itself, for 4 words, and keeps the first at
 which 4 words in a row match. A second burst then finds the first word after
 the preamble at that position, so that data bursts can be framed.
 
-The following table gives the training at each corner from the logic bench of
-run CI-9 (model, committed parameter sets). The lane bench's own training at
-each corner in CI-9 gave the same codes and clocks.
+The following table gives the training at each corner from the model benches
+of run CI-10 (model). The lane bench's own training at each corner in CI-10
+gave the same codes and clocks.
 
 ======================  ======  ======  =======  ======  =======
 Figure                  tt      ss      ss_cold  ff      Limit
 ======================  ======  ======  =======  ======  =======
-Word clocks to done     44,341  44,333  44,337   44,341  100,000
+Word clocks to done     44,343  44,335  44,339   44,343  100,000
 Termination code        28      56      42       9
 Vref code               14      15      13       14
 Delay code              17      44      15       48
@@ -317,7 +317,17 @@ Label  Command                                               Revision  Date
 =====  ====================================================  ========  ============================================
 CI-9   ``bash .ci/run``, CI=true and an empty HOME, on a     8191db6   2026-12-20, 14:25 to 14:49 UTC (23.6 minutes
        clean clone                                                     on 8 cores, 152.6 CPU minutes)
+CI-10  The same, on the revision of the flow bench, the      13a163c   2026-12-20, 18:31 to 19:09 UTC (37.5 minutes
+       error-rate estimate and the isolated calibration                on 8 cores, 235.6 CPU minutes)
+       comparator
 =====  ====================================================  ========  ============================================
+
+CI-10 ended SIGNOFF PASS for both configurations. Its figures of the lane and
+the model equal CI-9's within a few tenths of a percent (eye height at tt
+717.7 against 717.5 mV, the calibration comparator's two new inverter pairs
+being the one circuit change), and training takes two word clocks more
+(44,343 / 44,335 / 44,339 / 44,343), because the sequencer now decides on
+alignment a clock after each word. Figures marked CI-9 below are that run's.
 
 CI does not run the benches that no row uses (tx_driver, term, termcal, vref
 and strobe_vref), the strobe bench at tt and ss_cold, the slicer's mismatch
@@ -486,11 +496,30 @@ Codes nearest 45 / 55 ohm                    44 / 15
 Thevenin offset from VDD/2                   -0.7 mV
 Static current from VDD, calibrated          9.04 mA (8.1 pJ/bit)
 Pad capacitance, calibrated code / code 0    46.2 / 71.1 fF
-Calibration flip code, swap low / high       30 / 30 (49.18 ohm)
+Calibration flip code, swap low / high       28 / 28 (49.86 ohm)
 ===========================================  =========================
 
-The calibration replica flips two codes above the code nearest 50 ohm at tt,
-and up to six at ss (design failures, section 4.5).
+The termcal bench decides as the logic does, one decision a 176 ns step with
+cal_clk high for 16 ns, and sweeps the code up and down in both swaps. The
+following table gives its flip codes (schematic) from ``signoff sim
+signoff/dq.toml termcal --corner tt,ss,ss_cold,ff``, each the same rising and
+falling, so the comparator shows no hysteresis.
+
+====================================  ======  ======  =======  ======
+Figure                                tt      ss      ss_cold  ff
+====================================  ======  ======  =======  ======
+Flip code, swap low / high            28/28   56/56   41/42    8/8
+Mean code, as the logic rounds        28      56      42       8
+Termination at the mean code (ohm)    49.86   48.80   49.86    50.69
+Code nearest 50 ohm (term bench)      28      51      42       10
+Slowest decision after cal_clk (ns)   0.62    0.79    0.84     0.46
+====================================  ======  ======  =======  ======
+
+At tt and ss_cold calibration lands on the code nearest 50 ohm. At ss it lands
+5 codes above it and at ff 2 below, because the replica is read at 0.75 VDD,
+where it weighs the termination's unequal pull-down and pull-up halves twice
+(design failures, section 4.5). Both lie within the specification's 45 to
+55 ohm.
 
 9.2 Vref
 --------
@@ -653,13 +682,13 @@ writes the parameter sets of the four corners to ``model/params/`` for the
 logic bench.
 
 The following table gives the model's figures (model) from the model benches
-of run CI-9, with the driver's parameters taken from its extracted netlist.
+of run CI-10, with the driver's parameters taken from its extracted netlist.
 The committed parameter sets hold the same values.
 
 =======================================  ========  ========  ========  ========  ==============
 Figure                                   tt        ss        ss_cold   ff        Limit
 =======================================  ========  ========  ========  ========  ==============
-Training from reset, word clocks         44,341    44,333    44,337    44,341    100,000
+Training from reset, word clocks         44,343    44,335    44,339    44,343    100,000
 Codes, termination / Vref / delay        28/14/17  56/15/44  42/13/15  9/14/48
 Eye height at the far pad, preset        726 mV    635 mV    659 mV    800 mV
 Eye height at the far pad, main-only     535 mV    437 mV    465 mV    617 mV
@@ -678,10 +707,10 @@ The slicer noise is referred to the input from a .noise run with the clock
 held at the highest DC level at which the precharge still holds both outputs
 equal, integrated over a window as long as the aperture delay. It is an
 estimate, and a window twice as long gives a sigma smaller by the square root
-of two. The calibration comparator's offset is taken as zero, because the
-comparator made no decisions at a 1 GHz clock and kickback onto its reference
-gave 18 mV of history-dependent hysteresis at 4 ns, and the swapped search
-cancels the offset to first order.
+of two. The calibration comparator is carried without offset or hysteresis,
+because its circuit is symmetric, inverters keep its latch's state off the
+regeneration nodes, and the termcal bench finds the same flip rising and
+falling in each swap at every corner (section 9.1).
 
 12. Logic bench
 ===============
@@ -768,21 +797,25 @@ no predriver. The rx_capture figure covers both slicers and both demuxes at
 10 mV overdrive together with the divider, which the lane counts with the
 strobe. The ladder's 111.4 uA gives the 0.10 pJ/bit at 1.8 V and 2 Gb/s.
 
-The lane will print its energy by supply from the next CI run. The following
-table holds those cells until then.
+The lane prints its energy by supply, which the following table gives.
 
-======================  ==================  ============
-Supply                  Lane figure         tt
-======================  ==================  ============
-Writer's VDD            energy_vdd_a_pj     next CI run
-Writer's VTT            energy_vtt_a_pj     next CI run
-Reader's VDD            energy_vdd_b_pj     next CI run
-Reader's VTT            energy_vtt_b_pj     next CI run
-======================  ==================  ============
+======================  ==================  ============  ============  ============  ============
+Supply                  Lane figure         tt            ss            ss_cold       ff
+======================  ==================  ============  ============  ============  ============
+Writer's VDD            energy_vdd_a_pj     6.55 pJ       5.50 pJ       5.35 pJ       7.73 pJ
+Writer's VTT            energy_vtt_a_pj     0.00 pJ       0.00 pJ       0.00 pJ       0.00 pJ
+Reader's VDD            energy_vdd_b_pj     11.80 pJ      10.63 pJ      10.74 pJ      13.03 pJ
+Reader's VTT            energy_vtt_b_pj     -0.01 pJ      -0.01 pJ      -0.01 pJ      -0.01 pJ
+Writer's VDDS           energy_vdds_a_pj    7.41 pJ       6.20 pJ       6.00 pJ       8.86 pJ
+Reader's VDDS           energy_vdds_b_pj    9.42 pJ       8.55 pJ       8.56 pJ       10.63 pJ
+======================  ==================  ============  ============  ============  ============
 
-Both slices' VTT supplies together delivered -0.007 pJ/bit at tt in run CI-9
-(``energy_vtt_pj``), so nearly all of the data bit's energy comes from the two
-VDD supplies.
+The figures are per bit over the 127 bits (schematic, extracted driver, run
+CI-10). The writer's VDD carries its whole transmitter, clock buffers,
+predrivers and driver current included, and the reader's VDD its termination,
+whose split legs draw 8.1 pJ/bit of it at tt, with the slicers, demuxes, Vref
+ladder and idle calibration. The VTT supplies deliver almost nothing, because
+the termination is split to VDD and VSS.
 
 15. Logic implementation
 ========================
@@ -808,19 +841,19 @@ bench of run CI-10.
 =====================================  ==================
 Figure                                 Value
 =====================================  ==================
-Routing DRC violations                 CI10_ROUTE
-Antenna violations                     CI10_ANT
-Flow's KLayout DRC items               CI10_KDRC
-Worst setup slack, slow / fast         CI10_SETUP
-Worst hold slack, slow / fast          CI10_HOLD
-Cells (well taps included)             CI10_CELLS
-Cell area                              CI10_AREA
-Utilisation                            CI10_UTIL
-Flow bench, wall / CPU                 CI10_TIME
+Routing DRC violations                 0
+Antenna violations                     0
+Flow's KLayout DRC items               0
+Worst setup slack, slow / fast         +0.151 / +1.280 ns
+Worst hold slack, slow / fast          +0.264 / +0.190 ns
+Cells (well taps included)             5,204
+Cell area                              46,537 um2
+Utilisation                            47.1 %
+Flow bench, wall / CPU                 927 s / 1,373 s
 =====================================  ==================
 
-The streams reach the port 0.49 ns (fast, earliest) to 1.84 ns (slow,
-latest) after ck250, within the window. The first routed logic missed setup
+The stream outputs are held to that window by the setup and hold rows with
+the rest of the block. The first routed logic missed setup
 by 2.17 ns at the slow corner, and four paths were pipelined to meet it (the
 design failures, section 9). The flow's KLayout deck checks only its back-end
 and off-grid rules, and the routed block has no LVS, because the flow's own
@@ -870,17 +903,21 @@ CI-10.
 Figure                             tt          ss          ss_cold     ff
 =================================  ==========  ==========  ==========  ==========
 log10 BER, worse slicer (floored)  -40         -40         -40         -40
-Slicer input noise sigma           CI10_NOISE
-Strobe path jitter sigma           CI10_JITTER
-of which rx_strobe                 CI10_JSTROBE
-of which rx_delay                  CI10_JDELAY
-of which rx_divider                CI10_JDIV
-Sampling phase in the UI           CI10_PHASE
-Bathtub width at 1e-12             CI10_WIDTH
+Slicer input noise sigma           5.08 mV     3.85 mV     4.58 mV     2.66 mV
+Strobe path jitter sigma           0.450 ps    0.798 ps    0.494 ps    0.404 ps
+of which rx_strobe                 0.412 ps    0.725 ps    0.422 ps    0.359 ps
+of which rx_delay                  0.176 ps    0.326 ps    0.249 ps    0.182 ps
+of which rx_divider                0.047 ps    0.069 ps    0.068 ps    0.039 ps
+Sampling phase in the UI           0.39 UI     0.38 UI     0.37 UI     0.22 UI
+Bathtub width at 1e-12             0.84 UI     0.86 UI     0.83 UI     0.87 UI
 =================================  ==========  ==========  ==========  ==========
 
-The stretch row ``ber`` (at most -12) is met at every corner. The estimate
-holds only for the noise and jitter stated here. The 127 bits of each
+Both slicers sit at the floor at every corner. The jitter, phase and width
+in the table are the odd slicer's, the worse of the two before the floor at
+every corner. At ff training places the sample 0.22 UI into the bit window,
+left of the bathtub's centre near 0.43 UI, and the estimate is still at the
+floor there. The stretch row ``ber`` (at most -12) is met at every corner. The
+estimate holds only for the noise and jitter stated here. The 127 bits of each
 transistor lane prove no low error rate.
 
 .. image:: plots/bathtub_ss.png
@@ -921,61 +958,73 @@ plots/flow_dq_logic.png        Routed logic (routed)                            
 18. Open items
 ==============
 
-Every row not yet met and every part not yet built stands in the list of open
-items (``signoff/pending``), which CI prints. No release is cut while one
-stands. The list holds the following items.
+Every part not yet built and every figure of the plan not met stands in the
+list of open items (``signoff/pending``), which CI prints. No locked row is
+open: both configurations ended SIGNOFF PASS in run CI-10. The list holds the
+following items.
 
-Parts not yet built:
+Parts not yet built and checks not yet made:
 
-- ``flow``. The OpenROAD flow script of the logic is not written yet.
-- ``ber_estimate``. The model bench prints no estimated bit error rate yet.
-  The statistical eye and a jitter sized from .noise runs of the strobe path
-  are not built.
-- ``driver_contacts``. The driver's extraction is capacitance only, so the
-  contact resistance of its legs is not simulated. At the kit's Magic values
-  (585 ohm a licon on p+, 185 ohm on n+) it adds about 38 ohm to a 320 ohm
-  pull-up and 35 ohm to a pull-down. No other block's contacts are simulated
+- ``driver_contacts``. The driver's extraction is capacitance only, so its
+  legs' contact resistance is not simulated. At the kit's Magic values (585
+  ohm a licon on p+, 185 ohm on n+) it adds about 38 ohm to a 320 ohm pull-up
+  and 35 ohm to a pull-down, and no other block's contacts are simulated
   either.
 - ``model_alignment``. The model's word alignment after the divider's release
   is not compared with the transistor divider and demux. Training finds every
   one of the 16 positions, so the lane does not depend on it.
+- ``model_strobe_swing``. The model's strobe delays (strobe_path_ps) are
+  characterised with DQS at +-0.35 V about VTT at the far pad, while the
+  lane's least far-pad DQS peak is +0.30 V at ss_cold. The lane at the trained
+  codes is error-free at every corner, but the model's strobe timing is not
+  taken at the smallest swing.
 
 Figures of the plan not met:
 
 - ``driver_pad_cap``. The extracted high-impedance driver puts 123.3 fF on the
-  pad at tt against the plan's 90 fF, while the specification's 140 fF is met.
-  Legs of 320 ohm at VTT need that width, and legs of 240 ohm gave 164 fF.
+  pad at tt against the plan's 90 fF (the specification's 140 fF is met). Legs
+  of 320 ohm at VTT need that width, and legs of 240 ohm gave 164 fF.
 - ``delay_uniformity``. The largest delay step is 1.10 times the mean at ss
-  (16.31 against 14.81 ps) and 1.14 times at ff (10.44 against 9.19 ps),
-  against the plan's 1.1, because bit 0 is a single unit of one polarity.
-- ``termcal_replica``. The calibration replica balances away from the code
-  nearest 50 ohm (code 56 against 51 at ss, 48.8 ohm after calibration). The
-  cause was not found.
+  (16.31 against 14.81 ps) and 1.14 at ff (10.44 against 9.19 ps) against the
+  plan's 1.1, because bit 0 is a single unit of one polarity.
+- ``termcal_replica``. The calibration replica balances 5 codes above the code
+  nearest 50 ohm at ss (code 56 against 51, 48.80 ohm) and 2 below at ff (8
+  against 10, 50.69 ohm) in the termcal bench, against the plan's code nearest
+  50 ohm. At tt and ss_cold it lands on it. The replica is an exact four-fold
+  copy of rx_term, but it is read at 0.75 VDD, where it weighs the
+  termination's unequal pull-down and pull-up halves twice (0.95 % at ss), and
+  no single code read at one bias can remove that. Separate pull-up and
+  pull-down codes calibrated at VTT would, at the cost of a second code
+  register and replica.
 - ``term_trim_spare``. With ss transistors and low passives at 1.71 V and 0 C
-  the code nearest 50 ohm is 6, which leaves six codes below it against the
-  plan's eight (term bench, crossed corner).
+  the code nearest 50 ohm is 6, leaving six codes below it against the plan's
+  eight (term bench, crossed corner).
 - ``vref_settle_cold``. With two slicers clocked the Vref output sits 14.8 mV
   below tap 16 at ss_cold, so one step never settles to half a step within the
   plan's 32 ns (vref bench).
-- ``vref_kickback``. Two slicers move the Vref output by 2.36 mV at tt,
-  2.73 mV at ff and 2.09 to 2.48 mV at the crossed corners, against the plan's
-  2 mV.
+- ``vref_kickback``. Two slicers move the Vref output by 2.36 mV at tt, 2.73
+  mV at ff and 2.09 to 2.48 mV at the crossed corners against the plan's 2 mV.
+  A larger output capacitor (3.7 pF in place of 2.6 pF) cut it only to 2.19 mV
+  at tt and 2.56 mV at ff and stretched the one-step settling at tt from 12.2
+  to 19.2 ns (vref bench, tt and ff), so the kick is not set by that capacitor
+  alone. The capacitor was kept.
+- ``strobe_dcd``. The strobe bench's duty-cycle distortion, receiver and delay
+  line together, is 33.5 ps at ss in runs CI-9 and CI-10 and up to 57.3 ps over its
+  mismatch samples, against the plan's 25 ps for rx_strobe alone, which no
+  bench measures on its own. It moves the odd slicer's sample against the even
+  one's, and the lane's eye and error figures include it.
 - ``model_latency``. The model's far pad crosses VTT 61 to 71 ps after the
   transistors' in the pulse runs, because tx_latency_ps ends at the near pad's
   crossing. DQ and DQS move together, so codes and eye are not affected.
-- ``lane_cpu``. The lane bench cost 780 and 810 CPU s at tt in two CI runs of
-  the drawn driver (transient 627 and 670 s), 859 s (687 s) under
-  ``signoff sim``, and 875 to 1,002 s in earlier CI runs, against the plan's
-  810 s and 600 s. Run CI-9 is the second of those two runs.
-- ``ci_cpu``. Two CI runs of the drawn driver took 23.5 and 23.6 minutes on 8
-  cores, within the plan's 30 minutes, and 149.4 and 152.6 CPU minutes against
-  its 110. Earlier runs took 26 to 31 minutes and 165 to 196 CPU minutes.
-  The four lanes cost 2,990 and 3,036 s, the logic bench 524 and 618 s and the
-  model benches about 640 s, with the strobe and slicer mismatch runs and three
-  faults of the slice (349 and 293 s wall).
-
-Locked rows not met:
-
-- ``dq:spec:flow_violations``, ``dq:spec:setup_slack`` and
-  ``dq:spec:hold_slack``. The OpenROAD flow script of the logic is not written
-  yet, so these rows are not run.
+- ``lane_cpu``. The lane bench cost 1,066 CPU s at tt in run CI-10 (transient
+  874 s), with the flow bench running beside it, and 780 and 810 CPU s
+  (transient 627 and 670 s) in the two CI runs before it, against the plan's
+  810 s and 600 s. The transient of about 200 UI on 4,000 transistors takes
+  that long even with shared model cards and KLU.
+- ``ci_cpu``. Run CI-10 took 37.5 minutes on 8 cores and 235.6 CPU minutes
+  against the plan's 30 minutes and 110 CPU minutes (CI-9: 23.6 minutes, 152.6
+  CPU minutes). The four lanes cost 3,950 s, rx_capture 1,402 s, the flow
+  bench 1,373 s, the model benches 985 s, the logic bench 792 s, with the
+  strobe and slicer mismatch runs and three faults of the slice (475 s wall).
+  Per-bench CPU rose about 30 % over CI-9 with the flow running beside the
+  lanes. On a 2-core machine the run is estimated at 90 to 120 minutes.

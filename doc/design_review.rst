@@ -15,7 +15,9 @@ run 324 unit tests passed, the slice's sign-off was open only on the three
 rows of the logic's OpenROAD flow, which had no bench yet, and the driver's
 sign-off passed. CI does not run the benches that no row uses (tx_driver,
 term, termcal, vref and strobe_vref), so their figures come from their make
-targets and name them.
+targets and name them. Figures marked CI-10 come from the same command on
+revision 13a163c, which added the flow bench and the error-rate estimate and
+ended SIGNOFF PASS for both configurations.
 
 1. First review
 ===============
@@ -251,7 +253,13 @@ by reading. S5 to S8 were found by simulation.
        row, and the scan of the chosen delay column steps from code 31 to 0
        one code at a time. ``make vref`` runs the ladder bench outside CI.
        The model holds Vref ideal, so the logic bench cannot see the ladder
-       settle (section 5.2).
+       settle (section 5.2). After the column scan Vref jumps from code 0 to
+       the chosen code, at most 0.72 V. By reading the sequencer, the
+       alignment burst's head of four words, its preamble word and the four
+       words skipped before the first try put at least nine word clocks
+       (72 ns, four and a half time constants of the ladder) between that
+       jump and the first compared word, which leaves at most about 8 mV,
+       against eye heights of at least 593 mV (CI-9).
 
 3. Review of the first lane and of the logic and model
 ======================================================

@@ -29,47 +29,54 @@ eight strobe streams and takes the eight received streams on rx_ck250.
 
 ## 2 Results
 
-Every figure below comes from run CI-9, `bash .ci/run` with CI=true and an
-empty HOME on a clean clone of revision 8191db6 (2026-12-20, 23.6 minutes on 8
-cores, 152.6 CPU minutes). The summing driver is drawn (`layout/tx_driver.tcl`)
-and every bench that holds it simulates its extracted netlist. Every other
-block is simulated from its schematic. The lane bench first trains both
-slices' logic on the real-number model at its corner, then runs the transistor
-lane at the codes that the logic found. The following table gives the main
-figures, each labelled as the datasheet labels it.
+Every figure below comes from run CI-10, `bash .ci/run` with CI=true and an
+empty HOME on a clean clone of revision 13a163c (2026-12-20, 37.5 minutes on 8
+cores, 235.6 CPU minutes), which ended SIGNOFF PASS for both configurations.
+The summing driver is drawn (`layout/tx_driver.tcl`) and every bench that
+holds it simulates its extracted netlist. Every other block is simulated from
+its schematic. The lane bench first trains both slices' logic on the
+real-number model at its corner, then runs the transistor lane at the codes
+that the logic found. The following table gives the main figures, each
+labelled as the datasheet labels it.
 
 | Figure                                 | tt        | ss        | ss_cold   | ff        | Limit                | Source                      |
 |----------------------------------------|-----------|-----------|-----------|-----------|----------------------|-----------------------------|
 | PRBS7 errors at the slicers (127 bits) | 0         | 0         | 0         | 0         | 0                    | schematic, extracted driver |
 | Errors on the eight demux streams      | 0         | 0         | 0         | 0         | 0                    | schematic, extracted driver |
-| Eye height at the receiver pad         | 717 mV    | 593 mV    | 635 mV    | 808 mV    | 100 mV at ss         | schematic, extracted driver |
-| Eye width at the receiver pad          | 0.92 UI   | 0.93 UI   | 0.92 UI   | 0.89 UI   | 0.40 UI at ss        | schematic, extracted driver |
-| Model against transistors, eye height  | 1.1 %     | 7.1 %     | 3.8 %     | 1.0 %     | 20 %                 | model, schematic            |
+| Eye height at the receiver pad         | 718 mV    | 593 mV    | 635 mV    | 808 mV    | 100 mV at ss         | schematic, extracted driver |
+| Eye width at the receiver pad          | 0.91 UI   | 0.93 UI   | 0.92 UI   | 0.90 UI   | 0.40 UI at ss        | schematic, extracted driver |
+| Model against transistors, eye height  | 1.1 %     | 7.1 %     | 3.8 %     | 1.1 %     | 20 %                 | model, schematic            |
 | Termination at VTT, trained code       | 49.86 ohm | 48.80 ohm | 49.86 ohm | 50.26 ohm | 45 to 55 ohm         | schematic, extracted driver |
 | Return loss to 2 GHz, trained code     | 17.3 dB   | 17.4 dB   | 17.2 dB   | 17.4 dB   | 15 dB                | schematic, extracted driver |
 | High-impedance driver on the pad       | 123 fF    | 129 fF    | 128 fF    | 117 fF    | 140 fF               | extracted                   |
 | Energy, data bit (VDD and VTT)         | 18.3 pJ   | 16.1 pJ   | 16.1 pJ   | 20.7 pJ   | 40 pJ at tt          | schematic, extracted driver |
 | Energy, strobe (own supplies)          | 16.8 pJ   | 14.8 pJ   | 14.6 pJ   | 19.5 pJ   | reported             | schematic, extracted driver |
-| Training from reset, word clocks       | 44,341    | 44,333    | 44,337    | 44,341    | 100,000              | model                       |
+| Training from reset, word clocks       | 44,343    | 44,335    | 44,339    | 44,343    | 100,000              | model                       |
 | Preset gain over main-only             | 35.6 %    | 45.2 %    | 41.6 %    | 29.6 %    | 20 % at ss (stretch) | model                       |
-| Estimated bit error rate               | not built | not built | not built | not built | 1e-12 (stretch)      | model                       |
-| Lane bench, CPU seconds (transient)    | 810 (670) | 622 (473) | 689 (528) | 915 (760) | 810 (600) at tt      | run time                    |
+| Estimated BER, log10 (floored at -40)  | -40       | -40       | -40       | -40       | -12 (stretch)        | model estimate              |
+| Strobe path jitter sigma in the estimate | 0.45 ps | 0.80 ps   | 0.49 ps   | 0.40 ps   | stated               | model, .noise runs          |
+| Lane bench, CPU seconds (transient)    | 1,066 (874) | 818 (624) | 894 (695) | 1,172 (978) | 810 (600) at tt | run time                    |
 
-The drawn driver's own configuration (`signoff/tx_driver.toml`) ended SIGNOFF
-PASS, with no DRC error in Magic or the kit's KLayout deck, an LVS match of 20
-devices and 11 ports, and its planted fault caught by LVS. The slice's
-configuration (`signoff/dq.toml`) ended SIGNOFF OPEN, because the OpenROAD flow
-of the logic is not written yet, so its three locked rows stand open. The
-logic bench passed its 44 cases with 3 calibration time-outs reported, and the
-reset test in Icarus left no output unknown. The lane's transient misses its
-CPU budget at tt, and the whole run misses the aim of 110 CPU minutes.
+The routed logic (stock OpenROAD flow on sky130hd, slow corner ss 1.60 V
+-40 C and fast corner ff 1.95 V -40 C, 5 % derate) has 0 routing, antenna and
+flow DRC violations, a worst setup slack of +0.151 ns and a worst hold slack
+of +0.190 ns, with 5,204 cells on 46,537 um2 (routed). The drawn driver's own
+configuration (`signoff/tx_driver.toml`) passed with no DRC error in Magic or
+the kit's KLayout deck, an LVS match of 20 devices and 11 ports, and its
+planted fault caught by LVS. The logic bench passed its 44 cases with 3
+calibration time-outs reported, and the reset test in Icarus left no output
+unknown. The lane's transient and the whole run miss the plan's CPU budgets
+(open items `lane_cpu` and `ci_cpu`).
+
+![Routed logic](doc/plots/flow_dq_logic.png)
 
 The datasheet gives every row of the specification with its figure at each
 corner and the runs it quotes (section 5, Specification), the figures of each
 bench (sections 7 to 13, Lane to Crossed corners), the energy by block
-(section 14), the plots (section 17) and every open item (section 18). The
-design review keeps the test of every finding, and the design failures every
-failure met.
+(section 14), the routed logic (section 15), the error-rate estimate with its
+noise and jitter (section 16), the plots (section 17) and every open item
+(section 18). The design review keeps the test of every finding, and the
+design failures every failure met.
 
 ## 3 Sign-off
 
