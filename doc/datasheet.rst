@@ -928,20 +928,22 @@ transistor lane prove no low error rate.
 The following table lists the plots of this datasheet and what writes them.
 The training trace stands in section 4.
 
-=============================  =====================================================  ==============================
+=============================  =====================================================  ========================================
 File                           Content                                                Written by
-=============================  =====================================================  ==============================
+=============================  =====================================================  ========================================
 plots/channel_loss.png         Channel loss, ladder against physical model            ``make channel``
-plots/eye_tt.png               Eye at the receiver pad, tt (schematic, extracted      ``make lane``
+plots/eye_tt.png               Eye at the receiver pad, tt (schematic, extracted      lane bench at tt, run CI-10
                                driver)
-plots/eye_ss.png               Eye at the receiver pad, ss (schematic, extracted      ``make lane CORNER=ss``, not
-                               driver)                                                yet run
-plots/bathtub_ss.png           Bathtub at ss (model)                                  error-rate estimate, not yet
-                                                                                      written
-plots/training_tt.png          Pass map of the 2-D search, tt (model)                 ``make model``
+plots/eye_ss.png               Eye at the receiver pad, ss (schematic, extracted      lane bench at ss, run CI-10
+                               driver)
+plots/bathtub_ss.png           Bathtub at ss (model estimate)                         model bench at ss, run CI-10
+plots/training_tt.png          Pass map of the 2-D search, tt (model)                 model bench at tt, run CI-10
 plots/layout_tx_driver.png     Layout of tx_driver                                    ``make layout-plot``
-plots/flow_dq_logic.png        Routed logic (routed)                                  flow bench, not yet written
-=============================  =====================================================  ==============================
+plots/flow_dq_logic.png        Routed logic, metal 1 to 5 (routed)                    flow bench (``make flow-plot``)
+=============================  =====================================================  ========================================
+
+The plots marked CI-10 were copied from that run's folders. ``make lane``,
+``make model`` (with ``CORNER=``) and ``make flow-plot`` write the same files.
 
 .. image:: plots/channel_loss.png
 

@@ -186,8 +186,9 @@ cost of a second code register and a second replica, so it is not fixed.
 A passive ladder of 111 uA with 2.6 pF on its output has a time constant near
 16 ns, so after a jump from code 31 to code 0 the output is still 77.7 mV off
 after 32 ns (limit 11.7 mV); one step settles in 12.4 ns (``signoff sim signoff/dq.toml vref``,
-tt). The 2-D search must scan Vref in serpentine order, so every change is
-one step; the logic is not built yet, so this stays open.
+tt). The 2-D search scans Vref in serpentine order, so every change during
+the search is one step. The jump to the chosen code before alignment leaves at
+least nine word clocks before the first compared word (design review, S8).
 
 4.7 Name clash shorted the Vref ladder
 --------------------------------------
