@@ -31,7 +31,8 @@ MID_BIT_PS = 1000 + 5000 + 1000 + 250
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model_case")
-    command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", "tb_model_case",
+    # Unoptimised C++ builds a third faster, and these runs are short.
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-CFLAGS", "-O0", "--top-module", "tb_model_case",
                "-Mdir", str(folder / "obj")] + [str(path) for path in SOURCES]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
