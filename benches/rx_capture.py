@@ -17,17 +17,23 @@ from dqsim import prbs, spice, stim, waves    # noqa: E402
 # Bench settings
 # ------------------------------------------------------------------------------
 
-PERIOD      = 1e-9          # ckin and rx_ck
-WORD        = 4e-9          # ck250i
-UI          = 0.5e-9
-FIRST_EDGE  = 4e-9          # first ckin ramp starts here, reset is released before it
-RX_CK_DELAY = 150e-12       # ckin to rx_ck at tt, used to centre the data eye
-READ_AFTER  = 0.95e-9       # slicer output read just before its next decision
-PREAMBLE    = 16
-COMPARED    = 127
-TRAILER     = 40
-STEP        = 10e-12        # print step, also the largest time step
-OVERDRIVES  = [10, 300]     # mV about vref
+PERIOD       = 1e-9          # ckin and rx_ck
+WORD         = 4e-9          # ck250i
+UI           = 0.5e-9
+FIRST_EDGE   = 4e-9          # first ckin ramp starts here, reset is released before it
+RX_CK_DELAY  = 150e-12       # ckin to rx_ck at tt, used to centre the data eye
+READ_AFTER   = 0.95e-9       # slicer output read just before its next decision
+PREAMBLE     = 16
+RECORD       = 127           # one PRBS7 period at each overdrive
+TRAILER      = 16
+FLUSH        = 2e-9          # after the last bit, so its word is read
+STEP         = 10e-12        # print step
+
+# A largest step of 20 ps or more moved the slicer's clock to q by 2 to 8 ps,
+# although every decision stayed the same, so the step is held at 15 ps.
+LARGEST_STEP = 15e-12
+ENERGY_SPAN  = 64e-9         # whole words from the first decision of a record
+OVERDRIVES   = [10, 300]     # mV about vref, sent in this order in one run
 
 NAMES    = ["rx_ck", "rx_ck_b", "ck250i", "q_even", "q_odd", "e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"]
 OUTPUTS  = ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"]
@@ -37,24 +43,60 @@ SimulationError = spice.SimulationError
 
 
 # ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def swings(overdrives):
+    """Overdrive in volts of every bit sent: preamble, one record each, trailer."""
+    volts = [mv / 1000 for mv in overdrives]
+    return [volts[0]] * PREAMBLE + [v for v in volts for _ in range(RECORD)] + [volts[-1]] * TRAILER
+
+
+def pwl_levels(levels, t0, period, edge=stim.EDGE):
+    """Level k holds from t0 + k*period, its ramp starting at that instant."""
+    levels = list(levels)
+    if not levels:
+        raise ValueError("no levels")
+    if edge <= 0 or edge >= period:
+        raise ValueError("the edge must be shorter than a bit")
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            start = t0 + k * period
+            points += [(start, levels[k - 1]), (start + edge, levels[k])]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def centre():
+    """Middle of the first bit's eye at the pad, where rx_ck samples it."""
+    return FIRST_EDGE + 50e-12 + RX_CK_DELAY
+
+
+def record_start(index):
+    """Half a bit before the first decision of record index."""
+    return centre() + (PREAMBLE + index * RECORD) * UI - UI / 2
+
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(corner, bits, overdrive_mv, waves_name):
+def deck(corner, bits, waves_name):
     vdd = corner.vdd
     vtt = vdd / 2
-    swing = overdrive_mv / 1000
-    centre = FIRST_EDGE + 50e-12 + RX_CK_DELAY
-    data = stim.pwl_bits(bits, centre - UI / 2 - 50e-12, UI, vtt - swing, vtt + swing)
-    cycles = int(len(bits) * UI / PERIOD) + 12
+    levels = [vtt + swing if bit else vtt - swing for bit, swing in zip(bits, swings(OVERDRIVES))]
+    data = pwl_levels(levels, centre() - UI / 2 - 50e-12, UI)
+    stop = FIRST_EDGE + len(bits) * UI + FLUSH
+    cycles = int((stop - FIRST_EDGE) / PERIOD) + 1
     clock = stim.pwl_clock(FIRST_EDGE, PERIOD, cycles, 0, vdd)
-    stop = FIRST_EDGE + cycles * PERIOD
     probes = " ".join(f"v({name})" for name in NAMES)
+    energy = [f"meas tran idd_{mv}mv avg i(vdd) from={record_start(k):.6g} to={record_start(k) + ENERGY_SPAN:.6g}"
+              for k, mv in enumerate(OVERDRIVES)]
 
-    head = corner.head(f"rx_capture at {overdrive_mv} mV overdrive")
+    head = corner.head("rx_capture at " + " and ".join(f"{mv} mV" for mv in OVERDRIVES) + " overdrive")
     return head[:1] + [
         "* " + "=" * 78,
-        f"* rx_capture_{overdrive_mv}mv.sp   Slicers, demuxes and divider capture",
+        "* rx_capture.sp   Slicers, demuxes and divider capture",
         "* " + "=" * 78,
         "",
     ] + head[1:] + [
@@ -89,8 +131,13 @@ def deck(corner, bits, overdrive_mv, waves_name):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {STEP:.3g} {stop:.4g}",
-        f"meas tran idd avg i(vdd) from={FIRST_EDGE + 8e-9:.4g} to={stop - 2e-9:.4g}",
+        "",
+        "* KLU may settle an idle latch to another state at time zero than the",
+        "* default solver. The reset and the preamble set every latch before the",
+        "* first record is judged.",
+        "option klu bypass=1",
+        f"tran {STEP:.3g} {stop:.6g} 0 {LARGEST_STEP:.3g}",
+        *energy,
         f"linearize {probes}",
         f"wrdata {waves_name} {probes}",
         ".endc",
@@ -101,11 +148,11 @@ def deck(corner, bits, overdrive_mv, waves_name):
 # Measurements
 # ------------------------------------------------------------------------------
 
-def supply_current(log):
-    """Average supply current printed by the idd measure."""
-    found = re.findall(r"(?m)^idd\s*=\s*(\S+)", log)
+def supply_current(log, name):
+    """Average supply current printed by the named measure."""
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
     if len(found) != 1:
-        raise SimulationError("the idd measure is missing from the log")
+        raise SimulationError(f"the {name} measure is missing from the log")
     return float(found[0])
 
 
@@ -115,25 +162,45 @@ def changes(t, v, level):
 
 
 def decisions(t, wave, half):
-    """Slicer bits in time order, each read just before the next edge of its own clock."""
+    """Slicer decisions as (clock edge, bit) in time order, each read just before its clock's next edge."""
     found = []
     for clock, output in SLICERS:
         edges = [edge for edge in waves.crossings(t, wave[clock], half, "rise") if edge + READ_AFTER < t[-1]]
         found += zip(edges, waves.bits(t, wave[output], [edge + READ_AFTER for edge in edges], half))
     if not found:
         raise ValueError("the slicer clocks never rose")
-    return [bit for _, bit in sorted(found)]
+    return sorted(found)
 
 
-def demux_errors(sent, t, wave, edges, half):
-    """Errors of the demux words read at the given edges, interleaved either way round."""
+def record_errors(sent, got, count):
+    """Errors of each record of count bits in sent, at the one lag with fewest errors in all.
+
+    Returns the errors of every record, their sum and the lag.
+    """
+    if len(sent) % count:
+        raise ValueError(f"{len(sent)} bits sent are no whole number of {count}-bit records")
+    total, lag, _ = prbs.align(sent, got, range(len(got)))
+    errors = [sum(a != b for a, b in zip(sent[k:k + count], got[lag + k:lag + k + count]))
+              for k in range(0, len(sent), count)]
+    return errors, total, lag
+
+
+def demux_errors(sent, t, wave, edges, half, count):
+    """Errors of each record in the demux words read at the given edges, and the edges of its words.
+
+    Both interleaves of the even and odd streams are tried and the one with fewer
+    errors in all is kept.
+    """
     columns = {name: waves.bits(t, wave[name], edges, half) for name in OUTPUTS}
     best = None
     for first, second in (("o", "e"), ("e", "o")):
         serial = [columns[f"{side}{j}"][k] for k in range(len(edges)) for j in range(4) for side in (first, second)]
-        errors = prbs.align(sent, serial, range(len(serial)))[0]
-        best = errors if best is None else min(best, errors)
-    return best
+        found = record_errors(sent, serial, count)
+        if best is None or found[1] < best[1]:
+            best = found
+    errors, _, lag = best
+    words = [list(edges[(lag + k) // 8:(lag + k + count - 1) // 8 + 1]) for k in range(0, len(sent), count)]
+    return errors, words
 
 
 def window(changes, edges):
@@ -150,11 +217,15 @@ def window(changes, edges):
     return setup, hold
 
 
-def output_window(t, wave, edges, half, start):
-    """Least setup and hold of s0..s3 of both demuxes about the given edges."""
+def output_window(t, wave, edges, half):
+    """Least setup and hold of s0..s3 of both demuxes about the given edges.
+
+    Changes more than one word before the first edge or after the last are left out.
+    """
+    first, last = min(edges) - WORD, max(edges) + WORD
     setups, holds = [], []
     for name in OUTPUTS:
-        setup, hold = window([x for x in changes(t, wave[name], half) if x > start - WORD], edges)
+        setup, hold = window([x for x in changes(t, wave[name], half) if first < x < last], edges)
         if setup is not None:
             setups.append(setup)
         if hold is not None:
@@ -164,14 +235,14 @@ def output_window(t, wave, edges, half, start):
     return min(setups), min(holds)
 
 
-def clock_to_q(t, wave, half, start):
-    """Slowest slicer output change after start, from the last rising edge of its clock."""
+def clock_to_q(t, wave, half, first, last):
+    """Slowest slicer output change after a rising edge of its clock between first and last."""
     delays = []
     for clock, output in SLICERS:
         edges = waves.crossings(t, wave[clock], half, "rise")
         for change in changes(t, wave[output], half):
             before = edges[edges < change]
-            if len(before) and change > start:
+            if len(before) and first <= before[-1] <= last:
                 delays.append(change - before[-1])
     if not delays:
         raise ValueError("no slicer output changed after its clock")
@@ -182,16 +253,17 @@ def clock_to_q(t, wave, half, start):
 # One run
 # ------------------------------------------------------------------------------
 
-def run(corner, overdrive_mv):
-    bits = prbs.prbs7(PREAMBLE + COMPARED + TRAILER)
-    sent = bits[PREAMBLE:PREAMBLE + COMPARED]
-    name = f"rx_capture_{overdrive_mv}mv"
+def run(corner):
+    records = len(OVERDRIVES)
+    bits = prbs.prbs7(PREAMBLE + records * RECORD + TRAILER)
+    sent = bits[PREAMBLE:PREAMBLE + records * RECORD]
+    name = "rx_capture"
     path = corner.folder / f"{name}.txt"
 
     # Remove the dump before and after the run, to avoid reading a stale one and keeping waveforms.
     path.unlink(missing_ok=True)
-    log = corner.run(name, deck(corner, bits, overdrive_mv, path.name))
-    current = supply_current(log)
+    log = corner.run(name, deck(corner, bits, path.name))
+    currents = [supply_current(log, f"idd_{mv}mv") for mv in OVERDRIVES]
     data = waves.read_wrdata(path, [f"v({net})" for net in NAMES])
     path.unlink()
 
@@ -200,31 +272,34 @@ def run(corner, overdrive_mv):
     half = corner.vdd / 2
     start = FIRST_EDGE + 6e-9
 
-    slicer_bits = decisions(t, wave, half)
-    slicer_errors = prbs.align(sent, slicer_bits, range(len(slicer_bits)))[0]
+    slicer = decisions(t, wave, half)
+    slicer_errors, _, lag = record_errors(sent, [bit for _, bit in slicer], RECORD)
     words = [edge for edge in waves.crossings(t, wave["ck250i"], half, "rise") if edge > start]
-    setup, hold = output_window(t, wave, words, half, start)
+    capture_errors, record_words = demux_errors(sent, t, wave, words, half, RECORD)
 
-    return {
-        f"capture_errors_{overdrive_mv}mv": demux_errors(sent, t, wave, words, half),
-        f"slicer_errors_{overdrive_mv}mv": slicer_errors,
-        f"clk_to_q_{overdrive_mv}mv_ps": clock_to_q(t, wave, half, start) * 1e12,
-        f"s_setup_{overdrive_mv}mv_ps": setup * 1e12,
-        f"s_hold_{overdrive_mv}mv_ps": hold * 1e12,
-        f"energy_{overdrive_mv}mv_pj": -current * corner.vdd * UI * 1e12,
-    }
+    figures = {}
+    for k, mv in enumerate(OVERDRIVES):
+        edges = [edge for edge, _ in slicer[lag + k * RECORD:lag + (k + 1) * RECORD]]
+        setup, hold = output_window(t, wave, record_words[k], half)
+        figures.update({
+            f"capture_errors_{mv}mv": capture_errors[k],
+            f"slicer_errors_{mv}mv":  slicer_errors[k],
+            f"clk_to_q_{mv}mv_ps":    clock_to_q(t, wave, half, edges[0], edges[-1]) * 1e12,
+            f"s_setup_{mv}mv_ps":     setup * 1e12,
+            f"s_hold_{mv}mv_ps":      hold * 1e12,
+            f"energy_{mv}mv_pj":      -currents[k] * corner.vdd * UI * 1e12,
+        })
+    figures["cpu_spice_s"] = corner.cpu[name]
+    return figures
 
 
 def main():
     try:
-        corner = spice.Corner()
-        figures = {}
-        for overdrive in OVERDRIVES:
-            figures.update(run(corner, overdrive))
+        figures = run(spice.Corner())
     except (SimulationError, ValueError, OSError) as error:
         print(f"rx_capture: {error}", file=sys.stderr)
         return 1
-    figures["bits"] = COMPARED
+    figures["bits"] = RECORD
     times = os.times()
     figures["cpu_s"] = times.user + times.system + times.children_user + times.children_system
     for name, value in figures.items():

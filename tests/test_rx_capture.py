@@ -2,6 +2,7 @@
 # test_rx_capture.py   Tests of the receive capture bench measurements
 # ==============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -14,12 +15,13 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 import rx_capture    # noqa: E402
 from logic_waves import steps, toggles    # noqa: E402
-from dqsim import prbs    # noqa: E402
+from dqsim import prbs, waves    # noqa: E402
 
 VDD  = 1.8
 HALF = VDD / 2
 NS   = 1e-9
 PS   = 1e-12
+
 
 def clocks(t, count):
     """rx_ck rising at 1 ns and every 1 ns after, rx_ck_b its complement."""
@@ -28,23 +30,127 @@ def clocks(t, count):
     return {"rx_ck": toggles(t, 0, rises + falls), "rx_ck_b": toggles(t, 1, rises + falls)}, rises, falls
 
 
+def points(text):
+    """Time and value arrays of a pwl(...) source text, held to 1 us."""
+    match = re.fullmatch(r"pwl\(([^()]*)\)", text)
+    assert match, text
+    numbers = np.array([float(word) for word in match.group(1).split()])
+    return np.append(numbers[0::2], 1e-6), np.append(numbers[1::2], numbers[-1])
+
+
+class Corner:
+    vdd = VDD
+    name = "tt"
+
+    def head(self, title):
+        return [f"* {title} at tt", '.include "header.spice"', '.include "cells.spice"']
+
+
+# ------------------------------------------------------------------------------
+# Stimulus and deck
+# ------------------------------------------------------------------------------
+
+def test_swings_follow_the_records_in_order():
+    volts = rx_capture.swings([10, 300])
+    preamble, record, trailer = rx_capture.PREAMBLE, rx_capture.RECORD, rx_capture.TRAILER
+    assert len(volts) == preamble + 2 * record + trailer
+    assert volts[:preamble + record] == pytest.approx([0.010] * (preamble + record))
+    assert volts[preamble + record:] == pytest.approx([0.300] * (record + trailer))
+    assert rx_capture.swings([300, 10])[preamble] == pytest.approx(0.300)
+
+
+def test_levels_hold_at_mid_bit():
+    levels = [0.89, 0.91, 0.91, 0.6, 1.2, 1.2, 0.6]
+    t, v = points(rx_capture.pwl_levels(levels, 1 * NS, 500 * PS))
+    middle = 1 * NS + (np.arange(len(levels)) + 0.5) * 500 * PS
+    assert waves.sample(t, v, middle) == pytest.approx(levels)
+
+    # ramps only where the level changes, each 100 ps long
+    assert len(t) == 1 + 2 * 4 + 1
+    assert t[2] - t[1] == pytest.approx(100 * PS)
+
+
+@pytest.mark.parametrize("levels, edge", [([], 100 * PS), ([0.9, 1.0], 0.0), ([0.9, 1.0], 600 * PS)])
+def test_levels_reject_an_empty_record_or_a_bad_edge(levels, edge):
+    with pytest.raises(ValueError):
+        rx_capture.pwl_levels(levels, 1 * NS, 500 * PS, edge)
+
+
+def test_deck_sends_each_overdrive_in_its_record():
+    bits = prbs.prbs7(rx_capture.PREAMBLE + 2 * rx_capture.RECORD + rx_capture.TRAILER)
+    lines = rx_capture.deck(Corner(), bits, "waves.txt")
+    source = next(line for line in lines if line.startswith("vdata"))
+    t, v = points(source.split(None, 3)[3])
+
+    # pad level at the middle of every bit, where rx_ck samples it
+    middle = rx_capture.centre() + np.arange(len(bits)) * rx_capture.UI
+    swing = np.array(rx_capture.swings(rx_capture.OVERDRIVES))
+    expected = HALF + np.where(np.array(bits) == 1, swing, -swing)
+    assert waves.sample(t, v, middle) == pytest.approx(expected, abs=1e-6)
+
+    first = rx_capture.PREAMBLE
+    assert abs(waves.sample(t, v, [middle[first]])[0] - HALF) == pytest.approx(0.010)
+    assert abs(waves.sample(t, v, [middle[first + rx_capture.RECORD]])[0] - HALF) == pytest.approx(0.300)
+
+
+def test_deck_measures_each_record_over_whole_words():
+    bits = prbs.prbs7(rx_capture.PREAMBLE + 2 * rx_capture.RECORD + rx_capture.TRAILER)
+    text = "\n".join(rx_capture.deck(Corner(), bits, "waves.txt"))
+    windows = re.findall(r"meas tran idd_(\d+)mv avg i\(vdd\) from=(\S+) to=(\S+)", text)
+    assert [int(mv) for mv, _, _ in windows] == rx_capture.OVERDRIVES
+    for k, (_, begin, end) in enumerate(windows):
+        assert float(begin) == pytest.approx(rx_capture.record_start(k), abs=1 * PS)
+        assert float(end) - float(begin) == pytest.approx(16 * rx_capture.WORD, abs=1 * PS)
+    assert rx_capture.record_start(1) - rx_capture.record_start(0) == pytest.approx(127 * 500 * PS)
+
+    # the second record's window ends before the stop
+    stop = float(re.search(r"(?m)^tran \S+ (\S+)", text).group(1))
+    assert float(windows[-1][2]) < stop
+
+
 # ------------------------------------------------------------------------------
 # Supply current
 # ------------------------------------------------------------------------------
 
-def test_supply_current_from_the_measure_line():
-    log = "Initial Transient Solution\n\nidd                 =  -6.355070e-04 from=  1.200000e-08 to=  1.050010e-07\n"
-    assert rx_capture.supply_current(log) == pytest.approx(-6.35507e-4)
+def test_supply_current_from_the_named_measure():
+    log = ("Initial Transient Solution\n\n"
+           "idd_10mv            =  -6.355070e-04 from=  1.195000e-08 to=  7.595000e-08\n"
+           "idd_300mv           =  -5.734144e-04 from=  7.545000e-08 to=  1.394500e-07\n")
+    assert rx_capture.supply_current(log, "idd_10mv") == pytest.approx(-6.35507e-4)
+    assert rx_capture.supply_current(log, "idd_300mv") == pytest.approx(-5.734144e-4)
 
 
 @pytest.mark.parametrize("log, error", [
     ("No. of Data Rows : 1000\n", rx_capture.SimulationError),
-    ("idd = -1e-3\nidd = -2e-3\n", rx_capture.SimulationError),
-    ("idd = failed\n", ValueError),
+    ("idd_300mv = -1e-3\n", rx_capture.SimulationError),
+    ("idd_10mv = -1e-3\nidd_10mv = -2e-3\n", rx_capture.SimulationError),
+    ("idd_10mv = failed\n", ValueError),
 ])
 def test_supply_current_rejects_a_missing_or_garbled_measure(log, error):
     with pytest.raises(error):
-        rx_capture.supply_current(log)
+        rx_capture.supply_current(log, "idd_10mv")
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("wrong", [3, 30])
+def test_record_errors_fall_in_the_record_of_the_bit(wrong):
+    sent = prbs.prbs7(40)
+    got = [1, 0, 1] + list(sent) + [0, 0]
+    got[3 + wrong] ^= 1
+    errors, total, lag = rx_capture.record_errors(sent, got, 20)
+    assert lag == 3 and total == 1
+    assert errors == ([1, 0] if wrong < 20 else [0, 1])
+
+
+def test_record_errors_need_whole_records_and_enough_bits():
+    sent = prbs.prbs7(40)
+    with pytest.raises(ValueError):
+        rx_capture.record_errors(sent, sent + [0], 15)
+    with pytest.raises(ValueError):
+        rx_capture.record_errors(sent, sent[:39], 20)
 
 
 # ------------------------------------------------------------------------------
@@ -57,9 +163,11 @@ def test_decisions_interleave_both_slicers():
     sent = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0]
     wave["q_even"] = steps(t, 0, [(r + 300 * PS, bit) for r, bit in zip(rises, sent[0::2])])
     wave["q_odd"] = steps(t, 0, [(f + 300 * PS, bit) for f, bit in zip(falls, sent[1::2])])
+    found = rx_capture.decisions(t, wave, HALF)
 
     # the last odd decision would be read after the record ends
-    assert rx_capture.decisions(t, wave, HALF) == sent[:21]
+    assert [bit for _, bit in found] == sent[:21]
+    assert [edge for edge, _ in found][:3] == pytest.approx([rises[0], falls[0], rises[1]], abs=1 * PS)
 
 
 def test_decisions_read_late_in_the_cycle():
@@ -67,7 +175,7 @@ def test_decisions_read_late_in_the_cycle():
     wave, rises, falls = clocks(t, 11)
     wave["q_even"] = steps(t, 0, [(r + 900 * PS, 1) for r in rises[:1]])
     wave["q_odd"] = np.zeros_like(t)
-    assert rx_capture.decisions(t, wave, HALF)[:3] == [1, 0, 1]
+    assert [bit for _, bit in rx_capture.decisions(t, wave, HALF)][:3] == [1, 0, 1]
 
 
 def test_decisions_need_a_clock():
@@ -91,19 +199,21 @@ def test_clock_to_q_takes_the_slowest_in_either_slicer(slow):
     (even if slow == "q_even" else odd)[5] += 120 * PS
     wave["q_even"] = toggles(t, 0, even)
     wave["q_odd"] = toggles(t, 0, odd)
-    assert rx_capture.clock_to_q(t, wave, HALF, 0.0) == pytest.approx(
+    assert rx_capture.clock_to_q(t, wave, HALF, 0.0, 12.0 * NS) == pytest.approx(
         420 * PS if slow == "q_even" else 470 * PS, abs=0.01 * PS)
 
 
-def test_clock_to_q_ignores_changes_before_start():
+def test_clock_to_q_keeps_to_the_edges_of_its_record():
     t = np.arange(0.0, 12.0 * NS, 1 * PS)
     wave, rises, falls = clocks(t, 11)
     even = [r + 300 * PS for r in rises]
     even[0] += 200 * PS
+    even[8] += 100 * PS
     wave["q_even"] = toggles(t, 0, even)
     wave["q_odd"] = toggles(t, 0, [f + 250 * PS for f in falls])
-    assert rx_capture.clock_to_q(t, wave, HALF, 0.0) == pytest.approx(500 * PS, abs=0.01 * PS)
-    assert rx_capture.clock_to_q(t, wave, HALF, 2.0 * NS) == pytest.approx(300 * PS, abs=0.01 * PS)
+    assert rx_capture.clock_to_q(t, wave, HALF, 0.0, 12.0 * NS) == pytest.approx(500 * PS, abs=0.01 * PS)
+    assert rx_capture.clock_to_q(t, wave, HALF, rises[1], rises[7]) == pytest.approx(300 * PS, abs=0.01 * PS)
+    assert rx_capture.clock_to_q(t, wave, HALF, rises[1], rises[8]) == pytest.approx(400 * PS, abs=0.01 * PS)
 
 
 def test_clock_to_q_needs_an_output_change():
@@ -112,7 +222,7 @@ def test_clock_to_q_needs_an_output_change():
     wave["q_even"] = np.zeros_like(t)
     wave["q_odd"] = np.full_like(t, VDD)
     with pytest.raises(ValueError):
-        rx_capture.clock_to_q(t, wave, HALF, 0.0)
+        rx_capture.clock_to_q(t, wave, HALF, 0.0, 12.0 * NS)
 
 
 # ------------------------------------------------------------------------------
@@ -138,12 +248,26 @@ def test_demux_words_in_either_interleave(first):
     t = np.arange(0.0, 30.0 * NS, 2 * PS)
     serial = prbs.prbs7(8 * len(WORDS))
     wave = demux_outputs(t, serial, first)
-    assert rx_capture.demux_errors(serial, t, wave, WORDS, HALF) == 0
-    assert rx_capture.demux_errors(serial[5:40], t, wave, WORDS, HALF) == 0
+    assert rx_capture.demux_errors(serial, t, wave, WORDS, HALF, 56)[0] == [0]
+    assert rx_capture.demux_errors(serial[5:45], t, wave, WORDS, HALF, 20)[0] == [0, 0]
 
     wrong = list(serial)
     wrong[17] ^= 1
-    assert rx_capture.demux_errors(wrong, t, wave, WORDS, HALF) == 1
+    assert rx_capture.demux_errors(wrong, t, wave, WORDS, HALF, 56)[0] == [1]
+
+
+@pytest.mark.parametrize("wrong, errors", [(12, [1, 0]), (33, [0, 1])])
+def test_demux_errors_and_words_of_each_record(wrong, errors):
+    t = np.arange(0.0, 30.0 * NS, 2 * PS)
+    serial = prbs.prbs7(8 * len(WORDS))
+    wave = demux_outputs(t, serial, "o")
+    sent = list(serial[5:45])
+    sent[wrong] ^= 1
+    found, words = rx_capture.demux_errors(sent, t, wave, WORDS, HALF, 20)
+    assert found == errors
+
+    # record 0 is serial bits 5 to 24 (words 0 to 3), record 1 bits 25 to 44 (words 3 to 5)
+    assert words == [WORDS[0:4], WORDS[3:6]]
 
 
 def test_demux_words_must_cover_what_was_sent():
@@ -151,9 +275,11 @@ def test_demux_words_must_cover_what_was_sent():
     serial = prbs.prbs7(8 * len(WORDS))
     wave = demux_outputs(t, serial, "e")
     with pytest.raises(ValueError):
-        rx_capture.demux_errors(serial + [0], t, wave, WORDS, HALF)
+        rx_capture.demux_errors(serial + [0], t, wave, WORDS, HALF, 57)
     with pytest.raises(ValueError):
-        rx_capture.demux_errors(serial, t, wave, [WORDS[0], 31.0 * NS], HALF)
+        rx_capture.demux_errors(serial, t, wave, WORDS, HALF, 20)
+    with pytest.raises(ValueError):
+        rx_capture.demux_errors(serial, t, wave, [WORDS[0], 31.0 * NS], HALF, 56)
 
 
 # ------------------------------------------------------------------------------
@@ -186,13 +312,23 @@ def test_output_window_takes_the_worst_output(late):
         if name == late:
             changes[2] += 0.2 * NS
         wave[name] = toggles(t, 0, [x for x in changes if x < t[-1]])
-    setup, hold = rx_capture.output_window(t, wave, WORDS[1:], HALF, WORDS[0])
+    setup, hold = rx_capture.output_window(t, wave, WORDS[1:], HALF)
     assert setup == pytest.approx(1.7 * NS, abs=0.01 * PS)
     assert hold == pytest.approx(2.1 * NS, abs=0.01 * PS)
+
+
+def test_output_window_leaves_out_changes_beyond_a_word():
+    t = np.arange(0.0, 30.0 * NS, 2 * PS)
+    wave = {name: toggles(t, 0, [1.0 * NS, 29.0 * NS]) for name in rx_capture.OUTPUTS}
+    setup, hold = rx_capture.output_window(t, wave, [WORDS[0], WORDS[6]], HALF)
+    assert setup == pytest.approx(1.0 * NS, abs=0.01 * PS)
+    assert hold == pytest.approx(3.0 * NS, abs=0.01 * PS)
+    with pytest.raises(ValueError):
+        rx_capture.output_window(t, wave, WORDS[2:5], HALF)
 
 
 def test_output_window_needs_changing_outputs():
     t = np.arange(0.0, 30.0 * NS, 2 * PS)
     wave = {name: np.zeros_like(t) for name in rx_capture.OUTPUTS}
     with pytest.raises(ValueError):
-        rx_capture.output_window(t, wave, WORDS[1:], HALF, WORDS[0])
+        rx_capture.output_window(t, wave, WORDS[1:], HALF)
