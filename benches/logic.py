@@ -9,7 +9,6 @@ import resource
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,9 +20,14 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL     = ["dq_sync", "dq_gearbox", "dq_rx_fifo", "dq_prbs", "dq_train", "dq_regs", "dq_logic"]
 MODEL   = ["model/dq_model_pkg.sv", "model/dq_lane_model.sv", "model/dq_lane.sv"]
 CORNERS = ["tt", "ss", "ss_cold", "ff"]
-WORKERS = 2
 SEED    = 1
 OFFSET_3SIGMA_MV = 22      # slicer offset, three sigma of the mismatch run
+
+# Verilator's make compiles at -Os unless told otherwise. -O3 nearly halves
+# the run time of every case, and it keeps IEEE arithmetic (no fast-math), so
+# the figures do not move.
+OPTIMISE = "OPT_FAST=-O3 OPT_GLOBAL=-O2"
+ZQ_CASES = ["zq_missing", "zq_2k", "zq_20"]
 
 # The bench replaces the product's synchroniser with its own, which models the
 # flops' delays.
@@ -69,6 +73,20 @@ def cases():
         ("late_sender", "tt", ["+silent_until=12000"]),
     ]
     return found
+
+
+def select(names):
+    """The cases named, in the bench's order, or every case if none is named."""
+    every = cases()
+    if not names:
+        return every
+    known = {case[0] for case in every}
+    unknown = sorted(set(names) - known)
+    if unknown:
+        raise BenchError("no such case: " + ", ".join(unknown))
+    if "late_sender" in names and "train_tt" not in names:
+        raise BenchError("late_sender is judged against train_tt, which is not selected")
+    return [case for case in every if case[0] in names]
 
 
 # ------------------------------------------------------------------------------
@@ -128,8 +146,9 @@ def reset_test(folder):
 
 def build(folder):
     sources = [str(ROOT / path) for path in MODEL + BENCH_RTL]
-    run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--timescale", "1ps/1fs",
-         "--top-module", "tb_logic", "-Mdir", "obj", "-o", "tb_logic"] + sources, folder, "build")
+    run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--timescale", "1ps/1fs",
+         "-MAKEFLAGS", OPTIMISE, "--top-module", "tb_logic", "-Mdir", "obj", "-o", "tb_logic"] + sources,
+        folder, "build")
     return folder / "obj" / "tb_logic"
 
 
@@ -157,7 +176,9 @@ def run_case(binary, folder, case):
 def late_sender_centred(results):
     """A sender that starts during the scan must leave the codes of a prompt one."""
     late, base = results.get("late_sender"), results.get("train_tt")
-    if not late or not base or not late[0] or not base[0]:
+    if late and not base:
+        return False, "no train_tt result to compare with"
+    if not late or not late[0] or not base[0]:
         return True, ""
     moved = [key for key in ("vref", "delay") if abs(late[1][key] - base[1][key]) > 2]
     if moved:
@@ -166,19 +187,40 @@ def late_sender_centred(results):
 
 
 # ------------------------------------------------------------------------------
+# CPU time
+# ------------------------------------------------------------------------------
+
+def children_cpu():
+    """User and system seconds of every finished child process so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
-def main():
+def main(names):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
     tools()
+    chosen = select(names)
+    parts = {}
 
-    unknowns = reset_test(folder)
+    # reset test, whole bench only
+    start = children_cpu()
+    unknowns = reset_test(folder) if not names else None
+    parts["reset"] = children_cpu() - start
+
+    # one build for every case
+    start = children_cpu()
     binary = build(folder)
+    parts["build"] = children_cpu() - start
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outcomes = list(pool.map(lambda case: run_case(binary, folder, case), cases()))
+    # one case at a time, each on its own process
+    start = children_cpu()
+    outcomes = [run_case(binary, folder, case) for case in chosen]
+    parts["cases"] = children_cpu() - start
     results = {name: [passed, figures, why] for name, passed, figures, why in outcomes}
 
     centred, why = late_sender_centred(results)
@@ -192,24 +234,26 @@ def main():
         text = " ".join(f"{key}={value}" for key, value in figures.items())
         print(f"case {name:28s} {'pass' if passed else 'FAIL'} {text} {why}".rstrip())
 
-    timeouts = sum(results[name][0] for name in ("zq_missing", "zq_2k", "zq_20"))
     trained = [figures["train_clocks"] for passed, figures, _ in results.values()
                if passed and figures.get("status") == 1]
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"failures = {failures}")
-    print(f"timeouts_reported = {timeouts}")
-    print(f"reset_unknowns = {unknowns}")
+    if all(name in results for name in ZQ_CASES):
+        print(f"timeouts_reported = {sum(results[name][0] for name in ZQ_CASES)}")
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns}")
     if trained:
         print(f"train_clocks_max = {max(trained)}")
     print(f"cases = {len(results)}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    for part, seconds in parts.items():
+        print(f"cpu_{part}_s = {seconds:.1f}")
+    print(f"cpu_s = {children_cpu():.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except BenchError as error:
         print(f"logic failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,8 @@
 # ==============================================================================
-# test_logic.py   Tests of the logic bench's result parsing
+# test_logic.py   Tests of the logic bench's parsing and selection
 # ==============================================================================
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -86,3 +87,48 @@ def test_late_sender_moved_three_codes_fails_either_way(late, base):
 @pytest.mark.parametrize("late, base", [((15, 35), (15, 33)), ((13, 31), (15, 33))])
 def test_late_sender_within_two_codes_passes(late, base):
     assert logic.late_sender_centred(results(late, base)) == (True, "")
+
+
+def test_late_sender_without_train_tt_fails():
+    late_only = {"late_sender": [True, {"vref": 15, "delay": 33}, ""]}
+    centred, why = logic.late_sender_centred(late_only)
+    assert not centred and "train_tt" in why
+
+
+# ------------------------------------------------------------------------------
+# Case list and selection
+# ------------------------------------------------------------------------------
+
+def test_every_case_of_the_bench_is_listed_once():
+    names = [name for name, _, _ in logic.cases()]
+    assert len(names) == len(set(names)) == 44
+    assert {f"train_{corner}" for corner in logic.CORNERS} <= set(names)
+    assert sum(name.startswith("strobe_") for name in names) == 12
+    assert {f"slip_{bits}" for bits in range(1, 16)} <= set(names)
+    assert set(logic.ZQ_CASES) <= set(names)
+
+
+def test_no_name_selects_every_case():
+    assert logic.select([]) == logic.cases()
+
+
+def test_selection_keeps_the_bench_order():
+    chosen = logic.select(["silent_sender", "train_tt"])
+    assert [name for name, _, _ in chosen] == ["train_tt", "silent_sender"]
+
+
+@pytest.mark.parametrize("names", [["silent_senders"], ["late_sender"], ["train_tt", ""]])
+def test_unknown_or_incomplete_selection_fails(names):
+    with pytest.raises(logic.BenchError):
+        logic.select(names)
+
+
+# ------------------------------------------------------------------------------
+# CPU reading
+# ------------------------------------------------------------------------------
+
+def test_child_cpu_counted_once():
+    burn = "import time\nwhile time.process_time() < 0.3: pass\n"
+    before = logic.children_cpu()
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    assert 0.3 <= logic.children_cpu() - before < 0.55
