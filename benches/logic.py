@@ -32,7 +32,12 @@ ZQ_CASES = ["zq_missing", "zq_2k", "zq_20"]
 # The bench replaces the product's synchroniser with its own, which models the
 # flops' delays.
 BENCH_RTL = [f"rtl/{name}.sv" for name in RTL if name != "dq_sync"] + ["tb/dq_sync.sv", "tb/tb_logic.sv"]
+FIFO_RTL  = ["rtl/dq_gearbox.sv", "rtl/dq_rx_fifo.sv", "tb/dq_sync.sv", "tb/tb_fifo.sv"]
 RESET_RTL = [f"rtl/{name}.sv" for name in RTL] + ["tb/tb_reset.sv"]
+
+# The FIFO sweep has its own top, because its processes, though idle, cost
+# every lane case about a tenth of its run time.
+FIFO_CASES = ["fifo_phase"]
 
 
 class BenchError(Exception):
@@ -68,7 +73,7 @@ def cases():
         ("main_only", "tt", ["+main_only"]),
         ("offset_plus", "tt", [f"+slicer_offset_mv={OFFSET_3SIGMA_MV}"]),
         ("offset_minus", "tt", [f"+slicer_offset_mv=-{OFFSET_3SIGMA_MV}"]),
-        ("fifo_phase", "tt", ["+fifo_sweep"]),
+        ("fifo_phase", "tt", []),
         ("silent_sender", "tt", ["+silent_until=-1", "+expect=search_timeout", "+traffic=none"]),
         ("late_sender", "tt", ["+silent_until=12000"]),
     ]
@@ -144,12 +149,20 @@ def reset_test(folder):
     return parse_reset(run(["vvp", "-n", "reset.vvp"], folder, "reset_run"))
 
 
-def build(folder):
-    sources = [str(ROOT / path) for path in MODEL + BENCH_RTL]
+def build(folder, top, paths, reuse=False):
+    sources = [str(ROOT / path) for path in paths]
+    flags = OPTIMISE
+
+    # Verilator's runtime objects depend on each top's makefile, so make would
+    # compile them again for a second top. They are kept as they are (make -o),
+    # because both tops are built with the same flags.
+    if reuse:
+        flags += "".join(f" -o {path.name}" for path in sorted((folder / "obj").glob("verilated*.o")))
+
     run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--timescale", "1ps/1fs",
-         "-MAKEFLAGS", OPTIMISE, "--top-module", "tb_logic", "-Mdir", "obj", "-o", "tb_logic"] + sources,
-        folder, "build")
-    return folder / "obj" / "tb_logic"
+         "-MAKEFLAGS", flags, "--top-module", top, "-Mdir", "obj", "-o", top] + sources,
+        folder, f"build_{top}")
+    return folder / "obj" / top
 
 
 def run_case(binary, folder, case):
@@ -212,14 +225,17 @@ def main(names):
     unknowns = reset_test(folder) if not names else None
     parts["reset"] = children_cpu() - start
 
-    # one build for every case
+    # one build for the lane cases and one for the FIFO sweep
     start = children_cpu()
-    binary = build(folder)
+    lane = build(folder, "tb_logic", MODEL + BENCH_RTL)
+    fifo = None
+    if any(case[0] in FIFO_CASES for case in chosen):
+        fifo = build(folder, "tb_fifo", FIFO_RTL, reuse=True)
     parts["build"] = children_cpu() - start
 
     # one case at a time, each on its own process
     start = children_cpu()
-    outcomes = [run_case(binary, folder, case) for case in chosen]
+    outcomes = [run_case(fifo if case[0] in FIFO_CASES else lane, folder, case) for case in chosen]
     parts["cases"] = children_cpu() - start
     results = {name: [passed, figures, why] for name, passed, figures, why in outcomes}
 

@@ -25,7 +25,6 @@ module tb_logic;
   int    late_edges;         // DQS rising edges the reader's divider misses
   bit    main_only;
   bit    long_pattern;
-  bit    fifo_sweep;
 
   initial begin
     if (!$value$plusargs("case=%s", case_name))         $fatal(1, "no case name given (+case=NAME)");
@@ -36,7 +35,6 @@ module tb_logic;
     if (!$value$plusargs("rx_late_edges=%d", late_edges)) late_edges = 0;
     main_only    = $test$plusargs("main_only");
     long_pattern = $test$plusargs("prbs15");
-    fifo_sweep   = $test$plusargs("fifo_sweep");
     if (!(expect_end inside {"done", "cal_timeout", "search_timeout"}))
       $fatal(1, "unknown end %s", expect_end);
     if (!(traffic inside {"none", "short", "turnaround"})) $fatal(1, "unknown traffic %s", traffic);
@@ -192,7 +190,7 @@ module tb_logic;
 
   initial begin
     #1;
-    if (!fifo_sweep && silent_until != 0) begin
+    if (silent_until != 0) begin
       force u_lane.w_tx_data = 8'h00;
       if (silent_until > 0) begin
         wait (train_clock >= silent_until);
@@ -210,116 +208,13 @@ module tb_logic;
   // late. Four edges make one rx_ck250 cycle.
   initial begin
     #1;
-    if (!fifo_sweep && late_edges > 0) begin
+    if (late_edges > 0) begin
       forever begin
         @(posedge u_lane.u_read.dqs_gate);
         force u_lane.r_dqs_gate = 1'b0;
         repeat (late_edges) @(posedge u_lane.u_model.dqs_high);
         @(negedge u_lane.u_model.dqs_high);
         release u_lane.r_dqs_gate;
-      end
-    end
-  end
-
-  // ===========================================================================
-  // Receive FIFO across rx_ck250 phases
-  // ===========================================================================
-
-  logic        sweep_rst_n = 1'b0;
-  logic        sweep_ck    = 1'b0;
-  logic [7:0]  sweep_data  = '0;
-  logic [15:0] sweep_pair, sweep_word;
-  logic        sweep_write, sweep_valid;
-  logic        sweep_run   = 1'b0;
-
-  dq_gearbox u_sweep_gearbox (
-    .clk         (clk),
-    .ck250       (ck250),
-    .rst_n       (sweep_rst_n),
-    .send_word   (16'h0000),
-    .send_strobe (16'h0000),
-    .send_enable (1'b0),
-    .tx_data     (),
-    .dqs_data    (),
-    .tx_en       (),
-    .rx_ck250    (sweep_ck),
-    .rx_restart  (1'b0),
-    .rx_data     (sweep_data),
-    .rx_pair     (sweep_pair),
-    .rx_write    (sweep_write)
-  );
-
-  dq_rx_fifo u_sweep_fifo (
-    .rst_n  (sweep_rst_n),
-    .wclk   (sweep_ck),
-    .write  (sweep_write),
-    .wdata  (sweep_pair),
-    .rclk   (clk),
-    .rdata  (sweep_word),
-    .rvalid (sweep_valid)
-  );
-
-  // groups count up and change on the falling edge, as the demux's do
-  logic [7:0] sweep_group = '0;
-
-  always @(negedge sweep_ck) begin
-    sweep_data  <= sweep_group;
-    sweep_group <= sweep_group + 1'b1;
-  end
-
-  // Every word must follow its predecessor, and once reading has started a
-  // word must arrive on every clock until the writer stops.
-  int  sweep_errors = 0;
-  int  sweep_words  = 0;
-  bit  sweep_started;
-  bit  sweep_checking;
-  logic [15:0] sweep_last;
-
-  always @(posedge clk) begin
-    if (sweep_checking) begin
-      if (sweep_valid) begin
-        if (sweep_started && sweep_word !== {sweep_last[15:8] + 8'd2, sweep_last[7:0] + 8'd2})
-          sweep_errors++;
-        else if (sweep_word[15:8] !== sweep_word[7:0] + 8'd1)
-          sweep_errors++;
-        sweep_last    = sweep_word;
-        sweep_started = 1'b1;
-        sweep_words++;
-      end else if (sweep_started) begin
-        sweep_errors++;
-      end
-    end
-  end
-
-  task automatic fifo_phase(int phase_ps, output int errors, output int words);
-    int errors_before, words_before;
-    errors_before = sweep_errors;
-    words_before  = sweep_words;
-    sweep_rst_n   = 1'b0;
-    sweep_run     = 1'b0;
-    sweep_started = 1'b0;
-    sweep_group   = '0;
-    repeat (4) @(negedge clk);
-    sweep_rst_n = 1'b1;
-    @(posedge clk);
-    #(phase_ps);
-    sweep_run = 1'b1;
-    repeat (12) @(posedge clk);
-    sweep_checking = 1'b1;
-    repeat (120) @(posedge clk);
-    sweep_checking = 1'b0;
-    sweep_run = 1'b0;
-    errors = sweep_errors - errors_before;
-    words  = sweep_words - words_before;
-  endtask
-
-  initial begin
-    forever begin
-      wait (sweep_run);
-      while (sweep_run) begin
-        sweep_ck = 1'b1;
-        #2000 sweep_ck = 1'b0;
-        #2000;
       end
     end
   end
@@ -334,26 +229,7 @@ module tb_logic;
   string       why;
 
   initial begin
-    sweep_checking = 1'b0;
     #1;
-
-    if (fifo_sweep) begin
-      int errors_at, words_at, bad_phases, words_all;
-      bad_phases = 0;
-      words_all  = 0;
-      for (int phase_ps = 0; phase_ps < 8000; phase_ps += 25) begin
-        fifo_phase(phase_ps, errors_at, words_at);
-        words_all += words_at;
-        if (errors_at != 0 || words_at < 100) begin
-          bad_phases++;
-          if (bad_phases <= 5)
-            $display("  phase %0d ps: %0d errors in %0d words", phase_ps, errors_at, words_at);
-        end
-      end
-      $display("case %s %s phases=320 bad_phases=%0d words=%0d", case_name,
-               bad_phases == 0 ? "pass" : "FAIL", bad_phases, words_all);
-      $finish;
-    end
 
     // reset, then both slices programmed and started
     #2500 rst_n = 1'b0;
