@@ -9,7 +9,6 @@ import resource
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,14 +20,24 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL     = ["dq_sync", "dq_gearbox", "dq_rx_fifo", "dq_prbs", "dq_train", "dq_regs", "dq_logic"]
 MODEL   = ["model/dq_model_pkg.sv", "model/dq_lane_model.sv", "model/dq_lane.sv"]
 CORNERS = ["tt", "ss", "ss_cold", "ff"]
-WORKERS = 2
 SEED    = 1
 OFFSET_3SIGMA_MV = 22      # slicer offset, three sigma of the mismatch run
+
+# Verilator's make compiles at -Os unless told otherwise. -O3 nearly halves
+# the run time of every case, and it keeps IEEE arithmetic (no fast-math), so
+# the figures do not move.
+OPTIMISE = "OPT_FAST=-O3 OPT_GLOBAL=-O2"
+ZQ_CASES = ["zq_missing", "zq_2k", "zq_20"]
 
 # The bench replaces the product's synchroniser with its own, which models the
 # flops' delays.
 BENCH_RTL = [f"rtl/{name}.sv" for name in RTL if name != "dq_sync"] + ["tb/dq_sync.sv", "tb/tb_logic.sv"]
+FIFO_RTL  = ["rtl/dq_gearbox.sv", "rtl/dq_rx_fifo.sv", "tb/dq_sync.sv", "tb/tb_fifo.sv"]
 RESET_RTL = [f"rtl/{name}.sv" for name in RTL] + ["tb/tb_reset.sv"]
+
+# The FIFO sweep has its own top, because its processes, though idle, cost
+# every lane case about a tenth of its run time.
+FIFO_CASES = ["fifo_phase"]
 
 
 class BenchError(Exception):
@@ -64,11 +73,25 @@ def cases():
         ("main_only", "tt", ["+main_only"]),
         ("offset_plus", "tt", [f"+slicer_offset_mv={OFFSET_3SIGMA_MV}"]),
         ("offset_minus", "tt", [f"+slicer_offset_mv=-{OFFSET_3SIGMA_MV}"]),
-        ("fifo_phase", "tt", ["+fifo_sweep"]),
+        ("fifo_phase", "tt", []),
         ("silent_sender", "tt", ["+silent_until=-1", "+expect=search_timeout", "+traffic=none"]),
         ("late_sender", "tt", ["+silent_until=12000"]),
     ]
     return found
+
+
+def select(names):
+    """The cases named, in the bench's order, or every case if none is named."""
+    every = cases()
+    if not names:
+        return every
+    known = {case[0] for case in every}
+    unknown = sorted(set(names) - known)
+    if unknown:
+        raise BenchError("no such case: " + ", ".join(unknown))
+    if "late_sender" in names and "train_tt" not in names:
+        raise BenchError("late_sender is judged against train_tt, which is not selected")
+    return [case for case in every if case[0] in names]
 
 
 # ------------------------------------------------------------------------------
@@ -126,11 +149,20 @@ def reset_test(folder):
     return parse_reset(run(["vvp", "-n", "reset.vvp"], folder, "reset_run"))
 
 
-def build(folder):
-    sources = [str(ROOT / path) for path in MODEL + BENCH_RTL]
-    run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--timescale", "1ps/1fs",
-         "--top-module", "tb_logic", "-Mdir", "obj", "-o", "tb_logic"] + sources, folder, "build")
-    return folder / "obj" / "tb_logic"
+def build(folder, top, paths, reuse=False):
+    sources = [str(ROOT / path) for path in paths]
+    flags = OPTIMISE
+
+    # Verilator's runtime objects depend on each top's makefile, so make would
+    # compile them again for a second top. They are kept as they are (make -o),
+    # because both tops are built with the same flags.
+    if reuse:
+        flags += "".join(f" -o {path.name}" for path in sorted((folder / "obj").glob("verilated*.o")))
+
+    run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--timescale", "1ps/1fs",
+         "-MAKEFLAGS", flags, "--top-module", top, "-Mdir", "obj", "-o", top] + sources,
+        folder, f"build_{top}")
+    return folder / "obj" / top
 
 
 def run_case(binary, folder, case):
@@ -157,7 +189,9 @@ def run_case(binary, folder, case):
 def late_sender_centred(results):
     """A sender that starts during the scan must leave the codes of a prompt one."""
     late, base = results.get("late_sender"), results.get("train_tt")
-    if not late or not base or not late[0] or not base[0]:
+    if late and not base:
+        return False, "no train_tt result to compare with"
+    if not late or not late[0] or not base[0]:
         return True, ""
     moved = [key for key in ("vref", "delay") if abs(late[1][key] - base[1][key]) > 2]
     if moved:
@@ -166,19 +200,43 @@ def late_sender_centred(results):
 
 
 # ------------------------------------------------------------------------------
+# CPU time
+# ------------------------------------------------------------------------------
+
+def children_cpu():
+    """User and system seconds of every finished child process so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
-def main():
+def main(names):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
     tools()
+    chosen = select(names)
+    parts = {}
 
-    unknowns = reset_test(folder)
-    binary = build(folder)
+    # reset test, whole bench only
+    start = children_cpu()
+    unknowns = reset_test(folder) if not names else None
+    parts["reset"] = children_cpu() - start
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outcomes = list(pool.map(lambda case: run_case(binary, folder, case), cases()))
+    # one build for the lane cases and one for the FIFO sweep
+    start = children_cpu()
+    lane = build(folder, "tb_logic", MODEL + BENCH_RTL)
+    fifo = None
+    if any(case[0] in FIFO_CASES for case in chosen):
+        fifo = build(folder, "tb_fifo", FIFO_RTL, reuse=True)
+    parts["build"] = children_cpu() - start
+
+    # one case at a time, each on its own process
+    start = children_cpu()
+    outcomes = [run_case(fifo if case[0] in FIFO_CASES else lane, folder, case) for case in chosen]
+    parts["cases"] = children_cpu() - start
     results = {name: [passed, figures, why] for name, passed, figures, why in outcomes}
 
     centred, why = late_sender_centred(results)
@@ -192,24 +250,26 @@ def main():
         text = " ".join(f"{key}={value}" for key, value in figures.items())
         print(f"case {name:28s} {'pass' if passed else 'FAIL'} {text} {why}".rstrip())
 
-    timeouts = sum(results[name][0] for name in ("zq_missing", "zq_2k", "zq_20"))
     trained = [figures["train_clocks"] for passed, figures, _ in results.values()
                if passed and figures.get("status") == 1]
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"failures = {failures}")
-    print(f"timeouts_reported = {timeouts}")
-    print(f"reset_unknowns = {unknowns}")
+    if all(name in results for name in ZQ_CASES):
+        print(f"timeouts_reported = {sum(results[name][0] for name in ZQ_CASES)}")
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns}")
     if trained:
         print(f"train_clocks_max = {max(trained)}")
     print(f"cases = {len(results)}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    for part, seconds in parts.items():
+        print(f"cpu_{part}_s = {seconds:.1f}")
+    print(f"cpu_s = {children_cpu():.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except BenchError as error:
         print(f"logic failed: {error}", file=sys.stderr)
         sys.exit(1)
