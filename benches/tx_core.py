@@ -23,11 +23,19 @@ T0        = 1e-9           # first rising edge of every bench clock
 ARRIVAL   = 1e-9           # streams change this long after CK250 rising
 SWEEP     = [round(0.3e-9 + k * 0.1e-9, 13) for k in range(20)]    # 0.3 to 2.2 ns
 SAMPLE    = 350e-12        # mux outputs read this long after their select edge
+MAX_STEP  = 20e-12         # transient's largest step
 PAD_OHM   = 50.0           # far end to VTT
 TAPS      = ("tap0", "tap2", "tap3")
 OUTPUTS   = ["up0", "dn0", "up1", "dn1", "up2", "dn2", "up3", "dn3"]
 EVEN_IN   = ["reu0", "red0", "reu1", "red1", "reu2", "red2", "reu3", "red3"]
 ODD_IN    = ["rou0", "rod0", "rou1", "rod1", "rou2", "rod2", "rou3", "rod3"]
+
+# KLU with bypass, and node and current tolerances of 100 uV and 1 nA, more than
+# halve the transient and moved no mux margin by more than 0.2 ps. KLU may leave
+# a latch in another state at time zero, so nothing is judged before the lead
+# word has reached the mux. The step stays at 20 ps, because at 50 ps every mux
+# margin moved by 5 ps.
+TRAN_OPTIONS = "option klu bypass=1 vntol=1e-4 abstol=1e-9"
 
 SimulationError = spice.SimulationError
 
@@ -231,7 +239,8 @@ def core_deck(corner, name, serial, arrivals, tap_steps, stop, extra):
     probes = ["v(ck1g)", "v(ck1g_b)"] + [f"v({net})" for net in EVEN_IN + ODD_IN + OUTPUTS] + ["v(pad)"]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(probes) + " i(vdd) i(vs_ck1g)",
-              f"tran 20p {stop:.6g}"] + extra
+              TRAN_OPTIONS,
+              f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}"] + extra
     lines += [f"wrdata {name}.txt " + " ".join(probes), ".endc"]
     return lines, probes
 
@@ -253,7 +262,7 @@ def core(corner):
     words = len(serial) // 8
     switch_bit = len(lead + pattern + square)
     switch_at = T0 + 4e-9 + switch_bit * UI
-    stop = T0 + words * WORD + 2e-9
+    stop = T0 + words * WORD
     check_start = T0 + 2 * WORD
     check_end = T0 + (1 + len(lead + pattern) // 8) * WORD
     extra = [f"meas tran iavg avg i(vdd) from={check_start:.6g} to={check_end:.6g}",
@@ -293,7 +302,7 @@ def window(corner):
     serial = prbs.prbs7(8, state=0x35) + prbs.prbs7(8 * len(SWEEP)) + [0] * 16
     words = len(serial) // 8
     arrivals = [ARRIVAL] + SWEEP + [ARRIVAL] * 2
-    stop = T0 + words * WORD + 2e-9
+    stop = T0 + words * WORD
     lines, probes = core_deck(corner, "tx_window", serial, arrivals, [(0.0, preset)], stop, [])
     corner.run("tx_window", lines)
     data = waves.read_wrdata(corner.folder / "tx_window.txt", probes)

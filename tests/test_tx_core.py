@@ -244,3 +244,25 @@ def test_margins_need_ck1g_in_the_span():
     data, _, _ = window_record()
     with pytest.raises(tx_core.SimulationError):
         tx_core.margins(data, 2.7 * NS, 2.9 * NS, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+class DeckCorner:
+    vdd = VDD
+
+    def head(self, title):
+        return [f"* {title}", '.include "header.spice"', '.include "cells.spice"']
+
+
+def test_deck_solves_with_klu_and_a_20_ps_step():
+    serial = [0, 1, 1, 0, 1, 0, 0, 1] * 4
+    lines, _ = tx_core.core_deck(DeckCorner(), "tx_core", serial, [tx_core.ARRIVAL] * 4,
+                                 [(0.0, PRESET)], 17 * NS, [])
+    control = lines[lines.index(".control"):]
+    tran = [line for line in control if line.startswith("tran ")]
+    assert tran == ["tran 2e-11 1.7e-08 0 2e-11"]
+    assert control.index("option klu bypass=1 vntol=1e-4 abstol=1e-9") < control.index(tran[0])
+    assert control[1] == "set num_threads=1"
