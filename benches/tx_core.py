@@ -23,6 +23,7 @@ T0        = 1e-9           # first rising edge of every bench clock
 ARRIVAL   = 1e-9           # streams change this long after CK250 rising
 SWEEP     = [round(0.3e-9 + k * 0.1e-9, 13) for k in range(20)]    # 0.3 to 2.2 ns
 SAMPLE    = 350e-12        # mux outputs read this long after their select edge
+SETTLED   = T0 + 2 * WORD  # lead word has reached the mux
 MAX_STEP  = 20e-12         # transient's largest step
 PAD_OHM   = 50.0           # far end to VTT
 TAPS      = ("tap0", "tap2", "tap3")
@@ -131,21 +132,23 @@ def median_delay(causes, effects):
 # Reading the transient
 # ------------------------------------------------------------------------------
 
-def read_bits(data, first, vdd):
+def read_bits(data, first, vdd, settled=0.0):
     """Per UI from the first CK1G rising edge after first: mux outputs and pad.
 
     The pad is read later than the mux outputs by the median delay from the
-    main tap's pull-up enable to the pad crossing VTT.
+    main tap's pull-up enable to the pad crossing VTT, over edges after settled.
     """
     t, half = data["t"], vdd / 2
     rises = [x for x in waves.crossings(t, data["v(ck1g)"], half, "rise") if x > first]
     if not rises:
         raise SimulationError("CK1G never rose")
     falls = [x for x in waves.crossings(t, data["v(ck1g)"], half, "fall") if x > rises[0]]
-    pad_edges = changes(t, data["v(pad)"], half)
+    # Start-up edges are left out, because their count decides which of the
+    # rising and falling delays, some 10 ps apart, the median lands on.
+    pad_edges = [x for x in changes(t, data["v(pad)"], half) if x > settled]
     if not pad_edges:
         raise SimulationError("the pad never crossed VTT")
-    delay = median_delay(changes(t, data["v(up1)"], half), pad_edges)
+    delay = median_delay([x for x in changes(t, data["v(up1)"], half) if x > settled], pad_edges)
 
     edges = [x for x in sorted(rises + falls) if x + SAMPLE + delay < t[-1]]
     at = [x + SAMPLE for x in edges]
@@ -263,7 +266,7 @@ def core(corner):
     switch_bit = len(lead + pattern + square)
     switch_at = T0 + 4e-9 + switch_bit * UI
     stop = T0 + words * WORD
-    check_start = T0 + 2 * WORD
+    check_start = SETTLED
     check_end = T0 + (1 + len(lead + pattern) // 8) * WORD
     extra = [f"meas tran iavg avg i(vdd) from={check_start:.6g} to={check_end:.6g}",
              f"meas tran qclk integ i(vs_ck1g) from={T0 + 4 * CYCLE:.6g} to={T0 + 4 * CYCLE + 400e-12:.6g}",
@@ -276,12 +279,12 @@ def core(corner):
     if sorted(figures) != ["iavg", "qclk"]:
         raise SimulationError(f"tx_core measured only {sorted(figures)}")
 
-    ui, pad, times, delay = read_bits(data, T0, vdd)
+    ui, pad, times, delay = read_bits(data, T0, vdd, SETTLED)
     last = len(serial) - 16
     errors, pad_errors, compared, lag = compare(serial, 16, last,
                                                 lambda t: preset if t < switch_at + 3e-9 else off, ui, pad,
                                                 times, lambda t: switch_at - 1e-9 < t < switch_at + 4e-9)
-    worst, skew = margins(data, T0 + 2 * WORD, switch_at - CYCLE, vdd)
+    worst, skew = margins(data, SETTLED, switch_at - CYCLE, vdd)
     if len(worst) != len(EVEN_IN + ODD_IN):
         raise SimulationError(f"only {len(worst)} mux inputs toggled")
     energy = -float(figures["iavg"]) * vdd * UI
@@ -306,7 +309,7 @@ def window(corner):
     lines, probes = core_deck(corner, "tx_window", serial, arrivals, [(0.0, preset)], stop, [])
     corner.run("tx_window", lines)
     data = waves.read_wrdata(corner.folder / "tx_window.txt", probes)
-    ui, pad, times, _ = read_bits(data, T0, corner.vdd)
+    ui, pad, times, _ = read_bits(data, T0, corner.vdd, SETTLED)
     errors, pad_errors, compared, _ = compare(serial, 8, len(serial) - 16, lambda t: preset, ui, pad, times,
                                               lambda t: False)
     return {"window_errors": errors + pad_errors, "window_bits": compared}

@@ -181,11 +181,29 @@ def test_read_bits_starts_after_first():
     assert [row[2] for row in ui] == pattern[2:2 + len(ui)]
 
 
+def test_read_bits_leaves_out_start_up_edges():
+    data, edges, pattern = mux_record(300 * PS)
+    t = data["t"]
+
+    # twenty start-up toggles reach the pad after 20 ps, outnumbering the data edges
+    glitches = [(0.1 * NS + k * 40 * PS, 1 - k % 2) for k in range(20)]
+    data["v(up1)"] = steps(t, 0, glitches + [(e + 100 * PS, bit) for e, bit in zip(edges, pattern)])
+    data["v(pad)"] = steps(t, 0, [(when + 20 * PS, bit) for when, bit in glitches]
+                           + [(e + 400 * PS, bit) for e, bit in zip(edges, pattern)])
+
+    assert tx_core.read_bits(data, 1.0 * NS, VDD, 1.0 * NS)[3] == pytest.approx(300 * PS, abs=0.01 * PS)
+    assert tx_core.read_bits(data, 1.0 * NS, VDD)[3] == pytest.approx(20 * PS, abs=0.01 * PS)
+
+
 def test_read_bits_rejects_a_silent_pad_or_clock():
     data, _, _ = mux_record(300 * PS)
     data["v(pad)"] = np.zeros_like(data["t"])
     with pytest.raises(tx_core.SimulationError):
         tx_core.read_bits(data, 1.0 * NS, VDD)
+
+    data, _, _ = mux_record(300 * PS)
+    with pytest.raises(tx_core.SimulationError):
+        tx_core.read_bits(data, 1.0 * NS, VDD, 12.0 * NS)
 
     data, _, _ = mux_record(300 * PS)
     data["v(ck1g)"] = np.zeros_like(data["t"])
