@@ -31,11 +31,11 @@ OUTPUTS   = ["up0", "dn0", "up1", "dn1", "up2", "dn2", "up3", "dn3"]
 EVEN_IN   = ["reu0", "red0", "reu1", "red1", "reu2", "red2", "reu3", "red3"]
 ODD_IN    = ["rou0", "rod0", "rou1", "rod1", "rou2", "rod2", "rou3", "rod3"]
 
-# KLU with bypass, and node and current tolerances of 100 uV and 1 nA, more than
-# halve the transient and moved no mux margin by more than 0.2 ps. KLU may leave
-# a latch in another state at time zero, so nothing is judged before the lead
-# word has reached the mux. The step stays at 20 ps, because at 50 ps every mux
-# margin moved by 5 ps.
+# KLU with bypass, and node and current tolerances of 100 uV and 1 nA, halve the
+# transient and moved no mux margin by more than 0.6 ps at ss, ss_cold and ff.
+# KLU may leave a latch in another state at time zero, so nothing is judged
+# before the lead word has reached the mux. The step stays at 20 ps, because at
+# 50 ps every mux margin moved by 5 ps.
 TRAN_OPTIONS = "option klu bypass=1 vntol=1e-4 abstol=1e-9"
 
 SimulationError = spice.SimulationError
