@@ -181,11 +181,29 @@ def test_read_bits_starts_after_first():
     assert [row[2] for row in ui] == pattern[2:2 + len(ui)]
 
 
+def test_read_bits_leaves_out_start_up_edges():
+    data, edges, pattern = mux_record(300 * PS)
+    t = data["t"]
+
+    # twenty start-up toggles reach the pad after 20 ps, outnumbering the data edges
+    glitches = [(0.1 * NS + k * 40 * PS, 1 - k % 2) for k in range(20)]
+    data["v(up1)"] = steps(t, 0, glitches + [(e + 100 * PS, bit) for e, bit in zip(edges, pattern)])
+    data["v(pad)"] = steps(t, 0, [(when + 20 * PS, bit) for when, bit in glitches]
+                           + [(e + 400 * PS, bit) for e, bit in zip(edges, pattern)])
+
+    assert tx_core.read_bits(data, 1.0 * NS, VDD, 1.0 * NS)[3] == pytest.approx(300 * PS, abs=0.01 * PS)
+    assert tx_core.read_bits(data, 1.0 * NS, VDD)[3] == pytest.approx(20 * PS, abs=0.01 * PS)
+
+
 def test_read_bits_rejects_a_silent_pad_or_clock():
     data, _, _ = mux_record(300 * PS)
     data["v(pad)"] = np.zeros_like(data["t"])
     with pytest.raises(tx_core.SimulationError):
         tx_core.read_bits(data, 1.0 * NS, VDD)
+
+    data, _, _ = mux_record(300 * PS)
+    with pytest.raises(tx_core.SimulationError):
+        tx_core.read_bits(data, 1.0 * NS, VDD, 12.0 * NS)
 
     data, _, _ = mux_record(300 * PS)
     data["v(ck1g)"] = np.zeros_like(data["t"])
@@ -244,3 +262,25 @@ def test_margins_need_ck1g_in_the_span():
     data, _, _ = window_record()
     with pytest.raises(tx_core.SimulationError):
         tx_core.margins(data, 2.7 * NS, 2.9 * NS, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+class DeckCorner:
+    vdd = VDD
+
+    def head(self, title):
+        return [f"* {title}", '.include "header.spice"', '.include "cells.spice"']
+
+
+def test_deck_solves_with_klu_and_a_20_ps_step():
+    serial = [0, 1, 1, 0, 1, 0, 0, 1] * 4
+    lines, _ = tx_core.core_deck(DeckCorner(), "tx_core", serial, [tx_core.ARRIVAL] * 4,
+                                 [(0.0, PRESET)], 17 * NS, [])
+    control = lines[lines.index(".control"):]
+    tran = [line for line in control if line.startswith("tran ")]
+    assert tran == ["tran 2e-11 1.7e-08 0 2e-11"]
+    assert control.index("option klu bypass=1 vntol=1e-4 abstol=1e-9") < control.index(tran[0])
+    assert control[1] == "set num_threads=1"
