@@ -37,6 +37,10 @@ DQS_SIDE   = 250.0         # ps of DQS kept before its rising and after its fall
 SETTLE_PS  = 100.0         # edge run beyond the strobe path's delay after the DQS wave ends
 
 SOURCES = [ROOT / "model" / name for name in ("dq_model_pkg.sv", "dq_lane_model.sv", "dq_lane.sv", "tb_model.sv")]
+
+# Verilator's default -Os doubled the training run against -O1, which also
+# compiles a few seconds faster. The runtime library takes the same level.
+OPTIMISE = "OPT_FAST=-O1 OPT_SLOW=-O1 OPT_GLOBAL=-O1"
 SimulationError = spice.SimulationError
 
 
@@ -66,6 +70,7 @@ class LaneModel:
         if not logic:
             raise SimulationError("no logic sources under rtl/")
         command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", "tb_model",
+                   "-MAKEFLAGS", OPTIMISE,
                    "-Mdir", str(self.folder / "obj_model")] + [str(path) for path in SOURCES + logic]
         self._call("build", command, cwd=self.folder)
         if not self.binary.exists():
@@ -237,11 +242,13 @@ def ber_figures(result, jitter, check):
 def run_model(corner, estimate=True):
     """Characterise, build, train and measure the model at the corner.
 
-    estimate adds the error rate estimate at the trained codes.
+    estimate adds the main-only eye, the pulse against the transistors and
+    the error rate estimate at the trained codes. The lane runs without them,
+    since it takes only the codes, the termination table and the preset eye.
     """
     folder = corner.folder
     begin = cpu_seconds()
-    params = characterise.characterise(corner)
+    params = characterise.characterise(corner, pulse=estimate)
     params_path = folder / f"params_{corner.name}.txt"
     characterise.write_params(params_path, params)
     characterised = cpu_seconds()
@@ -273,12 +280,16 @@ def run_model(corner, estimate=True):
     t, v, start, preset = eye_run(model, params, False, "eye_preset")
     eye.plot(folder / "eye_model.png", t, v, start, UI_PS * 1e-12, preset,
              f"Far pad, {corner.name}, 127 PRBS7 bits (model)")
-    main = eye_run(model, params, True, "eye_main")[3]
-    try:
-        gain = lanemodel.preset_gain_pct(preset.height, main.height)
-    except ValueError as error:
-        raise SimulationError(f"preset gain: {error}") from None
-    pulse = pulse_error(model, params, corner, params["details"]["term_code"])
+    compared = []
+    if estimate:
+        main = eye_run(model, params, True, "eye_main")[3]
+        try:
+            gain = lanemodel.preset_gain_pct(preset.height, main.height)
+        except ValueError as error:
+            raise SimulationError(f"preset gain: {error}") from None
+        pulse = pulse_error(model, params, corner, params["details"]["term_code"])
+        compared = [("eye_height_main_mv", main.height * 1e3), ("eye_width_main_ui", main.width_ui),
+                    ("preset_gain_pct", gain), ("pulse_error_pct", pulse)]
 
     measured = cpu_seconds()
     estimated = ber_figures(*ber_estimate(corner, params, codes, (t, v))) if estimate else []
@@ -291,13 +302,15 @@ def run_model(corner, estimate=True):
         ("term_code", codes["term"]), ("vref_code", codes["vref"]), ("delay_code", codes["delay"]),
         ("term_ohm", params["term_table"][codes["term"]][0]),
         ("eye_height_mv", preset.height * 1e3), ("eye_width_ui", preset.width_ui),
-        ("eye_height_main_mv", main.height * 1e3), ("eye_width_main_ui", main.width_ui),
-        ("preset_gain_pct", gain), ("pulse_error_pct", pulse),
     ]
+    figures += compared
+    details = params["details"]
+    figures += [("strobe_composed", details["strobe_composed"]), ("strobe_check_ps", details["strobe_check_ps"]),
+                ("slicer_narrow", details["slicer_narrow"])]
     figures += estimated
     figures += [
         ("cpu_characterise_s", characterised - begin), ("cpu_build_s", built - characterised),
-        ("cpu_train_s", finished - built),
+        ("cpu_train_s", finished - built), ("cpu_measure_s", measured - finished),
     ]
     if estimate:
         figures.append(("cpu_ber_s", estimated_cpu))
@@ -306,8 +319,11 @@ def run_model(corner, estimate=True):
 
 
 def main():
-    result = run_model(spice.Corner())
-    for name, value in result["figures"]:
+    corner = spice.Corner()
+    result = run_model(corner)
+    figures = result["figures"] + [(f"cpu_{name}_s", seconds) for name, seconds in corner.cpu.items()]
+    figures.append(("cpu_s", cpu_seconds()))
+    for name, value in figures:
         print(f"{name} = {value:.6g}")
 
 

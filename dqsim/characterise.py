@@ -14,6 +14,10 @@ LEVELS = [ROOT / "circuits" / "dq_tx.spice", ROOT / "circuits" / "dq_slice.spice
 CHANNEL = ROOT / "channel" / "dq_channel.spice"
 SimulationError = spice.SimulationError
 
+
+class OutOfRange(ValueError):
+    """A swept decision that never flips inside its sweep."""
+
 # ------------------------------------------------------------------------------
 # Bench constants
 # ------------------------------------------------------------------------------
@@ -22,6 +26,7 @@ UI             = 500e-12
 TERM_OHM       = 50.0
 ZQ_OHM         = 200.0
 STEP_DT        = 5e-12
+STEP_MAX       = 10e-12       # largest time step of the step run, table still on STEP_DT
 STEP_LENGTH    = 15e-9
 STEP_START     = 0.2e-9
 SOURCE_EDGE    = 50e-12       # equivalent source, 0 to 100 %
@@ -29,8 +34,14 @@ STROBE_SWING   = 0.35         # DQS at the far pad, about VTT
 STROBE_EDGE    = 150e-12
 STROBE_OHM     = 25.0         # channel and far termination in parallel
 RAMP_STEP      = 1e-3         # offset ramp, per clock cycle
-RAMP_SPAN      = 12e-3
+APERTURE_STEP  = 5e-12        # aperture sweep, per clock cycle
 APERTURE_SWING = 0.1          # input step of the aperture run, each side of Vref
+
+# Offset ramp span and first aperture step time of the slicer run. The
+# narrow sweep comes first, and a flip outside it sends the run to the wide
+# sweep. Step times are from the nominal clock edge, whose mid-rail crossing
+# comes about 50 ps later, so the narrow sweep spans about -10 to 65 ps.
+SLICER_SWEEPS  = {"narrow": (4e-3, 40e-12), "wide": (12e-3, -40e-12)}
 
 # The calibration comparator is carried without offset or hysteresis. Its
 # circuit is symmetric and buffers keep the latch's state off the regeneration
@@ -265,9 +276,9 @@ def flip_offset(inputs, decisions, threshold):
     up = np.nonzero(decided[rising])[0]
     down = np.nonzero(~decided[falling])[0]
     if not len(up) or decided[0] or not decided[top]:
-        raise ValueError("the rising ramp does not flip the decision from 0 to 1")
+        raise OutOfRange("the rising ramp does not flip the decision from 0 to 1")
     if not len(down) or decided[-1]:
-        raise ValueError("the falling ramp does not flip the decision from 1 to 0")
+        raise OutOfRange("the falling ramp does not flip the decision from 1 to 0")
     flip_up = inputs[rising][up[0]]
     flip_down = inputs[falling][down[0]]
     return (flip_up + flip_down) / 2, flip_up - flip_down
@@ -285,6 +296,8 @@ def aperture_time(offsets, decisions, threshold):
         raise ValueError("offsets and decisions need one length of at least two")
     order = np.argsort(offsets)
     offsets, decided = offsets[order], decided[order]
+    if decided.all() or not decided.any():
+        raise OutOfRange("the decision does not flip inside the sweep of step times")
     flips = np.nonzero(decided[:-1] != decided[1:])[0]
     if len(flips) != 1 or not decided[0] or decided[-1]:
         raise ValueError("the decision does not flip exactly once from 1 to 0 as the step moves later")
@@ -528,7 +541,7 @@ def step_response(corner, drv_ohm, term_code):
     lines += _near_loads("npad") + ["xch npad fpad dq_channel"] + _far_loads("fpad", term_code)
     lines += [".control", *CONTROL,
               "save v(npad) v(fpad)", TRAN_OPTIONS,
-              f"tran {STEP_DT:.3g} {stop:.4g} 0 {STEP_DT:.3g}",
+              f"tran {STEP_DT:.3g} {stop:.4g} 0 {STEP_MAX:.3g}",
               "linearize v(npad) v(fpad)",
               "wrdata step.txt v(npad) v(fpad)", ".endc"]
     corner.run("step", lines)
@@ -563,14 +576,28 @@ def aperture_wave(edges, offsets, center, swing, edge=30e-12, back=0.6e-9):
 
 
 def slicer(corner, vref_code, tap):
-    """Slicer offset and aperture delay from one transient of two slicers."""
+    """Slicer offset and aperture delay, from the narrow sweep where both flips lie inside it."""
+    try:
+        return slicer_sweep(corner, vref_code, tap, "narrow")
+    except OutOfRange:
+        return slicer_sweep(corner, vref_code, tap, "wide")
+
+
+def slicer_sweep(corner, vref_code, tap, sweep):
+    """Slicer offset and aperture delay from one transient of two slicers.
+
+    A flip outside a narrow sweep raises OutOfRange, and any other fault
+    SimulationError.
+    """
     vdd = corner.vdd
+    span, first = SLICER_SWEEPS[sweep]
+    name = "slicer" if sweep == "narrow" else f"slicer_{sweep}"
     t0, period = 1e-9, 1e-9
-    cycles = int(round(2 * RAMP_SPAN / RAMP_STEP))
-    slicer_ramp, ramp_end = _ramp(tap, RAMP_SPAN, cycles, t0 + 0.75e-9, period)
+    cycles = int(round(2 * span / RAMP_STEP))
+    slicer_ramp, ramp_end = _ramp(tap, span, cycles, t0 + 0.75e-9, period)
 
     # aperture: the second slicer's input steps once a cycle, swept across the edge
-    offsets = [(-40 + 5 * k) * 1e-12 for k in range(2 * cycles)]
+    offsets = [first + k * APERTURE_STEP for k in range(2 * cycles)]
     edges = [t0 + (k + 1) * period for k in range(len(offsets))]
     clock_count = 2 * cycles + 2
 
@@ -589,11 +616,11 @@ def slicer(corner, vref_code, tap):
     lines += [".control", *CONTROL,
               "save " + " ".join(probes), TRAN_OPTIONS,
               f"tran 2p {ramp_end + 1e-9:.4g} 0 20p",
-              "wrdata slicer.txt " + " ".join(probes), ".endc"]
-    corner.run("slicer", lines)
+              f"wrdata {name}.txt " + " ".join(probes), ".endc"]
+    corner.run(name, lines)
 
     try:
-        data = read_tran(corner.folder / "slicer.txt", probes)
+        data = read_tran(corner.folder / f"{name}.txt", probes)
         t = data["t"]
         clock = waves.crossings(t, data["v(ck)"], vdd / 2, "rise")
         ramp = clock[(clock > t0 + 0.5e-9) & (clock < ramp_end)]
@@ -607,9 +634,13 @@ def slicer(corner, vref_code, tap):
             raise ValueError(f"{len(sampled)} clock edges and {len(steps)} input steps "
                              f"in the aperture sweep, {len(offsets)} expected")
         aperture = aperture_time(steps - sampled, waves.sample(t, data["v(qa)"], sampled + 0.9e-9), vdd / 2)
+    except OutOfRange as error:
+        if sweep == "narrow":
+            raise
+        raise SimulationError(f"{name}: {error}") from None
     except ValueError as error:
-        raise SimulationError(f"slicer: {error}") from None
-    return {"offset": offset, "hysteresis": hysteresis, "aperture": aperture}
+        raise SimulationError(f"{name}: {error}") from None
+    return {"offset": offset, "hysteresis": hysteresis, "aperture": aperture, "narrow": int(sweep == "narrow")}
 
 
 NOISE_CLOCKS = (0.30, 0.34, 0.38, 0.42, 0.46, 0.50)    # clock levels tried, fractions of VDD
@@ -771,19 +802,12 @@ def compose_delays(measured):
     return delays
 
 
-def strobe_delays(corner, vref_code, every_code=False):
-    """DQS crossing of VTT at the pad to rx_ck rising, by delay code.
-
-    The binary codes and the ends and middle of every thermometer segment are
-    simulated, and the other codes are composed from them and checked against
-    one more code in each segment. every_code simulates all 64.
-    """
+def strobe_sweep(corner, vref_code, codes, ends, name="strobe"):
+    """Delay from the DQS crossing of VTT at the pad to rx_ck rising, for each code in turn."""
     vdd = corner.vdd
     vtt = vdd / 2
     low, high = vtt - STROBE_SWING, vtt + STROBE_SWING
-    first, last = _strobe_ends(corner, vref_code)
-    codes = list(range(64)) if every_code else STROBE_BINARY + STROBE_SEGMENTS + STROBE_CHECKS
-    windows = strobe_schedule(first, last, codes)
+    windows = strobe_schedule(*ends, codes)
     stop = windows[-1][2]
 
     # DQS high for half of each window, from its rising edge
@@ -805,23 +829,61 @@ def strobe_delays(corner, vref_code, every_code=False):
         lines.append(f"vc{k} c{k} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
     lines += [".control", *CONTROL, TRAN_OPTIONS, "save v(pad) v(rx_ck)",
               f"tran 5p {stop:.4g} 0 20p",
-              "wrdata strobe.txt v(pad) v(rx_ck)", "rusage all", ".endc"]
-    corner.run("strobe", lines)
+              f"wrdata {name}.txt v(pad) v(rx_ck)", "rusage all", ".endc"]
+    corner.run(name, lines)
 
     try:
-        data = read_tran(corner.folder / "strobe.txt", ["v(pad)", "v(rx_ck)"])
+        data = read_tran(corner.folder / f"{name}.txt", ["v(pad)", "v(rx_ck)"])
         found = strobe_pairs(data["t"], data["v(pad)"], data["v(rx_ck)"], vtt, vdd / 2,
                              [(rise - 1e-12, end) for _, rise, end in windows])
-        measured = {code: float(delay) for code, delay in zip(codes, found)}
-        if every_code:
-            return measured, {"ends": (first, last), "worst_check": 0.0}
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    return {code: float(delay) for code, delay in zip(codes, found)}
+
+
+def composed_or_simulated(measured, simulate):
+    """Composed delays of every code where they meet their checks, else every code simulated.
+
+    measured holds the swept codes and simulate(codes) returns the delays of
+    the codes given. Returns the delays, whether they were composed, and the
+    worst miss of the composed table at its check codes.
+    """
+    try:
         delays = compose_delays(measured)
     except ValueError as error:
         raise SimulationError(f"strobe: {error}") from None
+    missing = [code for code in STROBE_CHECKS if code not in measured]
+    if missing:
+        raise SimulationError(f"strobe: check codes {missing} were not simulated")
     worst = max(abs(delays[code] - measured[code]) for code in STROBE_CHECKS)
-    if worst > STROBE_TOLERANCE:
-        raise SimulationError(f"strobe: composed delays miss the simulated checks by {worst * 1e12:.1f} ps")
-    return delays, {"ends": (first, last), "worst_check": worst}
+    if worst <= STROBE_TOLERANCE:
+        return delays, True, worst
+    delays = simulate(list(range(64)))
+    if sorted(delays) != list(range(64)):
+        raise SimulationError(f"strobe: {len(delays)} of 64 codes simulated")
+    return delays, False, worst
+
+
+def strobe_delays(corner, vref_code, every_code=False):
+    """DQS crossing of VTT at the pad to rx_ck rising, by delay code.
+
+    The binary codes and the ends and middle of every thermometer segment are
+    simulated, and the other codes are composed from them and checked against
+    one more code in each segment. every_code simulates all 64.
+    """
+    ends = _strobe_ends(corner, vref_code)
+
+    def every(codes):
+        return strobe_sweep(corner, vref_code, codes, ends, "strobe_every")
+
+    if every_code:
+        return every(list(range(64))), {"ends": ends, "composed": False, "worst_check": 0.0}
+
+    # Where the composed table misses a check code by more than the
+    # tolerance, every code is simulated, so the bench never stops here.
+    measured = strobe_sweep(corner, vref_code, STROBE_BINARY + STROBE_SEGMENTS + STROBE_CHECKS, ends)
+    delays, composed, worst = composed_or_simulated(measured, every)
+    return delays, {"ends": ends, "composed": composed, "worst_check": worst}
 
 
 # ------------------------------------------------------------------------------
@@ -1046,17 +1108,23 @@ ARRIVAL     = 1.0e-9        # streams change this long after CK250 rising
 WORD        = 4e-9
 PULSE_WORDS = [[0] * 8, [1] + [0] * 7, [0] * 8, [0] * 8, [0] * 8]
 PULSE_WORD  = 1             # word that carries the isolated 1, as its first bit
+PULSE_SPAN  = 12e-9         # run after the launching edge, whole pulse at the far pad
+LAUNCH_SPAN = 7e-9          # run after the launching edge, first bit at the near pad
 
 
-def _transmit_run(corner, term_code):
-    """dq_tx in the programmed preset sending one isolated 1, into the channel."""
+def _transmit_run(corner, term_code, pulse=True):
+    """dq_tx in the programmed preset sending one isolated 1, into the channel.
+
+    Without pulse the run ends once the bit has left the near pad, which is
+    all that the latency needs.
+    """
     cached = getattr(corner, "_transmit_run", None)
-    if cached is not None and cached[0] == term_code:
-        return cached[1]
+    if cached is not None and cached[0] == term_code and (cached[1] or not pulse):
+        return cached[2]
     vdd = corner.vdd
     vtt = vdd / 2
     serial = [bit for word in PULSE_WORDS for bit in word]
-    stop = T0 + PULSE_WORD * WORD + 12e-9
+    stop = T0 + PULSE_WORD * WORD + (PULSE_SPAN if pulse else LAUNCH_SPAN)
     lines = _head(corner, "transmit path, isolated bit", channel=True)
     lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vhi hi 0 {vdd}"]
     clocks = {"ck1g": (1e-9, 0.0), "ck1g_b": (1e-9, 0.5e-9), "ck500": (2e-9, 0.0), "ck250": (4e-9, 0.0)}
@@ -1078,7 +1146,7 @@ def _transmit_run(corner, term_code):
         data = read_tran(corner.folder / "transmit.txt", ["v(npad)", "v(fpad)", "v(ck250)"])
     except ValueError as error:
         raise SimulationError(f"transmit: {error}") from None
-    corner._transmit_run = (term_code, data)
+    corner._transmit_run = (term_code, pulse, data)
     return data
 
 
@@ -1095,17 +1163,20 @@ def launch_latency(t, pad, clock, level, clock_level, word):
     return float(rises[0] - launch), float(launch)
 
 
-def tx_latency(corner, term_code):
+def tx_latency(corner, term_code, pulse=True):
     """Time from the CK250 rising edge after which the streams carry a word to its first bit at the near pad.
 
-    The first bit is the isolated 1, timed at its VTT crossing.
+    The first bit is the isolated 1, timed at its VTT crossing. A short run
+    that ends before the bit has left is followed by the whole pulse run.
     """
-    data = _transmit_run(corner, term_code)
     vdd = corner.vdd
+    data = _transmit_run(corner, term_code, pulse)
     try:
         latency, _ = launch_latency(data["t"], data["v(npad)"], data["v(ck250)"], vdd / 2, vdd / 2, PULSE_WORD)
     except ValueError as error:
-        raise SimulationError(f"transmit: {error}") from None
+        if pulse:
+            raise SimulationError(f"transmit: {error}") from None
+        return tx_latency(corner, term_code, True)
     return latency
 
 
@@ -1129,8 +1200,12 @@ def driver_pulse(corner, term_code=None):
 # Whole characterisation
 # ------------------------------------------------------------------------------
 
-def characterise(corner):
-    """Every model parameter of the corner, from block simulations."""
+def characterise(corner, pulse=True):
+    """Every model parameter of the corner, from block simulations.
+
+    pulse runs the transmit path long enough for the far-pad pulse that
+    driver_pulse returns, which only the model bench compares.
+    """
     vdd = corner.vdd
     vtt = vdd / 2
 
@@ -1145,7 +1220,7 @@ def characterise(corner):
     slicing = slicer(corner, vref_code, taps[vref_code])
     noise, noise_clock = slicer_noise(corner, vref_code, slicing["aperture"])
     delays, strobe_check = strobe_delays(corner, vref_code)
-    latency = tx_latency(corner, term_code)
+    latency = tx_latency(corner, term_code, pulse)
 
     params = {
         "corner": corner.name, "vdd": vdd, "vtt": vtt, "ui_ps": UI * 1e12, "drv_ohm": ohm,
@@ -1168,8 +1243,10 @@ def characterise(corner):
         "drv_up_ohm": r_up, "drv_dn_ohm": r_down,
         "pads": {key: value[1] for key, value in levels.items()},
         "slicer_hysteresis_mv": slicing["hysteresis"] * 1e3, "noise_clock_fraction": noise_clock,
+        "slicer_narrow": slicing["narrow"],
         "strobe_ends_ps": tuple(value * 1e12 for value in strobe_check["ends"]),
         "strobe_check_ps": strobe_check["worst_check"] * 1e12,
+        "strobe_composed": int(strobe_check["composed"]),
     }
     return params
 

@@ -233,7 +233,10 @@ def test_flip_offset_with_hysteresis():
 
 def test_flip_offset_out_of_range_raises():
     inputs, decisions = ramp(7e-3)
-    with pytest.raises(ValueError):
+    with pytest.raises(ch.OutOfRange):
+        ch.flip_offset(inputs, decisions, 0.9)
+    inputs, decisions = ramp(-7e-3)
+    with pytest.raises(ch.OutOfRange):
         ch.flip_offset(inputs, decisions, 0.9)
 
 
@@ -248,8 +251,61 @@ def test_aperture_swapped_edge_raises():
     offsets = np.arange(-40, 160, 5) * 1e-12
     with pytest.raises(ValueError):
         ch.aperture_time(offsets, np.where(offsets < 27.5e-12, 0.0, 1.8), 0.9)
-    with pytest.raises(ValueError):
+    with pytest.raises(ch.OutOfRange):
         ch.aperture_time(offsets, np.full(offsets.shape, 1.8), 0.9)
+    with pytest.raises(ch.OutOfRange):
+        ch.aperture_time(offsets, np.zeros(offsets.shape), 0.9)
+
+
+def test_aperture_two_flips_is_not_out_of_range():
+    offsets = np.arange(-40, 160, 5) * 1e-12
+    decisions = np.where((offsets < 27.5e-12) | (offsets > 100e-12), 1.8, 0.0)
+    with pytest.raises(ValueError) as raised:
+        ch.aperture_time(offsets, decisions, 0.9)
+    assert not isinstance(raised.value, ch.OutOfRange)
+
+
+def sweeps_called(monkeypatch, narrow):
+    """Slicer sweeps requested, with the narrow one raising narrow if given."""
+    called = []
+
+    def sweep(corner, vref_code, tap, name):
+        called.append(name)
+        if name == "narrow" and narrow is not None:
+            raise narrow
+        return {"offset": 0.0, "hysteresis": 0.0, "aperture": 20e-12, "narrow": int(name == "narrow")}
+
+    monkeypatch.setattr(ch, "slicer_sweep", sweep)
+    return called
+
+
+def test_slicer_keeps_the_narrow_sweep(monkeypatch):
+    called = sweeps_called(monkeypatch, None)
+    assert ch.slicer(None, 14, 0.9)["narrow"] == 1
+    assert called == ["narrow"]
+
+
+def test_slicer_flip_outside_the_narrow_sweep_runs_the_wide_one(monkeypatch):
+    called = sweeps_called(monkeypatch, ch.OutOfRange("no flip"))
+    assert ch.slicer(None, 14, 0.9)["narrow"] == 0
+    assert called == ["narrow", "wide"]
+
+
+def test_slicer_fault_in_the_narrow_sweep_fails(monkeypatch):
+    called = sweeps_called(monkeypatch, ch.SimulationError("slicer: unparsed row"))
+    with pytest.raises(ch.SimulationError):
+        ch.slicer(None, 14, 0.9)
+    assert called == ["narrow"]
+
+
+def test_slicer_sweeps_share_their_grids():
+    # The same ramp slope and step grid keep the narrow sweep's flips where the wide one finds them.
+    (narrow_span, narrow_first), (wide_span, wide_first) = ch.SLICER_SWEEPS["narrow"], ch.SLICER_SWEEPS["wide"]
+    assert narrow_span < wide_span
+    assert ((narrow_first - wide_first) / ch.APERTURE_STEP) == pytest.approx(round((narrow_first - wide_first)
+                                                                                    / ch.APERTURE_STEP))
+    assert ((wide_span - narrow_span) / ch.RAMP_STEP) == pytest.approx(round((wide_span - narrow_span)
+                                                                            / ch.RAMP_STEP))
 
 
 # ------------------------------------------------------------------------------
@@ -394,6 +450,82 @@ def test_composed_delays_keep_segment_steps():
     assert delays[5] - delays[4] == pytest.approx(10e-12, abs=1e-18)
 
 
+def bowed(code):
+    """Delay of a line whose loads slow the edge that later loads see."""
+    return 1000e-12 + 10e-12 * code + 0.05e-12 * code ** 2
+
+
+def sweep_of(truth):
+    simulated = []
+
+    def simulate(codes):
+        simulated.append(list(codes))
+        return {code: truth(code) for code in codes}
+
+    return simulate, simulated
+
+
+def test_composed_table_that_meets_its_checks_is_kept():
+    simulate, simulated = sweep_of(bowed)
+    measured = {code: bowed(code) for code in ch.STROBE_BINARY + ch.STROBE_SEGMENTS + ch.STROBE_CHECKS}
+    delays, composed, worst = ch.composed_or_simulated(measured, simulate)
+    assert composed and simulated == []
+    assert worst < 1e-15
+    assert delays[45] == pytest.approx(bowed(45), abs=1e-15)
+
+
+@pytest.mark.parametrize("check", ch.STROBE_CHECKS)
+@pytest.mark.parametrize("miss", [7.6e-12, -7.6e-12])
+def test_composed_table_that_misses_a_check_falls_back_to_every_code(check, miss):
+    def truth(code):
+        return bowed(code) + (miss if code == check else 0.0)
+
+    simulate, simulated = sweep_of(truth)
+    measured = {code: truth(code) for code in ch.STROBE_BINARY + ch.STROBE_SEGMENTS + ch.STROBE_CHECKS}
+    delays, composed, worst = ch.composed_or_simulated(measured, simulate)
+    assert not composed
+    assert simulated == [list(range(64))]
+    assert worst == pytest.approx(abs(miss), abs=1e-15)
+    assert delays[check] == pytest.approx(bowed(check) + miss, abs=1e-15)
+    assert delays[check + 1] == pytest.approx(bowed(check + 1), abs=1e-15)
+
+
+def test_composed_table_within_tolerance_is_kept():
+    def truth(code):
+        return bowed(code) + (0.8 * ch.STROBE_TOLERANCE if code == 36 else 0.0)
+
+    simulate, simulated = sweep_of(truth)
+    measured = {code: truth(code) for code in ch.STROBE_BINARY + ch.STROBE_SEGMENTS + ch.STROBE_CHECKS}
+    assert ch.composed_or_simulated(measured, simulate)[1]
+    assert simulated == []
+
+
+def test_fallback_that_misses_codes_fails():
+    measured = {code: bowed(code) + (9e-12 if code == 52 else 0.0)
+                for code in ch.STROBE_BINARY + ch.STROBE_SEGMENTS + ch.STROBE_CHECKS}
+    with pytest.raises(ch.SimulationError):
+        ch.composed_or_simulated(measured, lambda codes: {code: bowed(code) for code in codes[:-1]})
+    del measured[36]
+    with pytest.raises(ch.SimulationError):
+        ch.composed_or_simulated(measured, lambda codes: {code: bowed(code) for code in codes})
+
+
+def test_strobe_delays_report_the_fallback(monkeypatch):
+    sweeps = []
+
+    def sweep(corner, vref_code, codes, ends, name="strobe"):
+        sweeps.append((name, len(codes)))
+        return {code: bowed(code) + (7.6e-12 if code == 20 else 0.0) for code in codes}
+
+    monkeypatch.setattr(ch, "_strobe_ends", lambda corner, vref_code: (bowed(0), bowed(63)))
+    monkeypatch.setattr(ch, "strobe_sweep", sweep)
+    delays, check = ch.strobe_delays(None, 14)
+    assert sweeps == [("strobe", 28), ("strobe_every", 64)]
+    assert check["composed"] is False
+    assert check["worst_check"] == pytest.approx(7.6e-12, abs=1e-15)
+    assert sorted(delays) == list(range(64))
+
+
 def test_schedule_windows_follow_the_delay():
     windows = ch.strobe_schedule(1.0e-9, 1.8e-9, [0, 63])
     assert windows[0][1] >= 0.3e-9
@@ -417,6 +549,38 @@ def test_launch_latency():
     assert latency == pytest.approx(5.6e-9, abs=2e-12)
     with pytest.raises(ValueError):
         ch.launch_latency(t, pad, clock * 1.8, 0.9, 0.9, 9)
+
+
+def transmit_runs(monkeypatch, short_stop):
+    """Transmit runs requested; the short one ends at short_stop."""
+    runs = []
+    t = np.arange(0, 17e-9, 1e-12)
+    clock = (((t % 4e-9) >= 1e-9) & ((t % 4e-9) < 3e-9)) * 1.8
+    pad = np.where((t > 10.6e-9) & (t < 11.1e-9), 1.5, 0.3)
+
+    def run(corner, term_code, pulse=True):
+        runs.append(pulse)
+        kept = t <= (17e-9 if pulse else short_stop)
+        return {"t": t[kept], "v(npad)": pad[kept], "v(fpad)": pad[kept], "v(ck250)": clock[kept]}
+
+    monkeypatch.setattr(ch, "_transmit_run", run)
+    return runs
+
+
+class Rails:
+    vdd = 1.8
+
+
+def test_latency_from_the_short_run(monkeypatch):
+    runs = transmit_runs(monkeypatch, 12e-9)
+    assert ch.tx_latency(Rails(), 28, False) == pytest.approx(5.6e-9, abs=2e-12)
+    assert runs == [False]
+
+
+def test_latency_past_the_short_run_takes_the_whole_run(monkeypatch):
+    runs = transmit_runs(monkeypatch, 10e-9)
+    assert ch.tx_latency(Rails(), 28, False) == pytest.approx(5.6e-9, abs=2e-12)
+    assert runs == [False, True]
 
 
 def test_launch_latency_needs_one_bit():
