@@ -41,6 +41,7 @@ SOURCES = [ROOT / "model" / name for name in ("dq_model_pkg.sv", "dq_lane_model.
 # Verilator's default -Os doubled the training run against -O1, which also
 # compiles a few seconds faster. The runtime library takes the same level.
 OPTIMISE = "OPT_FAST=-O1 OPT_SLOW=-O1 OPT_GLOBAL=-O1"
+
 SimulationError = spice.SimulationError
 
 

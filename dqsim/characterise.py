@@ -18,6 +18,7 @@ SimulationError = spice.SimulationError
 class OutOfRange(ValueError):
     """A swept decision that never flips inside its sweep."""
 
+
 # ------------------------------------------------------------------------------
 # Bench constants
 # ------------------------------------------------------------------------------

@@ -180,3 +180,73 @@ def test_agreement_with_a_closed_transistor_eye_is_large():
 def test_agreement_without_a_share_raises(model, transistors):
     with pytest.raises(ValueError):
         lanemodel.agreement_pct(model, transistors)
+
+
+# ------------------------------------------------------------------------------
+# Lane and model bench runs
+# ------------------------------------------------------------------------------
+
+class Opening:
+    height = 0.7
+    width_ui = 0.9
+
+
+class Folder:
+    name = "tt"
+
+    def __init__(self, path):
+        self.folder = path
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """benches/model.py with every simulation replaced, and the calls it made."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model
+    calls = []
+    details = {"term_code": 28, "strobe_composed": 0, "strobe_check_ps": 7.6, "slicer_narrow": 1}
+
+    def characterise(corner, pulse=True):
+        calls.append(("characterise", pulse))
+        return {"term_table": {28: (50.0, 49.0, 51.0)}, "details": details}
+
+    def main_only(*args):
+        calls.append(("eye", args[2]))
+        return None, None, None, Opening()
+
+    monkeypatch.setattr(model.characterise, "characterise", characterise)
+    monkeypatch.setattr(model.characterise, "write_params", lambda path, params: None)
+    monkeypatch.setattr(model.LaneModel, "build", lambda self: calls.append(("build",)))
+    monkeypatch.setattr(model.LaneModel, "train", lambda self, trace: {
+        "status": 1, "train_clocks": 44343, "term_code": 28, "vref_code": 14, "delay_code": 17})
+    monkeypatch.setattr(model.lanemodel, "read_trace", lambda path: {(14, 17): (1, 0)})
+    monkeypatch.setattr(model.lanemodel, "plot_training", lambda *args: None)
+    monkeypatch.setattr(model.eye, "plot", lambda *args: None)
+    monkeypatch.setattr(model, "eye_run", main_only)
+    monkeypatch.setattr(model, "pulse_error", lambda *args: calls.append(("pulse",)) or 1.0)
+    monkeypatch.setattr(model, "ber_estimate", lambda *args: calls.append(("estimate",)) or (None, None, None))
+    monkeypatch.setattr(model, "ber_figures", lambda *args: [("log10_ber", -40.0)])
+    return model, Folder(tmp_path), calls
+
+
+def test_lane_run_leaves_out_what_only_the_model_bench_prints(bench):
+    model, corner, calls = bench
+    result = model.run_model(corner, estimate=False)
+    names = [name for name, _ in result["figures"]]
+    assert calls == [("characterise", False), ("build",), ("eye", False)]
+    assert result["done"] and result["codes"] == {"term": 28, "vref": 14, "delay": 17}
+    assert result["eye_height_mv"] == pytest.approx(700.0)
+    for name in ("eye_height_main_mv", "preset_gain_pct", "pulse_error_pct", "log10_ber", "cpu_ber_s"):
+        assert name not in names
+    assert dict(result["figures"])["strobe_composed"] == 0
+
+
+def test_model_bench_prints_every_figure(bench):
+    model, corner, calls = bench
+    result = model.run_model(corner)
+    names = [name for name, _ in result["figures"]]
+    assert calls == [("characterise", True), ("build",), ("eye", False), ("eye", True), ("pulse",), ("estimate",)]
+    for name in ("train_clocks", "term_ohm", "eye_height_mv", "eye_height_main_mv", "preset_gain_pct",
+                 "pulse_error_pct", "log10_ber", "strobe_composed", "strobe_check_ps", "cpu_ber_s"):
+        assert name in names
+    assert dict(result["figures"])["strobe_check_ps"] == pytest.approx(7.6)
