@@ -22,8 +22,8 @@ module tb_model;
   bit    main_only;
 
   initial begin
-    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no run mode given (+mode=train or +mode=eye)");
-    if (mode != "train" && mode != "eye") $fatal(1, "unknown mode %s", mode);
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no run mode given (+mode=train, calibrate or eye)");
+    if (mode != "train" && mode != "calibrate" && mode != "eye") $fatal(1, "unknown mode %s", mode);
     if (!$value$plusargs("max_clocks=%d", max_clocks)) max_clocks = 200000;
     main_only = $test$plusargs("main_only");
   end
@@ -83,10 +83,7 @@ module tb_model;
     value = rd_rdata;
   endtask
 
-  task automatic train();
-    logic [15:0] status, term, vref, delay, low, high;
-    int          clocks;
-
+  task automatic start_training();
     // word clock and CK250, rising edges together
     fork
       begin #(FirstPs); forever begin ck250 = 1'b1; #(WordPs / 2); ck250 = 1'b0; #(WordPs / 2); end end
@@ -100,7 +97,13 @@ module tb_model;
     // control: bit 0 start, bit 1 main-only, bit 3 read
     write_register(1, 4'd0, 16'h0009);
     write_register(0, 4'd0, {14'b0, main_only, 1'b1});
+  endtask
 
+  task automatic train();
+    logic [15:0] status, term, vref, delay, low, high;
+    int          clocks;
+
+    start_training();
     clocks = 0;
     rd_addr = 4'd4;
     forever begin
@@ -126,6 +129,35 @@ module tb_model;
     $display("tb: term_code = %0d", term);
     $display("tb: vref_code = %0d", vref);
     $display("tb: delay_code = %0d", delay);
+    $finish;
+  endtask
+
+  // Calibration alone ends when the reader leaves its first phase (status
+  // bits 5:4 at 2) or reports a time-out.
+  task automatic calibrate();
+    logic [15:0] status, term;
+    int          clocks;
+
+    start_training();
+    clocks = 0;
+    rd_addr = 4'd4;
+    forever begin
+      @(negedge clk);
+      clocks++;
+      if (rd_rdata[5:4] == 2'd2 || rd_rdata[3:0] != 4'b0000) break;
+      if (clocks >= max_clocks) begin
+        $display("tb: calibration still running after %0d word clocks", clocks);
+        $display("tb: calibration_clocks = %0d", clocks);
+        $display("tb: status = %0d", rd_rdata);
+        $finish;
+      end
+    end
+
+    read_register(4'd4, status);
+    read_register(4'd1, term);
+    $display("tb: status = %0d", status);
+    $display("tb: calibration_clocks = %0d", clocks);
+    $display("tb: term_code = %0d", term);
     $finish;
   endtask
 
@@ -197,8 +229,9 @@ module tb_model;
 
   initial begin
     #1;
-    if (mode == "train") train();
-    else                 far_pad();
+    if (mode == "train")          train();
+    else if (mode == "calibrate") calibrate();
+    else                          far_pad();
   end
 
 endmodule
