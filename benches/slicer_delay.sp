@@ -52,7 +52,10 @@ cwqb    qb      vss 4f
 
 .control
 set num_threads=1
-tran 1p 10n 0 2p
+
+* Steps of up to 5 ps, against 2 ps before, moved no delay by more than
+* 0.15 ps at any corner and halved the run.
+tran 1p 10n 0 5p
 
 * decisions at the edges of 8n (q rises) and 9n (q falls)
 let half = vdd/2
