@@ -8,7 +8,7 @@ CONFIG  := signoff/dq.toml
 CORNER  ?= tt
 RUNS    := build/signoff/dq.sim
 
-.PHONY: all deps channel rx_delay lane model model-params logic logic-lint strobe slicer slicer_delay tx_core tx_window rx_capture \
+.PHONY: all deps channel rx_delay lane model model-params calibration logic logic_silent logic-lint strobe slicer slicer_delay tx_core tx_window rx_capture \
         tx_driver term termcal vref strobe_vref crossed layout layout-plot driver_hiz flow flow-plot \
         spec-table test unit signoff clean
 
@@ -68,7 +68,7 @@ model: deps layout
 tx_core tx_window tx_driver: deps layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-strobe slicer slicer_delay rx_capture term termcal vref strobe_vref: deps
+strobe slicer slicer_delay rx_capture term termcal vref strobe_vref calibration: deps
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -88,6 +88,10 @@ model-params: deps layout
 
 logic: deps
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# The silent-sender case alone, the short bench of the logic's planted fault
+logic_silent: deps
+	$(SIGNOFF) sim $(CONFIG) logic_silent
 
 # The stock OpenROAD flow, at its own slow and fast corners
 flow:
