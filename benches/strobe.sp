@@ -22,10 +22,12 @@ vgate   gate     0        {vdd}
 vreset  reset    0        {vdd}
 
 * ------------------------------------------------------------------------------
-* DQS source, 1 GHz through 50 ohm
+* DQS source through 50 ohm
 * ------------------------------------------------------------------------------
 
-vdqs    dqs_s    0        pulse({vdd/2-0.3} {vdd/2+0.3} 50p 100p 100p 400p 1n)
+* The DQS and code waveforms are written in the control block once the
+* windows are known.
+vdqs    dqs_s    0        pwl(0 {vdd/2-0.3} 1 {vdd/2-0.3})
 rdqs    dqs_s    pad      50
 
 * ------------------------------------------------------------------------------
@@ -36,87 +38,218 @@ xstrobe  pad vref_mid gate strobe vdd 0 rx_strobe
 xdelay   strobe dout c0 c1 c2 c3 c4 c5 vdd 0 rx_delay
 
 * The divider is held in reset, so only its clock inputs switch. Its load on
-* dout is the same as when it runs, and the 64 runs stay short.
+* dout is the same as when it runs.
 xdivider dout reset rx_ck rx_ck_b ck500i ck500q ck250i ck250q vdd 0 rx_divider
 
-vc0     c0       0        0
-vc1     c1       0        0
-vc2     c2       0        0
-vc3     c3       0        0
-vc4     c4       0        0
-vc5     c5       0        0
+vc0     c0       0        pwl(0 0 1 0)
+vc1     c1       0        pwl(0 0 1 0)
+vc2     c2       0        pwl(0 0 1 0)
+vc3     c3       0        pwl(0 0 1 0)
+vc4     c4       0        pwl(0 0 1 0)
+vc5     c5       0        pwl(0 0 1 0)
 
 .control
 set num_threads=1
-let half = supply/2
-let rises = vector(64)
-let falls = vector(64)
+option klu bypass=1
+let half   = supply/2
+let low    = half - 0.3
+let high   = half + 0.3
+let settle = 300p
+let guard  = 100p
+set low_value    = "$&low"
+set high_value   = "$&high"
+set supply_value = "$&supply"
+
+* The code is set 300 ps ahead of the DQS edge. At ss the gate lines and the
+* switched loads settle within that time, and the edge reaches the first load
+* some 600 ps after the code is set.
+let pulse    = vector(10)
+let pulse[0] = 0
+let pulse[1] = low
+let pulse[2] = settle
+let pulse[3] = low
+let pulse[4] = settle + 100p
+let pulse[5] = high
+let pulse[6] = settle + 500p
+let pulse[7] = high
+let pulse[8] = settle + 600p
+let pulse[9] = low
 
 * ------------------------------------------------------------------------------
-* Run length
+* Ends of the range
 * ------------------------------------------------------------------------------
 
-* Code 63 is the slowest, so its falling output edge sets the stop time.
-let bit = 0
-while bit < 6
-  alter vc$&bit dc = $&supply
-  let bit = bit + 1
-end
+alter @vdqs[pwl] = pulse
+alter @vc0[pwl] = [ 0 $supply_value 1 $supply_value ]
+alter @vc1[pwl] = [ 0 $supply_value 1 $supply_value ]
+alter @vc2[pwl] = [ 0 $supply_value 1 $supply_value ]
+alter @vc3[pwl] = [ 0 $supply_value 1 $supply_value ]
+alter @vc4[pwl] = [ 0 $supply_value 1 $supply_value ]
+alter @vc5[pwl] = [ 0 $supply_value 1 $supply_value ]
 save pad dout
-tran 10p 6n 0 10p
+tran 10p 8n 0 10p
+let out_fall = 0
 meas tran out_fall when v(dout)=$&half fall=1 > /dev/null
-let stop_time = out_fall + 100p
+let stop_time = out_fall + 8n*(out_fall le 0)
+set last_value = "$&out_fall"
 set stop_value = "$&stop_time"
 setplot const
 destroy all
+
+alter @vc0[pwl] = [ 0 0 1 0 ]
+alter @vc1[pwl] = [ 0 0 1 0 ]
+alter @vc2[pwl] = [ 0 0 1 0 ]
+alter @vc3[pwl] = [ 0 0 1 0 ]
+alter @vc4[pwl] = [ 0 0 1 0 ]
+alter @vc5[pwl] = [ 0 0 1 0 ]
+save pad dout
+tran 10p $stop_value 0 10p
+let out_fall = 0
+meas tran out_fall when v(dout)=$&half fall=1 > /dev/null
+set first_value = "$&out_fall"
+setplot const
+destroy all
+
+* ------------------------------------------------------------------------------
+* Windows
+* ------------------------------------------------------------------------------
+
+* Code n holds for its own window, which lasts until its falling output edge
+* is due, from a straight line between codes 0 and 63, with a tenth of the
+* range and 150 ps to spare.
+let first   = $first_value
+let last    = $last_value
+let missing = 64
+if (first gt 0)*(last gt first)
+  let windows = 10p*ceil((first + (last - first)*(vector(64) + 6.3)/63 + 150p)/10p)
+  let starts  = 0*vector(65)
+  let dqs     = vector(514)
+  let bits    = 0*vector(6)
+  let c0      = 0*vector(254)
+  let c1      = 0*vector(254)
+  let c2      = 0*vector(254)
+  let c3      = 0*vector(254)
+  let c4      = 0*vector(254)
+  let c5      = 0*vector(254)
+  let dqs[0]  = 0
+  let dqs[1]  = low
+
+  * DQS pulse and code of each window
+  let code = 0
+  while code < 64
+    let at = starts[code]
+    let starts[code + 1] = at + windows[code]
+    let index = 8*code + 2
+    let dqs[index]     = at + pulse[2]
+    let dqs[index + 1] = low
+    let dqs[index + 2] = at + pulse[4]
+    let dqs[index + 3] = high
+    let dqs[index + 4] = at + pulse[6]
+    let dqs[index + 5] = high
+    let dqs[index + 6] = at + pulse[8]
+    let dqs[index + 7] = low
+    let rest = code
+    let bit = 0
+    while bit < 6
+      let bits[bit] = supply*(rest - 2*floor(rest/2))
+      let rest = floor(rest/2)
+      let bit = bit + 1
+    end
+    if code gt 0
+      let index = 4*code - 2
+      let c0[index] = at
+      let c1[index] = at
+      let c2[index] = at
+      let c3[index] = at
+      let c4[index] = at
+      let c5[index] = at
+      let c0[index + 1] = c0[index - 1]
+      let c1[index + 1] = c1[index - 1]
+      let c2[index + 1] = c2[index - 1]
+      let c3[index + 1] = c3[index - 1]
+      let c4[index + 1] = c4[index - 1]
+      let c5[index + 1] = c5[index - 1]
+      let c0[index + 2] = at + 50p
+      let c1[index + 2] = at + 50p
+      let c2[index + 2] = at + 50p
+      let c3[index + 2] = at + 50p
+      let c4[index + 2] = at + 50p
+      let c5[index + 2] = at + 50p
+      let c0[index + 3] = bits[0]
+      let c1[index + 3] = bits[1]
+      let c2[index + 3] = bits[2]
+      let c3[index + 3] = bits[3]
+      let c4[index + 3] = bits[4]
+      let c5[index + 3] = bits[5]
+    end
+    let code = code + 1
+  end
+  let stop_time = starts[64]
+  set stop_value = "$&stop_time"
 
 * ------------------------------------------------------------------------------
 * Code sweep
 * ------------------------------------------------------------------------------
 
-let code = 0
-while code < 64
-  let rest = code
-  let bit = 0
-  while bit < 6
-    let level = supply*(rest - 2*floor(rest/2))
-    alter vc$&bit dc = $&level
-    let rest = floor(rest/2)
-    let bit = bit + 1
-  end
-
+  alter @vdqs[pwl] = dqs
+  alter @vc0[pwl] = c0
+  alter @vc1[pwl] = c1
+  alter @vc2[pwl] = c2
+  alter @vc3[pwl] = c3
+  alter @vc4[pwl] = c4
+  alter @vc5[pwl] = c5
   save pad dout
   tran 10p $stop_value 0 10p
-  meas tran pad_rise when v(pad)=$&half rise=1 > /dev/null
-  meas tran out_rise when v(dout)=$&half rise=1 > /dev/null
-  meas tran pad_fall when v(pad)=$&half fall=1 > /dev/null
-  meas tran out_fall when v(dout)=$&half fall=1 > /dev/null
-  let rise_delay = out_rise - pad_rise
-  let fall_delay = out_fall - pad_fall
-  set rise_value = "$&rise_delay"
-  set fall_value = "$&fall_delay"
 
-  setplot const
-  let rises[code] = $rise_value
-  let falls[code] = $fall_value
-  destroy all
-  let code = code + 1
+  * A failed measurement keeps the value of the window before, so every
+  * edge must lie in its own window, and the output's falling edge a guard
+  * time before the next code is set.
+  let rises    = vector(64)
+  let falls    = vector(64)
+  let pad_rise = -1
+  let out_rise = -1
+  let pad_fall = -1
+  let out_fall = -1
+  let missing  = 0
+  let code = 0
+  while code < 64
+    let from = starts[code]
+    let to   = starts[code + 1]
+    meas tran pad_rise when v(pad)=$&half rise=1 from=$&from to=$&to > /dev/null
+    meas tran out_rise when v(dout)=$&half rise=1 from=$&from to=$&to > /dev/null
+    meas tran pad_fall when v(pad)=$&half fall=1 from=$&from to=$&to > /dev/null
+    meas tran out_fall when v(dout)=$&half fall=1 from=$&from to=$&to > /dev/null
+    let found = (pad_rise gt from)*(out_rise gt pad_rise)*(pad_fall gt pad_rise)*(out_fall gt pad_fall)*(out_fall lt to - guard)
+    if found eq 0
+      echo "strobe: an edge of code $&code is missing from its window"
+      let missing = missing + 1
+    end
+    let rises[code] = out_rise - pad_rise
+    let falls[code] = out_fall - pad_fall
+    let code = code + 1
+  end
+else
+  echo "strobe: no output edge at code 0 or 63"
 end
+set missing_value = "$&missing"
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 
-let steps = rises[1,63] - rises[0,62]
-let range_ui = (rises[63] - rises[0])/500e-12
-let step_ps = vecmax(steps)*1e12
-let mean_step_ps = (rises[63] - rises[0])/63*1e12
-let reversals = mean(steps le 0)*63
-let delay0_ps = rises[0]*1e12
-let delay63_ps = rises[63]*1e12
-let dcd_ps = vecmax(abs(falls - rises))*1e12
-print range_ui step_ps mean_step_ps reversals delay0_ps delay63_ps dcd_ps
-print rises falls > delays.txt
+* A missing edge leaves every figure unprinted, so each row fails.
+if $missing_value eq 0
+  let steps        = rises[1,63] - rises[0,62]
+  let range_ui     = (rises[63] - rises[0])/500e-12
+  let step_ps      = vecmax(steps)*1e12
+  let mean_step_ps = (rises[63] - rises[0])/63*1e12
+  let reversals    = mean(steps le 0)*63
+  let delay0_ps    = rises[0]*1e12
+  let delay63_ps   = rises[63]*1e12
+  let dcd_ps       = vecmax(abs(falls - rises))*1e12
+  print range_ui step_ps mean_step_ps reversals delay0_ps delay63_ps dcd_ps
+  print rises falls > delays.txt
+end
 
 * ------------------------------------------------------------------------------
 * CPU time
