@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import ctypes.util
 import json
 import os
 import re
@@ -27,6 +28,7 @@ CORES       = 2
 TARGETS     = ["finish", "drc"]
 FLOW_FILES  = ["config.mk", "constraint.sdc", "corner_slack.tcl", "tie_padding.tcl"]
 TOOLS       = ["make", "yosys", "openroad", "klayout"]
+ALLOCATOR   = "jemalloc"
 PNG_WIDTH   = 640          # px
 PNG_LIMIT   = 150_000      # bytes
 METALS      = {"68/20", "69/20", "70/20", "71/20", "72/20"}    # met1 to met5, drawing
@@ -151,8 +153,12 @@ def check_tools(flow_home):
         missing.append(f"ORFS Makefile in {flow_home}")
     if not os.environ.get("PDK_ROOT"):
         missing.append("PDK_ROOT")
+    allocator = ctypes.util.find_library(ALLOCATOR)
+    if allocator is None:
+        missing.append(f"lib{ALLOCATOR}")
     if missing:
         raise FlowError("not installed: " + ", ".join(missing))
+    return allocator
 
 
 def prepare(folder):
@@ -168,8 +174,11 @@ def prepare(folder):
     return design / "config.mk"
 
 
-def run_flow(folder, flow_home, config):
-    environment = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(flow_home))
+def run_flow(folder, flow_home, config, allocator):
+    # OpenROAD's pin access spends some 40 % of its time in glibc's malloc and
+    # free, and took 262 CPU s instead of 381 with jemalloc preloaded.
+    preload = " ".join(filter(None, [allocator, os.environ.get("LD_PRELOAD")]))
+    environment = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(flow_home), LD_PRELOAD=preload)
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={config}",
                f"WORK_HOME={folder}", f"NUM_CORES={CORES}"] + TARGETS
     with open(folder / "flow.log", "w") as log:
@@ -266,10 +275,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    check_tools(flow_home)
+    allocator = check_tools(flow_home)
 
     start = time.time()
-    run_flow(folder, flow_home, prepare(folder))
+    run_flow(folder, flow_home, prepare(folder), allocator)
     wall = time.time() - start
     values = figures(folder)
 

@@ -60,8 +60,16 @@ export PRE_GLOBAL_ROUTE_TCL   = $(DESIGN_DIR)/tie_padding.tcl
 # Routing and finishing
 # ------------------------------------------------------------------------------
 
+export OR_SEED                = 1
+
+# The global route step computes pin access and keeps the access points in the
+# database through its repairs, so the detailed router reuses them rather than
+# spending some 400 CPU s on them again. Setting the arguments replaces the
+# flow's own, so its seed, iteration limit and report step are repeated here.
+export DETAILED_ROUTE_ARGS    = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
+                                -drc_report_iter_step 5 -no_pin_access
+
 # Filler cells are the platform's FILL_CELLS, placed after routing. USE_FILL
 # adds metal density fill on top of them.
-export OR_SEED                = 1
 export USE_FILL               = 1
 export POST_FINAL_REPORT_TCL  = $(DESIGN_DIR)/corner_slack.tcl

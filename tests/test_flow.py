@@ -2,6 +2,7 @@
 # test_flow.py   Tests of the flow bench's report parsing
 # ==============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -152,3 +153,60 @@ def test_broken_klayout_drc_report_fails(cut, error):
     text = (CASES / "flow_drc.lyrdb").read_text()
     with pytest.raises(flow.FlowError, match=error):
         flow.drc_count(cut(text))
+
+
+# ------------------------------------------------------------------------------
+# Tools and allocator
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def installed(tmp_path, monkeypatch):
+    (tmp_path / "Makefile").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(flow.shutil, "which", lambda tool: f"/usr/bin/{tool}")
+    monkeypatch.setattr(flow.ctypes.util, "find_library", lambda name: f"lib{name}.so.2")
+    return tmp_path
+
+
+def test_allocator_found(installed):
+    assert flow.check_tools(installed) == "libjemalloc.so.2"
+
+
+def test_missing_allocator_fails(installed, monkeypatch):
+    monkeypatch.setattr(flow.ctypes.util, "find_library", lambda name: None)
+    with pytest.raises(flow.FlowError, match="not installed: libjemalloc"):
+        flow.check_tools(installed)
+
+
+@pytest.mark.parametrize("earlier, expected", [
+    (None, "libjemalloc.so.2"),
+    ("libother.so", "libjemalloc.so.2 libother.so"),
+])
+def test_flow_runs_with_allocator_preloaded(tmp_path, monkeypatch, earlier, expected):
+    seen = {}
+
+    def run(command, cwd, env, stdout, stderr):
+        seen.update(command=command, env=env)
+        return flow.subprocess.CompletedProcess(command, 0)
+
+    if earlier:
+        monkeypatch.setenv("LD_PRELOAD", earlier)
+    else:
+        monkeypatch.delenv("LD_PRELOAD", raising=False)
+    monkeypatch.setattr(flow.subprocess, "run", run)
+    flow.run_flow(tmp_path, tmp_path, tmp_path / "config.mk", "libjemalloc.so.2")
+    assert seen["env"]["LD_PRELOAD"] == expected
+    assert f"NUM_CORES={flow.CORES}" in seen["command"]
+
+
+# ------------------------------------------------------------------------------
+# Flow settings
+# ------------------------------------------------------------------------------
+
+def test_detailed_route_keeps_seed_and_iteration_limit():
+    text = (ROOT / "flow" / "config.mk").read_text().replace("\\\n", " ")
+    found = re.search(r"^export DETAILED_ROUTE_ARGS\s*=(.*)$", text, re.MULTILINE)
+    arguments = found.group(1).split()
+    assert arguments[arguments.index("-or_seed") + 1] == "$(OR_SEED)"
+    assert arguments[arguments.index("-droute_end_iter") + 1] == "64"
+    assert "-no_pin_access" in arguments
