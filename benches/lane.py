@@ -33,6 +33,12 @@ LEGS       = {"tap0": 1, "tap2": 1, "tap3": 1}    # programmed preset
 
 LEVELS = ["dq_tx", "dq_slice"]
 
+# Bypass skips a device whose terminals have not moved, which takes about a
+# fifth off the transient. The operating point keeps the default dynamic gmin
+# stepping, because ten plain gmin steps were six times faster at tt but found
+# no operating point at ff.
+TRAN_OPTIONS = "option klu bypass=1"
+
 
 CORNER = spice.Corner()
 VDD = CORNER.vdd
@@ -153,7 +159,7 @@ def lane(codes):
     supplies = [f"{kind}_{side}" for side in ("a", "b") for kind in ("vdd", "vtt", "vdds", "vtts")]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(probes + [f"i(v{name})" for name in supplies]),
-              "option klu",
+              TRAN_OPTIONS,
               f"tran 10p {stop:.4g} 0 40p"]
     for name in supplies:
         volts = VTT if name.startswith("vtt") else VDD
