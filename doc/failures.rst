@@ -657,3 +657,122 @@ violations that the router could not clear, so the core has a 4 um margin. A
 tie cell touched its neighbour until each is padded by a site on both sides
 before legalisation.
 
+
+10. Run time
+============
+
+Each entry below names the run that showed it. Runs named X, A, B, H, S or C
+are one bench at one corner by ``signoff sim signoff/dq.toml BENCH --corner C
+-j 1``, made while other simulations shared the machine, so their CPU seconds
+read some 10 to 50 % above a quiet machine's.
+
+10.1 Strobe table stopped the bench at a legal corner
+-----------------------------------------------------
+At ff, 1.89 V and 105 C the strobe characterisation's table, composed from 28
+timed codes, missed its check code by 7.59 ps against its 5 ps tolerance, and
+the model and lane benches stopped with a simulation error (model bench at ff
+with ``--at temp=105``). A table that misses its check now falls back to a
+transient that times all 64 codes, and both benches print
+``strobe_composed`` and ``strobe_check_ps``. The lane there then trained to
+codes 18/14/43 and carried 127 PRBS7 bits with no slicer or demux error (eye
+766.2 mV, 0.912 UI).
+
+10.2 Narrow slicer sweep placed early
+-------------------------------------
+The characterisation's slicer sweep first tries a narrow window (+-4 mV of
+ramp, 16 aperture steps) and falls back to the wide one when the flip lies
+outside it. The first narrow window spanned -61 to +14 ps about the nominal
+clock edge and missed the 27.5 ps aperture at tt, because the clock crosses
+mid-rail some 50 ps after its nominal edge, so every run fell back (model
+bench X2 at tt). The window now starts 40 ps after the nominal edge. The narrow
+sweep moves the slicer offset by up to 0.67 mV, within the ramp's 1 mV step.
+
+10.3 Strobe bench codes never switched
+--------------------------------------
+The first pipelined strobe deck set its code sources with ``alter
+@vc$bit[pulse]`` in a loop. ngspice read ``$bit[pulse]`` as an index into the
+variable ``bit``, so the sources kept their netlist waveforms and the run gave
+a range of 0.04 UI with 35 reversals and no error. Each source now has its own
+``alter`` line, and every crossing must fall inside its code's window or the
+deck prints no figure.
+
+10.4 Strobe delays follow the largest time step
+-----------------------------------------------
+Raising the strobe deck's largest time step from 10 to 15 ps moved every delay
+by +7.6 to +10.3 ps, and 20 ps by +14 to +25 ps (at 40 ps ten reversals
+appeared). The step stays at 10 ps, and the delays of both the old and the new
+deck probably carry a bias of about 7 ps from it. The pipelined deck's delays
+lie within 1.6 ps of the old deck's, which restarted every code from its
+operating point. The rest is the state carried from window to window, since
+KLU, bypass and the edges' phase against the time step each move a delay by
+0.2 ps at most.
+
+10.5 Capture energy read over an idle tail
+------------------------------------------
+The rx_capture bench averaged its supply current up to 2 ns before the stop,
+about 10 ns after the data ended, where the receiver draws 11 to 12 % less.
+Its energy per bit read 1.1 to 1.4 % low at every corner. Each overdrive's
+record is now averaged over 16 whole words of its own PRBS7 bits.
+
+10.6 Coarse time step moved the slicer's clock to output
+--------------------------------------------------------
+In the rx_capture bench a largest time step of 20 to 40 ps moved the slicer's
+clock-to-output by 2 to 8 ps while every decision stayed the same, and cubic
+interpolation through the same points gave the same shift, so the points
+themselves were off. The step is held at 15 ps, which keeps every figure
+within 0.7 ps and 0.1 % of the 10 ps run.
+
+10.7 Pad delay median between two groups
+----------------------------------------
+With KLU the tx_core bench's pad delay at ss_cold moved from 236.75 to
+226.80 ps. The pad's rising and falling delays fall in two groups (226.7 and
+236.8 ps), and an extra crossing during start-up, from KLU's other latch state
+at time zero, moved the median across. The delay is now taken on edges after
+the lead word has reached the mux, and agrees with the old figure within
+0.05 ps at every corner.
+
+10.8 Breakpoint-free stimulus aborted
+-------------------------------------
+Clocks and streams written as behavioural sources of time, which set no
+breakpoints, cut the tx_core deck's time points by 19 %, but the run stopped
+with "Timestep too small" at 89.2 ns on a body node of the shift register.
+The bench keeps PWL voltage sources.
+
+10.9 Late-sender case judged nothing alone
+------------------------------------------
+The logic bench's late-sender case compares its Vref centre with the tt
+training case's, and passed when that case had no result. Once cases could be
+selected by name it would have passed unjudged, so it now fails when the tt
+training result is missing.
+
+10.10 Verilator's runtime compiled twice
+----------------------------------------
+Verilator's makefile makes its runtime objects depend on each top's makefile,
+so the FIFO sweep's top, built in the same folder as the lane cases' top,
+compiled the whole runtime again (about 17 s). The second build keeps the
+existing runtime objects, since both tops use the same flags.
+
+10.11 Slicer offset window off the ramp's grid
+----------------------------------------------
+The slicer deck now finds the flip on a coarse ramp and reads the offset on a
+fine one. Its first fine window was centred on the coarse flip without
+rounding, so the input at each clock edge sat off the whole ramp's 1 mV grid
+and offsets moved by up to 0.79 mV. Rounding the window's middle to whole
+millivolts from VDD/2 restored the grid. With a 3 or 10 ns lead the input had
+not settled from the kickback (0.81 mV), so the fine window has a 20 ns lead,
+twice the ladder tap's time constant.
+
+10.12 A vector where alterparam wants a number
+----------------------------------------------
+``let half = vdd/2`` after an analysis made a vector the length of the time
+points, so ``alterparam ... = $&half`` failed with "too many args" and
+signoff voided the run. The deck takes ``vdd[0]/2``.
+
+10.13 Global router reserve set too late
+----------------------------------------
+A metal 1 reserve for the global router, given on the command line of a rerun
+of global and detailed routing, left metal 1 at the kit's 22.7 % reserve,
+because the stock flow reads its global-routing settings at floorplan and
+keeps them in the database. The reserve is set in ``flow/config.mk`` and the
+flow is run whole (flow bench A2: 0 violations, setup +0.293 ns, hold
++0.159 ns).

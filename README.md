@@ -91,12 +91,17 @@ configuration in `signoff/`: `signoff/dq.toml` (the slice, kind models) and
 `signoff/tx_driver.toml` (the drawn driver, kind analog). CI (`.ci/run`)
 checks that ngspice, Verilator, Icarus, Yosys, OpenROAD with
 OpenROAD-flow-scripts, Magic, Netgen, KLayout and its Python module, the
-sky130A kit and signoff are on the machine, installs the Python
-packages of `requirements.txt`, runs `make test` and prints the CPU seconds of
-the whole run. Every bench prints its own CPU seconds (`cpu_s`, and its parts
-where a command bench has several); a plain ngspice deck reads its process's
-CPU time from /proc at its end, because `rusage` gives wall time in this
-ngspice build.
+sky130A kit and signoff are on the machine, installs Debian's jemalloc
+(`libjemalloc2`, which the flow bench preloads into OpenROAD) where it is
+missing and the Python packages of `requirements.txt`, runs `make test`, and
+prints the CPU seconds of every bench run with their sum
+(`doc/cpu_table.py`) and the CPU seconds of the whole run. Every bench prints
+its own CPU seconds (`cpu_s`, and its parts where a command bench has
+several); a plain ngspice deck reads its process's CPU time from /proc at its
+end, because `rusage` gives wall time in this ngspice build. CI may run on a
+2-core machine, where it must end within 75 minutes; `taskset -c 0,1 bash
+.ci/run` runs it as such a machine does, since signoff takes its worker count
+from the CPU affinity.
 
 ## 4 Layout of the repository
 
@@ -128,6 +133,8 @@ the one-corner targets.
 | `make model`            | The model bench at tt and `doc/plots/training_tt.png`         |
 | `make model-params`     | The model's parameter sets of every corner, in `model/params/` |
 | `make logic`            | Reset test and self-checking logic bench                      |
+| `make logic_silent`     | The silent-sender case alone, the short bench of the logic's fault |
+| `make calibration`      | The logic's calibration on the model at tt, with its termination |
 | `make logic-lint`       | Verilator lint and Yosys synthesis of the logic               |
 | `make flow`             | The logic through the stock OpenROAD flow, slow and fast corners |
 | `make flow-plot`        | Runs the flow and writes `doc/plots/flow_dq_logic.png`        |
