@@ -130,6 +130,7 @@ module dq_lane_model
   bit       launch_bit[History];
   bit       launch_enable[History];
   int       launches;
+  real      next_launch = 0.0;         // neither line changes before it
 
   initial begin
     word_t now_word;
@@ -150,11 +151,13 @@ module dq_lane_model
         #(instant - $realtime);
         if (j == 7) begin
           if (words.size() == 0) $fatal(1, "the next word is not loaded when the last bit leaves");
-          dq_next  = words[0].data[0];
-          dqs_next = words[0].strobe[0];
+          dq_next     = words[0].data[0];
+          dqs_next    = words[0].strobe[0];
+          next_launch = words[0].launch;
         end else begin
-          dq_next  = now_word.data[j + 1];
-          dqs_next = now_word.strobe[j + 1];
+          dq_next     = now_word.data[j + 1];
+          dqs_next    = now_word.strobe[j + 1];
+          next_launch = now_word.launch + (j + 1) * params.ui_ps;
         end
 
         void'(dq_line_far.drive(instant, source(dq_next, now_word.data[j], dq_last, dq_earlier,
@@ -201,22 +204,36 @@ module dq_lane_model
     return (t < t0) ? t0 : (t > t1) ? t1 : t;
   endfunction
 
+  // The scan runs ahead of simulated time as far as the next launch, because
+  // the far pad is fixed until then, and waits only for the grid point that
+  // shows a crossing. Grid points are counted in femtoseconds and divided as
+  // $realtime is, so they fall on the instants that a stepped scan reads.
+  localparam longint ScanFs = longint'(ScanPs * 1.0e3);
+
   initial begin
-    real t0, v0, t1, v1, tc, vc;
-    bit  high;
+    longint grid_fs;
+    real    t0, v0, t1, v1, tc, vc, grid_v;
+    bit     high;
     #1;
     t0 = $realtime;
     v0 = dqs_line_far.at(t0) - params.vtt;
+    grid_fs = longint'(t0 * 1.0e3);
     forever begin
-      if (dqs_line_far.quiet($realtime)) begin
+      if (dqs_line_far.quiet(t0)) begin
         @(dqs_changed);
         t0 = $realtime;
         v0 = dqs_line_far.at(t0) - params.vtt;
+        grid_fs = longint'(t0 * 1.0e3);
       end
-      #(ScanPs);
-      t1 = $realtime;
-      v1 = dqs_line_far.at(t1) - params.vtt;
-      high = side(v1, dqs_high);
+
+      // next grid point, once the line is known there
+      grid_fs += ScanFs;
+      t1 = real'(grid_fs) / 1.0e3;
+      if (t1 > next_launch) wait (t1 <= next_launch);
+      v1     = dqs_line_far.at(t1) - params.vtt;
+      grid_v = v1;
+      high   = side(v1, dqs_high);
+
       if (high != dqs_high) begin
         // two steps of false position within the grid
         for (int k = 0; k < 2; k++) begin
@@ -226,11 +243,14 @@ module dq_lane_model
           else begin t1 = tc; v1 = vc; end
         end
         tc = root(t0, v0, t1, v1);
+        t1 = real'(grid_fs) / 1.0e3;
+        if (t1 > $realtime) #(t1 - $realtime);
         dqs_high = high;
         strobe_edge(tc);
       end
-      t0 = $realtime;
-      v0 = dqs_line_far.at(t0) - params.vtt;
+
+      t0 = t1;
+      v0 = grid_v;
     end
   end
 

@@ -244,6 +244,7 @@ package dq_model_pkg;
     // far pad voltage at time t
     function real at(real t);
       real sum;
+      int  slot;
       if (t < latest - Lookback) $fatal(1, "the channel is read at %0.1f ps, before %0.1f ps", t, latest - Lookback);
       if (t > latest) latest = t;
       while (count > 0 && latest - times[first] > span + Lookback) begin
@@ -251,9 +252,12 @@ package dq_model_pkg;
         first = (first + 1) % Events;
         count--;
       end
-      sum = vtt + settled;
-      for (int k = 0; k < count; k++)
-        sum += deltas[(first + k) % Events] * response(t - times[(first + k) % Events]);
+      sum  = vtt + settled;
+      slot = first;
+      for (int k = 0; k < count; k++) begin
+        sum += deltas[slot] * response(t - times[slot]);
+        slot = (slot == Events - 1) ? 0 : slot + 1;
+      end
       return sum;
     endfunction
 
