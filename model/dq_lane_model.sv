@@ -206,8 +206,8 @@ module dq_lane_model
 
   // The scan runs ahead of simulated time as far as the next launch, because
   // the far pad is fixed until then, and waits only for the grid point that
-  // shows a crossing. Grid points are counted in femtoseconds and divided as
-  // $realtime is, so they fall on the instants that a stepped scan reads.
+  // shows a crossing, where the gate is read. Grid points are counted in
+  // femtoseconds and divided as $realtime is, so that wait ends exactly on one.
   localparam longint ScanFs = longint'(ScanPs * 1.0e3);
 
   initial begin
