@@ -210,19 +210,29 @@ module dq_lane_model
   // femtoseconds and divided as $realtime is, so that wait ends exactly on one.
   localparam longint ScanFs = longint'(ScanPs * 1.0e3);
 
+  // A grid point whose estimate cannot reach the far side of the parked band
+  // is passed without an exact read. Both ends of the grid step are read
+  // exactly otherwise, the earlier one first, so that the line settles its old
+  // changes at the same reads as a scan that reads every point. An estimate
+  // found outside its margin at an exact read ends estimating for the run.
+  bit estimating = 1'b1;
+
   initial begin
     longint grid_fs;
-    real    t0, v0, t1, v1, tc, vc, grid_v;
-    bit     high;
+    real    t0, v0, t1, v1, tc, vc, grid_v, guess, margin, vtt;
+    bit     high, v0_exact;
     #1;
-    t0 = $realtime;
-    v0 = dqs_line_far.at(t0) - params.vtt;
+    vtt = params.vtt;
+    t0  = $realtime;
+    v0  = dqs_line_far.at(t0) - vtt;
+    v0_exact = 1'b1;
     grid_fs = longint'(t0 * 1.0e3);
     forever begin
       if (dqs_line_far.quiet(t0)) begin
         @(dqs_changed);
         t0 = $realtime;
-        v0 = dqs_line_far.at(t0) - params.vtt;
+        v0 = dqs_line_far.at(t0) - vtt;
+        v0_exact = 1'b1;
         grid_fs = longint'(t0 * 1.0e3);
       end
 
@@ -230,15 +240,33 @@ module dq_lane_model
       grid_fs += ScanFs;
       t1 = real'(grid_fs) / 1.0e3;
       if (t1 > next_launch) wait (t1 <= next_launch);
-      v1     = dqs_line_far.at(t1) - params.vtt;
-      grid_v = v1;
-      high   = side(v1, dqs_high);
+
+      // estimate first
+      guess  = dqs_line_far.estimate(t1) - vtt;
+      margin = dqs_line_far.margin;
+      if (estimating && (dqs_high ? (guess - margin > -ParkedV) : (guess + margin < ParkedV))) begin
+        t0       = t1;
+        v0_exact = 1'b0;
+        continue;
+      end
+
+      // exact reads
+      if (!v0_exact) v0 = dqs_line_far.at(t0) - vtt;
+      v1       = dqs_line_far.at(t1) - vtt;
+      grid_v   = v1;
+      v0_exact = 1'b1;
+      high     = side(v1, dqs_high);
+      if (estimating && (v1 - guess > margin || guess - v1 > margin)) begin
+        $warning("DQS estimate %0.3g V off at %0.1f ps against a margin of %0.3g V, so every grid point is read from here on",
+                 v1 - guess, t1, margin);
+        estimating = 1'b0;
+      end
 
       if (high != dqs_high) begin
         // two steps of false position within the grid
         for (int k = 0; k < 2; k++) begin
           tc = root(t0, v0, t1, v1);
-          vc = dqs_line_far.at(tc) - params.vtt;
+          vc = dqs_line_far.at(tc) - vtt;
           if ((vc > 0.0) == (v0 > 0.0)) begin t0 = tc; v0 = vc; end
           else begin t1 = tc; v1 = vc; end
         end

@@ -173,6 +173,9 @@ package dq_model_pkg;
     localparam int  Events   = 256;
     localparam int  Points   = 16384;
     localparam real Lookback = 1000.0;
+    localparam real Recent   = 4000.0;   // changes summed at every estimate
+    localparam real Reach    = 500.0;    // longest estimate after a hold
+    localparam real Rounding = 1.0e-9;
 
     // fixed arrays, because a queue is many times slower to index
     local real step[Points];
@@ -186,9 +189,16 @@ package dq_model_pkg;
     local int  first;
     local int  count;
     local real latest;
+    local real spread[Points];
+    local real held;
+    local real held_at;
+    local int  held_slot;
+    local int  held_index;
+    local int  dropped;
 
     real level;                    // equivalent source now
     real last_change;
+    real margin;                   // bound on estimate() against at()
 
     function new(dq_params params);
       if (params.step.size() > Points) $fatal(1, "the step table holds more than %0d points", Points);
@@ -203,6 +213,23 @@ package dq_model_pkg;
       count       = 0;
       latest      = 0.0;
       last_change = -1.0e30;
+      dropped     = 0;
+      held_at     = -1.0e30;
+      margin      = 0.0;
+
+      // step spread over one reach from each point, with a point of slack for
+      // rounding of the index and of the reach at each end
+      for (int j = 0; j < points; j++) begin
+        real low, high;
+        low  = step[j];
+        high = step[j];
+        for (int i = j - 1; i <= j + $rtoi(Reach / dt) + 3; i++)
+          if (i >= 0 && i < points) begin
+            if (step[i] < low)  low  = step[i];
+            if (step[i] > high) high = step[i];
+          end
+        spread[j] = high - low;
+      end
     endfunction
 
     // step response at time t after the change
@@ -251,10 +278,47 @@ package dq_model_pkg;
         settled += deltas[first] * step[points - 1];
         first = (first + 1) % Events;
         count--;
+        dropped++;
       end
       sum  = vtt + settled;
       slot = first;
       for (int k = 0; k < count; k++) begin
+        sum += deltas[slot] * response(t - times[slot]);
+        slot = (slot == Events - 1) ? 0 : slot + 1;
+      end
+      return sum;
+    endfunction
+
+    // Changes older than Recent at t are frozen at their sum there, and their
+    // spread over one reach bounds the error. Settled changes are never folded
+    // here, so at() returns the same sums whether estimates are taken or not.
+    local function void hold(real t);
+      real age;
+      int  k;
+      held_at = t;
+      held    = vtt + settled;
+      margin  = Rounding;
+      held_slot = first;
+      for (k = 0; k < count; k++) begin
+        age = t - times[held_slot];
+        if (age < Recent) break;
+        held   += deltas[held_slot] * response(age);
+        margin += ((deltas[held_slot] < 0.0) ? -deltas[held_slot] : deltas[held_slot])
+                  * spread[(age >= span) ? points - 1 : $rtoi(age / dt)];
+        held_slot = (held_slot == Events - 1) ? 0 : held_slot + 1;
+      end
+      held_index = dropped + k;
+    endfunction
+
+    // far pad voltage within margin, held again once t leaves the reach
+    function real estimate(real t);
+      real sum;
+      int  slot;
+      if (t < held_at || t > held_at + Reach) hold(t);
+      if (held_index < dropped) $fatal(1, "a held change has settled");
+      sum  = held;
+      slot = held_slot;
+      for (int k = held_index; k < dropped + count; k++) begin
         sum += deltas[slot] * response(t - times[slot]);
         slot = (slot == Events - 1) ? 0 : slot + 1;
       end
