@@ -130,6 +130,7 @@ module dq_lane_model
   bit       launch_bit[History];
   bit       launch_enable[History];
   int       launches;
+  real      next_launch = 0.0;         // neither line changes before it
 
   initial begin
     word_t now_word;
@@ -150,11 +151,13 @@ module dq_lane_model
         #(instant - $realtime);
         if (j == 7) begin
           if (words.size() == 0) $fatal(1, "the next word is not loaded when the last bit leaves");
-          dq_next  = words[0].data[0];
-          dqs_next = words[0].strobe[0];
+          dq_next     = words[0].data[0];
+          dqs_next    = words[0].strobe[0];
+          next_launch = words[0].launch;
         end else begin
-          dq_next  = now_word.data[j + 1];
-          dqs_next = now_word.strobe[j + 1];
+          dq_next     = now_word.data[j + 1];
+          dqs_next    = now_word.strobe[j + 1];
+          next_launch = now_word.launch + (j + 1) * params.ui_ps;
         end
 
         void'(dq_line_far.drive(instant, source(dq_next, now_word.data[j], dq_last, dq_earlier,
@@ -201,36 +204,81 @@ module dq_lane_model
     return (t < t0) ? t0 : (t > t1) ? t1 : t;
   endfunction
 
+  // The scan runs ahead of simulated time as far as the next launch, because
+  // the far pad is fixed until then, and waits only for the grid point that
+  // shows a crossing, where the gate is read. Grid points are counted in
+  // femtoseconds and divided as $realtime is, so that wait ends exactly on one.
+  localparam longint ScanFs = longint'(ScanPs * 1.0e3);
+
+  // A grid point whose estimate cannot reach the far side of the parked band
+  // is passed without an exact read. Both ends of the grid step are read
+  // exactly otherwise, the earlier one first, so that the line settles its old
+  // changes at the same reads as a scan that reads every point. An estimate
+  // found outside its margin at an exact read ends estimating for the run.
+  bit estimating = 1'b1;
+
   initial begin
-    real t0, v0, t1, v1, tc, vc;
-    bit  high;
+    longint grid_fs;
+    real    t0, v0, t1, v1, tc, vc, grid_v, guess, margin, vtt;
+    bit     high, v0_exact;
     #1;
-    t0 = $realtime;
-    v0 = dqs_line_far.at(t0) - params.vtt;
+    vtt = params.vtt;
+    t0  = $realtime;
+    v0  = dqs_line_far.at(t0) - vtt;
+    v0_exact = 1'b1;
+    grid_fs = longint'(t0 * 1.0e3);
     forever begin
-      if (dqs_line_far.quiet($realtime)) begin
+      if (dqs_line_far.quiet(t0)) begin
         @(dqs_changed);
         t0 = $realtime;
-        v0 = dqs_line_far.at(t0) - params.vtt;
+        v0 = dqs_line_far.at(t0) - vtt;
+        v0_exact = 1'b1;
+        grid_fs = longint'(t0 * 1.0e3);
       end
-      #(ScanPs);
-      t1 = $realtime;
-      v1 = dqs_line_far.at(t1) - params.vtt;
-      high = side(v1, dqs_high);
+
+      // next grid point, once the line is known there
+      grid_fs += ScanFs;
+      t1 = real'(grid_fs) / 1.0e3;
+      if (t1 > next_launch) wait (t1 <= next_launch);
+
+      // estimate first
+      guess  = dqs_line_far.estimate(t1) - vtt;
+      margin = dqs_line_far.margin;
+      if (estimating && (dqs_high ? (guess - margin > -ParkedV) : (guess + margin < ParkedV))) begin
+        t0       = t1;
+        v0_exact = 1'b0;
+        continue;
+      end
+
+      // exact reads
+      if (!v0_exact) v0 = dqs_line_far.at(t0) - vtt;
+      v1       = dqs_line_far.at(t1) - vtt;
+      grid_v   = v1;
+      v0_exact = 1'b1;
+      high     = side(v1, dqs_high);
+      if (estimating && (v1 - guess > margin || guess - v1 > margin)) begin
+        $warning("DQS estimate %0.3g V off at %0.1f ps against a margin of %0.3g V, so every grid point is read from here on",
+                 v1 - guess, t1, margin);
+        estimating = 1'b0;
+      end
+
       if (high != dqs_high) begin
         // two steps of false position within the grid
         for (int k = 0; k < 2; k++) begin
           tc = root(t0, v0, t1, v1);
-          vc = dqs_line_far.at(tc) - params.vtt;
+          vc = dqs_line_far.at(tc) - vtt;
           if ((vc > 0.0) == (v0 > 0.0)) begin t0 = tc; v0 = vc; end
           else begin t1 = tc; v1 = vc; end
         end
         tc = root(t0, v0, t1, v1);
+        t1 = real'(grid_fs) / 1.0e3;
+        if (t1 > $realtime) #(t1 - $realtime);
         dqs_high = high;
         strobe_edge(tc);
       end
-      t0 = $realtime;
-      v0 = dqs_line_far.at(t0) - params.vtt;
+
+      t0 = t1;
+      v0 = grid_v;
     end
   end
 
