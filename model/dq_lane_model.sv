@@ -241,13 +241,15 @@ module dq_lane_model
       t1 = real'(grid_fs) / 1.0e3;
       if (t1 > next_launch) wait (t1 <= next_launch);
 
-      // estimate first
-      guess  = dqs_line_far.estimate(t1) - vtt;
-      margin = dqs_line_far.margin;
-      if (estimating && (dqs_high ? (guess - margin > -ParkedV) : (guess + margin < ParkedV))) begin
-        t0       = t1;
-        v0_exact = 1'b0;
-        continue;
+      // estimate first, never once it has missed
+      if (estimating) begin
+        guess  = dqs_line_far.estimate(t1) - vtt;
+        margin = dqs_line_far.margin;
+        if (dqs_high ? (guess - margin > -ParkedV) : (guess + margin < ParkedV)) begin
+          t0       = t1;
+          v0_exact = 1'b0;
+          continue;
+        end
       end
 
       // exact reads

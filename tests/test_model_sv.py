@@ -122,6 +122,8 @@ def received(binary, folder, serial, *plusargs):
     bits.write_text("".join(str(bit) for bit in serial) + "\n")
     done = run(binary, folder, "+case=rx", f"+bits={bits}", f"+words={len(serial) // 8}", *plusargs)
     assert done.returncode == 0, done.stdout + done.stderr
+    # the DQS scan's skipped grid points must never miss their error bound
+    assert "DQS estimate" not in done.stdout + done.stderr
     words = [line.split()[2] for line in done.stdout.splitlines() if line.startswith("rx ")]
     assert len(words) > 20
     # rx_data[0] is the first bit of a word
