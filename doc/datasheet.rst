@@ -472,6 +472,17 @@ and 19.37 ps and no step reverses (rows ``strobe_step_mismatch`` and
 ``strobe_monotonic_mismatch``). The first delay line reached 27.9 ps in one of
 those samples.
 
+The strobe bench (``benches/strobe.sp``) times all 64 codes in one transient
+with KLU and device bypass. Each code is set, and 300 ps later one DQS pulse
+passes the receiver, the line and the divider's clock buffers, in a window
+sized from two short runs at codes 0 and 63. Every crossing must fall inside
+its own window, or the deck prints no figure and the rows fail. Its delays lie
+within 1.6 ps of those of the former deck, which restarted every code from its
+operating point, and its figures at ss and ff equal the former deck's within
+0.37 ps in step and 0.002 UI in range (design failures, section 10.4). The
+deck keeps a 10 ps largest time step, because 15 ps moved every delay by 7.6
+to 10.3 ps.
+
 9. Termination, Vref and slicer
 ===============================
 
@@ -555,7 +566,15 @@ comes from the slicer_delay bench of run CI-9 (10 mV overdrive, every decision
 flipping the latch). The offset over 16 mismatch samples comes from the slicer
 bench, at tt in run CI-9 and elsewhere from ``signoff sim``. The capture
 errors come from the rx_capture bench of run CI-9 (divider, slicers and
-demuxes with PRBS7 at 10 and 300 mV overdrive).
+demuxes with PRBS7 at 10 and 300 mV overdrive). The rx_capture bench now
+sends both overdrives in one transient of 149 ns (a 10 mV preamble, 127 bits at
+10 mV, 127 bits at 300 mV and a trailer) with KLU, bypass and a 15 ps largest
+step, and averages each overdrive's energy over 16 whole words of its own
+record. The slicer bench finds the flip on a coarse ramp of 8 mV a cycle and
+reads the offset on a fine ramp of 1 mV a cycle over 12 mV either side of it,
+and runs the whole 330 ns ramp when a flip lies within 4 mV of the fine
+window's edge. Its 16 offsets at tt and ss lie within 0.44 mV of the whole
+ramp's.
 
 ==================================  ========  ========  ========  ========  ==========
 Figure                              tt        ss        ss_cold   ff        Limit
@@ -663,7 +682,11 @@ Energy of clock buffers and shift to mux          0.92 / 0.89 / 1.11 pJ  tx_core
 
 The energy is that of the core's own VDD, which feeds clk_buf, tx_shift,
 tx_decode, tx_retime and tx_mux. The predrivers and the driver sit on a
-supply of their own in that bench.
+supply of their own in that bench. Both benches solve with KLU and bypass
+(node tolerance 100 uV, current tolerance 1 nA) at a 20 ps largest step and
+take the pad delay on edges after the lead word. Against the default solver
+every mux margin moved by at most 0.6 ps, the energy by 0.01 % and no judged
+bit.
 
 11. Model
 =========
@@ -703,6 +726,25 @@ The taps' legs are a larger share of the conductance against the weaker A1,
 so the preset gains more over main-only than with legs of 240 ohm (34.1 % at
 ss).
 
+The strobe path's delay by code is composed from 28 simulated codes and
+checked against three more. Where the composed table misses a check by more
+than 5 ps, all 64 codes are simulated, and the bench prints
+``strobe_composed`` (0 when it fell back) and ``strobe_check_ps``. At ff,
+1.89 V and 105 C the table misses by 7.59 ps and falls back, and the lane there
+trains to codes 18/14/43 and carries 127 PRBS7 bits with no slicer or demux
+error (run B4-1, section 5). The slicer's offset and aperture are read first on
+a narrow sweep (+-4 mV of ramp, 16 aperture steps), which falls back to the
+wide one when the flip lies outside it, and move the offset by at most 0.67 mV
+against the wide sweep, within its 1 mV step. The model and logic are built by
+Verilator at -O1. The model bench prints the CPU seconds of each of its decks.
+
+The DQS receiver of the model finds its crossings on a 50 ps grid. The far pad
+cannot change before the next launch, so the scan runs ahead to it, and a
+bounded estimate from the recent source changes passes grid points that
+cannot show a crossing. Every other point is read exactly, and an estimate
+found outside its bound ends estimating for the run. The crossings are those
+of the plain scan, and the logic bench's 44 cases print the same lines.
+
 The slicer noise is referred to the input from a .noise run with the clock
 held at the highest DC level at which the precharge still holds both outputs
 equal, integrated over a window as long as the aperture delay. It is an
@@ -716,8 +758,9 @@ falling in each swap at every corner (section 9.1).
 ===============
 
 The logic bench (``benches/logic.py``, ``tb/``) builds both slices and the
-lane model in Verilator once and runs 44 cases of its own, two at a time, on
-the committed parameter sets of the four corners. The following table lists
+lane model in Verilator once, at -O3, and runs 44 cases of its own one after
+another on the committed parameter sets of the four corners. The FIFO phase
+sweep has its own top (``tb/tb_fifo.sv``), built beside the lane cases' top. The following table lists
 them. Every case that trains then sends user words (64, 7 and 200) from the
 writer and checks every word at the reader.
 
@@ -745,7 +788,18 @@ value. With these delays a four-entry FIFO read from two entries dropped words
 at 41 of the 320 phases, and the eight-entry FIFO read from half full dropped
 none. In run CI-9 the bench printed 0 failures, 3 calibration time-outs
 reported and 618 CPU seconds (524 s in the earlier CI run), and the reset test
-in Icarus left 0 outputs unknown.
+in Icarus left 0 outputs unknown. The silent-sender case also runs alone as the
+bench ``logic_silent``, whose row ``silent_sender`` the planted logic fault
+``prbs_zero_stream`` breaks, so the fault reruns one case and not the whole
+bench.
+
+The project row ``calibrated_termination`` is taken from the calibration bench
+(``benches/calibration.py``), which characterises only the corner's
+termination, replica and Vref ladder, runs the logic's calibration alone on the
+model and prints the code and its resistance at VTT. It gives the model
+bench's codes and resistances at all four corners (28, 56, 42 and 9; 49.857,
+48.804, 49.862 and 50.259 ohm) in about 37 CPU s a corner, and the planted
+fault ``replica_three_units`` reruns it in place of the model bench.
 
 13. Crossed corners
 ===================
