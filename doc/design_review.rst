@@ -647,3 +647,57 @@ partly covered findings that no test or run covers, with the reason.
      - No bench prints the swing, which was read from saved waveforms, and
        the model bench characterises the strobe path at +-0.35 V, above the
        lane's least peak of 300 mV.
+
+6. Review of the built slice
+============================
+
+The built slice was read as a whole and its lane run at corners inside the
+operating range that the locked corners do not hold. Three of its findings
+concern run time and bench robustness, and they are the ones worked so far.
+The following table holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B4
+     - At ff, 1.89 V and 105 C the strobe characterisation's composed table
+       misses its check code by 7.59 ps against 5 ps, and the model and lane
+       benches stop before training.
+     - high
+     - A composed table that misses its check falls back to simulating all
+       64 codes, at any corner, and the benches print ``strobe_composed``
+       and ``strobe_check_ps``.
+     - Run B4-1, ``signoff sim signoff/dq.toml lane --corner ff --at
+       temp=105``: codes 18/14/43, 0 errors in 127 PRBS7 bits at the
+       slicers and the demux, eye 766.4 mV and 0.910 UI. Unit tests of the
+       fallback in ``tests/test_characterise.py``.
+   * - B15
+     - CI took 235.6 CPU minutes on 8 cores, and a clean clone pinned to two
+       cores ran 171 minutes, beyond CI's 120.
+     - high
+     - Every bench shortened without dropping a case, a corner, a sample or
+       a compared bit (KLU with device bypass, one transient where there
+       were several, shorter solver paths in the model, the flow's pin
+       access done once), and the faults aimed at short benches.
+     - Run CI-12, ``taskset -c 0,1 bash .ci/run`` on a clean clone, with the
+       CPU of every bench run printed by CI (datasheet, section 5). The
+       75-minute aim is not yet met (open item ``ci_cpu``).
+   * - C1
+     - The plan's own per-bench figures add to 118 CPU minutes before
+       rx_capture, the deck benches and the faults.
+     - high
+     - A per-bench CPU table against measured CPU, and every bench printing
+       its CPU seconds.
+     - ``doc/cpu_table.py``, run by CI on every sign-off folder, and its
+       tests in ``tests/test_cpu_table.py``. Benches over their line are
+       listed in the open items with their figures.
+
+The other findings of that review (B1 to B3, B5 to B14, B16, B17 and C2 to C5)
+are not yet built. Each stands in the open items (``signoff/pending``) under
+its own key.
