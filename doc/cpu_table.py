@@ -41,14 +41,16 @@ def cpu_of(log):
 def runs(folder):
     """(phase, bench, where, log) of every bench run under one configuration's folder.
 
-    A run's log is spec/BENCH/WHERE/run.log; a planted fault's reruns sit under
+    A deck's log is spec/BENCH/WHERE/run.log and a command bench's
+    spec/BENCH/WHERE/command.log; a planted fault's reruns sit under
     faults/NAME/run/spec and are counted as that fault's.
     """
     folder = Path(folder)
     if not folder.is_dir():
         raise InputError(f"{folder}: no such sign-off folder")
     found = []
-    for log in sorted(folder.rglob("run.log")):
+    logs = sorted(list(folder.rglob("run.log")) + list(folder.rglob("command.log")))
+    for log in logs:
         parts = log.relative_to(folder).parts
         if len(parts) == 4 and parts[0] == "spec":
             found.append((folder.name, parts[1], parts[2], log))

@@ -21,7 +21,9 @@ def test_every_run_with_its_figure():
     assert sorted(rows) == [
         ("dq", "lane", "ss", 640.25),
         ("dq", "lane", "tt", 512.5),
+        ("dq", "model", "tt", 300.5),
         ("dq", "strobe", "ss.3", 60.0),
+        ("dq fault logic", "logic_silent", "tt", 60.25),
         ("dq fault replica", "calibration", "ff", 30.0),
         ("dq fault replica", "calibration", "tt", 20.0),
     ]
@@ -43,7 +45,7 @@ def test_other_cpu_figures_are_not_taken():
 def test_sum_printed(capsys):
     assert cpu_table.main([str(CASES / "dq")]) == 0
     out = capsys.readouterr().out
-    assert "Sum of the benches' CPU seconds: 1263" in out
+    assert "Sum of the benches' CPU seconds: 1624" in out
     assert "lane           all                 1152.8" in out
 
 
