@@ -320,7 +320,24 @@ CI-9   ``bash .ci/run``, CI=true and an empty HOME, on a     8191db6   2026-12-2
 CI-10  The same, on the revision of the flow bench, the      13a163c   2026-12-20, 18:31 to 19:09 UTC (37.5 minutes
        error-rate estimate and the isolated calibration                on 8 cores, 235.6 CPU minutes)
        comparator
+CI-12  ``taskset -c 0,1 bash .ci/run``, CI=true and an       3cc6316   2026-12-21, from 03:07 UTC (CI12_SPAN)
+       empty HOME, on a clean clone pinned to two cores,
+       with the shorter benches
+CI-13  The same pinned to six cores (``taskset -c 2-7``),    5cb8b04   2026-12-21, 03:31 to 04:15 UTC (44.3 minutes
+       on the revision that stops the model's DQS                      on 6 cores, 222.2 CPU minutes)
+       estimate after a miss
+B4-1   ``signoff sim signoff/dq.toml lane --corner ff        3cc6316   2026-12-21, 03:07 to 03:28 UTC
+       --at temp=105``, pinned to one core
 =====  ====================================================  ========  ============================================
+
+CI-13 ended SIGNOFF PASS for both configurations, with every row of the
+specification and of the project met (31 of 31), every planted fault caught
+and 475 unit tests passed. Its lane figures equal CI-10's within 0.4 % (eye
+height at tt 718.2 against 717.7 mV) at the same trained codes, and training
+takes the same word clocks at every corner. CI-12 and CI-13 differ in one
+model change, which acts only after an estimate of the DQS receiver has
+missed its bound (section 11), and the logic bench printed the same 44 case
+lines on both revisions.
 
 CI-10 ended SIGNOFF PASS for both configurations. Its figures of the lane and
 the model equal CI-9's within a few tenths of a percent (eye height at tt
@@ -1072,15 +1089,20 @@ Figures of the plan not met:
 - ``model_latency``. The model's far pad crosses VTT 61 to 71 ps after the
   transistors' in the pulse runs, because tx_latency_ps ends at the near pad's
   crossing. DQ and DQS move together, so codes and eye are not affected.
-- ``lane_cpu``. The lane bench cost 1,066 CPU s at tt in run CI-10 (transient
-  874 s), with the flow bench running beside it, and 780 and 810 CPU s
-  (transient 627 and 670 s) in the two CI runs before it, against the plan's
-  810 s and 600 s. The transient of about 200 UI on 4,000 transistors takes
-  that long even with shared model cards and KLU.
-- ``ci_cpu``. Run CI-10 took 37.5 minutes on 8 cores and 235.6 CPU minutes
-  against the plan's 30 minutes and 110 CPU minutes (CI-9: 23.6 minutes, 152.6
-  CPU minutes). The four lanes cost 3,950 s, rx_capture 1,402 s, the flow
-  bench 1,373 s, the model benches 985 s, the logic bench 792 s, with the
-  strobe and slicer mismatch runs and three faults of the slice (475 s wall).
-  Per-bench CPU rose about 30 % over CI-9 with the flow running beside the
-  lanes. On a 2-core machine the run is estimated at 90 to 120 minutes.
+- ``strobe_time_step``. The strobe bench's delays move by 7.6 to 10.3 ps when
+  its largest time step goes from 10 to 15 ps, and the characterisation's by 5
+  to 22 ps under a tighter step control, so both probably carry a bias of
+  several picoseconds. No run has yet taken the step to convergence.
+- ``lane_cpu``. The lane bench cost 1,213, 1,020, 1,118 and 1,344 CPU s at tt,
+  ss, ss_cold and ff in run CI-13 (transient 915, 702, 807 and 1,043 s)
+  against the plan's 600 s a corner with 465 s of transient. Device bypass
+  took 17 % off the transient. Plain gmin stepping failed at ff, and trtol 14,
+  gear and a longer step were rejected on accuracy.
+- ``ci_cpu``, ``strobe_cpu``, ``model_cpu``, ``flow_cpu``, ``logic_cpu``,
+  ``capture_cpu`` and ``txcore_cpu``. The whole run and six benches are over
+  their lines of the plan's CPU table. Section 5.1 gives every bench's figure
+  against its line, and the open items give the attempts made on each.
+
+Findings of the review of the built slice not yet built stand under the keys
+``review_b1`` to ``review_b17`` and ``review_c2`` to ``review_c5`` (design
+review, section 6).
