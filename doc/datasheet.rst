@@ -320,8 +320,8 @@ CI-9   ``bash .ci/run``, CI=true and an empty HOME, on a     8191db6   2026-12-2
 CI-10  The same, on the revision of the flow bench, the      13a163c   2026-12-20, 18:31 to 19:09 UTC (37.5 minutes
        error-rate estimate and the isolated calibration                on 8 cores, 235.6 CPU minutes)
        comparator
-CI-12  ``taskset -c 0,1 bash .ci/run``, CI=true and an       3cc6316   2026-12-21, from 03:07 UTC (CI12_SPAN)
-       empty HOME, on a clean clone pinned to two cores,
+CI-12  ``taskset -c 0,1 bash .ci/run``, CI=true and an       3cc6316   2026-12-21, 03:07 to 05:01 UTC (113.7 minutes
+       empty HOME, on a clean clone pinned to two cores,               on 2 cores, 219.6 CPU minutes)
        with the shorter benches
 CI-13  The same pinned to six cores (``taskset -c 2-7``),    5cb8b04   2026-12-21, 03:31 to 04:15 UTC (44.3 minutes
        on the revision that stops the model's DQS                      on 6 cores, 222.2 CPU minutes)
@@ -351,6 +351,41 @@ and strobe_vref), the strobe bench at tt and ss_cold, the slicer's mismatch
 run away from tt, the crossed corners or the channel generator. Their figures
 name their command where they are quoted, and the revision and date of those
 runs were not recorded.
+
+5.1 Run time
+------------
+
+CI may run on a 2-core machine, where it stops at 120 minutes, so the plan
+shares 110 CPU minutes out among the benches and asks for at most 75 minutes
+on two cores. Every bench prints its CPU seconds, and CI prints them by bench
+and corner with their sum (``doc/cpu_table.py``). The following table gives
+the CPU seconds of each line of the plan's table in the two-core review run of
+the plan (the revision before these benches were shortened, some 20 % high),
+in run CI-13 on six cores and in run CI-12 pinned to two cores, against the
+plan's line.
+
+==============================================  ============  ========  ========  ======
+Benches in CI                                   Review run    CI-13     CI-12     Plan
+==============================================  ============  ========  ========  ======
+Lane, four corners                              4,780         4,695     4,493     2,400
+Strobe, ff, ss and eight mismatch samples       3,730         2,894     2,882     700
+Model, four corners                             1,430         1,427     1,415     500
+Flow                                            1,975         1,388     1,427     1,100
+Logic and logic_silent                          1,208         454       446       300
+rx_capture, four corners                        1,714         821       860       200
+tx_core and tx_window                           1,449         947       939       300
+Slicer, slicer_delay, calibration, driver_hiz   about 300     244       265       300
+Planted faults, their reruns                    1,777 wall    313       296       400
+Sum of the benches                                            13,182    13,024  
+==============================================  ============  ========  ========  ======
+
+CI-12 took 113.7 minutes (03:07 to 05:01 UTC) and 219.6 CPU minutes, and ended SIGNOFF PASS for both configurations with 31 of 31 rows and 3 of 3 faults, so the whole run is within CI's 120 minutes on two cores but not within the plan's 75 (open item ``ci_cpu``). Both runs shared the machine with each other, so
+their CPU seconds read high by a margin that was not measured. The lanes, the
+strobe bench and the model benches take two thirds of the whole. A bench's
+lines beyond the plan stand in the open items with the attempts made on each
+(section 18). The calibration and logic_silent benches are new and have no
+line of their own in the plan's table. They are counted with the deck benches
+and the logic bench.
 
 6. Channel
 ==========
@@ -443,27 +478,27 @@ bits in time order. The eye at tt is plotted in section 17.
 7.2 Run time
 ------------
 
-The following table gives the lane bench's CPU seconds in run CI-9.
-Characterisation, build and training are the model bench's work, which the
-lane repeats at its corner because benches share no results.
+The following table gives the lane bench's CPU seconds in run CI-13 (six
+cores, shared with CI-12). Characterisation, build and training are the model
+bench's work, which the lane repeats at its corner because benches share no
+results.
 
 ==============================  ======  ======  =======  ======  ======
-Part                            tt      ss      ss_cold  ff      Budget
+Part                            tt      ss      ss_cold  ff      Plan
 ==============================  ======  ======  =======  ======  ======
-Characterisation of the blocks  105     111     124      117     120
-Model and logic build           17      19      18       17      60
-Training                        11      12      11       13      30
-Pad AC runs                     6       5       5        6
-Lane transient, 89 ns           670     473     528      760     600
-Whole bench                     810     622     689      915     810
+Characterisation of the blocks  237     259     252      241     90
+Model and logic build           37      34      35       36      15
+Training                        10      10      9        9       15
+Pad AC runs                     11      11      11       12      15
+Lane transient, 89 ns           915     702     807      1,043   465
+Whole bench                     1,213   1,020   1,118    1,344   600
 ==============================  ======  ======  =======  ======  ======
 
-All four corners ran at once with the rest of CI on 8 cores. An earlier CI run
-of the same circuits and benches gave 780, 632, 685 and 893 s for the whole
-bench (transients 627, 463, 519 and 718 s), and the same bench run by
-``signoff sim`` with other runs on the machine cost 859 s at tt (transient
-687 s). The figures thus move by about 10 % with the machine's load, and the
-transient misses its budget at tt in every run.
+The transient runs with KLU and device bypass, which took 17 % off it at tt
+and 18 % at ss with every slicer decision and demux bit unchanged and the eye
+within 0.2 %. In run CI-9 the whole bench cost 810, 622, 689 and 915 CPU s
+(transient 670, 473, 528 and 760 s) with KLU and no bypass, and with less
+beside it on the machine, so the figures move by 10 to 30 % with the load.
 
 8. Strobe path
 ==============
@@ -1033,7 +1068,7 @@ The plots marked CI-10 were copied from that run's folders. ``make lane``,
 
 Every part not yet built and every figure of the plan not met stands in the
 list of open items (``signoff/pending``), which CI prints. No locked row is
-open: both configurations ended SIGNOFF PASS in run CI-10. The list holds the
+open: both configurations ended SIGNOFF PASS in runs CI-10 and CI-13. The list holds the
 following items.
 
 Parts not yet built and checks not yet made:
