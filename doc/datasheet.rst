@@ -736,7 +736,7 @@ The energy is that of the core's own VDD, which feeds clk_buf, tx_shift,
 tx_decode, tx_retime and tx_mux. The predrivers and the driver sit on a
 supply of their own in that bench. Both benches solve with KLU and bypass
 (node tolerance 100 uV, current tolerance 1 nA) at a 20 ps largest step and
-take the pad delay on edges after the lead word. Against the default solver
+take the pad delay on edges after the leading word. Against the default solver
 every mux margin moved by at most 0.6 ps, the energy by 0.01 % and no judged
 bit.
 

@@ -728,7 +728,7 @@ With KLU the tx_core bench's pad delay at ss_cold moved from 236.75 to
 226.80 ps. The pad's rising and falling delays fall in two groups (226.7 and
 236.8 ps), and an extra crossing during start-up, from KLU's other latch state
 at time zero, moved the median across. The delay is now taken on edges after
-the lead word has reached the mux, and agrees with the old figure within
+the leading word has reached the mux, and agrees with the old figure within
 0.05 ps at every corner.
 
 10.8 Breakpoint-free stimulus aborted
