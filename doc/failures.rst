@@ -776,3 +776,45 @@ because the stock flow reads its global-routing settings at floorplan and
 keeps them in the database. The reserve is set in ``flow/config.mk`` and the
 flow is run whole (flow bench A2: 0 violations, setup +0.293 ns, hold
 +0.159 ns).
+
+10.14 Characterisation decks over their line
+--------------------------------------------
+The model bench's characterisation cost 246 and 255 CPU s at tt and ss (model
+bench C1 and C2, with about 90 s planned), and the decks ran at a tolerance
+that their figures did not need. Every deck now solves with node and current
+tolerances of 100 uV and 1 nA. rx_term is swept at 0.1 V in place of 25 mV,
+each side of the driver only over its own half, and the channel load, which
+is linear within 0.1 uA, at 18 steps interpolated onto the driver's grid. The
+transmit run ends 10 ns after the launching edge in place of 12 ns, since the
+pulse has passed the far pad 8.5 ns after it at ss. The edge run's DQS wave keeps only
+the points that a straight line between its neighbours misses by more than
+0.2 mV (101 of 197 at tt), because every point is a breakpoint that restarts
+the step small. The coarse sweeps and the shorter run check themselves and
+are run again finely or longer where they miss. The following table gives
+the CPU seconds of the changed decks before (C1, C2) and after (C3, C4). The
+edge run is counted with the error rate estimate, not the characterisation.
+
+================  ======  ======  ======  ======
+Deck              C1 tt   C3 tt   C2 ss   C4 ss
+================  ======  ======  ======  ======
+strobe            105.8   86.1    116.3   101.0
+transmit          53.8    42.5    53.1    37.6
+strobe_edges      26.6    17.1    31.4    16.3
+driver            13.1    5.6     11.8    6.2
+load              8.3     3.0     7.9     3.2
+term              5.7     2.3     4.9     2.3
+Characterisation  246.5   183.8   254.9   200.7
+================  ======  ======  ======  ======
+
+Against C1 and C2 every strobe delay stayed within 1.0 ps, the step table
+within 0.38 mV, the driver levels within 0.002 mV, the termination within
+0.0005 %, the slicer offset within 0.05 mV and the aperture within 0.001 ps.
+The training, codes and error rates did not change and the eyes moved by
+0.5 mV at most. tx_latency_ps moved by 0.53 and 1.21 ps and the pulse error
+went from 1.23 to 0.15 % at tt and from 0.94 to 1.53 % at ss, because with
+the new tolerances the transmitter's latches start in another state. The
+pad's pattern before the first word then differs, and the channel's slow
+tail carries it into the isolated bit. The shorter run alone gives the old
+record exactly. A largest step of 15 or 20 ps in the step run was rejected,
+since its edge lay 1.5 and 2.6 mV off a 5 ps run against 0.6 mV at 10 ps, and
+a 0.5 mV thinning of the DQS wave moved the strobe jitter by 1.3 %.

@@ -37,6 +37,16 @@ STROBE_OHM     = 25.0         # channel and far termination in parallel
 RAMP_STEP      = 1e-3         # offset ramp, per clock cycle
 APERTURE_STEP  = 5e-12        # aperture sweep, per clock cycle
 APERTURE_SWING = 0.1          # input step of the aperture run, each side of Vref
+TERM_STEP      = 0.1          # rx_term sweep, with VTT and VTT +- 0.3 V on its grid
+DRIVER_STEP    = 0.025        # tx_driver sweep, and a coarse sweep run again
+LOAD_POINTS    = 18           # channel load sweep, steps from 0 to VDD
+
+# Checks of the coarse sweeps: the Richardson estimate of the relative error
+# of rx_term's slope at VTT, and the largest error of the load current between
+# its points (1 uA moves a level by about 0.05 mV). A sweep that misses its
+# check is run again on DRIVER_STEP.
+TERM_ERROR     = 1e-3
+LOAD_ERROR     = 1e-6
 
 # Offset ramp span and first aperture step time of the slicer run. The
 # narrow sweep comes first, and a flip outside it sends the run to the wide
@@ -65,8 +75,9 @@ PARAMETERS = [
 
 # KLU as in the lane, and bypass: a device whose terminals have not moved is
 # not evaluated again, which cut the strobe run by 40 % and moved no delay by
-# more than 0.1 ps.
-TRAN_OPTIONS = "option klu bypass=1"
+# more than 0.1 ps. Tolerances of 100 uV and 1 nA then took it from 104 to 80 s
+# with every rx_ck crossing within 0.61 ps.
+TRAN_OPTIONS = "option klu bypass=1 vntol=100u abstol=1n"
 
 # Every control block; wrdata keeps numdgt digits, and six would merge the
 # close time points that a transient takes at a breakpoint.
@@ -190,6 +201,22 @@ def read_code_rows(path, names, count, high):
 # ------------------------------------------------------------------------------
 # Extraction
 # ------------------------------------------------------------------------------
+
+def slope_error(v, i, at, step):
+    """Richardson estimate of the relative error of dV/dI at a grid point, from one step each side.
+
+    The central difference over two steps each side errs four times as much.
+    """
+    return abs(term.chord_ohm(v, i, at - 2 * step, at + 2 * step) / term.incremental_ohm(v, i, at) - 1) / 3
+
+
+def interpolation_error(values):
+    """Largest error of linear interpolation between evenly spaced samples, from their second differences."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 3:
+        raise ValueError("the estimate needs at least three samples")
+    return float(np.max(np.abs(np.diff(values, 2))) / 8)
+
 
 def crossing_level(v, i_one, i_other):
     """Pad voltage where two currents against pad voltage meet, interpolated."""
@@ -350,12 +377,17 @@ def strobe_pairs(t, pad, clock, level, clock_level, windows):
 # Termination by code
 # ------------------------------------------------------------------------------
 
-def termination(corner):
-    """{code: (ohm at VTT, chord to VTT - 0.3 V, chord to VTT + 0.3 V)} of rx_term."""
+def termination(corner, step=TERM_STEP):
+    """{code: (ohm at VTT, chord to VTT - 0.3 V, chord to VTT + 0.3 V)} of rx_term.
+
+    A sweep whose slope at VTT may be off by more than TERM_ERROR is run
+    again on DRIVER_STEP.
+    """
     vdd = corner.vdd
     vtt = vdd / 2
     lines = _head(corner, "rx_term DC sweep by code")
     lines += [f"vtt vtt 0 {vtt}", f"vdd vdd 0 {vdd}", f"von odt_en 0 {vdd}", f"vpad pad 0 {vtt}"]
+    name = "term" if step == TERM_STEP else "term_fine"
     lines += [f"vt{k} t{k} 0 0" for k in range(6)]
     lines += ["xterm pad vtt odt_en t0 t1 t2 t3 t4 t5 vdd 0 rx_term",
               ".control", *CONTROL, TRAN_OPTIONS]
@@ -363,23 +395,26 @@ def termination(corner):
     # the outer sweep and one run covers two codes.
     for pair in range(32):
         lines += [f"alter vt{k} dc={_level(bit, vdd)}" for k, bit in enumerate(_bits(2 * pair, 6)) if k]
-        lines += [f"dc vpad {vtt - 0.325:.4f} {vtt + 0.325:.4f} 0.025 vt0 0 {vdd} {vdd}",
+        lines += [f"dc vpad {vtt - 0.3 - step:.4f} {vtt + 0.3 + step:.4f} {step:.4g} vt0 0 {vdd} {vdd}",
                   "let ipad = -i(vpad)",
-                  f"wrdata term_{pair:02d}.txt ipad"]
+                  f"wrdata {name}_{pair:02d}.txt ipad"]
     lines += [".endc"]
-    corner.run("term", lines)
+    corner.run(name, lines)
 
-    table = {}
+    table, worst = {}, 0.0
     for pair in range(32):
         try:
-            sweeps = read_sweeps(corner.folder / f"term_{pair:02d}.txt", ["ipad"], 2)
+            sweeps = read_sweeps(corner.folder / f"{name}_{pair:02d}.txt", ["ipad"], 2)
             for bit, data in enumerate(sweeps):
                 volts, amps = data["v"], data["ipad"]
+                worst = max(worst, slope_error(volts, amps, vtt, step))
                 table[2 * pair + bit] = (term.incremental_ohm(volts, amps, vtt),
                                          term.chord_ohm(volts, amps, vtt - 0.3, vtt),
                                          term.chord_ohm(volts, amps, vtt, vtt + 0.3))
         except ValueError as error:
             raise SimulationError(f"term codes {2 * pair} and {2 * pair + 1}: {error}") from None
+    if worst > TERM_ERROR and step > DRIVER_STEP:
+        return termination(corner, DRIVER_STEP)
     return table
 
 
@@ -473,10 +508,40 @@ def _far_loads(pad, code):
             f"xfar_drv {pad} fpg0 fng0 fpg1 fng1 fpg2 fng2 fpg3 fng3 vdd 0 tx_driver"]
 
 
-def driver_levels(corner, term_code):
-    """drv_ohm and the equivalent levels for 5 to 10 legs pulling up and down."""
+def load_curve(corner, term_code, points):
+    """Current into the channel's DC load at the near pad, points + 1 of them from 0 to VDD."""
     vdd = corner.vdd
     vtt = vdd / 2
+    name = "load" if points == LOAD_POINTS else "load_fine"
+    lines = _head(corner, "channel DC load at the near pad", channel=True)
+    lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vhi hi 0 {vdd}", f"vlpad lpad 0 {vtt}"]
+    lines += _near_loads("lpad") + ["xch lpad fpad dq_channel"] + _far_loads("fpad", term_code)
+    lines += [".control", *CONTROL, TRAN_OPTIONS,
+              f"dc vlpad 0 {vdd} {vdd / points:.6g}", "let iload = -i(vlpad)", f"wrdata {name}.txt iload", ".endc"]
+    corner.run(name, lines)
+    try:
+        data = waves.read_wrdata_dc(corner.folder / f"{name}.txt", ["iload"])
+    except ValueError as error:
+        raise SimulationError(f"load: {error}") from None
+    if len(data["v"]) != points + 1 or abs(data["v"][-1] - vdd) > 1e-6:
+        raise SimulationError(f"load: {len(data['v'])} points up to {data['v'][-1]:.4g} V, "
+                              f"{points + 1} up to {vdd:.4g} V expected")
+    return data["v"], data["iload"]
+
+
+def driver_levels(corner, term_code):
+    """drv_ohm and the equivalent levels for 5 to 10 legs pulling up and down.
+
+    The load is swept coarsely and interpolated onto the driver's grid, and
+    swept again on DRIVER_STEP where it could miss by more than LOAD_ERROR.
+    """
+    vdd = corner.vdd
+    vtt = vdd / 2
+    # Each side is swept over its own half alone, which holds its pad level
+    # and VTT, on the grid points of a whole sweep from 0.
+    middle = int(vtt / DRIVER_STEP + 1e-6)
+    spans = {"up": (middle * DRIVER_STEP, vdd), "dn": (0.0, (middle + 1) * DRIVER_STEP)}
+
     # Driver and load run apart: in one deck every point of a sweep would
     # solve both, which cost four times as much.
     lines = _head(corner, "tx_driver legs by group, pad forced")
@@ -487,39 +552,38 @@ def driver_levels(corner, term_code):
               f"vdpad dpad 0 {vtt}",
               ".control", *CONTROL, TRAN_OPTIONS]
     for legs, groups in LEG_GROUPS.items():
-        for side in ("up", "dn"):
+        for side, (low, high) in spans.items():
             lines += [f"alter vin_{side}{group} dc={vdd}" for group in groups]
-            lines += [f"dc vdpad 0 {vdd} 0.025", "let idrv = i(vdpad)", f"wrdata drv_{side}{legs}.txt idrv"]
+            lines += [f"dc vdpad {low:.4f} {high:.4f} {DRIVER_STEP}", "let idrv = i(vdpad)",
+                      f"wrdata drv_{side}{legs}.txt idrv"]
             lines += [f"alter vin_{side}{group} dc=0" for group in groups]
     lines += [".endc"]
     corner.run("driver", lines)
 
-    lines = _head(corner, "channel DC load at the near pad", channel=True)
-    lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vhi hi 0 {vdd}", f"vlpad lpad 0 {vtt}"]
-    lines += _near_loads("lpad") + ["xch lpad fpad dq_channel"] + _far_loads("fpad", term_code)
-    lines += [".control", *CONTROL, TRAN_OPTIONS,
-              f"dc vlpad 0 {vdd} 0.025", "let iload = -i(vlpad)", "wrdata load.txt iload", ".endc"]
-    corner.run("load", lines)
+    volts, load = load_curve(corner, term_code, LOAD_POINTS)
+    if interpolation_error(load) > LOAD_ERROR:
+        volts, load = load_curve(corner, term_code, int(round(vdd / DRIVER_STEP)))
 
-    def curve(name, column):
-        try:
-            data = waves.read_wrdata_dc(corner.folder / f"{name}.txt", [column])
-        except ValueError as error:
-            raise SimulationError(f"driver: {error}") from None
-        return data["v"], data[column]
+    sweeps = {}
+    try:
+        for side in spans:
+            for legs in LEG_GROUPS:
+                data = waves.read_wrdata_dc(corner.folder / f"drv_{side}{legs}.txt", ["idrv"])
+                sweeps[(side, legs)] = data["v"], data["idrv"]
+        for (side, legs), (grid, _) in sweeps.items():
+            if grid[0] < volts[0] - 1e-9 or grid[-1] > volts[-1] + 1e-9:
+                raise ValueError(f"the {side} sweep of {legs} legs runs outside the load's sweep")
+    except ValueError as error:
+        raise SimulationError(f"driver: {error}") from None
 
-    volts, load = curve("load", "iload")
-    up = {legs: curve(f"drv_up{legs}", "idrv")[1] for legs in LEG_GROUPS}
-    down = {legs: curve(f"drv_dn{legs}", "idrv")[1] for legs in LEG_GROUPS}
     try:
         # A1's resistance is taken from its rail to a pad at VTT, as the legs were sized
-        r_up = rail_ohm(volts, up[5], vtt, vdd)
-        r_down = rail_ohm(volts, down[5], vtt, 0.0)
+        r_up = rail_ohm(*sweeps[("up", 5)], vtt, vdd)
+        r_down = rail_ohm(*sweeps[("dn", 5)], vtt, 0.0)
         ohm = (r_up + r_down) / 2
         levels = {}
-        for legs in LEG_GROUPS:
-            levels[("up", legs)] = equivalent_level(volts, up[legs], load, ohm)
-            levels[("dn", legs)] = equivalent_level(volts, down[legs], load, ohm)
+        for (side, legs), (grid, current) in sweeps.items():
+            levels[(side, legs)] = equivalent_level(grid, current, np.interp(grid, volts, load), ohm)
     except ValueError as error:
         raise SimulationError(f"driver: {error}") from None
     return ohm, r_up, r_down, levels
@@ -922,6 +986,7 @@ STROBE_BLOCKS = ("strobe", "delay", "divider")
 JITTER_NOISE  = "dec 10 1e6 1e11"
 JITTER_SLOPE  = 1e-12          # half span of the slope estimate at a crossing
 JITTER_STEP   = 10e-12         # largest time step of the edge run
+JITTER_WAVE   = 0.2e-3         # largest error of the thinned DQS wave (V)
 TRIP_MATCH    = 10e-3          # largest input-output difference of a biased inverter
 TRIP_STEPS    = 2              # secant steps after the first two points
 
@@ -976,6 +1041,23 @@ def stage_edges(t, nodes, stages, levels, start, rising):
         rows.append((later[0] - at, slope))
         name, at = target, later[0]
     return rows
+
+
+def thin_wave(times, volts, tolerance):
+    """Indices of the points kept where linear interpolation stays within tolerance of the dropped ones."""
+    times = np.asarray(times, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if times.ndim != 1 or volts.shape != times.shape or times.size < 2 or np.any(np.diff(times) <= 0):
+        raise ValueError("the wave needs rising times and one value a time")
+    kept, anchor = [0], 0
+    for end in range(2, times.size):
+        inner = slice(anchor + 1, end)
+        line = np.interp(times[inner], times[[anchor, end]], volts[[anchor, end]])
+        if np.max(np.abs(volts[inner] - line)) > tolerance:
+            anchor = end - 1
+            kept.append(anchor)
+    kept.append(times.size - 1)
+    return np.array(kept)
 
 
 def _code_sources(code, vdd):
@@ -1065,7 +1147,10 @@ def strobe_jitter(corner, vref_code, delay_code, dqs, settle):
     if not len(rises):
         raise SimulationError("strobe_edges: the DQS wave never rises through VTT")
     stop = times[-1] + settle
-    dqs_wave = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, volts)) + ")"
+    # Each PWL point is a breakpoint, after which the step restarts small, so
+    # points that a straight line between their neighbours reproduces are dropped.
+    kept = thin_wave(times, volts, JITTER_WAVE)
+    dqs_wave = "pwl(" + " ".join(f"{times[k]:.6g} {volts[k]:.6g}" for k in kept) + ")"
     names = sorted({node for path in STROBE_PATHS.values() for stage in path for node in stage[1:3]})
     probes = [f"v({name})" for name in names]
     lines = _head(corner, "strobe path edges at the trained delay code")
@@ -1109,23 +1194,25 @@ ARRIVAL     = 1.0e-9        # streams change this long after CK250 rising
 WORD        = 4e-9
 PULSE_WORDS = [[0] * 8, [1] + [0] * 7, [0] * 8, [0] * 8, [0] * 8]
 PULSE_WORD  = 1             # word that carries the isolated 1, as its first bit
-PULSE_SPAN  = 12e-9         # run after the launching edge, whole pulse at the far pad
+PULSE_SPAN  = 10e-9         # run after the launching edge, whole pulse at the far pad
+LONG_SPAN   = 14e-9         # the same, where the pulse outlasts PULSE_SPAN
 LAUNCH_SPAN = 7e-9          # run after the launching edge, first bit at the near pad
 
 
-def _transmit_run(corner, term_code, pulse=True):
+def _transmit_run(corner, term_code, span):
     """dq_tx in the programmed preset sending one isolated 1, into the channel.
 
-    Without pulse the run ends once the bit has left the near pad, which is
-    all that the latency needs.
+    The run lasts span after the launching edge. LAUNCH_SPAN ends once the
+    bit has left the near pad, which is all that the latency needs.
     """
     cached = getattr(corner, "_transmit_run", None)
-    if cached is not None and cached[0] == term_code and (cached[1] or not pulse):
+    if cached is not None and cached[0] == term_code and cached[1] >= span:
         return cached[2]
     vdd = corner.vdd
     vtt = vdd / 2
     serial = [bit for word in PULSE_WORDS for bit in word]
-    stop = T0 + PULSE_WORD * WORD + (PULSE_SPAN if pulse else LAUNCH_SPAN)
+    stop = T0 + PULSE_WORD * WORD + span
+    deck = "transmit" if span <= PULSE_SPAN else "transmit_long"
     lines = _head(corner, "transmit path, isolated bit", channel=True)
     lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vhi hi 0 {vdd}"]
     clocks = {"ck1g": (1e-9, 0.0), "ck1g_b": (1e-9, 0.5e-9), "ck500": (2e-9, 0.0), "ck250": (4e-9, 0.0)}
@@ -1141,13 +1228,13 @@ def _transmit_run(corner, term_code, pulse=True):
     lines += [".control", *CONTROL,
               "save v(npad) v(fpad) v(ck250)", TRAN_OPTIONS,
               f"tran 10p {stop:.4g} 0 20p",
-              "wrdata transmit.txt v(npad) v(fpad) v(ck250)", ".endc"]
-    corner.run("transmit", lines)
+              f"wrdata {deck}.txt v(npad) v(fpad) v(ck250)", ".endc"]
+    corner.run(deck, lines)
     try:
-        data = read_tran(corner.folder / "transmit.txt", ["v(npad)", "v(fpad)", "v(ck250)"])
+        data = read_tran(corner.folder / f"{deck}.txt", ["v(npad)", "v(fpad)", "v(ck250)"])
     except ValueError as error:
-        raise SimulationError(f"transmit: {error}") from None
-    corner._transmit_run = (term_code, pulse, data)
+        raise SimulationError(f"{deck}: {error}") from None
+    corner._transmit_run = (term_code, span, data)
     return data
 
 
@@ -1171,7 +1258,7 @@ def tx_latency(corner, term_code, pulse=True):
     that ends before the bit has left is followed by the whole pulse run.
     """
     vdd = corner.vdd
-    data = _transmit_run(corner, term_code, pulse)
+    data = _transmit_run(corner, term_code, PULSE_SPAN if pulse else LAUNCH_SPAN)
     try:
         latency, _ = launch_latency(data["t"], data["v(npad)"], data["v(ck250)"], vdd / 2, vdd / 2, PULSE_WORD)
     except ValueError as error:
@@ -1181,16 +1268,34 @@ def tx_latency(corner, term_code, pulse=True):
     return latency
 
 
+def pulse_ended(t, npad, fpad, clock, level):
+    """Whether the far pad has risen through level after the 1 left the near pad, and fallen again."""
+    try:
+        latency, launch = launch_latency(t, npad, clock, level, level, PULSE_WORD)
+    except ValueError:
+        return False
+    rises = waves.crossings(t, fpad, level, "rise")
+    rises = rises[rises > launch + latency]
+    return bool(len(rises)) and bool(np.any(waves.crossings(t, fpad, level, "fall") > rises[0]))
+
+
 def driver_pulse(corner, term_code=None):
     """Far-pad voltage for 0001000 at 2 Gb/s in the programmed preset, on transistors.
 
     Time runs from the CK250 rising edge that launches the word whose first bit
-    is the 1, the reference of tx_latency_ps.
+    is the 1, the reference of tx_latency_ps. A pulse that has not ended
+    inside PULSE_SPAN is run again for LONG_SPAN.
     """
     if term_code is None:
         term_code = nearest(termination(corner), TERM_OHM)
-    data = _transmit_run(corner, term_code)
     vdd = corner.vdd
+    for span in (PULSE_SPAN, LONG_SPAN):
+        data = _transmit_run(corner, term_code, span)
+        if pulse_ended(data["t"], data["v(npad)"], data["v(fpad)"], data["v(ck250)"], vdd / 2):
+            break
+    else:
+        raise SimulationError(f"transmit: the pulse has not passed the far pad {LONG_SPAN * 1e9:.3g} ns "
+                              "after the launching edge")
     edges = waves.crossings(data["t"], data["v(ck250)"], vdd / 2, "rise")
     if len(edges) <= PULSE_WORD:
         raise SimulationError("transmit: too few CK250 edges")

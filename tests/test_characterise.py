@@ -176,6 +176,29 @@ def test_rail_resistance_wrong_way_raises():
 
 
 # ------------------------------------------------------------------------------
+# Coarse DC sweeps
+# ------------------------------------------------------------------------------
+
+def test_slope_error_of_a_cubic():
+    volts = np.linspace(0.5, 1.3, 9)
+    amps = (volts - VTT) / 50 + 0.02 * (volts - VTT) ** 3
+    actual = abs(ch.term.incremental_ohm(volts, amps, VTT) / 50 - 1)
+    assert ch.slope_error(volts, amps, VTT, 0.1) == pytest.approx(actual, rel=0.05)
+    assert ch.slope_error(volts, (volts - VTT) / 50, VTT, 0.1) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_interpolation_error_of_a_parabola():
+    grid = np.linspace(0.0, 1.8, 19)
+    values = 3e-3 * grid ** 2
+    fine = np.linspace(0.0, 1.8, 721)
+    actual = np.max(np.abs(np.interp(fine, grid, values) - 3e-3 * fine ** 2))
+    assert ch.interpolation_error(values) == pytest.approx(actual, rel=1e-6)
+    assert ch.interpolation_error(grid / 55) == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(ValueError):
+        ch.interpolation_error([1.0, 2.0])
+
+
+# ------------------------------------------------------------------------------
 # Step response
 # ------------------------------------------------------------------------------
 
@@ -341,6 +364,17 @@ def test_noise_bias_picks_highest_held_level():
 # ------------------------------------------------------------------------------
 # Strobe path jitter
 # ------------------------------------------------------------------------------
+
+def test_thinned_wave_stays_within_its_tolerance():
+    times = np.arange(0, 1000e-12, 5e-12)
+    volts = 0.9 + 0.35 * np.tanh((times - 400e-12) / 60e-12)
+    kept = ch.thin_wave(times, volts, 0.2e-3)
+    assert kept[0] == 0 and kept[-1] == len(times) - 1
+    assert len(kept) < len(times) / 2
+    assert np.max(np.abs(np.interp(times, times[kept], volts[kept]) - volts)) <= 0.2e-3
+    assert list(ch.thin_wave([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0], 1e-9)) == [0, 3]
+    assert list(ch.thin_wave([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.0, 2.0, 1.0, 0.0], 1e-9)) == [0, 2, 4]
+
 
 def test_stage_jitter_of_white_noise():
     freq = np.logspace(6, 13, 2000)
@@ -551,17 +585,21 @@ def test_launch_latency():
         ch.launch_latency(t, pad, clock * 1.8, 0.9, 0.9, 9)
 
 
-def transmit_runs(monkeypatch, short_stop):
-    """Transmit runs requested; the short one ends at short_stop."""
+def transmit_runs(monkeypatch, short_stop, arrival=2.5e-9):
+    """Transmit runs requested, by span; the short one ends at short_stop.
+
+    The far pad takes the near pad's pulse arrival later.
+    """
     runs = []
-    t = np.arange(0, 17e-9, 1e-12)
+    t = np.arange(0, 21e-9, 1e-12)
     clock = (((t % 4e-9) >= 1e-9) & ((t % 4e-9) < 3e-9)) * 1.8
     pad = np.where((t > 10.6e-9) & (t < 11.1e-9), 1.5, 0.3)
+    far = np.where((t > 10.6e-9 + arrival) & (t < 11.1e-9 + arrival), 1.5, 0.3)
 
-    def run(corner, term_code, pulse=True):
-        runs.append(pulse)
-        kept = t <= (17e-9 if pulse else short_stop)
-        return {"t": t[kept], "v(npad)": pad[kept], "v(fpad)": pad[kept], "v(ck250)": clock[kept]}
+    def run(corner, term_code, span):
+        runs.append(span)
+        kept = t <= (5e-9 + span if span > ch.LAUNCH_SPAN else short_stop)
+        return {"t": t[kept], "v(npad)": pad[kept], "v(fpad)": far[kept], "v(ck250)": clock[kept]}
 
     monkeypatch.setattr(ch, "_transmit_run", run)
     return runs
@@ -574,13 +612,34 @@ class Rails:
 def test_latency_from_the_short_run(monkeypatch):
     runs = transmit_runs(monkeypatch, 12e-9)
     assert ch.tx_latency(Rails(), 28, False) == pytest.approx(5.6e-9, abs=2e-12)
-    assert runs == [False]
+    assert runs == [ch.LAUNCH_SPAN]
 
 
 def test_latency_past_the_short_run_takes_the_whole_run(monkeypatch):
     runs = transmit_runs(monkeypatch, 10e-9)
     assert ch.tx_latency(Rails(), 28, False) == pytest.approx(5.6e-9, abs=2e-12)
-    assert runs == [False, True]
+    assert runs == [ch.LAUNCH_SPAN, ch.PULSE_SPAN]
+
+
+def test_pulse_from_the_pulse_run(monkeypatch):
+    runs = transmit_runs(monkeypatch, 12e-9)
+    t, far = ch.driver_pulse(Rails(), 28)
+    assert t[-1] == pytest.approx(ch.PULSE_SPAN, abs=2e-12)
+    assert np.max(far) == pytest.approx(1.5)
+    assert runs == [ch.PULSE_SPAN]
+
+
+def test_pulse_past_the_pulse_run_takes_the_long_run(monkeypatch):
+    runs = transmit_runs(monkeypatch, 12e-9, arrival=ch.PULSE_SPAN - 5.3e-9)
+    t, _ = ch.driver_pulse(Rails(), 28)
+    assert t[-1] == pytest.approx(ch.LONG_SPAN, abs=2e-12)
+    assert runs == [ch.PULSE_SPAN, ch.LONG_SPAN]
+
+
+def test_pulse_past_the_long_run_fails(monkeypatch):
+    transmit_runs(monkeypatch, 12e-9, arrival=ch.LONG_SPAN)
+    with pytest.raises(ch.SimulationError):
+        ch.driver_pulse(Rails(), 28)
 
 
 def test_launch_latency_needs_one_bit():
