@@ -3,9 +3,11 @@
 # model.py   Lane model trained by the logic in Verilator
 # ==============================================================================
 
+import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +37,19 @@ CHECK_MV   = 0.1           # largest miss of the estimate's far pad against the 
 DQS_GRID   = 5.0           # ps, DQS wave that drives the strobe path's edge run
 DQS_SIDE   = 250.0         # ps of DQS kept before its rising and after its falling crossing
 SETTLE_PS  = 100.0         # edge run beyond the strobe path's delay after the DQS wave ends
+
+PARAMS_DIR = ROOT / "model" / "params"
+LIMITS     = ROOT / "signoff" / "dq.limits.toml"
+
+# Largest difference between a fresh and a committed parameter, absolute in
+# the parameter's own unit or relative, within which the two sets agree.
+AGREE = {
+    "vdd": ("abs", 1e-3), "vtt": ("abs", 1e-3), "ui_ps": ("abs", 1e-3), "drv_ohm": ("rel", 2e-3),
+    "drv_up_v": ("abs", 1e-3), "drv_dn_v": ("abs", 1e-3), "step_dt_ps": ("abs", 1e-3), "step": ("abs", 1e-3),
+    "term_ohm": ("rel", 2e-3), "rep_ohm": ("rel", 2e-3), "cal_offset_mv": ("abs", 0.5),
+    "vref_v": ("abs", 1e-3), "slicer_offset_mv": ("abs", 0.5), "slicer_noise_mv": ("abs", 0.1),
+    "aperture_ps": ("abs", 1.0), "strobe_path_ps": ("abs", 1.0), "tx_latency_ps": ("abs", 1.0),
+}
 
 SOURCES = [ROOT / "model" / name for name in ("dq_model_pkg.sv", "dq_lane_model.sv", "dq_lane.sv", "tb_model.sv")]
 
@@ -125,6 +140,51 @@ def arrival_ps(params):
         if step[k] >= half:
             return params["step_dt_ps"] * (k - 1 + (half - step[k - 1]) / (step[k] - step[k - 1]))
     raise SimulationError("the step table never reaches half its final value")
+
+
+# ------------------------------------------------------------------------------
+# Committed parameter sets
+# ------------------------------------------------------------------------------
+
+def committed_set(corner, limits=LIMITS, folder=PARAMS_DIR):
+    """The committed parameter file of the corner, or None where the run is off its point.
+
+    A run moved off its corner (signoff sim --at) has no committed set, and
+    neither has a run whose process, supply or temperature is not known.
+    """
+    try:
+        corners = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text()).get("corner", [])}
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SimulationError(f"cannot read the corners of {limits}: {error}") from None
+    point = corners.get(corner.name)
+    process, temp = getattr(corner, "process", None), getattr(corner, "temp", None)
+    if point is None or process is None or temp is None:
+        return None
+    if (process != point.get("process") or not math.isclose(corner.vdd, point.get("vdd", math.nan))
+            or not math.isclose(temp, point.get("temp", math.nan), abs_tol=1e-9)):
+        return None
+    return Path(folder) / f"{corner.name}.txt"
+
+
+def params_drift(fresh, committed):
+    """Largest difference of the fresh set from the committed one, in units of AGREE, and its parameter."""
+    if fresh["corner"] != committed["corner"]:
+        raise ValueError(f"the committed set is of corner {committed['corner']}, not {fresh['corner']}")
+    worst, name = 0.0, None
+    for parameter, (kind, allowed) in AGREE.items():
+        new = np.atleast_1d(np.asarray(fresh[parameter], dtype=float))
+        old = np.atleast_1d(np.asarray(committed[parameter], dtype=float))
+        if new.shape != old.shape:
+            return math.inf, parameter
+        difference = np.abs(new - old)
+        if kind == "rel":
+            difference = difference / np.abs(old)
+        ratio = float(np.max(difference)) / allowed
+        if not math.isfinite(ratio):
+            return math.inf, parameter
+        if ratio > worst or name is None:
+            worst, name = ratio, parameter
+    return worst, name
 
 
 # ------------------------------------------------------------------------------
@@ -244,14 +304,28 @@ def run_model(corner, estimate=True):
     """Characterise, build, train and measure the model at the corner.
 
     estimate adds the main-only eye, the pulse against the transistors and
-    the error rate estimate at the trained codes. The lane runs without them,
-    since it takes only the codes, the termination table and the preset eye.
+    the error rate estimate at the trained codes, and compares the fresh
+    parameters with the committed set. The lane runs without them, since it
+    takes only the codes, the termination table and the preset eye, and it
+    trains on the committed set where its corner has one, which the model
+    bench holds to the fresh parameters.
     """
     folder = corner.folder
     begin = cpu_seconds()
-    params = characterise.characterise(corner, pulse=estimate)
-    params_path = folder / f"params_{corner.name}.txt"
-    characterise.write_params(params_path, params)
+    committed = committed_set(corner)
+    checked = []
+    if estimate or committed is None:
+        params = characterise.characterise(corner, pulse=estimate)
+        params_path = folder / f"params_{corner.name}.txt"
+        characterise.write_params(params_path, params)
+        if estimate and committed is not None:
+            drift, worst = params_drift(params, characterise.read_params(committed))
+            print(f"model: the fresh parameters differ most from the committed set in {worst}", file=sys.stderr)
+            checked = [("params_drift", drift)]
+    else:
+        params = characterise.read_params(committed)
+        params["term_table"] = characterise.termination(corner)
+        params_path = committed
     characterised = cpu_seconds()
 
     model = LaneModel(folder, params_path)
@@ -304,10 +378,12 @@ def run_model(corner, estimate=True):
         ("term_ohm", params["term_table"][codes["term"]][0]),
         ("eye_height_mv", preset.height * 1e3), ("eye_width_ui", preset.width_ui),
     ]
-    figures += compared
-    details = params["details"]
-    figures += [("strobe_composed", details["strobe_composed"]), ("strobe_check_ps", details["strobe_check_ps"]),
-                ("slicer_narrow", details["slicer_narrow"])]
+    figures += compared + checked
+    figures.append(("params_committed", int(params_path == committed)))
+    if "details" in params:
+        details = params["details"]
+        figures += [("strobe_composed", details["strobe_composed"]), ("strobe_check_ps", details["strobe_check_ps"]),
+                    ("slicer_narrow", details["slicer_narrow"])]
     figures += estimated
     figures += [
         ("cpu_characterise_s", characterised - begin), ("cpu_build_s", built - characterised),

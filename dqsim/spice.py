@@ -31,6 +31,8 @@ class Corner:
         self.folder = Path(environ["SIGNOFF_DIR"])
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.name = environ["SIGNOFF_CORNER"]
+        self.process = environ.get("SIGNOFF_PROCESS")
+        self.temp = float(environ["SIGNOFF_TEMP"]) if environ.get("SIGNOFF_TEMP") else None
         self.cpu = {}
 
     def head(self, title, includes=()):

@@ -250,3 +250,151 @@ def test_model_bench_prints_every_figure(bench):
                  "pulse_error_pct", "log10_ber", "strobe_composed", "strobe_check_ps", "cpu_ber_s"):
         assert name in names
     assert dict(result["figures"])["strobe_check_ps"] == pytest.approx(7.6)
+
+
+# ------------------------------------------------------------------------------
+# Committed parameter sets
+# ------------------------------------------------------------------------------
+
+LIMITS_TEXT = """
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.80
+temp    = 27
+"""
+
+
+class Point:
+    name = "tt"
+    vdd = 1.8
+
+    def __init__(self, process="tt", temp=27.0, vdd=1.8, name="tt"):
+        self.process, self.temp, self.vdd, self.name = process, temp, vdd, name
+
+
+@pytest.fixture
+def limits(tmp_path):
+    path = tmp_path / "dq.limits.toml"
+    path.write_text(LIMITS_TEXT)
+    return path
+
+
+def test_committed_set_at_its_corner(bench, limits, tmp_path):
+    model = bench[0]
+    assert model.committed_set(Point(), limits, tmp_path) == tmp_path / "tt.txt"
+
+
+@pytest.mark.parametrize("point", [Point(temp=105.0), Point(vdd=1.89), Point(process="ff"), Point(temp=None),
+                                   Point(process=None), Point(name="nokit")])
+def test_no_committed_set_off_the_corner(bench, limits, tmp_path, point):
+    model = bench[0]
+    assert model.committed_set(point, limits, tmp_path) is None
+
+
+@pytest.mark.parametrize("text", ["[[corner]\nname = 'tt'", "", "corner = 3"])
+def test_garbled_limits_fail(bench, tmp_path, text):
+    model = bench[0]
+    path = tmp_path / "dq.limits.toml"
+    path.write_text(text)
+    if text == "":
+        assert model.committed_set(Point(), path, tmp_path) is None
+    else:
+        with pytest.raises(model.SimulationError):
+            model.committed_set(Point(), path, tmp_path)
+
+
+def test_missing_limits_fail(bench, tmp_path):
+    model = bench[0]
+    with pytest.raises(model.SimulationError):
+        model.committed_set(Point(), tmp_path / "absent.toml", tmp_path)
+
+
+def parameter_set():
+    return {"corner": "tt", "vdd": 1.8, "vtt": 0.9, "ui_ps": 500.0, "drv_ohm": 64.0,
+            "drv_up_v": [2.0] * 6, "drv_dn_v": [-0.3] * 6, "step_dt_ps": 5.0, "step": [0.0, 0.1, 0.4],
+            "term_ohm": [50.0] * 64, "rep_ohm": [200.0] * 64, "cal_offset_mv": 0.0, "vref_v": [0.9] * 32,
+            "slicer_offset_mv": 0.3, "slicer_noise_mv": 0.5, "aperture_ps": 20.0,
+            "strobe_path_ps": [1000.0 + 15 * code for code in range(64)], "tx_latency_ps": 3000.0}
+
+
+def test_drift_of_equal_sets_is_zero(bench):
+    model = bench[0]
+    assert model.params_drift(parameter_set(), parameter_set())[0] == 0.0
+
+
+def test_drift_known_answers(bench):
+    model = bench[0]
+    fresh = parameter_set()
+    fresh["strobe_path_ps"][40] += 2.0
+    assert model.params_drift(fresh, parameter_set()) == (pytest.approx(2.0), "strobe_path_ps")
+    fresh = parameter_set()
+    fresh["term_ohm"][7] *= 1.004
+    assert model.params_drift(fresh, parameter_set()) == (pytest.approx(2.0), "term_ohm")
+    fresh = parameter_set()
+    fresh["step"][2] -= 3e-3
+    assert model.params_drift(fresh, parameter_set()) == (pytest.approx(3.0), "step")
+
+
+@pytest.mark.parametrize("strobe, term, worst", [(1.5, 3.0, "term_ohm"), (3.0, 1.5, "strobe_path_ps")])
+def test_drift_takes_the_worst_in_either_order(bench, strobe, term, worst):
+    model = bench[0]
+    fresh = parameter_set()
+    fresh["strobe_path_ps"][3] -= strobe
+    fresh["term_ohm"][60] *= 1 + term * 2e-3
+    drift, name = model.params_drift(fresh, parameter_set())
+    assert name == worst and drift == pytest.approx(max(strobe, term))
+    drift, name = model.params_drift(parameter_set(), fresh)
+    assert name == worst and drift == pytest.approx(max(strobe, term), rel=1e-2)
+
+
+def test_drift_of_a_resized_table_is_infinite(bench):
+    model = bench[0]
+    fresh = parameter_set()
+    fresh["step"] = fresh["step"] + [0.5]
+    assert model.params_drift(fresh, parameter_set()) == (float("inf"), "step")
+
+
+def test_drift_against_another_corner_fails(bench):
+    model = bench[0]
+    other = parameter_set()
+    other["corner"] = "ff"
+    with pytest.raises(ValueError):
+        model.params_drift(parameter_set(), other)
+
+
+@pytest.fixture
+def committed(bench, tmp_path, monkeypatch):
+    """The bench with a committed set at its corner, and the sets it read."""
+    model, corner, calls = bench
+    path = tmp_path / "tt.txt"
+    monkeypatch.setattr(model, "committed_set", lambda corner: path)
+    monkeypatch.setattr(model.characterise, "read_params", lambda file: calls.append(("read", file)) or
+                        {**parameter_set(), "strobe_path_ps": [1001.5 + 15 * code for code in range(64)]})
+    monkeypatch.setattr(model.characterise, "termination",
+                        lambda corner: calls.append(("termination",)) or {28: (50.0, 49.0, 51.0)})
+    return model, corner, calls, path
+
+
+def test_lane_trains_on_the_committed_set(committed):
+    model, corner, calls, path = committed
+    result = model.run_model(corner, estimate=False)
+    figures = dict(result["figures"])
+    assert calls == [("read", path), ("termination",), ("build",), ("eye", False)]
+    assert result["term_table"] == {28: (50.0, 49.0, 51.0)}
+    assert figures["params_committed"] == 1
+    assert "params_drift" not in figures and "strobe_composed" not in figures
+
+
+def test_model_bench_measures_the_drift_of_the_committed_set(committed, monkeypatch):
+    model, corner, calls, path = committed
+    monkeypatch.setattr(model.characterise, "characterise",
+                        lambda corner, pulse=True: calls.append(("characterise", pulse)) or {
+                            **parameter_set(), "term_table": {28: (50.0, 49.0, 51.0)},
+                            "details": {"term_code": 28, "strobe_composed": 1, "strobe_check_ps": 1.0,
+                                        "slicer_narrow": 1}})
+    result = model.run_model(corner)
+    figures = dict(result["figures"])
+    assert calls[:2] == [("characterise", True), ("read", path)]
+    assert figures["params_drift"] == pytest.approx(1.5)
+    assert figures["params_committed"] == 0
