@@ -412,9 +412,13 @@ The channel's loss is plotted in section 17.
 7. Lane
 =======
 
-The lane bench (``benches/lane.py``) first does the model bench's work at its
-corner (section 11). It characterises the blocks, builds the model and both
-slices' logic in Verilator and trains from reset. It then joins two slices on
+The lane bench (``benches/lane.py``) first trains at its corner as the model
+bench does (section 11). It builds the model and both slices' logic in
+Verilator and trains from reset on the corner's committed parameter set, which
+the model bench holds to freshly characterised parameters (row
+``params_current``), and it sweeps rx_term's DC table afresh for its
+termination figures. Off the four corners (``signoff sim --at``) no committed
+set applies, so the lane characterises every block first. It then joins two slices on
 transistors by two copies of the channel, one slice writing and the other
 reading at the codes that the logic found. The writer's clocks, data streams
 and strobe streams come through 50 ohm with 60 ps edges. The lane sends 16
@@ -754,7 +758,13 @@ the ZQ node of the replica with the mid-point of VDD and VTT. Every parameter
 comes from block simulations at the corner, made by the model bench
 (``benches/model.py``, ``dqsim/characterise.py``). ``make model-params``
 writes the parameter sets of the four corners to ``model/params/`` for the
-logic bench.
+logic and lane benches. Every model bench run compares its fresh parameters
+with the committed set of its corner and prints the largest difference in
+units of each parameter's tolerance (``params_drift``): 1 ps for delays,
+1 mV for voltages and the step table, 0.5 mV for offsets, 0.1 mV for noise
+and 0.2 % for resistances. The project row ``params_current`` holds it to at
+most 1 at every corner, so a block change fails the model bench until the sets
+are made again.
 
 The following table gives the model's figures (model) from the model benches
 of run CI-10, with the driver's parameters taken from its extracted netlist.
