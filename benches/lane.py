@@ -18,6 +18,11 @@ import model    # noqa: E402
 # Timing of the bench
 # ------------------------------------------------------------------------------
 
+# Neither end has a word to spare. The receiver first decides preamble bit 2
+# to 5, and every demux position must carry a preamble bit before the pattern.
+# The word holding the last pattern bit is read 0.6 to 2.6 ns before the stop,
+# depending on which DQS edge starts the divider.
+
 UI         = 500e-12
 WORD       = 4e-9          # CK250 period, eight bits
 T0         = 1.0e-9        # first rising edge of every bench clock
@@ -34,10 +39,12 @@ LEGS       = {"tap0": 1, "tap2": 1, "tap3": 1}    # programmed preset
 LEVELS = ["dq_tx", "dq_slice"]
 
 # Bypass skips a device whose terminals have not moved, which takes about a
-# fifth off the transient. The operating point keeps the default dynamic gmin
+# fifth off the transient. Node and current tolerances of 100 uV and 1 nA let
+# it skip more, and took another 11 % off at tt and 17 % at ss with the same
+# decision on every pattern bit. The operating point keeps the default gmin
 # stepping, because ten plain gmin steps were six times faster at tt but found
 # no operating point at ff.
-TRAN_OPTIONS = "option klu bypass=1"
+TRAN_OPTIONS = "option klu bypass=1 vntol=100u abstol=1n"
 
 
 CORNER = spice.Corner()
@@ -160,7 +167,7 @@ def lane(codes):
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(probes + [f"i(v{name})" for name in supplies]),
               TRAN_OPTIONS,
-              f"tran 10p {stop:.4g} 0 40p"]
+              f"tran 10p {stop:.4g} 0 40p", "rusage all"]
     for name in supplies:
         volts = VTT if name.startswith("vtt") else VDD
         lines += [f"let p_{name} = {-volts:.4g} * i(v{name})",

@@ -661,8 +661,8 @@ before legalisation.
 10. Run time
 ============
 
-Each entry below names the run that showed it. Runs named X, A, B, H, S or C
-are one bench at one corner by ``signoff sim signoff/dq.toml BENCH --corner C
+Each entry below names the run that showed it. Runs named X, A, B, H, L, S or
+C are one bench at one corner by ``signoff sim signoff/dq.toml BENCH --corner C
 -j 1``, made while other simulations shared the machine, so their CPU seconds
 read some 10 to 50 % above a quiet machine's.
 
@@ -776,3 +776,36 @@ because the stock flow reads its global-routing settings at floorplan and
 keeps them in the database. The reserve is set in ``flow/config.mk`` and the
 flow is run whole (flow bench A2: 0 violations, setup +0.293 ns, hold
 +0.159 ns).
+
+10.14 Lane transient over its CPU line
+--------------------------------------
+The lane's transistor deck cost 839 CPU s at tt (lane bench L1, before the
+change below) against the plan's 465 s. Its rusage gave 4,860 accepted and
+1,156 rejected time points, 29,254 iterations in the transient and 1,741 in
+the operating point's gmin stepping, and 72 % of the transient went to loading
+the devices. Node and current tolerances of 100 uV and 1 nA, as in the tx_core
+bench, let bypass skip more devices, and the operating point at tt then
+converged in 61 iterations without gmin stepping. The lane cost 746 CPU s at
+tt (L2, 4,877 accepted time points, 27,826 iterations) and 588 against 709 s
+at ss (L4 against L3). Rerun side by side on two cores, the two tt decks took
+831 and 733 CPU s. Every slicer decision and demux bit on a sent bit stayed
+the same, except two preamble bits that reached the receiver at ss before its
+clocks started in L4. The eye moved by -0.32 % in height and -0.26 % in width
+at tt and by -0.15 % and -0.005 % at ss, the data and strobe energies by
+0.07 % at most, and termination, return loss and pad capacitance stayed the
+same.
+
+The new operating point changed what the transmitters send before their first
+word, which nothing judges. At ss DQS toggled from 4.6 ns at the far pad in L3
+but stayed quiet until the preamble in L4, so the divider started on the
+preamble's first edge, the demux lag went from 30 to 26 bits, and the word
+holding the last pattern bit was read 0.62 ns before the stop instead of
+2.62 ns. At ss_cold (L5) and ff (L6) that word was read 2.10 and 2.18 ns
+before the stop, with no error and eyes of 636.7 and 809.9 mV. At ff the
+operating point fell back from dynamic to true gmin stepping.
+
+The bench's timing was kept. The receiver first decides preamble bit 2 to 5,
+and every demux position must carry a preamble bit before the pattern, so a
+preamble shorter by a word would leave latches unset at tt. A stop 1 ns
+earlier would lose the last word in L4. The 36 time points before the first
+clock edge cost under 1 %.
