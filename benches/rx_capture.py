@@ -135,7 +135,7 @@ def deck(corner, bits, waves_name):
         "* KLU may settle an idle latch to another state at time zero than the",
         "* default solver. The reset and the preamble set every latch before the",
         "* first record is judged.",
-        "option klu bypass=1",
+        "option klu bypass=1 vntol=100u abstol=1n",
         f"tran {STEP:.3g} {stop:.6g} 0 {LARGEST_STEP:.3g}",
         *energy,
         f"linearize {probes}",

@@ -50,19 +50,19 @@ vc5     c5       0        pwl(0 0 1 0)
 
 .control
 set num_threads=1
-option klu bypass=1
+option klu bypass=1 vntol=100u abstol=1n
 let half   = supply/2
 let low    = half - 0.3
 let high   = half + 0.3
-let settle = 300p
+let settle = 100p
 let guard  = 100p
 set low_value    = "$&low"
 set high_value   = "$&high"
 set supply_value = "$&supply"
 
-* The code is set 300 ps ahead of the DQS edge. At ss the gate lines and the
-* switched loads settle within that time, and the edge reaches the first load
-* some 600 ps after the code is set.
+* The code is set 100 ps ahead of the DQS edge, and the edge reaches the first
+* load some 300 ps later still. Every delay agrees within 0.2 ps with a 300 ps
+* lead at ff and ss.
 let pulse    = vector(10)
 let pulse[0] = 0
 let pulse[1] = low
@@ -116,12 +116,13 @@ destroy all
 
 * Code n holds for its own window, which lasts until its falling output edge
 * is due, from a straight line between codes 0 and 63, with a tenth of the
-* range and 150 ps to spare.
+* range and 60 ps to spare. A range of 1 UI or more keeps the spare above the
+* guard time.
 let first   = $first_value
 let last    = $last_value
 let missing = 64
 if (first gt 0)*(last gt first)
-  let windows = 10p*ceil((first + (last - first)*(vector(64) + 6.3)/63 + 150p)/10p)
+  let windows = 10p*ceil((first + (last - first)*(vector(64) + 6.3)/63 + 60p)/10p)
   let starts  = 0*vector(65)
   let dqs     = vector(514)
   let bits    = 0*vector(6)
