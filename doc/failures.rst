@@ -661,7 +661,7 @@ before legalisation.
 10. Run time
 ============
 
-Each entry below names the run that showed it. Runs named X, A, B, H, S or C
+Each entry below names the run that showed it. Runs named X, A, B, D, H, S or C
 are one bench at one corner by ``signoff sim signoff/dq.toml BENCH --corner C
 -j 1``, made while other simulations shared the machine, so their CPU seconds
 read some 10 to 50 % above a quiet machine's.
@@ -776,3 +776,67 @@ because the stock flow reads its global-routing settings at floorplan and
 keeps them in the database. The reserve is set in ``flow/config.mk`` and the
 flow is run whole (flow bench A2: 0 violations, setup +0.293 ns, hold
 +0.159 ns).
+
+10.14 Looser solver tolerances in the strobe and capture decks
+--------------------------------------------------------------
+The strobe and rx_capture decks take ``vntol=100u abstol=1n`` beside KLU and
+bypass. Fewer Newton iterations are needed at each time point (strobe 3.80 to
+3.47 at ff and 3.60 to 3.10 at ss, rx_capture 4.17 to 3.99 at tt and 3.96 to
+3.81 at ss), and more devices are bypassed. The strobe bench's CPU time fell
+from 208.1 to 176.6 s at ff and from 276.5 to 244.8 s at ss (D1 to D4), and
+rx_capture's from 195.1 to 184.8 s at tt and from 194.4 to 164.9 s at ss (D5 to
+D8, and 162.5 and 156.4 s in reruns D21 and D22). Every strobe delay moved by
+0.6 ps or less rising and 1.0 ps or less falling. The range moved from 1.1567
+to 1.1562 UI at ff and the largest step from 16.1 to 16.3 ps at ss, well within
+a tenth of their margins (0.016 UI and 0.89 ps), and no step reversed.
+rx_capture kept every decision, with no slicer or demux error at either
+overdrive, its clock to output within 0.1 ps and its energy within 0.04 %.
+
+10.15 Slicer decks keep the default tolerances
+----------------------------------------------
+In the slicer deck ``option vntol=100u abstol=1n`` in the control block changed
+nothing, with the same iterations in every sample (D11, D12), because each
+pass's ``reset`` rebuilds the circuit and drops options set there. Given as a
+netlist ``.option`` it cut the iterations by 4 to 6 % and moved the 3 sigma
+offsets by 0.04 mV or less, but sample 14 at tt read its falling flip one 1 mV
+ramp step higher (offset -0.26 to +0.24 mV, hysteresis 1.30 to 0.30 mV), so a
+decision changed (D9, D10, D13, D14). The CPU time of 85.6 and 88.9 s at tt and
+ss read 66.9 and 78.5 s with it, but a rerun of the unchanged deck took 92.1 s.
+In slicer_delay the tolerances moved no delay by more than 0.01 ps and cut the
+iterations by 4 to 6 %, but the run costs about 3 CPU s, mostly start-up, and
+saved nothing measurable (D15 to D18). Neither deck was changed.
+
+10.16 Strobe windows tightened
+------------------------------
+Each code is now set 100 ps ahead of its DQS edge (300 ps before), and its
+window keeps a tenth of the range plus 60 ps (150 ps before) after the falling
+output edge is due. The variants below were run by ngspice on the decks that
+signoff wrote for D1 and D2, with the tolerances of section 10.14 and only the
+lead and the spare changed. Every code was found in its own window with its
+falling edge the 100 ps guard ahead of the next code. The table gives the
+length of the code sweep, its time points and the largest move of any rising
+or falling delay from D3 and D4.
+
+=========  ==========  ================  =============  =========
+Lead (ps)  Spare (ps)  Sweep ff/ss (ns)  Points ff/ss   Move (ps)
+=========  ==========  ================  =============  =========
+300        150         156.4 / 221.5     17888 / 24516  reference
+150        150         146.8 / 211.9     16913 / 23541  0.19
+300        60          150.7 / 215.8     17312 / 23940  0.11
+150        60          141.1 / 206.2     16337 / 22965  0.11
+200        100         146.8 / 211.9     16918 / 23546  0.13
+100        60          137.9 / 203.0     16012 / 22640  0.14
+50         60          134.7 / 199.8     15498 / 22126  0.20
+=========  ==========  ================  =============  =========
+
+The 100 ps lead keeps a margin over the 50 ps ramp of the code. The 60 ps spare
+leaves the falling edge 117.7 ps ahead of the next code at ff and 152.8 ps at
+ss, and a range of 1 UI or more keeps it above the guard. With both changes
+the strobe bench took 148.2 s at ff and 194.9 s at ss (D19, D20), against
+208.1 and 276.5 s before, with range 1.1559 UI at ff and largest step 16.16 ps
+at ss. Over the eight mismatch samples at ss the largest step read 15.41 to
+19.41 ps, against 15.32 to 19.24 ps for the former deck run as the same
+samples. Every sample's step moved by 0.17 ps or less (a tenth of the margin
+is 0.58 ps), every rising delay by 0.6 ps or less and every falling one by
+1.3 ps or less, and no step reversed. The samples took 1396.5 s against
+1864.7 s.
