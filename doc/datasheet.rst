@@ -529,13 +529,16 @@ and 19.37 ps and no step reverses (rows ``strobe_step_mismatch`` and
 those samples.
 
 The strobe bench (``benches/strobe.sp``) times all 64 codes in one transient
-with KLU and device bypass. Each code is set, and 300 ps later one DQS pulse
+with KLU, device bypass and node and current tolerances of 100 uV and 1 nA.
+Each code is set, and 100 ps later one DQS pulse
 passes the receiver, the line and the divider's clock buffers, in a window
 sized from two short runs at codes 0 and 63. Every crossing must fall inside
 its own window, or the deck prints no figure and the rows fail. Its delays lie
 within 1.6 ps of those of the former deck, which restarted every code from its
 operating point, and its figures at ss and ff equal the former deck's within
 0.37 ps in step and 0.002 UI in range (design failures, section 10.4). The
+tolerances and the tighter windows moved no delay by more than 1.0 ps and no
+mismatch sample's largest step by more than 0.17 ps (section 10.16). The
 deck keeps a 10 ps largest time step, because 15 ps moved every delay by 7.6
 to 10.3 ps.
 
