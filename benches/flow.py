@@ -27,7 +27,7 @@ CORNERS     = ["slow", "fast"]
 CORES       = 2
 TARGETS     = ["finish", "drc"]
 FLOW_FILES  = ["config.mk", "constraint.sdc", "corner_slack.tcl", "tie_padding.tcl", "fastroute.tcl",
-               "pin_access.tcl"]
+               "pin_access.tcl", "antenna_reroute.tcl"]
 TOOLS       = ["make", "yosys", "openroad", "klayout"]
 ALLOCATOR   = "jemalloc"
 PNG_WIDTH   = 640          # px

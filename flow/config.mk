@@ -59,6 +59,7 @@ export TNS_END_PERCENT        = 100
 export PRE_DETAIL_PLACE_TCL   = $(DESIGN_DIR)/tie_padding.tcl
 export PRE_CTS_TCL            = $(DESIGN_DIR)/tie_padding.tcl
 export PRE_GLOBAL_ROUTE_TCL   = $(DESIGN_DIR)/pin_access.tcl
+export PRE_DETAIL_ROUTE_TCL   = $(DESIGN_DIR)/antenna_reroute.tcl
 
 # ------------------------------------------------------------------------------
 # Routing and finishing

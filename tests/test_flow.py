@@ -210,3 +210,11 @@ def test_detailed_route_keeps_seed_and_iteration_limit():
     assert arguments[arguments.index("-or_seed") + 1] == "$(OR_SEED)"
     assert arguments[arguments.index("-droute_end_iter") + 1] == "64"
     assert "-no_pin_access" in arguments
+
+
+def test_every_design_file_is_copied():
+    text = (ROOT / "flow" / "config.mk").read_text()
+    named = set(re.findall(r"\$\(DESIGN_DIR\)/(\w+\.\w+)", text))
+    for script in (ROOT / "flow").glob("*.tcl"):
+        named |= set(re.findall(r"\$::env\(DESIGN_DIR\)/(\w+\.\w+)", script.read_text()))
+    assert named and named <= set(flow.FLOW_FILES)
