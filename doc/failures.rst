@@ -664,7 +664,10 @@ before legalisation.
 Each entry below names the run that showed it. Runs named X, A, B, H, S or C
 are one bench at one corner by ``signoff sim signoff/dq.toml BENCH --corner C
 -j 1``, made while other simulations shared the machine, so their CPU seconds
-read some 10 to 50 % above a quiet machine's.
+read some 10 to 50 % above a quiet machine's. Runs named F are the flow bench
+by ``taskset -c 4,5 signoff sim signoff/dq.toml flow -j 1``, on two cores that
+no other run used. F0 ran at revision ac3a728, and F1 to F6 at ac3a728 with
+the change that their entry names.
 
 10.1 Strobe table stopped the bench at a legal corner
 -----------------------------------------------------
@@ -776,3 +779,50 @@ because the stock flow reads its global-routing settings at floorplan and
 keeps them in the database. The reserve is set in ``flow/config.mk`` and the
 flow is run whole (flow bench A2: 0 violations, setup +0.293 ns, hold
 +0.159 ns).
+
+10.14 Pin access searched for three points a pin
+------------------------------------------------
+The global route step's pin access looked for at least three valid access
+points on every pin and took 255 CPU s. The detailed router then searched
+towards every one of them and took 670 CPU s (flow bench F0: 1,356 CPU s, 0
+violations, setup +0.293 ns, hold +0.159 ns). Pin access now stops at one
+point a pin. It took 69 CPU s and the detailed router 372 CPU s, with 1,234
+violations after the first pass and none after the fifth (flow bench F1: 836
+CPU s, 0 violations, setup +0.294 ns, hold +0.159 ns). Run F7 at revision
+ca4a7d7 repeated every figure and took 839 CPU s.
+
+10.15 Cell padding cost setup slack
+-----------------------------------
+One free site on either side of every cell in detailed placement took pin
+access to 41 CPU s and the detailed router to 353 CPU s, but the worst setup
+slack fell from +0.294 to +0.204 ns (flow bench F2: 791 CPU s, 0 violations,
+hold +0.175 ns). Cells are not padded, because the padding gives up a third
+of the setup margin for 5 % of the run.
+
+10.16 Larger metal 1 reserve gained nothing
+-------------------------------------------
+A metal 1 reserve of 70 % instead of 60 % in the global router left 1,104
+violations after the detailed router's first pass instead of 1,234 and the
+same run time (flow bench F3: 834 CPU s, 0 violations, setup +0.287 ns, hold
++0.157 ns). The reserve stays at 60 %.
+
+10.17 CUGR global router aborted
+--------------------------------
+With ``-use_cugr`` in the global route arguments the detailed router began
+from 1,647 violations and took 494 CPU s, and OpenROAD then aborted on signal
+6 before writing its result (flow bench F4). FastRoute is kept.
+
+10.18 Antenna diode routed without access points
+------------------------------------------------
+A larger core (35 % utilisation, placement density 0.45) took the detailed
+router to 299 CPU s, but its longer wires left one antenna violation. The
+flow's antenna repair placed a diode and routed again with
+``-no_pin_access``, and the router stopped with DRT-0218, because the diode
+had no access points (flow bench F5). Every detailed route after the first
+now computes pin access itself. The same core then routed clean after the
+repair, but took 1,228 CPU s, of which 259 went to the second pin access, and
+setup slack fell to +0.143 ns (flow bench F6, hold +0.178 ns), so the core
+keeps 40 % utilisation and density 0.50. With the change in place and no
+antenna repair, run F8 at revision deb5445 routed exactly as F7 did (0
+violations, setup +0.294 ns, hold +0.159 ns) and took 891 CPU s. The router's
+passes were the same as in F7, so the 6 % between them is the machine's.
