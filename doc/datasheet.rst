@@ -328,7 +328,25 @@ CI-13  The same pinned to six cores (``taskset -c 2-7``),    5cb8b04   2026-12-2
        estimate after a miss
 B4-1   ``signoff sim signoff/dq.toml lane --corner ff        3cc6316   2026-12-21, 03:07 to 03:28 UTC
        --at temp=105``, pinned to one core
+CI-14  ``taskset -c 0,1 bash .ci/run``, CI=true and an       3cb3c81   2026-12-21, 07:51 to 09:08 UTC (76.8 minutes
+       empty HOME, on a clean clone pinned to two cores,               on 2 cores, 149.7 CPU minutes)
+       with the lane on the committed parameter sets
+B4-2   ``signoff sim signoff/dq.toml lane --corner ff        3cb3c81   2026-12-21, 07:51 to 08:10 UTC
+       --at temp=105``, pinned to one core beside CI-14
 =====  ====================================================  ========  ============================================
+
+CI-14 ended SIGNOFF PASS for both configurations, with 32 of 32 rows (the new
+project row ``params_current`` among them), every planted fault caught and 501
+unit tests passed. Its lanes trained to the codes of CI-13 at every corner
+(28/14/17, 56/15/44, 42/13/15 and 9/14/48) and carried 127 PRBS7 bits with no
+slicer or demux error, and their eyes lie within 0.4 % of CI-10's (715.9
+against 717.7 mV at tt). The model benches found the committed sets within
+0.0005 of their tolerances at every corner. The flow closed with 0
+violations, setup slack +0.294 ns and hold slack +0.159 ns. B4-2 trained at
+ff, 1.89 V and 105 C on freshly characterised parameters (no committed set
+applies there), its composed strobe table missed its check by 7.58 ps so every
+code was simulated, and the lane carried 127 PRBS7 bits with no error at
+codes 18/14/43 with an eye of 766.1 mV and 0.913 UI.
 
 CI-13 ended SIGNOFF PASS for both configurations, with every row of the
 specification and of the project met (31 of 31), every planted fault caught
@@ -360,32 +378,41 @@ shares 110 CPU minutes out among the benches and asks for at most 75 minutes
 on two cores. Every bench prints its CPU seconds, and CI prints them by bench
 and corner with their sum (``doc/cpu_table.py``). The following table gives
 the CPU seconds of each line of the plan's table in the two-core review run of
-the plan (the revision before these benches were shortened, some 20 % high),
-in run CI-13 on six cores and in run CI-12 pinned to two cores, against the
-plan's line.
+the plan (some 20 % high), in run CI-12 before the latest changes and in run
+CI-14 after them, both a clean clone pinned to two cores, against the plan's
+line.
 
 ==============================================  ============  ========  ========  ======
-Benches in CI                                   Review run    CI-13     CI-12     Plan
+Benches in CI                                   Review run    CI-12     CI-14     Plan
 ==============================================  ============  ========  ========  ======
-Lane, four corners                              4,780         4,695     4,493     2,400
-Strobe, ff, ss and eight mismatch samples       3,730         2,894     2,882     700
-Model, four corners                             1,430         1,427     1,415     500
-Flow                                            1,975         1,388     1,427     1,100
-Logic and logic_silent                          1,208         454       446       300
-rx_capture, four corners                        1,714         821       860       200
-tx_core and tx_window                           1,449         947       939       300
-Slicer, slicer_delay, calibration, driver_hiz   about 300     244       265       300
-Planted faults, their reruns                    1,777 wall    313       296       400
-Sum of the benches                                            13,182    13,024  
+Lane, four corners                              4,780         4,493     2,971     2,400
+Strobe, ff, ss and eight mismatch samples       3,730         2,882     1,707     700
+Model, four corners                             1,430         1,415     1,019     500
+Flow                                            1,975         1,427     845       1,100
+Logic and logic_silent                          1,208         446       409       300
+rx_capture, four corners                        1,714         860       675       200
+tx_core and tx_window                           1,449         939       788       300
+Slicer, slicer_delay, calibration, driver_hiz   about 300     265       209       300
+Planted faults, their reruns                    1,777 wall    296       234       400
+Sum of the benches                                            13,024    8,857
+Whole CI, CPU seconds                           19,317        13,174    8,981     6,600
+Whole CI, minutes on two cores                  171           113.7     76.8      75
 ==============================================  ============  ========  ========  ======
 
-CI-12 took 113.7 minutes (03:07 to 05:01 UTC) and 219.6 CPU minutes, and ended SIGNOFF PASS for both configurations with 31 of 31 rows and 3 of 3 faults, so the whole run is within CI's 120 minutes on two cores but not within the plan's 75 (open item ``ci_cpu``). Both runs shared the machine with each other, so
-their CPU seconds read high by a margin that was not measured. The lanes, the
-strobe bench and the model benches take two thirds of the whole. A bench's
+CI-14 ran on revision 3cb3c81 (07:51 to 09:08 UTC) with nothing else on its
+two cores and ended SIGNOFF PASS for both configurations, with 32 of 32 rows
+and 3 of 3 faults. It is within CI's 120 minutes but 1.8 minutes over the
+plan's 75 and 40 CPU minutes over its 110 (open item ``ci_cpu``). The cuts
+since CI-12 are node and current tolerances of 100 uV and 1 nA in the lane,
+characterisation, strobe and capture decks as in tx_core (design failures,
+sections 10.14 to 10.16), the lane training on the committed parameter set (section 7), a
+cheaper characterisation, tighter strobe windows and the flow's pin access at
+one point a pin (sections 10.14, 10.18 and 10.19). The lanes, the strobe
+bench and the model benches still take three fifths of the whole. A bench's
 lines beyond the plan stand in the open items with the attempts made on each
-(section 18). The calibration and logic_silent benches are new and have no
-line of their own in the plan's table. They are counted with the deck benches
-and the logic bench.
+(section 18). The calibration and logic_silent benches have no line of their
+own in the plan's table and are counted with the deck benches and the logic
+bench.
 
 6. Channel
 ==========
@@ -482,27 +509,30 @@ bits in time order. The eye at tt is plotted in section 17.
 7.2 Run time
 ------------
 
-The following table gives the lane bench's CPU seconds in run CI-13 (six
-cores, shared with CI-12). Characterisation, build and training are the model
-bench's work, which the lane repeats at its corner because benches share no
-results.
+The following table gives the lane bench's CPU seconds in run CI-14 (two
+cores). At the four corners the lane trains on the committed parameter set,
+so its only characterisation is rx_term's DC table.
 
 ==============================  ======  ======  =======  ======  ======
 Part                            tt      ss      ss_cold  ff      Plan
 ==============================  ======  ======  =======  ======  ======
-Characterisation of the blocks  237     259     252      241     90
-Model and logic build           37      34      35       36      15
-Training                        10      10      9        9       15
-Pad AC runs                     11      11      11       12      15
-Lane transient, 89 ns           915     702     807      1,043   465
-Whole bench                     1,213   1,020   1,118    1,344   600
+rx_term's DC table              2       3       2        3       90
+Model and logic build           31      32      27       33      15
+Training                        9       8       8        8       15
+Pad AC runs                     8       8       9        10      15
+Lane transient, 90 ns           679     520     650      908     465
+Whole bench                     733     574     699      966     600
 ==============================  ======  ======  =======  ======  ======
 
-The transient runs with KLU and device bypass, which took 17 % off it at tt
-and 18 % at ss with every slicer decision and demux bit unchanged and the eye
-within 0.2 %. In run CI-9 the whole bench cost 810, 622, 689 and 915 CPU s
-(transient 670, 473, 528 and 760 s) with KLU and no bypass, and with less
-beside it on the machine, so the figures move by 10 to 30 % with the load.
+The transient runs with KLU, device bypass and node and current tolerances of
+100 uV and 1 nA. Bypass took 17 % off it at tt and 18 % at ss, and the
+tolerances a further 12 % at tt and 17 % at ss, each with every slicer
+decision and demux bit on a sent bit unchanged and the eye within 0.4 %
+(lane runs X1 to X5, and design failures, section 10.15). The tt transient
+took 6,102 time points and 28,135 iterations, and the ff one 6,992 and
+34,291. In run CI-13
+the whole bench cost 1,213, 1,020, 1,118 and 1,344 CPU s, of which 237 to
+259 s were the characterisation that the lane then repeated.
 
 8. Strobe path
 ==============
@@ -770,22 +800,29 @@ most 1 at every corner, so a block change fails the model bench until the sets
 are made again.
 
 The following table gives the model's figures (model) from the model benches
-of run CI-10, with the driver's parameters taken from its extracted netlist.
-The committed parameter sets hold the same values.
+of run CI-14, with the driver's parameters taken from its extracted netlist.
+The committed parameter sets hold the same values within 0.0005 of their
+tolerances.
 
 =======================================  ========  ========  ========  ========  ==============
 Figure                                   tt        ss        ss_cold   ff        Limit
 =======================================  ========  ========  ========  ========  ==============
 Training from reset, word clocks         44,343    44,335    44,339    44,343    100,000
 Codes, termination / Vref / delay        28/14/17  56/15/44  42/13/15  9/14/48
-Eye height at the far pad, preset        726 mV    635 mV    659 mV    800 mV
-Eye height at the far pad, main-only     535 mV    437 mV    465 mV    617 mV
-Preset gain over main-only               35.6 %    45.2 %    41.6 %    29.6 %    20 % at ss
-Isolated bit against transistors         0.97 %    1.17 %    5.79 %    2.20 %
+Eye height at the far pad, preset        724 mV    634 mV    658 mV    799 mV
+Eye height at the far pad, main-only     534 mV    437 mV    465 mV    615 mV
+Preset gain over main-only               35.7 %    45.3 %    41.7 %    29.8 %    20 % at ss
+Isolated bit against transistors         0.15 %    1.53 %    7.70 %    0.78 %
 A1 resistance of the equivalent source   64.1 ohm  78.5 ohm  77.0 ohm  54.6 ohm
 Slicer noise, sigma                      5.08 mV   3.85 mV   4.58 mV   2.66 mV
 Slicer aperture delay                    27.5 ps   42.3 ps   37.4 ps   17.8 ps
 =======================================  ========  ========  ========  ========  ==============
+
+The isolated bit at ss_cold misses the transistors' by 7.70 %, against
+5.79 % in CI-10, because under the tolerances of CI-14 the transmitter's
+latches start in another state. The pad's pattern before the first word then
+differs, and the channel's slow tail carries it into the isolated bit (design
+failures, section 10.14).
 
 The taps' legs are a larger share of the conductance against the weaker A1,
 so the preset gains more over main-only than with legs of 240 ohm (34.1 % at
@@ -800,8 +837,13 @@ trains to codes 18/14/43 and carries 127 PRBS7 bits with no slicer or demux
 error (run B4-1, section 5). The slicer's offset and aperture are read first on
 a narrow sweep (+-4 mV of ramp, 16 aperture steps), which falls back to the
 wide one when the flip lies outside it, and move the offset by at most 0.67 mV
-against the wide sweep, within its 1 mV step. The model and logic are built by
-Verilator at -O1. The model bench prints the CPU seconds of each of its decks.
+against the wide sweep, within its 1 mV step. rx_term is swept in 0.1 V steps
+and the channel load at 18 points interpolated onto the driver's grid, each
+checked against its own error estimate and swept finely where it misses, and
+the transmit run ends 10 ns after the launching edge unless the pulse has not
+returned below VTT by then, when it runs to 14 ns (design failures, section
+10.14). The model and logic are built by Verilator at -O1. The model bench
+prints the CPU seconds of each of its decks.
 
 The DQS receiver of the model finds its crossings on a 50 ps grid. The far pad
 cannot change before the next launch, so the scan runs ahead to it, and a
@@ -1081,8 +1123,8 @@ The plots marked CI-10 were copied from that run's folders. ``make lane``,
 
 Every part not yet built and every figure of the plan not met stands in the
 list of open items (``signoff/pending``), which CI prints. No locked row is
-open: both configurations ended SIGNOFF PASS in runs CI-10 and CI-13. The list holds the
-following items.
+open: both configurations ended SIGNOFF PASS in runs CI-10, CI-13 and CI-14.
+The list holds the following items.
 
 Parts not yet built and checks not yet made:
 
@@ -1141,15 +1183,19 @@ Figures of the plan not met:
   its largest time step goes from 10 to 15 ps, and the characterisation's by 5
   to 22 ps under a tighter step control, so both probably carry a bias of
   several picoseconds. No run has yet taken the step to convergence.
-- ``lane_cpu``. The lane bench cost 1,213, 1,020, 1,118 and 1,344 CPU s at tt,
-  ss, ss_cold and ff in run CI-13 (transient 915, 702, 807 and 1,043 s)
-  against the plan's 600 s a corner with 465 s of transient. Device bypass
-  took 17 % off the transient. Plain gmin stepping failed at ff, and trtol 14,
-  gear and a longer step were rejected on accuracy.
-- ``ci_cpu``, ``strobe_cpu``, ``model_cpu``, ``flow_cpu``, ``logic_cpu``,
-  ``capture_cpu`` and ``txcore_cpu``. The whole run and six benches are over
-  their lines of the plan's CPU table. Section 5.1 gives every bench's figure
-  against its line, and the open items give the attempts made on each.
+- ``lane_cpu``. The lane bench cost 733, 574, 699 and 966 CPU s at tt, ss,
+  ss_cold and ff in run CI-14 (transient 679, 520, 650 and 908 s) against the
+  plan's 600 s a corner with 465 s of transient. Device bypass took 17 % off
+  the transient and node and current tolerances of 100 uV and 1 nA a further
+  12 % at tt, and training on the committed parameter set took the
+  characterisation out. Plain gmin stepping failed at ff, and trtol 14, gear, a
+  longer step and a shorter preamble or flush were rejected on accuracy or
+  because a latch or the last word would go unjudged.
+- ``ci_cpu``, ``strobe_cpu``, ``model_cpu``, ``logic_cpu``, ``capture_cpu``
+  and ``txcore_cpu``. The whole run (76.8 minutes and 149.7 CPU minutes on two
+  cores in CI-14) and five benches are over their lines of the plan's CPU
+  table. Section 5.1 gives every bench's figure against its line, and the open
+  items give the attempts made on each.
 
 Findings of the review of the built slice not yet built stand under the keys
 ``review_b1`` to ``review_b17`` and ``review_c2`` to ``review_c5`` (design

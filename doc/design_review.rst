@@ -673,21 +673,24 @@ The following table holds them.
      - A composed table that misses its check falls back to simulating all
        64 codes, at any corner, and the benches print ``strobe_composed``
        and ``strobe_check_ps``.
-     - Run B4-1, ``signoff sim signoff/dq.toml lane --corner ff --at
-       temp=105``: codes 18/14/43, 0 errors in 127 PRBS7 bits at the
-       slicers and the demux, eye 766.4 mV and 0.910 UI. Unit tests of the
+     - Runs B4-1 and B4-2, ``signoff sim signoff/dq.toml lane --corner ff
+       --at temp=105``: codes 18/14/43, 0 errors in 127 PRBS7 bits at the
+       slicers and the demux, eye 766.4 and 766.1 mV. Unit tests of the
        fallback in ``tests/test_characterise.py``.
    * - B15
      - CI took 235.6 CPU minutes on 8 cores, and a clean clone pinned to two
        cores ran 171 minutes, beyond CI's 120.
      - high
      - Every bench shortened without dropping a case, a corner, a sample or
-       a compared bit (KLU with device bypass, one transient where there
-       were several, shorter solver paths in the model, the flow's pin
-       access done once), and the faults aimed at short benches.
-     - Run CI-12, ``taskset -c 0,1 bash .ci/run`` on a clean clone, with the
-       CPU of every bench run printed by CI (datasheet, section 5). The
-       75-minute aim is not yet met (open item ``ci_cpu``).
+       a compared bit (KLU with device bypass, tolerances of 100 uV and
+       1 nA, one transient where there were several, shorter solver paths
+       in the model, the flow's pin access done once at one point a pin,
+       the lane training on the committed parameter sets that the model
+       bench holds to fresh ones), and the faults aimed at short benches.
+     - Runs CI-12 and CI-14, ``taskset -c 0,1 bash .ci/run`` on a clean
+       clone: 113.7 and then 76.8 minutes, with the CPU of every bench run
+       printed by CI (datasheet, section 5). The 75-minute aim is not yet
+       met (open item ``ci_cpu``).
    * - C1
      - The plan's own per-bench figures add to 118 CPU minutes before
        rx_capture, the deck benches and the faults.

@@ -70,15 +70,21 @@ unknown. The lane's transient and the whole run miss the plan's CPU budgets
 
 ![Routed logic](doc/plots/flow_dq_logic.png)
 
-Run CI-13 (`bash .ci/run` pinned to six cores on a clean clone of 5cb8b04,
-2026-12-21, 44.3 minutes, 222.2 CPU minutes) ended SIGNOFF PASS for both
-configurations with the shorter benches, and its lane figures equal CI-10's
-within 0.4 % at the same trained codes. Its lanes cost 1,213, 1,020, 1,118 and
-1,344 CPU s (transient 915, 702, 807 and 1,043 s), still over the plan's 600 s
-(open item `lane_cpu`). The lane at ff, 1.89 V and 105 C, where the strobe
-table now falls back to timing every code, trained to codes 18/14/43 and
-carried 127 PRBS7 bits with no error (run B4-1). The datasheet's section 5.1
-gives the CPU of every bench against the plan's table.
+Run CI-14 (`bash .ci/run` with CI=true and an empty HOME, pinned to two cores
+on a clean clone of 3cb3c81, 2026-12-21, 76.8 minutes, 149.7 CPU minutes)
+ended SIGNOFF PASS for both configurations, against 113.7 minutes and 219.6
+CPU minutes in the same run of 3cc6316 (CI-12). The lane now trains on the
+committed parameter set of its corner, which the model bench holds to freshly
+characterised parameters (project row `params_current`), and the transistor
+decks run at node and current tolerances of 100 uV and 1 nA. Its lanes trained
+to the same codes as before, carried 127 PRBS7 bits with no error and kept
+their eyes within 0.4 % of CI-10's, and cost 733, 574, 699 and 966 CPU s
+(transient 679, 520, 650 and 908 s), still over the plan's 600 s (open item
+`lane_cpu`). The whole run is 1.8 minutes over the plan's 75 on two cores
+(open item `ci_cpu`). The lane at ff, 1.89 V and 105 C, where no committed set
+applies and the strobe table falls back to timing every code, trained to codes
+18/14/43 and carried 127 PRBS7 bits with no error (run B4-2). The datasheet's
+section 5.1 gives the CPU of every bench against the plan's table.
 
 The datasheet gives every row of the specification with its figure at each
 corner and the runs it quotes (section 5, Specification), the figures of each
