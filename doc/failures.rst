@@ -966,3 +966,17 @@ keeps 40 % utilisation and density 0.50. With the change in place and no
 antenna repair, run F8 at revision deb5445 routed exactly as F7 did (0
 violations, setup +0.294 ns, hold +0.159 ns) and took 891 CPU s. The router's
 passes were the same as in F7, so the 6 % between them is the machine's.
+
+10.24 Committed parameter sets out of date
+------------------------------------------
+The first model bench run that compared its fresh parameters with the
+committed set found them 1.34 tolerances apart at tt (slicer offset 0.67 mV
+off, against 0.5 mV allowed, and the step table 0.6 mV). The sets had not
+been made again after the slicer's narrow sweep moved its offset (section
+10.2), so the logic bench had trained on stale sets. The sets were made again
+with ``make model-params`` at revision 6f2bd33, and the model benches of run
+CI-14 found them within 0.0005 tolerances at every corner. The target stopped
+before writing the sets the first time, because signoff exits with an error
+when row ``params_current`` fails against the sets being replaced. It now
+writes the sets whatever the rows say, and stops only where a corner's run
+left no set.
