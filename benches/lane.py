@@ -20,7 +20,7 @@ import model    # noqa: E402
 
 # Neither end has a word to spare. The receiver first decides preamble bit 2
 # to 5, and every demux position must carry a preamble bit before the pattern.
-# The word holding the last pattern bit is read 0.6 to 2.6 ns before the stop,
+# The word holding the last pattern bit is read 1.6 to 3.6 ns before the stop,
 # depending on which DQS edge starts the divider.
 
 UI         = 500e-12
