@@ -8,7 +8,7 @@ CONFIG  := signoff/dq.toml
 CORNER  ?= tt
 RUNS    := build/signoff/dq.sim
 
-.PHONY: all deps channel rx_delay lane model model-params calibration logic logic_silent logic-lint strobe slicer slicer_delay tx_core tx_window rx_capture \
+.PHONY: all deps channel rx_delay lane model model-params calibration logic logic_silent logic-lint strobe slicer slicer_delay tx_core rx_capture \
         tx_driver term termcal vref strobe_vref crossed layout layout-plot driver_hiz flow flow-plot \
         spec-table test unit signoff clean
 
@@ -65,7 +65,7 @@ model: deps layout
 	cp $(RUNS).model/spec/model/$(CORNER)/training.png doc/plots/training_$(CORNER).png
 	cp $(RUNS).model/spec/model/$(CORNER)/bathtub.png doc/plots/bathtub_$(CORNER).png
 
-tx_core tx_window tx_driver: deps layout
+tx_core tx_driver: deps layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 strobe slicer slicer_delay rx_capture term termcal vref strobe_vref calibration: deps

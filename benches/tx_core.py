@@ -252,26 +252,38 @@ def core_deck(corner, name, serial, arrivals, tap_steps, stop, extra):
 # Benches
 # ------------------------------------------------------------------------------
 
-def core(corner):
-    """PRBS7 and 1100 with the preset taps, then PRBS7 main-only."""
-    vdd = corner.vdd
-    preset = {tap: 1 for tap in TAPS}
-    off = {tap: 0 for tap in TAPS}
-    lead = prbs.prbs7(8, state=0x35)
-    pattern = prbs.prbs7(128)
+def stimulus():
+    """Serial bits, arrival of every word, the PRBS section as (first, last) and the tap switch's bit.
+
+    The PRBS words arrive at the swept times, one time a word, and every other
+    word at ARRIVAL. Two lead words settle the latches and keep the streams still
+    through the clock load's window, which the earliest swept word would enter.
+    """
+    lead = prbs.prbs7(16, state=0x35)
+    pattern = prbs.prbs7(8 * len(SWEEP))
     square = [1, 1, 0, 0] * 4
     tail = prbs.prbs7(16, state=0x4b)
     serial = lead + pattern + square + tail + [0] * 16
     words = len(serial) // 8
-    switch_bit = len(lead + pattern + square)
+    arrivals = [ARRIVAL] * 2 + SWEEP + [ARRIVAL] * (words - 2 - len(SWEEP))
+    return serial, arrivals, (len(lead), len(lead + pattern)), len(lead + pattern + square)
+
+
+def core(corner):
+    """PRBS7 at swept arrivals and 1100 with the preset taps, then PRBS7 main-only."""
+    vdd = corner.vdd
+    preset = {tap: 1 for tap in TAPS}
+    off = {tap: 0 for tap in TAPS}
+    serial, arrivals, (first, last), switch_bit = stimulus()
+    words = len(serial) // 8
     switch_at = T0 + 4e-9 + switch_bit * UI
     stop = T0 + words * WORD
     check_start = SETTLED
-    check_end = T0 + (1 + len(lead + pattern) // 8) * WORD
+    check_end = T0 + (1 + last // 8) * WORD
     extra = [f"meas tran iavg avg i(vdd) from={check_start:.6g} to={check_end:.6g}",
              f"meas tran qclk integ i(vs_ck1g) from={T0 + 4 * CYCLE:.6g} to={T0 + 4 * CYCLE + 400e-12:.6g}",
              'echo "figure iavg $&iavg"', 'echo "figure qclk $&qclk"']
-    lines, probes = core_deck(corner, "tx_core", serial, [ARRIVAL] * words,
+    lines, probes = core_deck(corner, "tx_core", serial, arrivals,
                               [(0.0, preset), (switch_at, off)], stop, extra)
     out = corner.run("tx_core", lines)
     data = waves.read_wrdata(corner.folder / "tx_core.txt", probes)
@@ -279,16 +291,20 @@ def core(corner):
     if sorted(figures) != ["iavg", "qclk"]:
         raise SimulationError(f"tx_core measured only {sorted(figures)}")
 
+    # bits of the whole run, then of the sweep alone
     ui, pad, times, delay = read_bits(data, T0, vdd, SETTLED)
-    last = len(serial) - 16
-    errors, pad_errors, compared, lag = compare(serial, 16, last,
+    errors, pad_errors, compared, lag = compare(serial, first, len(serial) - 16,
                                                 lambda t: preset if t < switch_at + 3e-9 else off, ui, pad,
                                                 times, lambda t: switch_at - 1e-9 < t < switch_at + 4e-9)
+    window_errors, window_pad_errors, window_bits, _ = compare(serial, first, last, lambda t: preset, ui, pad,
+                                                               times, lambda t: False)
+
     worst, skew = margins(data, SETTLED, switch_at - CYCLE, vdd)
     if len(worst) != len(EVEN_IN + ODD_IN):
         raise SimulationError(f"only {len(worst)} mux inputs toggled")
     energy = -float(figures["iavg"]) * vdd * UI
     return {"tx_errors": errors, "pad_errors": pad_errors, "bits": compared,
+            "window_errors": window_errors + window_pad_errors, "window_bits": window_bits,
             "mux_margin_ps": min(worst.values()) * 1e12,
             "mux_margin_even_ps": min(worst[n] for n in EVEN_IN) * 1e12,
             "mux_margin_odd_ps": min(worst[n] for n in ODD_IN) * 1e12,
@@ -299,30 +315,12 @@ def core(corner):
             "latency_ui": lag}
 
 
-def window(corner):
-    """Streams arrive 0.3 to 2.2 ns after CK250 rising, a new time every word."""
-    preset = {tap: 1 for tap in TAPS}
-    serial = prbs.prbs7(8, state=0x35) + prbs.prbs7(8 * len(SWEEP)) + [0] * 16
-    words = len(serial) // 8
-    arrivals = [ARRIVAL] + SWEEP + [ARRIVAL] * 2
-    stop = T0 + words * WORD
-    lines, probes = core_deck(corner, "tx_window", serial, arrivals, [(0.0, preset)], stop, [])
-    corner.run("tx_window", lines)
-    data = waves.read_wrdata(corner.folder / "tx_window.txt", probes)
-    ui, pad, times, _ = read_bits(data, T0, corner.vdd, SETTLED)
-    errors, pad_errors, compared, _ = compare(serial, 8, len(serial) - 16, lambda t: preset, ui, pad, times,
-                                              lambda t: False)
-    return {"window_errors": errors + pad_errors, "window_bits": compared}
-
-
 def main():
-    benches = {"core": core, "window": window}
-    mode = sys.argv[1] if len(sys.argv) > 1 else "core"
-    if mode not in benches:
-        raise SystemExit(f"usage: tx_core.py [{'|'.join(benches)}]")
+    if len(sys.argv) > 1:
+        raise SystemExit("usage: tx_core.py")
     try:
         corner = spice.Corner()
-        figures = benches[mode](corner)
+        figures = core(corner)
     except (SimulationError, ValueError) as failure:
         print(f"tx_core.py: {failure}", file=sys.stderr)
         return 1

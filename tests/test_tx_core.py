@@ -284,3 +284,52 @@ def test_deck_solves_with_klu_and_a_20_ps_step():
     assert tran == ["tran 2e-11 1.7e-08 0 2e-11"]
     assert control.index("option klu bypass=1 vntol=1e-4 abstol=1e-9") < control.index(tran[0])
     assert control[1] == "set num_threads=1"
+
+
+def stream_changes(lines, stream):
+    """Times at which a stream source starts to move, from its PWL points."""
+    source = next(line for line in lines if line.startswith(f"vs_d{stream} "))
+    values = [float(x) for x in source[source.index("pwl(") + 4:source.rindex(")")].split()]
+    points = list(zip(values[::2], values[1::2]))
+    return [t for (t, v), (_, after) in zip(points, points[1:]) if v != after]
+
+
+def test_deck_moves_each_word_at_its_arrival():
+    word = [0, 1, 1, 0, 1, 0, 0, 1]
+    serial = (word + [1 - bit for bit in word]) * 2
+    arrivals = [1.0 * NS, 0.3 * NS, 2.2 * NS, 1.0 * NS]
+    lines, _ = tx_core.core_deck(DeckCorner(), "tx_core", serial, arrivals, [(0.0, PRESET)], 17 * NS, [])
+    for stream in range(8):
+        changes = stream_changes(lines, stream)
+        assert len(changes) == 3
+        for when in changes:
+            word = round((when - tx_core.T0) // tx_core.WORD)
+            assert when - tx_core.T0 - word * tx_core.WORD == pytest.approx(arrivals[word], abs=1 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def test_stimulus_sweeps_every_prbs_word():
+    serial, arrivals, (first, last), switch_bit = tx_core.stimulus()
+    assert len(serial) % 8 == 0 and len(arrivals) == len(serial) // 8
+    assert (first, last) == (16, 176) and first % 8 == last % 8 == 0
+
+    # one swept time a PRBS word, every other word at the bench's arrival
+    assert arrivals[first // 8:last // 8] == tx_core.SWEEP
+    assert len(set(tx_core.SWEEP)) == 20
+    assert min(tx_core.SWEEP) == pytest.approx(0.3 * NS) and max(tx_core.SWEEP) == pytest.approx(2.2 * NS)
+    assert tx_core.ARRIVAL in tx_core.SWEEP
+    others = arrivals[:first // 8] + arrivals[last // 8:]
+    assert others and all(arrival == tx_core.ARRIVAL for arrival in others)
+
+    # the section holds the former core pattern and the former window pattern
+    section = serial[first:last]
+    assert section[:128] == tx_core.prbs.prbs7(128)
+    assert section == tx_core.prbs.prbs7(160)
+
+    # square, then the main-only tail and a flush of zeros
+    assert switch_bit == last + 16
+    assert serial[last:switch_bit] == [1, 1, 0, 0] * 4
+    assert serial[-16:] == [0] * 16
