@@ -34,8 +34,10 @@ ODD_IN    = ["rou0", "rod0", "rou1", "rod1", "rou2", "rod2", "rou3", "rod3"]
 # KLU with bypass, and node and current tolerances of 100 uV and 1 nA, halve the
 # transient and moved no mux margin by more than 0.6 ps at ss, ss_cold and ff.
 # KLU may leave a latch in another state at time zero, so nothing is judged
-# before the leading word has reached the mux. The step stays at 20 ps, because at
-# 50 ps every mux margin moved by 5 ps.
+# before the leading word has reached the mux. Against a 5 ps step, the 20 ps
+# step moves the mux margins by up to 2.6 ps down at ss and 3.5 ps up at ff.
+# A 25 ps step moved them by 3.6 ps at ss and 30 ps by 7.2 ps, so the step
+# stays at 20 ps.
 TRAN_OPTIONS = "option klu bypass=1 vntol=1e-4 abstol=1e-9"
 
 SimulationError = spice.SimulationError
