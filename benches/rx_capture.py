@@ -20,20 +20,25 @@ from dqsim import prbs, spice, stim, waves    # noqa: E402
 PERIOD       = 1e-9          # ckin and rx_ck
 WORD         = 4e-9          # ck250i
 UI           = 0.5e-9
-FIRST_EDGE   = 4e-9          # first ckin ramp starts here, reset is released before it
+FIRST_EDGE   = 2e-9          # first ckin ramp starts here, reset is released before it
 RX_CK_DELAY  = 150e-12       # ckin to rx_ck at tt, used to centre the data eye
 READ_AFTER   = 0.95e-9       # slicer output read just before its next decision
-PREAMBLE     = 16
+PREAMBLE     = 8             # one word, so every demux position is set before the records
 RECORD       = 127           # one PRBS7 period at each overdrive
 TRAILER      = 16
 FLUSH        = 2e-9          # after the last bit, so its word is read
 STEP         = 10e-12        # print step
 
-# A largest step of 20 ps or more moved the slicer's clock to q by 2 to 8 ps,
-# although every decision stayed the same, so the step is held at 15 ps.
+# Against a run at 2.5 ps this step keeps clock to q within 1.2 ps and the
+# demux window within 0.6 ps at tt and ss. Steps of 20 and 30 ps missed clock
+# to q by 2.6 and 8.5 ps at tt, with every decision the same.
 LARGEST_STEP = 15e-12
 ENERGY_SPAN  = 64e-9         # whole words from the first decision of a record
 OVERDRIVES   = [10, 300]     # mV about vref, sent in this order in one run
+
+# The PRBS7 is entered 8 bits in, so both records hold the same bits as with
+# a 16-bit preamble and their figures can be compared across runs.
+PATTERN_SKIP = 8
 
 NAMES    = ["rx_ck", "rx_ck_b", "ck250i", "q_even", "q_odd", "e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"]
 OUTPUTS  = ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"]
@@ -45,6 +50,12 @@ SimulationError = spice.SimulationError
 # ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
+
+def pattern():
+    """Every bit sent: preamble, one record for each overdrive, trailer."""
+    count = PREAMBLE + len(OVERDRIVES) * RECORD + TRAILER
+    return prbs.prbs7(PATTERN_SKIP + count)[PATTERN_SKIP:]
+
 
 def swings(overdrives):
     """Overdrive in volts of every bit sent: preamble, one record each, trailer."""
@@ -136,6 +147,7 @@ def deck(corner, bits, waves_name):
         "* default solver. The reset and the preamble set every latch before the",
         "* first record is judged.",
         "option klu bypass=1 vntol=100u abstol=1n",
+        f"save {probes} i(vdd)",
         f"tran {STEP:.3g} {stop:.6g} 0 {LARGEST_STEP:.3g}",
         *energy,
         f"linearize {probes}",
@@ -255,7 +267,7 @@ def clock_to_q(t, wave, half, first, last):
 
 def run(corner):
     records = len(OVERDRIVES)
-    bits = prbs.prbs7(PREAMBLE + records * RECORD + TRAILER)
+    bits = pattern()
     sent = bits[PREAMBLE:PREAMBLE + records * RECORD]
     name = "rx_capture"
     path = corner.folder / f"{name}.txt"

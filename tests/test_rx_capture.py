@@ -59,6 +59,20 @@ def test_swings_follow_the_records_in_order():
     assert rx_capture.swings([300, 10])[preamble] == pytest.approx(0.300)
 
 
+def test_pattern_holds_a_whole_prbs7_period_in_each_record():
+    bits = rx_capture.pattern()
+    preamble, record = rx_capture.PREAMBLE, rx_capture.RECORD
+    assert len(bits) == preamble + 2 * record + rx_capture.TRAILER
+    for k in range(2):
+        first = preamble + k * record
+        cycle = bits[first:first + record] * 2
+        windows = {tuple(cycle[i:i + 7]) for i in range(record)}
+        assert len(windows) == record and (0,) * 7 not in windows
+
+    # the same PRBS7 bits as behind a 16-bit preamble
+    assert bits[preamble:preamble + 2 * record] == prbs.prbs7(16 + 2 * record)[16:]
+
+
 def test_levels_hold_at_mid_bit():
     levels = [0.89, 0.91, 0.91, 0.6, 1.2, 1.2, 0.6]
     t, v = points(rx_capture.pwl_levels(levels, 1 * NS, 500 * PS))
@@ -106,6 +120,14 @@ def test_deck_measures_each_record_over_whole_words():
     # the second record's window ends before the stop
     stop = float(re.search(r"(?m)^tran \S+ (\S+)", text).group(1))
     assert float(windows[-1][2]) < stop
+
+
+def test_deck_saves_only_what_it_reads():
+    lines = rx_capture.deck(Corner(), rx_capture.pattern(), "waves.txt")
+    saves = [k for k, line in enumerate(lines) if line.startswith("save ")]
+    tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert len(saves) == 1 and saves[0] < tran
+    assert sorted(lines[saves[0]].split()[1:]) == sorted([f"v({name})" for name in rx_capture.NAMES] + ["i(vdd)"])
 
 
 # ------------------------------------------------------------------------------
