@@ -79,6 +79,10 @@ let pulse[9] = low
 * Ends of the range
 * ------------------------------------------------------------------------------
 
+* The code acts on the loaded stages n1 to n32 alone, so a code is held from
+* its change until the falling DQS edge has left n32. These two runs only place
+* the windows, so they take a 20 ps step. It makes codes 0 and 63 some 14 to
+* 28 ps slower at ss and ff, which only lengthens the windows.
 alter @vdqs[pwl] = pulse
 alter @vc0[pwl] = [ 0 $supply_value 1 $supply_value ]
 alter @vc1[pwl] = [ 0 $supply_value 1 $supply_value ]
@@ -86,12 +90,14 @@ alter @vc2[pwl] = [ 0 $supply_value 1 $supply_value ]
 alter @vc3[pwl] = [ 0 $supply_value 1 $supply_value ]
 alter @vc4[pwl] = [ 0 $supply_value 1 $supply_value ]
 alter @vc5[pwl] = [ 0 $supply_value 1 $supply_value ]
-save pad dout
-tran 10p 8n 0 10p
+save pad dout xdelay.n32
+tran 20p 8n 0 20p
 let out_fall = 0
+let line_end = 0
 meas tran out_fall when v(dout)=$&half fall=1 > /dev/null
+meas tran line_end when v(xdelay.n32)=$&half rise=1 > /dev/null
 let stop_time = out_fall + 8n*(out_fall le 0)
-set last_value = "$&out_fall"
+set last_value = "$&line_end"
 set stop_value = "$&stop_time"
 setplot const
 destroy all
@@ -102,11 +108,14 @@ alter @vc2[pwl] = [ 0 0 1 0 ]
 alter @vc3[pwl] = [ 0 0 1 0 ]
 alter @vc4[pwl] = [ 0 0 1 0 ]
 alter @vc5[pwl] = [ 0 0 1 0 ]
-save pad dout
-tran 10p $stop_value 0 10p
-let out_fall = 0
-meas tran out_fall when v(dout)=$&half fall=1 > /dev/null
-set first_value = "$&out_fall"
+save pad dout xdelay.n32
+tran 20p $stop_value 0 20p
+let out_rise = 0
+let line_end = 0
+meas tran out_rise when v(dout)=$&half rise=1 > /dev/null
+meas tran line_end when v(xdelay.n32)=$&half rise=1 > /dev/null
+set first_value = "$&line_end"
+set shift_value = "$&out_rise"
 setplot const
 destroy all
 
@@ -114,15 +123,18 @@ destroy all
 * Windows
 * ------------------------------------------------------------------------------
 
-* Code n holds for its own window, which lasts until its falling output edge
-* is due, from a straight line between codes 0 and 63, with a tenth of the
-* range and 60 ps to spare. A range of 1 UI or more keeps the spare above the
-* guard time.
+* Code n holds for its own window, until the falling edge is due to leave n32,
+* from a straight line between codes 0 and 63, with a twentieth of the range
+* and 130 ps to spare, so the next code is set at least a guard time after
+* that edge. The output edges of code n are sought in its window shifted by
+* half the time to the rising output edge of code 0, because its falling edge
+* reaches dout after the next code is set.
 let first   = $first_value
 let last    = $last_value
+let shift   = $shift_value/2
 let missing = 64
-if (first gt 0)*(last gt first)
-  let windows = 10p*ceil((first + (last - first)*(vector(64) + 6.3)/63 + 60p)/10p)
+if (first gt 0)*(last gt first)*(shift gt 0)
+  let windows = 10p*ceil((first + (last - first)*(vector(64) + 3.15)/63 + 130p)/10p)
   let starts  = 0*vector(65)
   let dqs     = vector(514)
   let bits    = 0*vector(6)
@@ -185,7 +197,7 @@ if (first gt 0)*(last gt first)
     end
     let code = code + 1
   end
-  let stop_time = starts[64]
+  let stop_time = starts[64] + shift
   set stop_value = "$&stop_time"
 
 * ------------------------------------------------------------------------------
@@ -199,28 +211,33 @@ if (first gt 0)*(last gt first)
   alter @vc3[pwl] = c3
   alter @vc4[pwl] = c4
   alter @vc5[pwl] = c5
-  save pad dout
+  save pad dout xdelay.n32
   tran 10p $stop_value 0 10p
 
   * A failed measurement keeps the value of the window before, so every
-  * edge must lie in its own window, and the output's falling edge a guard
-  * time before the next code is set.
+  * edge must lie in its own window, and the falling edge must leave n32 a
+  * guard time before the next code is set.
   let rises    = vector(64)
   let falls    = vector(64)
   let pad_rise = -1
   let out_rise = -1
   let pad_fall = -1
   let out_fall = -1
+  let line_end = -1
   let missing  = 0
   let code = 0
   while code < 64
-    let from = starts[code]
-    let to   = starts[code + 1]
+    let from  = starts[code]
+    let to    = starts[code + 1]
+    let late  = from + shift
+    let until = to + shift
     meas tran pad_rise when v(pad)=$&half rise=1 from=$&from to=$&to > /dev/null
-    meas tran out_rise when v(dout)=$&half rise=1 from=$&from to=$&to > /dev/null
     meas tran pad_fall when v(pad)=$&half fall=1 from=$&from to=$&to > /dev/null
-    meas tran out_fall when v(dout)=$&half fall=1 from=$&from to=$&to > /dev/null
-    let found = (pad_rise gt from)*(out_rise gt pad_rise)*(pad_fall gt pad_rise)*(out_fall gt pad_fall)*(out_fall lt to - guard)
+    meas tran line_end when v(xdelay.n32)=$&half rise=1 from=$&from to=$&to > /dev/null
+    meas tran out_rise when v(dout)=$&half rise=1 from=$&late to=$&until > /dev/null
+    meas tran out_fall when v(dout)=$&half fall=1 from=$&late to=$&until > /dev/null
+    let found = (pad_rise gt from)*(pad_fall gt pad_rise)*(line_end gt pad_fall)*(line_end lt to - guard)
+    let found = found*(out_rise gt late)*(out_rise gt pad_rise)*(out_fall gt out_rise)*(out_fall gt pad_fall)
     if found eq 0
       echo "strobe: an edge of code $&code is missing from its window"
       let missing = missing + 1
