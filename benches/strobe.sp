@@ -81,8 +81,8 @@ let pulse[9] = low
 
 * The code acts on the loaded stages n1 to n32 alone, so a code is held from
 * its change until the falling DQS edge has left n32. These two runs only place
-* the windows, so they take a 20 ps step. It makes codes 0 and 63 some 14 to
-* 28 ps slower at ss and ff, which only lengthens the windows.
+* the windows, so they take a 20 ps step. It makes codes 0 and 63 some 10 to
+* 29 ps slower at ss and ff, which only lengthens the windows.
 alter @vdqs[pwl] = pulse
 alter @vc0[pwl] = [ 0 $supply_value 1 $supply_value ]
 alter @vc1[pwl] = [ 0 $supply_value 1 $supply_value ]
