@@ -1194,7 +1194,10 @@ ARRIVAL     = 1.0e-9        # streams change this long after CK250 rising
 WORD        = 4e-9
 PULSE_WORDS = [[0] * 8, [1] + [0] * 7, [0] * 8, [0] * 8, [0] * 8]
 PULSE_WORD  = 1             # word that carries the isolated 1, as its first bit
-PULSE_SPAN  = 10e-9         # run after the launching edge, whole pulse at the far pad
+# The far pad falls back through VTT by 8.6 ns after the launching edge at
+# every corner. A run cut short keeps the points of a longer one up to its
+# stop, so the latency and the pulse do not move with the span.
+PULSE_SPAN  = 9e-9          # run after the launching edge, whole pulse at the far pad
 LONG_SPAN   = 14e-9         # the same, where the pulse outlasts PULSE_SPAN
 LAUNCH_SPAN = 7e-9          # run after the launching edge, first bit at the near pad
 
