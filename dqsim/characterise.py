@@ -819,6 +819,12 @@ def strobe_schedule(first, last, codes, settle=150e-12, after=60e-12, start=0.3e
     once the measured edge has reached rx_ck. Tighter windows (100 ps to set
     the code, 2 % of the range to spare) left the composed delays 4 to 8 ps
     off their checks at ss and ff.
+
+    Note that the time points follow the 20 ps largest step from the last
+    breakpoint, so a delay moves with the placement of the deck's
+    breakpoints. A spare 10 ps longer moved single codes by up to 2.4 ps at
+    tt, 1.1 ps at ss, 3.9 ps at ss_cold and 10.4 ps at ff, so any change of
+    the windows needs new committed parameter sets.
     """
     if not 0 < first < last:
         raise ValueError("the delays at codes 0 and 63 must be positive and rising")
