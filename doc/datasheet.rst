@@ -333,7 +333,38 @@ CI-14  ``taskset -c 0,1 bash .ci/run``, CI=true and an       3cb3c81   2026-12-2
        with the lane on the committed parameter sets
 B4-2   ``signoff sim signoff/dq.toml lane --corner ff        3cb3c81   2026-12-21, 07:51 to 08:10 UTC
        --at temp=105``, pinned to one core beside CI-14
+CI-15  ``taskset -c 0,1 bash .ci/run`` as CI-14, with        364a2ed   2026-12-21, 09:23 to 10:32 UTC (68.6 minutes
+       nothing else on the machine                                     on 2 cores, 132.4 CPU minutes)
+CI-16  The same, with the merged transmit core bench and     2777b26   2026-12-21, 12:50 to 14:03 UTC (72.1 minutes
+       the shorter strobe and capture benches                          on 2 cores, 139.7 CPU minutes)
+ST     ``signoff sim signoff/dq.toml strobe`` at ss, its     c5f999c,  2026-12-21, 11:13 to 12:35 UTC
+       samples and ff, each pinned to one core, and the      b800a98
+       bench's deck run by ngspice with other settings
+       (ST-Ref: 1.25 and 2.5 ps references)
+CA     ``signoff sim signoff/dq.toml rx_capture`` at each    c5f999c,  2026-12-21, 11:13 to 12:35 UTC
+       corner, each pinned to one core (CA-P: old and new    d8ace7e
+       side by side), and the bench's deck by ngspice
+       with other settings (CA-S)
+TX     ``signoff sim signoff/dq.toml tx_core`` and           c5f999c,  2026-12-21, 11:13 to 12:35 UTC
+       ``tx_window`` at ss, ss_cold and ff, each pinned      1f78b35,
+       to one core, and variants of the merged deck          a0fa980
+       (TX-R5: 5 ps references)
+MO     ``signoff sim signoff/dq.toml model`` at each         c5f999c,  2026-12-21, 11:20 to 12:40 UTC
+       corner, each pinned to one core, and the              d04016f
+       characterisation's strobe decks with other windows
+       (MO-N) and steps (MO-Conv)
+VB     Verilator builds of the model by hand, with the       c5f999c   2026-12-21, 11:20 to 12:50 UTC
+       runtime library at -O0 (VB-1) and with clang 14
+       (VB-2), pinned to one core
 =====  ====================================================  ========  ============================================
+
+CI-16 ended SIGNOFF PASS for both configurations, with 32 of 32 rows, every
+planted fault caught and 505 unit tests passed. Its lanes trained to the codes
+of CI-14 and carried 127 PRBS7 bits with no slicer or demux error, with the
+same eyes (715.9, 592.4, 636.7 and 809.9 mV at tt, ss, ss_cold and ff), and the
+model benches found the committed sets within 0.0005 of their tolerances. The
+strobe bench's largest step at ss reads 16.22 ps against 16.16 ps, because
+its delays are printed to 0.1 ps late in the sweep.
 
 CI-14 ended SIGNOFF PASS for both configurations, with 32 of 32 rows (the new
 project row ``params_current`` among them), every planted fault caught and 501
@@ -378,41 +409,46 @@ shares 110 CPU minutes out among the benches and asks for at most 75 minutes
 on two cores. Every bench prints its CPU seconds, and CI prints them by bench
 and corner with their sum (``doc/cpu_table.py``). The following table gives
 the CPU seconds of each line of the plan's table in the two-core review run of
-the plan (some 20 % high), in run CI-12 before the latest changes and in run
-CI-14 after them, both a clean clone pinned to two cores, against the plan's
-line.
+the plan (some 20 % high), in run CI-12 before the shorter benches, in run
+CI-14 and in run CI-16, each a clean clone pinned to two cores, against the
+plan's line.
 
-==============================================  ============  ========  ========  ======
-Benches in CI                                   Review run    CI-12     CI-14     Plan
-==============================================  ============  ========  ========  ======
-Lane, four corners                              4,780         4,493     2,971     2,400
-Strobe, ff, ss and eight mismatch samples       3,730         2,882     1,707     700
-Model, four corners                             1,430         1,415     1,019     500
-Flow                                            1,975         1,427     845       1,100
-Logic and logic_silent                          1,208         446       409       300
-rx_capture, four corners                        1,714         860       675       200
-tx_core and tx_window                           1,449         939       788       300
-Slicer, slicer_delay, calibration, driver_hiz   about 300     265       209       300
-Planted faults, their reruns                    1,777 wall    296       234       400
-Sum of the benches                                            13,024    8,857
-Whole CI, CPU seconds                           19,317        13,174    8,981     6,600
-Whole CI, minutes on two cores                  171           113.7     76.8      75
-==============================================  ============  ========  ========  ======
+==============================================  ==========  ======  ======  ======  ======
+Benches in CI                                   Review run  CI-12   CI-14   CI-16   Plan
+==============================================  ==========  ======  ======  ======  ======
+Lane, four corners                              4,780       4,493   2,971   2,987   2,400
+Strobe, ff, ss and eight mismatch samples       3,730       2,882   1,707   1,412   700
+Model, four corners                             1,430       1,415   1,019   1,036   500
+Flow                                            1,975       1,427   845     886     1,100
+Logic and logic_silent                          1,208       446     409     428     300
+rx_capture, four corners                        1,714       860     675     523     200
+tx_core (with tx_window until CI-14)            1,449       939     788     552     300
+Slicer, slicer_delay, calibration, driver_hiz   about 300   265     209     198     300
+Planted faults, their reruns                    1,777 wall  296     234     242     400
+Sum of the benches                                          13,024  8,857   8,264
+Whole CI, CPU seconds                           19,317      13,174  8,981   8,384   6,600
+Whole CI, minutes on two cores                  171         113.7   76.8    72.1    75
+==============================================  ==========  ======  ======  ======  ======
 
-CI-14 ran on revision 3cb3c81 (07:51 to 09:08 UTC) with nothing else on its
-two cores and ended SIGNOFF PASS for both configurations, with 32 of 32 rows
-and 3 of 3 faults. It is within CI's 120 minutes but 1.8 minutes over the
-plan's 75 and 40 CPU minutes over its 110 (open item ``ci_cpu``). The cuts
-since CI-12 are node and current tolerances of 100 uV and 1 nA in the lane,
-characterisation, strobe and capture decks as in tx_core (design failures,
-sections 10.14 to 10.16), the lane training on the committed parameter set (section 7), a
-cheaper characterisation, tighter strobe windows and the flow's pin access at
-one point a pin (sections 10.14, 10.18 and 10.19). The lanes, the strobe
-bench and the model benches still take three fifths of the whole. A bench's
-lines beyond the plan stand in the open items with the attempts made on each
-(section 18). The calibration and logic_silent benches have no line of their
-own in the plan's table and are counted with the deck benches and the logic
-bench.
+CI-16 ran on revision 2777b26 (12:50 to 14:03 UTC) with nothing else on the
+machine and ended SIGNOFF PASS for both configurations, with 32 of 32 rows,
+3 of 3 faults and 505 unit tests. It is within the plan's 75 minutes but
+29.7 CPU minutes over its 110 (open item ``ci_cpu``). Since CI-14 the tx_core
+bench sweeps the streams' arrival in its own PRBS section, so the tx_window
+bench and its two runs are gone, the strobe bench holds each code only until
+its falling edge has left the last loaded stage, the rx_capture bench saves
+only its probes and starts sooner, and the characterisation's transmit run
+is 1 ns shorter (design failures, sections 10.25 to 10.28). Run CI-15, on the
+code of CI-14, took 68.6 minutes and 7,942 CPU s. The benches that did not
+change took within 5 % of their CPU in CI-14 but 17 to 39 % more than in
+CI-15 (the lanes 2,987 against 2,971 and 2,550 s), so the machine's speed
+moves the whole by that much from run to run. Against converged references,
+coarser time steps than those kept move the strobe, capture and transmit
+figures beyond what the benches read now (sections 10.25 to 10.27), so the
+benches over their lines stand in the open items with the attempts made on
+each (section 18). The calibration and logic_silent benches have no line of
+their own in the plan's table and are counted with the deck benches and the
+logic bench.
 
 6. Channel
 ==========
@@ -561,16 +597,20 @@ those samples.
 The strobe bench (``benches/strobe.sp``) times all 64 codes in one transient
 with KLU, device bypass and node and current tolerances of 100 uV and 1 nA.
 Each code is set, and 100 ps later one DQS pulse
-passes the receiver, the line and the divider's clock buffers, in a window
-sized from two short runs at codes 0 and 63. Every crossing must fall inside
-its own window, or the deck prints no figure and the rows fail. Its delays lie
+passes the receiver, the line and the divider's clock buffers. The code holds
+until the pulse's falling edge has left n32, the line's last loaded stage, so
+the receiver and the buffers overlap with the neighbouring codes, and the
+windows are sized from two short runs at codes 0 and 63. Every crossing must
+fall inside its own window, and n32 must cross a guard time before the next
+code is set, or the deck prints no figure and the rows fail. Its delays lie
 within 1.6 ps of those of the former deck, which restarted every code from its
 operating point, and its figures at ss and ff equal the former deck's within
 0.37 ps in step and 0.002 UI in range (design failures, section 10.4). The
 tolerances and the tighter windows moved no delay by more than 1.0 ps and no
 mismatch sample's largest step by more than 0.17 ps (section 10.16). The
-deck keeps a 10 ps largest time step, because 15 ps moved every delay by 7.6
-to 10.3 ps.
+deck keeps a 10 ps largest time step. Against a converged reference it reads
+the delays 5.9 ps off at ss and 10.2 ps off at ff, and the steps 0.44 and
+0.61 ps off, and no cheaper setting came as close (section 10.25).
 
 9. Termination, Vref and slicer
 ===============================
@@ -656,9 +696,9 @@ flipping the latch). The offset over 16 mismatch samples comes from the slicer
 bench, at tt in run CI-9 and elsewhere from ``signoff sim``. The capture
 errors come from the rx_capture bench of run CI-9 (divider, slicers and
 demuxes with PRBS7 at 10 and 300 mV overdrive). The rx_capture bench now
-sends both overdrives in one transient of 149 ns (a 10 mV preamble, 127 bits at
-10 mV, 127 bits at 300 mV and a trailer) with KLU, bypass and a 15 ps largest
-step, and averages each overdrive's energy over 16 whole words of its own
+sends both overdrives in one transient of 143 ns (an 8-bit preamble at 10 mV,
+127 bits at 10 mV, 127 bits at 300 mV and a trailer) with KLU, bypass and a
+15 ps largest step, and averages each overdrive's energy over 16 whole words of its own
 record. The slicer bench finds the flip on a coarse ramp of 8 mV a cycle and
 reads the offset on a fine ramp of 1 mV a cycle over 12 mV either side of it,
 and runs the whole 330 ns ramp when a flip lies within 4 mV of the fine
@@ -757,23 +797,28 @@ catches it. The layout is plotted in section 17.
 ------------------
 
 The following table gives the transmit core's figures (schematic core,
-extracted driver) from the tx_core and tx_window benches of run CI-9.
+extracted driver) from the tx_core bench of run CI-16. Its PRBS7 section of
+160 bits arrives at a new time every word, from 0.3 to 2.2 ns after CK250 in
+0.1 ns steps, and a 1100 square, the taps' switch to main-only and a PRBS7
+tail follow it.
 
 ================================================  =====================  ==========================
 Figure                                            Value                  Bench, corners
 ================================================  =====================  ==========================
 Mux input margin to its select window             148 / 138 / 164 ps     tx_core, ss / ss_cold / ff
-PRBS7 errors at the mux outputs and the pad       0 in 142 bits          tx_core, ss / ss_cold / ff
-Load window, arrival 0.3 to 2.2 ns after CK250    0 errors, 160 bits     tx_window, ss and ff
+PRBS7 errors at the mux outputs and the pad       0 in 182 bits          tx_core, ss / ss_cold / ff
+Load window, arrival 0.3 to 2.2 ns after CK250    0 errors, 160 bits     tx_core, ss / ss_cold / ff
 CK1G to CK1G_B skew at the mux                    5.8 / 4.3 / 5.4 ps     tx_core, ss / ss_cold / ff
-Energy of clock buffers and shift to mux          0.92 / 0.89 / 1.11 pJ  tx_core, ss / ss_cold / ff
+Energy of clock buffers and shift to mux          0.91 / 0.87 / 1.09 pJ  tx_core, ss / ss_cold / ff
 ================================================  =====================  ==========================
 
 The energy is that of the core's own VDD, which feeds clk_buf, tx_shift,
 tx_decode, tx_retime and tx_mux. The predrivers and the driver sit on a
-supply of their own in that bench. Both benches solve with KLU and bypass
-(node tolerance 100 uV, current tolerance 1 nA) at a 20 ps largest step and
-take the pad delay on edges after the leading word. Against the default solver
+supply of their own in that bench. The energy is averaged over the whole
+PRBS7 section. Over the former bench's shorter span it reads within 0.07 % of
+the former bench's (runs TX-X20 against TX-B1 to TX-B3). The bench solves with
+KLU and bypass (node tolerance 100 uV, current tolerance 1 nA) at a 20 ps
+largest step and takes the pad delay on edges after the leading words. Against the default solver
 every mux margin moved by at most 0.6 ps, the energy by 0.01 % and no judged
 bit.
 
@@ -989,8 +1034,8 @@ there than at 100 C), and fast is ff at 1.95 V and -40 C. The repair holds a
 hold margin of 0.1 ns at both. The constraints give clk 8 ns, and ck250 and
 rx_ck250 4 ns, with rx_ck250 asynchronous to the other two. The transmit
 streams (tx_data, dqs_data and tx_en) leave on ck250 and must reach the slice
-between 0.3 and 2.2 ns after CK250 rises, the window in which the tx_window
-bench loads every group correctly at ss and ff, so their output delay
+between 0.3 and 2.2 ns after CK250 rises, the window in which the tx_core
+bench loads every group correctly at ss, ss_cold and ff, so their output delay
 against ck250 is at most 1.8 ns and at least -0.3 ns. rx_data is taken from
 the demux 0.15 to 0.50 ns after rx_ck250 falls, and the register bus, user
 words, peer bus and reset take a quarter of the word period. cal_out passes a
@@ -1123,7 +1168,8 @@ The plots marked CI-10 were copied from that run's folders. ``make lane``,
 
 Every part not yet built and every figure of the plan not met stands in the
 list of open items (``signoff/pending``), which CI prints. No locked row is
-open: both configurations ended SIGNOFF PASS in runs CI-10, CI-13 and CI-14.
+open: both configurations ended SIGNOFF PASS in runs CI-10, CI-13, CI-14 and
+CI-16.
 The list holds the following items.
 
 Parts not yet built and checks not yet made:
@@ -1179,23 +1225,32 @@ Figures of the plan not met:
 - ``model_latency``. The model's far pad crosses VTT 61 to 71 ps after the
   transistors' in the pulse runs, because tx_latency_ps ends at the near pad's
   crossing. DQ and DQS move together, so codes and eye are not affected.
-- ``strobe_time_step``. The strobe bench's delays move by 7.6 to 10.3 ps when
-  its largest time step goes from 10 to 15 ps, and the characterisation's by 5
-  to 22 ps under a tighter step control, so both probably carry a bias of
-  several picoseconds. No run has yet taken the step to convergence.
-- ``lane_cpu``. The lane bench cost 733, 574, 699 and 966 CPU s at tt, ss,
-  ss_cold and ff in run CI-14 (transient 679, 520, 650 and 908 s) against the
-  plan's 600 s a corner with 465 s of transient. Device bypass took 17 % off
-  the transient and node and current tolerances of 100 uV and 1 nA a further
-  12 % at tt, and training on the committed parameter set took the
-  characterisation out. Plain gmin stepping failed at ff, and trtol 14, gear, a
-  longer step and a shorter preamble or flush were rejected on accuracy or
-  because a latch or the last word would go unjudged.
+- ``strobe_time_step``. Against a converged reference the strobe bench's
+  10 ps step reads the delays 5.9 ps off at ss and 10.2 ps off at ff, and the
+  steps from code to code, which its rows judge, 0.44 and 0.61 ps off. No
+  cheaper setting came as close (design failures, section 10.25).
+- ``strobe_sweep_step``. The characterisation's strobe sweep at its 20 ps step
+  reads the strobe path 15 to 41 ps slow against 2 ps steps, and its single
+  codes move by up to 10.4 ps at ff with the placement of its breakpoints,
+  against the 1 ps tolerance of ``params_current``. A converged sweep costs two
+  to three times as much and needs new committed parameter sets (design
+  failures, section 10.28).
+- ``lane_cpu``. The lane bench cost 757, 597, 716 and 918 CPU s at tt, ss,
+  ss_cold and ff in run CI-16 against the plan's 600 s a corner with 465 s of
+  transient. Device bypass took 17 % off the transient and node and current
+  tolerances of 100 uV and 1 nA a further 12 % at tt, and training on the
+  committed parameter set took the characterisation out. Plain gmin stepping
+  failed at ff, and trtol 14, gear, a longer step and a shorter preamble or
+  flush were rejected on accuracy or because a latch or the last word would go
+  unjudged.
 - ``ci_cpu``, ``strobe_cpu``, ``model_cpu``, ``logic_cpu``, ``capture_cpu``
-  and ``txcore_cpu``. The whole run (76.8 minutes and 149.7 CPU minutes on two
-  cores in CI-14) and five benches are over their lines of the plan's CPU
-  table. Section 5.1 gives every bench's figure against its line, and the open
-  items give the attempts made on each.
+  and ``txcore_cpu``. The whole run (72.1 minutes and 139.7 CPU minutes on two
+  cores in CI-16) and five benches are over their CPU lines of the plan's
+  table, though the 75 minutes are met. Section 5.1 gives every bench's figure
+  against its line, and the open items give the attempts made on each. Against
+  converged references, the cheaper solver settings tried read the strobe,
+  capture and transmit figures farther off than the settings kept (design
+  failures, sections 10.25 to 10.27).
 
 Findings of the review of the built slice not yet built stand under the keys
 ``review_b1`` to ``review_b17`` and ``review_c2`` to ``review_c5`` (design

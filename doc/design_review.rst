@@ -91,9 +91,10 @@ The following table holds the findings of the first review of the plan.
      - medium
      - The window is retimed on CK1G falling and placed 3 ns after CK250
        rising, and the logic's flow bounds the streams' output delay.
-     - Row ``load_window`` (tx_window bench, arrival swept from 0.3 to
+     - Row ``load_window`` (tx_core bench, arrival swept from 0.3 to
        2.2 ns after CK250 rising in 0.1 ns steps, 160 bits compared at the
-       mux outputs and the pad, at ss and ff): 0 errors at each in CI-9.
+       mux outputs and the pad): 0 errors at ss and ff in CI-9 (then the
+       tx_window bench), and at ss, ss_cold and ff in CI-16.
        The flow bench constrains the streams to that window (output delay
        against ck250 of at most 1.8 ns and at least -0.3 ns) and holds them
        in rows ``setup_slack`` and ``hold_slack`` at its slow and fast
@@ -498,7 +499,7 @@ row. The following table gives the status of every finding.
        CI-9
      - covered
    * - R5
-     - ``load_window`` (tx_window), CI-9; ``setup_slack``, ``hold_slack``
+     - ``load_window`` (tx_core), CI-16; ``setup_slack``, ``hold_slack``
        (flow), CI-10
      - covered
    * - R6
@@ -687,10 +688,11 @@ The following table holds them.
        in the model, the flow's pin access done once at one point a pin,
        the lane training on the committed parameter sets that the model
        bench holds to fresh ones), and the faults aimed at short benches.
-     - Runs CI-12 and CI-14, ``taskset -c 0,1 bash .ci/run`` on a clean
-       clone: 113.7 and then 76.8 minutes, with the CPU of every bench run
-       printed by CI (datasheet, section 5). The 75-minute aim is not yet
-       met (open item ``ci_cpu``).
+     - Runs CI-12, CI-14, CI-15 and CI-16, ``taskset -c 0,1 bash .ci/run``
+       on a clean clone: 113.7, 76.8, 68.6 and 72.1 minutes, with the CPU of
+       every bench run printed by CI (datasheet, section 5). The 75 minutes
+       are met. The 110 CPU minutes are not (139.7 in CI-16, open item
+       ``ci_cpu``).
    * - C1
      - The plan's own per-bench figures add to 118 CPU minutes before
        rx_capture, the deck benches and the faults.

@@ -980,3 +980,103 @@ before writing the sets the first time, because signoff exits with an error
 when row ``params_current`` fails against the sets being replaced. It now
 writes the sets whatever the rows say, and stops only where a corner's run
 left no set.
+
+10.25 Strobe bench step not converged
+-------------------------------------
+The strobe bench's 10 ps largest step was compared with a converged
+reference: ten codes (0, 1, 15, 16, 31, 32, 47, 48, 62 and 63) in 3.8 ns
+windows at a 1.25 ps step with reltol 1e-4, node tolerance 1 uV, current
+tolerance 1 pA and no bypass, which a 2.5 ps step met within 0.27 ps at ss
+and 0.50 ps at ff (runs ST-Ref at ss and ff, cores 2 and 3). The bench's setting
+reads the delays 5.9 ps off at ss and 10.2 ps off at ff, and the step from
+code to code 0.44 and 0.61 ps off. The following table gives the settings
+tried at ss with their largest differences from the reference.
+
+==============================================  ========  ========  ======  ==========
+Setting at ss                                   Delay     Step      Points  Iterations
+==============================================  ========  ========  ======  ==========
+10 ps, bench tolerances, bypass (the bench)     5.89 ps   0.44 ps   3,982   12,284
+10 ps, reltol 1e-4                              5.64 ps   0.16 ps   4,042   13,459
+10 ps, reltol 2e-3                              5.63 ps   0.57 ps   3,982   11,988
+12 ps                                           8.11 ps   0.28 ps   3,333   10,814
+Gear, 10 ps                                     18.16 ps  0.93 ps   3,982   12,259
+20 ps, trtol 2                                  21.33 ps  0.91 ps   2,161   7,845
+20 ps, trtol 0.2                                4.30 ps   0.72 ps   5,117   15,881
+20 ps, trtol 0.05                               0.93 ps   0.52 ps   8,670   25,103
+30 ps, trtol 0.1                                2.29 ps   0.66 ps   6,604   19,721
+==============================================  ========  ========  ======  ==========
+
+No cheaper setting came as close, and reltol 1e-4, the only one closer at
+ss, was farther at ff (1.19 ps in step) with 22 % more points, so the bench
+keeps its step. The bench's own reltol of 1e-3 sets a floor of 1 to 2 ps on
+the delays whatever the step. A DQS pulse of 200 ps in place of 400 ps shortened
+the falling delay of code 63 by 50 ps at ss, and even 400 ps is 1 ps short of
+settled (2,827.8 ps against 2,828.8 ps at 600 ps), so the pulse stays.
+Setting the code as the DQS ramp starts moved rising delays by 0.42 ps at
+carry codes.
+
+The bench now holds each code only until the falling edge has left n32, the
+last loaded stage of rx_delay, so the receiver ahead of the line and the
+buffers after it overlap with the next code. It cut the points by 5 % and the
+CPU of the eight mismatch samples by 6.8 % (ST-F3 against the former deck on
+the same samples side by side, 1,281.8 against 1,375.3 CPU s), and moved no
+delay by more than 0.17 ps at ss, ff or any sample.
+
+10.26 Capture bench against a converged reference
+-------------------------------------------------
+The rx_capture bench's 15 ps largest step was compared with a 2.5 ps step at
+tt and ss (runs CA-S3 and CA-S6, 606 and 542 CPU s), which a 5 ps step met
+within 0.7 ps. At 15 ps the clock to output reads 1.2 ps off and setup 0.6 ps,
+and every decision is the same. Steps of 20, 30 and 50 ps moved the clock to
+output by 2.6, 8.5 and 8.0 ps, Gear by 6.7 ps, and sources without
+breakpoints moved setup by 1.2 ps. Error control from charge and trtol ran
+longer than the whole bench, and reltol 2e-3 saved nothing. None was taken.
+The transient spends 87 of 133 s loading devices, never rejects a step, and
+takes about 2.7 extra points at each of its 870 stimulus corners (CA-S1).
+Saving only the probes, releasing reset 2 ns earlier and a one-word preamble
+took 11.5 % off with every figure within 0.06 ps (CA-P1 to CA-P8, 616.5 against
+545.4 CPU s for four corners run side by side).
+
+10.27 Transmit window sweep run apart from the core
+---------------------------------------------------
+The tx_window bench ran the transmit core a second time at ss and ff only to
+sweep the streams' arrival. The sweep now runs in the tx_core bench's own
+PRBS section, one arrival time a word, so one transient of 113 ns a corner
+carries both rows, and the load window is checked at ss_cold as well. With one
+lead word, the earliest arrival moved the streams into the window where the
+clock's input charge is measured and raised it by 0.7 % at ss (run TX-N1).
+Two lead words keep every figure of the former bench, and each mux margin
+moved by 0.5 ps or less (TX-P1 to TX-P3). A 5 ps step as a reference (TX-R5,
+TX-R5C, TX-R5F, 403 to 453 CPU s) puts the 20 ps step's margins 2.6 ps low at ss,
+2.1 ps low at ss_cold and 3.5 ps high at ff. Steps of 25 and 30 ps (3.6 and
+7.2 ps), Gear (7.1 ps), reltol 2e-3 and trtol 1 to 3 at longer steps were all
+farther from it, and trtol 14 was farther at ss_cold, so the step stays.
+
+10.28 Characterisation's strobe sweep follows its breakpoints
+-------------------------------------------------------------
+The characterisation's strobe sweep (28 codes at a 20 ps largest step) never
+lets the error control set a step. After each stimulus corner the step runs
+2, 4, 8, 16 and 20 ps, so a delay depends on where the corners fall. A spare
+10 ps longer, which moves nothing physical, moved single codes by up to
+2.4 ps at tt, 1.1 ps at ss, 3.9 ps at ss_cold and 10.4 ps at ff (runs MO-N
+at the four corners). Against 2 ps and 5 ps steps on single edges at codes 0
+and 63 the 20 ps step reads the strobe path 19 to 29 ps slow at tt, 16 to
+23 ps at ss, 15 to 20 ps at ss_cold and 24 to 41 ps at ff (runs MO-Conv). Overlapping the windows therefore moved codes by
+up to 6.6 ps and was not taken. A converged sweep (trtol 0.1 with a 50 ps
+step came within 2 ps of a 2 ps step) would cost two to three times as much
+and needs new committed parameter sets. It is listed as ``strobe_sweep_step``
+in the open items, beside the comparison of the model's sampling instant with
+the transistors'. The transmit run now ends 9 ns after its launching edge,
+since the far pad is back through VTT by 8.53 ns at every corner, and left
+every committed parameter set unchanged (runs MO-D at ss_cold and ff and
+MO-F at tt and ff, each byte for byte). Stopping
+the end runs once rx_ck had crossed saved about 1 CPU s a corner, but
+ngspice ends a stopped run with an error message at ss_cold and ff, which the
+run check would have had to accept, so it was not taken.
+
+10.29 Verilator builds
+----------------------
+The model is built by Verilator in each model, lane and calibration run. A
+runtime library at -O0 built 5 s faster but doubled the training run (17.7
+against 9.0 CPU s, run VB-1), and clang 14 built the model in 32.5 CPU s
+against 27 to 33 s for g++ (VB-2). The build stays as it was.

@@ -86,6 +86,16 @@ applies and the strobe table falls back to timing every code, trained to codes
 18/14/43 and carried 127 PRBS7 bits with no error (run B4-2). The datasheet's
 section 5.1 gives the CPU of every bench against the plan's table.
 
+Run CI-16 (the same command on a clean clone of 2777b26, 2026-12-21, 72.1
+minutes, 139.7 CPU minutes) ended SIGNOFF PASS for both configurations, with
+the lanes at the same codes and eyes. The transmit core's load-window sweep
+now runs in the tx_core bench's own transient, and the strobe and capture
+benches are shorter, which took the three benches from 3,170 to 2,487 CPU s
+against CI-14. The run is within the plan's 75 minutes on two cores. Its CPU
+is 29.7 minutes over the plan's 110 (open item `ci_cpu`), and coarser solver
+settings that would close it move the figures away from converged references
+(design failures, sections 10.25 to 10.28).
+
 The datasheet gives every row of the specification with its figure at each
 corner and the runs it quotes (section 5, Specification), the figures of each
 bench (sections 7 to 13, Lane to Crossed corners), the energy by block
@@ -157,7 +167,7 @@ the one-corner targets.
 | `make spec-table RUN=label` | Rewrites `doc/spec_rows.rst` from `build/signoff`'s reports |
 | `make strobe`, `slicer`, `slicer_delay` | Strobe delay line, slicer offset and slicer delay benches |
 | `make crossed`          | Short benches at crossed corners, outside CI                  |
-| `make tx_core`, `tx_window`, `rx_capture` | Design-review benches of the transmit core and the capture path |
+| `make tx_core`, `rx_capture` | Design-review benches of the transmit core (its load window included) and the capture path |
 | `make tx_driver`, `term`, `termcal`, `vref`, `strobe_vref` | Block benches of the driver, termination, calibration, Vref and strobe |
 | `make layout`           | Draws the driver into `build/layout/tx_driver.gds` (Magic, batch) |
 | `make layout-plot`      | Writes `doc/plots/layout_tx_driver.png` from that GDS (KLayout) |
