@@ -1,6 +1,8 @@
 # ==============================================================================
-# logic_waves.py   Full-swing test waveforms with known edges
+# logic_waves.py   Test waveforms with known edges, and PWL points
 # ==============================================================================
+
+import re
 
 import numpy as np
 
@@ -24,3 +26,12 @@ def toggles(t, initial, times):
         bit = 1 - bit
         changes.append((when, bit))
     return steps(t, initial, changes)
+
+
+def points(text):
+    """Time and value arrays of a pwl(...) source text, held to 1 us as ngspice does."""
+    match = re.fullmatch(r"pwl\(([^()]*)\)", text)
+    assert match, text
+    numbers = np.array([float(word) for word in match.group(1).split()])
+    assert numbers.size % 2 == 0
+    return np.append(numbers[0::2], 1e-6), np.append(numbers[1::2], numbers[-1])

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import rx_capture    # noqa: E402
-from logic_waves import steps, toggles    # noqa: E402
+from logic_waves import points, steps, toggles    # noqa: E402
 from dqsim import prbs, waves    # noqa: E402
 
 VDD  = 1.8
@@ -28,14 +28,6 @@ def clocks(t, count):
     rises = [1.0 * NS + k * NS for k in range(count)]
     falls = [r + 0.5 * NS for r in rises]
     return {"rx_ck": toggles(t, 0, rises + falls), "rx_ck_b": toggles(t, 1, rises + falls)}, rises, falls
-
-
-def points(text):
-    """Time and value arrays of a pwl(...) source text, held to 1 us."""
-    match = re.fullmatch(r"pwl\(([^()]*)\)", text)
-    assert match, text
-    numbers = np.array([float(word) for word in match.group(1).split()])
-    return np.append(numbers[0::2], 1e-6), np.append(numbers[1::2], numbers[-1])
 
 
 class Corner:

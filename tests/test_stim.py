@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -11,20 +10,13 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
-from dqsim import stim, waves
+from dqsim import stim, waves    # noqa: E402
+from logic_waves import points    # noqa: E402
 
 PERIOD = 500e-12
 T0 = 1e-9
-
-
-def points(text):
-    """Time and value arrays of a pwl(...) source text, held to 1 us as ngspice does."""
-    match = re.fullmatch(r"pwl\(([^()]*)\)", text)
-    assert match, text
-    numbers = np.array([float(word) for word in match.group(1).split()])
-    assert numbers.size % 2 == 0
-    return np.append(numbers[0::2], 1e-6), np.append(numbers[1::2], numbers[-1])
 
 
 # ------------------------------------------------------------------------------

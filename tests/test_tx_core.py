@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import tx_core    # noqa: E402
-from logic_waves import steps, toggles    # noqa: E402
+from logic_waves import points, steps, toggles    # noqa: E402
 
 VDD    = 1.8
 PRESET = {"tap0": 1, "tap2": 1, "tap3": 1}
@@ -289,9 +289,8 @@ def test_deck_solves_with_klu_and_a_20_ps_step():
 def stream_changes(lines, stream):
     """Times at which a stream source starts to move, from its PWL points."""
     source = next(line for line in lines if line.startswith(f"vs_d{stream} "))
-    values = [float(x) for x in source[source.index("pwl(") + 4:source.rindex(")")].split()]
-    points = list(zip(values[::2], values[1::2]))
-    return [t for (t, v), (_, after) in zip(points, points[1:]) if v != after]
+    t, v = points(source.split(None, 3)[3])
+    return [t[k] for k in range(len(v) - 1) if v[k] != v[k + 1]]
 
 
 def test_deck_moves_each_word_at_its_arrival():
