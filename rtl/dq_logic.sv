@@ -46,9 +46,9 @@ module dq_logic (
   // Registers
   // ===========================================================================
 
-  logic        start, main_only, long_pattern, role_read;
-  logic        force_term, force_vref, force_delay;
-  logic        done, cal_timeout, search_timeout, align_timeout;
+  logic        start, cal_start, main_only, long_pattern, role_read, check_enable;
+  logic        force_term, force_vref, force_delay, errors_clear;
+  logic        busy, done, cal_timeout, cal_clamped, search_timeout, align_timeout;
   logic [1:0]  phase;
   logic [4:0]  bit_errors;
   logic [19:0] clocks;
@@ -61,13 +61,18 @@ module dq_logic (
     .reg_write    (reg_write),
     .reg_rdata    (reg_rdata),
     .start        (start),
+    .cal_start    (cal_start),
     .main_only    (main_only),
     .long_pattern (long_pattern),
     .role_read    (role_read),
+    .check_enable (check_enable),
     .force_term   (force_term),
     .force_vref   (force_vref),
     .force_delay  (force_delay),
+    .errors_clear (errors_clear),
+    .busy         (busy),
     .term_code    (term_code),
+    .cal_clamped  (cal_clamped),
     .vref_code    (vref_code),
     .delay_code   (delay_code),
     .status       ({phase, align_timeout, search_timeout, cal_timeout, done}),
@@ -248,7 +253,7 @@ module dq_logic (
   // PRBS and training
   // ===========================================================================
 
-  logic prbs_restart, prbs_check, prbs_pass;
+  logic prbs_restart, prbs_check, prbs_count, prbs_pass;
   logic cal_decision;
 
   dq_prbs u_prbs (
@@ -259,6 +264,7 @@ module dq_logic (
     .gen_word     (gen_word),
     .restart      (prbs_restart),
     .check        (prbs_check),
+    .count        (prbs_count),
     .rx_valid     (raw_valid),
     .rx_pair      (raw_word),
     .pass         (prbs_pass),
@@ -276,7 +282,10 @@ module dq_logic (
     .clk            (clk),
     .rst_n          (rst_n),
     .start          (start),
+    .cal_start      (cal_start),
     .role_read      (role_read),
+    .check_enable   (check_enable),
+    .errors_clear   (errors_clear),
     .force_term     (force_term),
     .force_vref     (force_vref),
     .force_delay    (force_delay),
@@ -294,13 +303,16 @@ module dq_logic (
     .raw_valid      (raw_valid),
     .prbs_restart   (prbs_restart),
     .prbs_check     (prbs_check),
+    .prbs_count     (prbs_count),
     .prbs_pass      (prbs_pass),
     .peer_offer      (peer_seen[0]),
     .peer_slot_valid (peer_seen[1]),
     .rx_word        (rx_word),
     .rx_valid       (rx_valid),
+    .busy           (busy),
     .done           (done),
     .cal_timeout    (cal_timeout),
+    .cal_clamped    (cal_clamped),
     .search_timeout (search_timeout),
     .align_timeout  (align_timeout),
     .phase          (phase),

@@ -14,17 +14,22 @@ module dq_regs (
   input  logic        reg_write,
   output logic [15:0] reg_rdata,
 
-  // control
+  // control, role, mode and pattern as latched at the last start
   output logic        start,
+  output logic        cal_start,
   output logic        main_only,
   output logic        long_pattern,
   output logic        role_read,
+  output logic        check_enable,
   output logic        force_term,
   output logic        force_vref,
   output logic        force_delay,
+  output logic        errors_clear,
 
   // state
+  input  logic        busy,
   input  logic [5:0]  term_code,
+  input  logic        cal_clamped,
   input  logic [4:0]  vref_code,
   input  logic [5:0]  delay_code,
   input  logic [5:0]  status,
@@ -46,18 +51,54 @@ module dq_regs (
   localparam logic [3:0] AddrClocksH = 4'd7;
 
   // ---------------------------------------------------------------------------
+  // Writes refused while training runs
+  // ---------------------------------------------------------------------------
+
+  // A start still on its way to the sequencer counts as running, so that a
+  // write on the next clock is refused as well.
+  logic guarded, refused, accepted, running;
+
+  assign running  = busy || start || cal_start;
+  assign guarded  = reg_write && (reg_addr == AddrControl || reg_addr == AddrTerm ||
+                                  reg_addr == AddrVref || reg_addr == AddrDelay);
+  assign accepted = guarded && !running;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                    refused <= 1'b0;
+    else if (guarded && running)   refused <= 1'b1;
+    else if (start || cal_start)   refused <= 1'b0;
+  end
+
+  // ---------------------------------------------------------------------------
   // Control and forced codes
   // ---------------------------------------------------------------------------
 
+  logic control_write;
+  logic written_main_only, written_long_pattern, written_role_read;
+
+  assign control_write = accepted && reg_addr == AddrControl;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      start        <= 1'b0;
-      main_only    <= 1'b0;
-      long_pattern <= 1'b0;
-      role_read    <= 1'b0;
+      start                <= 1'b0;
+      cal_start            <= 1'b0;
+      written_main_only    <= 1'b0;
+      written_long_pattern <= 1'b0;
+      written_role_read    <= 1'b0;
+      check_enable         <= 1'b0;
+      main_only            <= 1'b0;
+      long_pattern         <= 1'b0;
+      role_read            <= 1'b0;
     end else begin
-      start <= reg_write && reg_addr == AddrControl && reg_wdata[0];
-      if (reg_write && reg_addr == AddrControl) begin
+      start     <= control_write && reg_wdata[0];
+      cal_start <= control_write && reg_wdata[5] && !reg_wdata[0];
+      if (control_write) begin
+        written_main_only    <= reg_wdata[1];
+        written_long_pattern <= reg_wdata[2];
+        written_role_read    <= reg_wdata[3];
+        check_enable         <= reg_wdata[4];
+      end
+      if (control_write && reg_wdata[0]) begin
         main_only    <= reg_wdata[1];
         long_pattern <= reg_wdata[2];
         role_read    <= reg_wdata[3];
@@ -65,9 +106,16 @@ module dq_regs (
     end
   end
 
-  assign force_term  = reg_write && reg_addr == AddrTerm;
-  assign force_vref  = reg_write && reg_addr == AddrVref;
-  assign force_delay = reg_write && reg_addr == AddrDelay;
+  assign force_term   = accepted && reg_addr == AddrTerm;
+  assign force_vref   = accepted && reg_addr == AddrVref;
+  assign force_delay  = accepted && reg_addr == AddrDelay;
+
+  // The clear reaches the count and the checkers on the same clock, so that no
+  // wrong bit from before it is added after it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) errors_clear <= 1'b0;
+    else        errors_clear <= reg_write && reg_addr == AddrErrors;
+  end
 
   // ---------------------------------------------------------------------------
   // Error count
@@ -81,10 +129,10 @@ module dq_regs (
   assign errors_sum = {1'b0, errors} + {12'd0, new_errors};
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                                                   errors <= '0;
-    else if ((reg_write && reg_addr == AddrErrors) || start)      errors <= '0;
-    else if (errors_sum[16])                                      errors <= '1;
-    else                                                          errors <= errors_sum[15:0];
+    if (!rst_n)                        errors <= '0;
+    else if (errors_clear || start)    errors <= '0;
+    else if (errors_sum[16])           errors <= '1;
+    else                               errors <= errors_sum[15:0];
   end
 
   // ---------------------------------------------------------------------------
@@ -95,11 +143,12 @@ module dq_regs (
     if (!rst_n) reg_rdata <= '0;
     else begin
       case (reg_addr)
-        AddrControl: reg_rdata <= {12'd0, role_read, long_pattern, main_only, 1'b0};
-        AddrTerm:    reg_rdata <= {10'd0, term_code};
+        AddrControl: reg_rdata <= {11'd0, check_enable, written_role_read, written_long_pattern,
+                                   written_main_only, 1'b0};
+        AddrTerm:    reg_rdata <= {9'd0, cal_clamped, term_code};
         AddrVref:    reg_rdata <= {11'd0, vref_code};
         AddrDelay:   reg_rdata <= {10'd0, delay_code};
-        AddrStatus:  reg_rdata <= {10'd0, status};
+        AddrStatus:  reg_rdata <= {9'd0, refused, status};
         AddrErrors:  reg_rdata <= errors;
         AddrClocks:  reg_rdata <= clocks[15:0];
         AddrClocksH: reg_rdata <= {12'd0, clocks[19:16]};
