@@ -11,9 +11,10 @@ module dq_prbs (
   input  logic        advance,
   output logic [15:0] gen_word,
 
-  // checkers, one per stream
+  // checkers, one per stream; count adds their wrong bits to bit_errors
   input  logic        restart,
   input  logic        check,
+  input  logic        count,
   input  logic        rx_valid,
   input  logic [15:0] rx_pair,
   output logic        pass,
@@ -53,49 +54,92 @@ module dq_prbs (
   // ---------------------------------------------------------------------------
 
   // An m-sequence decimated by 8 is the same sequence shifted, so stream j
-  // (bits j and j+8 of every word) obeys the generator's own recurrence and
-  // seeds itself from its first bits. All zeros obey it too, hence the ones.
-  logic [14:0] history  [8];
-  logic [3:0]  seeded   [8];
+  // (bits j and j+8 of every word) obeys the generator's own recurrence. Each
+  // stream's history follows the received bits until checking begins, then
+  // runs free as a local generator, so that a wrong bit is counted once and
+  // not again at the taps that read it. A run of mismatches reseeds it from
+  // the stream. All zeros obey the recurrence too, so an all-zero seed is
+  // refused and counted as a wrong bit, and a point needs a 1 on every stream.
+  localparam logic [3:0] MissWeight = 4'd4;
+  localparam logic [3:0] ReseedAt   = 4'd10;
+
+  logic [14:0] history [8];
+  logic [3:0]  filled  [8];
+  logic [7:0]  locked;
+  logic [3:0]  score   [8];
   logic [7:0]  failed;
   logic [7:0]  ones;
   logic [14:0] history_next [8];
-  logic [3:0]  seeded_next  [8];
+  logic [3:0]  filled_next  [8];
+  logic [7:0]  locked_next;
+  logic [3:0]  score_next   [8];
   logic [1:0]  mismatch     [8];
-  logic [4:0]  mismatch_count;
-  logic [15:0] mismatch_seen;
+  logic [1:0]  counted      [8];
+  logic [4:0]  counted_sum;
+  logic [15:0] counted_seen;
   logic        count_seen;
   logic [3:0]  seed_length;
 
   assign seed_length = long_pattern ? 4'd15 : 4'd7;
 
   always_comb begin
+    logic expected, zero_seed;
     for (int j = 0; j < 8; j++) begin
       history_next[j] = history[j];
-      seeded_next[j]  = seeded[j];
+      filled_next[j]  = filled[j];
+      locked_next[j]  = locked[j];
+      score_next[j]   = score[j];
       for (int half = 0; half < 2; half++) begin
-        mismatch[j][half] = (seeded_next[j] >= seed_length) &&
-                            (rx_pair[8*half + j] != predict(history_next[j][14:13], history_next[j][6:5], long_pattern));
-        history_next[j] = {history_next[j][13:0], rx_pair[8*half + j]};
-        if (seeded_next[j] != 4'd15) seeded_next[j] = seeded_next[j] + 4'd1;
+        counted[j][half] = 1'b0;
+
+        // lock once the seed is in and checking has begun
+        zero_seed = long_pattern ? (history_next[j] == '0) : (history_next[j][6:0] == '0);
+        if (!locked_next[j] && check && filled_next[j] >= seed_length) begin
+          if (zero_seed) begin
+            filled_next[j]   = '0;
+            counted[j][half] = count;
+          end else begin
+            locked_next[j]   = 1'b1;
+          end
+        end
+
+        expected = predict(history_next[j][14:13], history_next[j][6:5], long_pattern);
+        mismatch[j][half] = locked_next[j] && rx_pair[8*half + j] != expected;
+        if (locked_next[j]) begin
+          history_next[j] = {history_next[j][13:0], expected};
+          if (mismatch[j][half]) begin
+            counted[j][half] = count;
+            score_next[j]    = (score_next[j] > 4'd15 - MissWeight) ? 4'd15 : score_next[j] + MissWeight;
+          end else if (score_next[j] != '0) begin
+            score_next[j]    = score_next[j] - 4'd1;
+          end
+          if (score_next[j] >= ReseedAt) begin
+            locked_next[j] = 1'b0;
+            filled_next[j] = '0;
+            score_next[j]  = '0;
+          end
+        end else begin
+          history_next[j] = {history_next[j][13:0], rx_pair[8*half + j]};
+          if (filled_next[j] != 4'd15) filled_next[j] = filled_next[j] + 4'd1;
+        end
       end
     end
   end
 
   always_comb begin
-    mismatch_count = '0;
-    for (int k = 0; k < 16; k++) mismatch_count = mismatch_count + {4'd0, mismatch_seen[k]};
+    counted_sum = '0;
+    for (int k = 0; k < 16; k++) counted_sum = counted_sum + {4'd0, counted_seen[k]};
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      mismatch_seen <= '0;
-      count_seen    <= 1'b0;
+      counted_seen <= '0;
+      count_seen   <= 1'b0;
     end else begin
-      count_seen <= rx_valid && check && !restart;
+      count_seen <= rx_valid && count && !restart;
       for (int j = 0; j < 8; j++) begin
-        mismatch_seen[2*j]   <= mismatch[j][0];
-        mismatch_seen[2*j+1] <= mismatch[j][1];
+        counted_seen[2*j]   <= counted[j][0];
+        counted_seen[2*j+1] <= counted[j][1];
       end
     end
   end
@@ -104,13 +148,19 @@ module dq_prbs (
     if (!rst_n) begin
       for (int j = 0; j < 8; j++) begin
         history[j] <= '0;
-        seeded[j]  <= '0;
+        filled[j]  <= '0;
+        score[j]   <= '0;
       end
+      locked     <= '0;
       failed     <= '0;
       ones       <= '0;
       bit_errors <= '0;
     end else if (restart) begin
-      for (int j = 0; j < 8; j++) seeded[j] <= '0;
+      for (int j = 0; j < 8; j++) begin
+        filled[j] <= '0;
+        score[j]  <= '0;
+      end
+      locked     <= '0;
       failed     <= '0;
       ones       <= '0;
       bit_errors <= '0;
@@ -119,14 +169,16 @@ module dq_prbs (
       if (rx_valid) begin
         for (int j = 0; j < 8; j++) begin
           history[j] <= history_next[j];
-          seeded[j]  <= seeded_next[j];
+          filled[j]  <= filled_next[j];
+          score[j]   <= score_next[j];
+          locked[j]  <= locked_next[j];
           if (check) begin
             if (mismatch[j] != 2'b00) failed[j] <= 1'b1;
             if (rx_pair[j] || rx_pair[8+j]) ones[j] <= 1'b1;
           end
         end
       end
-      if (count_seen) bit_errors <= mismatch_count;
+      if (count_seen) bit_errors <= counted_sum;
     end
   end
 
