@@ -6,7 +6,10 @@ module dq_train (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        cal_start,
   input  logic        role_read,
+  input  logic        check_enable,
+  input  logic        errors_clear,
 
   // forced codes
   input  logic        force_term,
@@ -34,6 +37,7 @@ module dq_train (
   // stream checkers
   output logic        prbs_restart,
   output logic        prbs_check,
+  output logic        prbs_count,
   input  logic        prbs_pass,
 
   // words offered by the peer, and the peer's mark of each slot sent
@@ -43,8 +47,10 @@ module dq_train (
   output logic        rx_valid,
 
   // status
+  output logic        busy,
   output logic        done,
   output logic        cal_timeout,
+  output logic        cal_clamped,
   output logic        search_timeout,
   output logic        align_timeout,
   output logic [1:0]  phase,
@@ -78,6 +84,15 @@ module dq_train (
   localparam int unsigned AlignLimit   = 1024;
   localparam int unsigned AlignSkip    = 4;      // burst head before the first try
   localparam int unsigned FrameLimit   = 8;
+  localparam int unsigned WaitLimit    = 256;    // any wait for a burst to open or close
+  localparam int unsigned DrainLimit   = 64;     // burst drain with words still arriving
+
+  // Two edges of one kind lie a UI apart. The line spans 1.1 to 2 UI, so a
+  // distance outside these bounds is noise and not a period.
+  localparam int unsigned PeriodMin    = 30;
+  localparam int unsigned PeriodMax    = 60;
+  localparam int unsigned EdgeRun      = 2;      // shortest run that bounds a period
+  localparam int unsigned JoinSlack    = 2;      // codes the twin ends may disagree by
 
   // ===========================================================================
   // Burst control
@@ -131,8 +146,8 @@ module dq_train (
           request     <= RequestIdle;
           since_close <= '0;
         end
-        BurstClose: if (since_close == 8'(DrainAt)) burst_state <= BurstDrain;
-        default:    if (quiet >= 4'd4) burst_state <= BurstIdle;
+        BurstClose: if (since_close >= 8'(DrainAt)) burst_state <= BurstDrain;
+        default:    if (quiet >= 4'd4 || since_close >= 8'(DrainLimit)) burst_state <= BurstIdle;
       endcase
     end
   end
@@ -194,22 +209,33 @@ module dq_train (
 
   typedef enum logic [3:0] {
     TrainIdle, TrainCal, SearchOpen, SearchPoint, SearchClose,
-    AlignOpen, AlignScan, AlignClose, FrameOpen, FrameScan, FrameClose, TrainDone
+    AlignOpen, AlignScan, AlignClose, FrameOpen, FrameScan, FrameClose, TrainDone,
+    CheckOpen, CheckRun, CheckClose
   } train_state_t;
 
-  train_state_t state;
+  train_state_t state, state_last;
   logic [12:0]  phase_clocks;
+  logic [8:0]   wait_clocks;
+  logic         wait_over;
   logic         finished;
 
   // calibration
+  logic         cal_only;           // a calibration alone, between bursts
+  logic         cal_return;         // trained before it, so back to TrainDone
+  logic [5:0]   cal_saved;
   logic         cal_second;         // second pass, cal_swap high
   logic [2:0]   cal_probe;          // 0: code 0, 1: code 63, 2 to 7: bits 5 to 0
   logic [4:0]   cal_step;
   logic         cal_first_decision;
+  logic         cal_ran_out;        // a pass saw no flip within the trim
   logic [5:0]   cal_code;
   logic [7:0]   cal_flip_sum;
   logic [5:0]   cal_trial;
   logic [5:0]   cal_kept;
+  logic         cal_probed, cal_no_flip, cal_pass_end;
+  logic [6:0]   cal_flip;
+  logic [7:0]   cal_mean_sum;
+  logic [5:0]   cal_mean;
 
   // search
   logic [4:0]   step;
@@ -222,10 +248,26 @@ module dq_train (
   logic [4:0]   column_low, column_high;
   logic [5:0]   centre_delay;
 
+  // runs bounded by edges, the period and the runs at the ends of a row
+  logic [6:0]   fail_length, last_pass, last_fail, start_length;
+  logic         pass_bounded, fail_bounded;
+  logic [5:0]   period;
+  logic         period_known;
+  logic [6:0]   closed_length;
+  logic [5:0]   closed_low, closed_high;
+  logic         row_done, row_done_rising;
+  logic [6:0]   row_done_start, row_done_end;
+  logic [6:0]   join_zero, join_top;
+  logic [7:0]   join_sum;
+
   // alignment
   logic [2:0]   tries;
   logic         try_good;
   logic [15:0]  frame_start;
+
+  // PRBS check at the trained codes
+  logic         warming;
+  logic         restart_pulse;
 
   // marks of the data slots, first in first out
   logic [7:0]   data_line;
@@ -267,20 +309,45 @@ module dq_train (
   end
 
   // ---------------------------------------------------------------------------
+  // Waits
+  // ---------------------------------------------------------------------------
+
+  // Every state that waits for a burst to open or close counts from its entry
+  // and is never cleared while it waits.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_last  <= TrainIdle;
+      wait_clocks <= '0;
+    end else begin
+      state_last <= state;
+      if (state != state_last)  wait_clocks <= '0;
+      else if (wait_clocks != '1) wait_clocks <= wait_clocks + 1'b1;
+    end
+  end
+
+  // the count of the previous state still shows on the first clock of a new one
+  assign wait_over = state == state_last && wait_clocks >= 9'(WaitLimit);
+
+  // ---------------------------------------------------------------------------
   // Point bookkeeping
   // ---------------------------------------------------------------------------
 
-  logic         point_pass;
+  logic         point_pass, point_first, point_enter, point_leave, previous_pass;
   logic [6:0]   point_length;
   logic [5:0]   point_low, point_high, point_start;
   logic         point_longer;
   logic         row_end;
   logic [6:0]   row_length_next;
   logic [5:0]   row_low_next, row_high_next;
+  logic [5:0]   closed_low_next, closed_high_next;
 
-  // The runs and codes hold still through a point, so their compares are
-  // registered while it settles, to keep them off the path from the checkers.
-  logic         beats_row, beats_best, row_beats_best, start_below;
+  // The runs and codes hold still through a point, so their compares and the
+  // period candidates are registered while it settles, to keep them off the
+  // path from the checkers.
+  logic         beats_row, beats_best, row_beats_best, start_below, beats_closed;
+  logic [7:0]   enter_period, leave_period;
+  logic         enter_valid, leave_valid;
+  logic [5:0]   enter_next, leave_next;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -288,31 +355,112 @@ module dq_train (
       beats_best     <= 1'b0;
       row_beats_best <= 1'b0;
       start_below    <= 1'b0;
+      beats_closed   <= 1'b0;
+      enter_valid    <= 1'b0;
+      leave_valid    <= 1'b0;
+      enter_next     <= '0;
+      leave_next     <= '0;
     end else begin
       beats_row      <= run_length + 1'b1 > row_length;
       beats_best     <= run_length + 1'b1 > best_length;
       row_beats_best <= row_length > best_length;
       start_below    <= run_length != '0 && run_start < delay_code;
+      beats_closed   <= run_length > closed_length;
+      enter_valid    <= fail_bounded && last_pass >= 7'(EdgeRun) && fail_length >= 7'(EdgeRun) &&
+                        enter_period >= 8'(PeriodMin) && enter_period <= 8'(PeriodMax);
+      leave_valid    <= pass_bounded && last_fail >= 7'(EdgeRun) && run_length >= 7'(EdgeRun) &&
+                        leave_period >= 8'(PeriodMin) && leave_period <= 8'(PeriodMax);
+      // a new period is averaged with the one learned so far
+      enter_next     <= period_known ? 6'((7'(period) + enter_period[6:0] + 7'd1) >> 1) : enter_period[5:0];
+      leave_next     <= period_known ? 6'((7'(period) + leave_period[6:0] + 7'd1) >> 1) : leave_period[5:0];
     end
   end
 
+  assign enter_period = 8'(last_pass) + 8'(fail_length);
+  assign leave_period = 8'(run_length) + 8'(last_fail);
+
   always_comb begin
-    point_pass   = prbs_pass && words == 5'(PointCheck);
-    point_start  = (run_length == '0) ? delay_code : run_start;
-    point_length = point_pass ? run_length + 1'b1 : '0;
-    point_low    = start_below ? point_start : delay_code;
-    point_high   = start_below ? delay_code : point_start;
-    point_longer = point_pass && beats_row;
+    point_pass    = prbs_pass && words == 5'(PointCheck);
+    previous_pass = run_length != '0;
+    point_first   = rising ? (delay_code == 6'd0) : (delay_code == 6'd63);
+    point_enter   = point_pass && !point_first && !previous_pass;
+    point_leave   = !point_pass && !point_first && previous_pass;
+    point_start   = (run_length == '0) ? delay_code : run_start;
+    point_length  = point_pass ? run_length + 1'b1 : '0;
+    point_low     = start_below ? point_start : delay_code;
+    point_high    = start_below ? delay_code : point_start;
+    point_longer  = point_pass && beats_row;
 
     row_length_next = point_longer ? point_length : row_length;
     row_low_next    = point_longer ? point_low    : row_low;
     row_high_next   = point_longer ? point_high   : row_high;
     row_end         = rising ? (delay_code == 6'd63) : (delay_code == 6'd0);
+
+    closed_low_next  = rising ? run_start : delay_code + 1'b1;
+    closed_high_next = rising ? delay_code - 1'b1 : run_start;
   end
 
-  assign centre_delay = 6'((7'(best_low) + 7'(best_high)) >> 1);
+  // ---------------------------------------------------------------------------
+  // Eye across the ends of the delay range
+  // ---------------------------------------------------------------------------
+
+  // A run that touches code 0 or 63 is open. The row whose two end runs are
+  // longest together is joined across one UI, from the end run at code 63 to
+  // the twin of the end run at code 0, when both ends cover the codes that lie
+  // beyond one UI, so that the two pieces are one eye and not two bits.
+  logic [6:0]   join_overlap;
+  logic [7:0]   join_length;
+  logic         join_valid, use_join, use_closed;
+  logic [6:0]   join_centre_raw;
+  logic [5:0]   join_centre, closed_centre, any_centre;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      join_overlap    <= '0;
+      join_length     <= '0;
+      join_valid      <= 1'b0;
+      join_centre_raw <= '0;
+      use_join        <= 1'b0;
+      use_closed      <= 1'b0;
+      centre_delay    <= '0;
+    end else begin
+      join_overlap    <= 7'd64 - 7'(period);
+      join_length     <= 8'(period) + 8'(join_zero) + 8'(join_top) - 8'd64;
+      join_valid      <= period_known && join_sum != '0 &&
+                         join_zero + 7'(JoinSlack) >= join_overlap &&
+                         join_top + 7'(JoinSlack) >= join_overlap &&
+                         8'(period) + 8'(join_zero) + 8'(join_top) > 8'd64 &&
+                         join_length + 8'd2 <= 8'(period);
+      join_centre_raw <= 7'((8'd64 - 8'(join_top) + 8'(period) + 8'(join_zero)) >> 1);
+      use_join        <= join_valid && join_length > 8'(closed_length);
+      use_closed      <= period_known && closed_length != '0;
+      centre_delay    <= use_join ? join_centre : use_closed ? closed_centre : any_centre;
+    end
+  end
+
+  // A run of an even number of codes has two centre codes. The later one is
+  // taken, which lay nearer the centre of the passing phases over the logic
+  // bench's corners and strobe shifts.
+  assign join_centre   = (join_centre_raw > 7'd63) ? 6'(join_centre_raw - 7'(period)) : join_centre_raw[5:0];
+  assign closed_centre = 6'((7'(closed_low) + 7'(closed_high) + 7'd1) >> 1);
+  assign any_centre    = 6'((7'(best_low) + 7'(best_high) + 7'd1) >> 1);
+
+  // ---------------------------------------------------------------------------
+  // Calibration decisions
+  // ---------------------------------------------------------------------------
+
+  // A pass whose decision at code 63 equals that at code 0 has its flip
+  // beyond the trim. The node falls as the code rises, so the decision at code
+  // 0 tells which end: the flip is clamped there and the mean still taken.
   assign cal_trial    = cal_code | (6'd32 >> (cal_probe - 3'd2));
   assign cal_kept     = (cal_decision == cal_first_decision) ? cal_trial : cal_code;
+  assign cal_probed   = cal_step == 5'(SettleSteps + 5);
+  assign cal_no_flip  = cal_probe == 3'd1 && cal_decision == cal_first_decision;
+  assign cal_pass_end = cal_probed && (cal_no_flip || cal_probe == 3'd7);
+  assign cal_flip     = cal_no_flip ? ((cal_first_decision ^ cal_swap) ? 7'd64 : 7'd0)
+                                    : 7'(cal_kept) + 7'd1;
+  assign cal_mean_sum = (cal_flip_sum + 8'(cal_flip) + 8'd1) >> 1;
+  assign cal_mean     = (cal_mean_sum > 8'd63) ? 6'd63 : cal_mean_sum[5:0];
 
   // ---------------------------------------------------------------------------
   // Outputs of the sequencer
@@ -331,15 +479,21 @@ module dq_train (
         burst_code = RequestAlign;
       end
       TrainDone: begin
-        burst_want = peer_offer && (burst_idle || burst_state == BurstRun);
+        burst_want = peer_offer && !check_enable && (burst_idle || burst_state == BurstRun);
         burst_code = RequestData;
+      end
+      CheckRun: begin
+        burst_want = 1'b1;
+        burst_code = RequestPrbs;
       end
       default: ;
     endcase
   end
 
-  assign prbs_check = (state == SearchPoint) && step >= 5'(PointSettle) &&
-                      step < 5'(PointSettle + PointCheck);
+  assign prbs_count   = (state == CheckRun) && !warming;
+  assign prbs_check   = ((state == SearchPoint) && step >= 5'(PointSettle) &&
+                         step < 5'(PointSettle + PointCheck)) || prbs_count;
+  assign prbs_restart = restart_pulse || (prbs_count && errors_clear);
 
   always_comb begin
     case (state)
@@ -350,6 +504,8 @@ module dq_train (
       default:                                             phase = 2'd0;
     endcase
   end
+
+  assign busy = phase != 2'd0;
 
   // ---------------------------------------------------------------------------
   // Sequence
@@ -363,6 +519,7 @@ module dq_train (
       clocks             <= '0;
       done               <= 1'b0;
       cal_timeout        <= 1'b0;
+      cal_clamped        <= 1'b0;
       search_timeout     <= 1'b0;
       align_timeout      <= 1'b0;
       term_code          <= 6'd32;
@@ -370,13 +527,17 @@ module dq_train (
       delay_code         <= 6'd0;
       cal_clk            <= 1'b0;
       cal_swap           <= 1'b0;
+      cal_only           <= 1'b0;
+      cal_return         <= 1'b0;
+      cal_saved          <= '0;
       cal_second         <= 1'b0;
       cal_probe          <= '0;
       cal_step           <= '0;
       cal_first_decision <= 1'b0;
+      cal_ran_out        <= 1'b0;
       cal_code           <= '0;
       cal_flip_sum       <= '0;
-      prbs_restart       <= 1'b0;
+      restart_pulse      <= 1'b0;
       step               <= '0;
       words              <= '0;
       rising             <= 1'b1;
@@ -388,6 +549,24 @@ module dq_train (
       best_length        <= '0;
       best_low           <= '0;
       best_high          <= '0;
+      fail_length        <= '0;
+      last_pass          <= '0;
+      last_fail          <= '0;
+      start_length       <= '0;
+      pass_bounded       <= 1'b0;
+      fail_bounded       <= 1'b0;
+      period             <= '0;
+      period_known       <= 1'b0;
+      closed_length      <= '0;
+      closed_low         <= '0;
+      closed_high        <= '0;
+      row_done           <= 1'b0;
+      row_done_rising    <= 1'b0;
+      row_done_start     <= '0;
+      row_done_end       <= '0;
+      join_zero          <= '0;
+      join_top           <= '0;
+      join_sum           <= '0;
       in_column          <= 1'b0;
       column_found       <= 1'b0;
       column_low         <= '0;
@@ -396,11 +575,13 @@ module dq_train (
       tries              <= '0;
       try_good           <= 1'b0;
       frame_start        <= '0;
+      warming            <= 1'b0;
       rx_word            <= '0;
       rx_valid           <= 1'b0;
     end else begin
-      prbs_restart <= 1'b0;
-      rx_valid     <= 1'b0;
+      restart_pulse <= 1'b0;
+      rx_valid      <= 1'b0;
+      row_done      <= 1'b0;
       if (phase_clocks != '1) phase_clocks <= phase_clocks + 1'b1;
       if (!finished && clocks != '1) clocks <= clocks + 1'b1;
 
@@ -408,6 +589,16 @@ module dq_train (
       if (force_term)  term_code  <= force_value[5:0];
       if (force_vref)  vref_code  <= force_value[4:0];
       if (force_delay) delay_code <= force_value[5:0];
+
+      // the row just ended offers its two end runs for a join
+      if (row_done) begin
+        if (row_done_start != '0 && row_done_end != '0 &&
+            8'(row_done_start) + 8'(row_done_end) > join_sum) begin
+          join_sum  <= 8'(row_done_start) + 8'(row_done_end);
+          join_zero <= row_done_rising ? row_done_start : row_done_end;
+          join_top  <= row_done_rising ? row_done_end : row_done_start;
+        end
+      end
 
       case (state)
 
@@ -422,11 +613,55 @@ module dq_train (
           if (cal_step == 5'(SettleSteps))     cal_clk <= 1'b1;
           if (cal_step == 5'(SettleSteps + 2)) cal_clk <= 1'b0;
 
-          if (phase_clocks == 13'(CalLimit - 1)) begin
+          if (phase_clocks >= 13'(CalLimit) || (cal_no_flip && cal_probed && cal_second && cal_ran_out)) begin
+            // no flip in either pass, or out of time
             cal_timeout <= 1'b1;
-            finished    <= 1'b1;
-            state       <= TrainIdle;
-          end else if (cal_step == 5'(SettleSteps + 5)) begin
+            cal_swap    <= 1'b0;
+            cal_clk     <= 1'b0;
+            if (cal_only) begin
+              term_code <= cal_saved;
+              if (cal_return) state <= TrainDone;
+              else            state <= TrainIdle;
+            end else begin
+              finished  <= 1'b1;
+              state     <= TrainIdle;
+            end
+          end else if (cal_pass_end) begin
+            cal_step <= '0;
+            if (cal_no_flip) cal_ran_out <= 1'b1;
+            if (!cal_second) begin
+              cal_flip_sum <= 8'(cal_flip);
+              cal_second   <= 1'b1;
+              cal_swap     <= 1'b1;
+              cal_probe    <= 3'd0;
+              term_code    <= 6'd0;
+            end else begin
+              term_code   <= cal_mean;
+              cal_clamped <= cal_ran_out || cal_no_flip;
+              cal_swap    <= 1'b0;
+              if (cal_only && cal_return) begin
+                state <= TrainDone;
+              end else if (cal_only) begin
+                state <= TrainIdle;
+              end else begin
+                state        <= SearchOpen;
+                phase_clocks <= '0;
+                in_column    <= 1'b0;
+                rising       <= 1'b1;
+                run_length   <= '0;
+                row_length   <= '0;
+                best_length  <= '0;
+                start_length <= '0;
+                last_pass    <= '0;
+                last_fail    <= '0;
+                period_known <= 1'b0;
+                closed_length <= '0;
+                join_sum     <= '0;
+                vref_code    <= '0;
+                delay_code   <= '0;
+              end
+            end
+          end else if (cal_probed) begin
             cal_step <= '0;
             case (cal_probe)
               3'd0: begin
@@ -435,45 +670,15 @@ module dq_train (
                 cal_probe          <= 3'd1;
               end
               3'd1: begin
-                if (cal_decision == cal_first_decision) begin
-                  cal_timeout <= 1'b1;
-                  finished    <= 1'b1;
-                  state       <= TrainIdle;
-                end
                 cal_code  <= '0;
                 term_code <= 6'd32;
                 cal_probe <= 3'd2;
               end
               default: begin
                 // keep the bit while the decision stays on the side of code 0
-                cal_code <= cal_kept;
-                if (cal_probe != 3'd7) begin
-                  cal_probe <= cal_probe + 1'b1;
-                  term_code <= cal_kept | (6'd32 >> (cal_probe - 3'd1));
-                end else begin
-                  // the flip code is one above the last code on that side
-                  if (!cal_second) begin
-                    cal_flip_sum <= 8'(cal_kept) + 8'd1;
-                    cal_second   <= 1'b1;
-                    cal_swap     <= 1'b1;
-                    cal_probe    <= 3'd0;
-                    term_code    <= 6'd0;
-                  end else begin
-                    // both flips at 64 would wrap to code 0
-                    term_code <= (cal_flip_sum + 8'(cal_kept) + 8'd2 > 8'd127)
-                               ? 6'd63 : 6'((cal_flip_sum + 8'(cal_kept) + 8'd2) >> 1);
-                    cal_swap     <= 1'b0;
-                    state        <= SearchOpen;
-                    phase_clocks <= '0;
-                    in_column    <= 1'b0;
-                    rising       <= 1'b1;
-                    run_length   <= '0;
-                    row_length   <= '0;
-                    best_length  <= '0;
-                    vref_code    <= '0;
-                    delay_code   <= '0;
-                  end
-                end
+                cal_code  <= cal_kept;
+                cal_probe <= cal_probe + 1'b1;
+                term_code <= cal_kept | (6'd32 >> (cal_probe - 3'd1));
               end
             endcase
           end
@@ -484,12 +689,15 @@ module dq_train (
         // ---------------------------------------------------------------------
 
         SearchOpen: begin
-          if (burst_idle) phase_clocks <= '0;
-          else if (phase_clocks == 13'(WarmUp)) begin
-            state        <= SearchPoint;
-            step         <= '0;
-            words        <= '0;
-            prbs_restart <= 1'b1;
+          if (wait_over) begin
+            search_timeout <= 1'b1;
+            finished       <= 1'b1;
+            state          <= TrainIdle;
+          end else if (burst_state == BurstRun && since_open >= 8'(WarmUp)) begin
+            state         <= SearchPoint;
+            step          <= '0;
+            words         <= '0;
+            restart_pulse <= 1'b1;
           end
         end
 
@@ -501,9 +709,9 @@ module dq_train (
           if (prbs_check && raw_valid) words <= words + 1'b1;
 
           if (step == 5'(PointSettle + PointCheck)) begin
-            step         <= '0;
-            words        <= '0;
-            prbs_restart <= 1'b1;
+            step          <= '0;
+            words         <= '0;
+            restart_pulse <= 1'b1;
 
             if (in_column) begin
               // column at the centre delay, Vref from 31 down
@@ -520,6 +728,39 @@ module dq_train (
               row_length <= row_length_next;
               row_low    <= row_low_next;
               row_high   <= row_high_next;
+
+              // Runs bounded by an edge at both ends, and the period. A run of
+              // one code is a blip and makes no edge for the run after it.
+              if (point_pass) begin
+                fail_length  <= '0;
+                if (point_first)      pass_bounded <= 1'b0;
+                else if (point_enter) pass_bounded <= fail_length >= 7'(EdgeRun);
+              end else begin
+                fail_length  <= (point_first || previous_pass) ? 7'd1 : fail_length + 1'b1;
+                if (point_first)      fail_bounded <= 1'b0;
+                else if (point_leave) fail_bounded <= run_length >= 7'(EdgeRun);
+              end
+              if (point_enter) begin
+                last_fail <= fail_bounded ? fail_length : '0;
+                if (enter_valid) begin
+                  period       <= enter_next;
+                  period_known <= 1'b1;
+                end
+              end
+              if (point_leave) begin
+                last_pass <= pass_bounded ? run_length : '0;
+                if (!pass_bounded) start_length <= run_length;
+                if (pass_bounded && beats_closed) begin
+                  closed_length <= run_length;
+                  closed_low    <= closed_low_next;
+                  closed_high   <= closed_high_next;
+                end
+                if (leave_valid) begin
+                  period       <= leave_next;
+                  period_known <= 1'b1;
+                end
+              end
+
               if (!row_end) begin
                 delay_code <= rising ? delay_code + 1'b1 : delay_code - 1'b1;
               end else begin
@@ -528,9 +769,16 @@ module dq_train (
                   best_low    <= row_low_next;
                   best_high   <= row_high_next;
                 end
-                run_length <= '0;
-                row_length <= '0;
-                rising     <= ~rising;
+                row_done        <= 1'b1;
+                row_done_rising <= rising;
+                row_done_start  <= (point_leave && !pass_bounded) ? run_length : start_length;
+                row_done_end    <= point_length;
+                run_length      <= '0;
+                row_length      <= '0;
+                start_length    <= '0;
+                last_pass       <= '0;
+                last_fail       <= '0;
+                rising          <= ~rising;
                 if (vref_code != 5'd31) vref_code <= vref_code + 1'b1;
                 else                    state     <= SearchClose;
               end
@@ -541,7 +789,11 @@ module dq_train (
         // After the grid the column of the centre delay is scanned again,
         // so that rows checked before the sender started cannot bias the
         // Vref centre.
-        SearchClose: if (burst_idle) begin
+        SearchClose: if (wait_over) begin
+          search_timeout <= 1'b1;
+          finished       <= 1'b1;
+          state          <= TrainIdle;
+        end else if (burst_idle) begin
           if (!in_column) begin
             if (best_length == '0) begin
               search_timeout <= 1'b1;
@@ -573,12 +825,18 @@ module dq_train (
           offset     <= '0;
           tries      <= '0;
           try_good   <= 1'b1;
-          if (burst_idle) state <= AlignScan;
+          if (wait_over) begin
+            align_timeout <= 1'b1;
+            finished      <= 1'b1;
+            state         <= TrainIdle;
+          end else if (burst_idle) begin
+            state <= AlignScan;
+          end
         end
 
         // each position is tried on four words past the head of the burst
         AlignScan: begin
-          if (phase_clocks == 13'(AlignLimit)) begin
+          if (phase_clocks >= 13'(AlignLimit)) begin
             align_timeout <= 1'b1;
             finished      <= 1'b1;
             state         <= AlignClose;
@@ -601,7 +859,11 @@ module dq_train (
           end
         end
 
-        AlignClose: if (burst_idle) begin
+        AlignClose: if (wait_over) begin
+          align_timeout <= 1'b1;
+          finished      <= 1'b1;
+          state         <= TrainIdle;
+        end else if (burst_idle) begin
           if (finished) state <= TrainIdle;
           else          state <= FrameOpen;
         end
@@ -611,11 +873,17 @@ module dq_train (
         FrameOpen: begin
           tries    <= '0;
           try_good <= 1'b0;
-          if (burst_idle) state <= FrameScan;
+          if (wait_over) begin
+            align_timeout <= 1'b1;
+            finished      <= 1'b1;
+            state         <= TrainIdle;
+          end else if (burst_idle) begin
+            state <= FrameScan;
+          end
         end
 
         FrameScan: begin
-          if (phase_clocks == 13'(AlignLimit)) begin
+          if (phase_clocks >= 13'(AlignLimit)) begin
             align_timeout <= 1'b1;
             finished      <= 1'b1;
             state         <= FrameClose;
@@ -625,7 +893,7 @@ module dq_train (
                 frame_start <= seen_index;
                 try_good    <= 1'b1;
                 tries       <= 3'd1;
-              end else if (seen_index == 16'(FrameLimit)) begin
+              end else if (seen_index >= 16'(FrameLimit)) begin
                 align_timeout <= 1'b1;
                 finished      <= 1'b1;
                 state         <= FrameClose;
@@ -643,7 +911,11 @@ module dq_train (
           end
         end
 
-        FrameClose: if (burst_idle) begin
+        FrameClose: if (wait_over) begin
+          align_timeout <= 1'b1;
+          finished      <= 1'b1;
+          state         <= TrainIdle;
+        end else if (burst_idle) begin
           if (!finished) done <= 1'b1;
           finished <= 1'b1;
           if (finished) state <= TrainIdle;
@@ -661,25 +933,68 @@ module dq_train (
             rx_word  <= aligned;
             rx_valid <= marks[mark_out];
           end
+          if (check_enable) state <= CheckOpen;
         end
+
+        // ---------------------------------------------------------------------
+        // PRBS check at the trained codes
+        // ---------------------------------------------------------------------
+
+        // The checkers are restarted once the burst has warmed up, and then
+        // count until the check is turned off.
+        CheckOpen: if (wait_over || burst_idle) begin
+          state   <= CheckRun;
+          warming <= 1'b1;
+        end
+
+        CheckRun: begin
+          if (warming && burst_state == BurstRun && since_open >= 8'(WarmUp)) begin
+            warming       <= 1'b0;
+            restart_pulse <= 1'b1;
+          end
+          if (!check_enable) state <= CheckClose;
+        end
+
+        CheckClose: if (wait_over || burst_idle) state <= TrainDone;
 
         default: ;
       endcase
 
-      // start, from any state
+      // calibration alone, between bursts
+      if (cal_start) begin
+        cal_only     <= 1'b1;
+        cal_return   <= state == TrainDone || state == CheckOpen || state == CheckRun || state == CheckClose;
+        cal_saved    <= term_code;
+        cal_timeout  <= 1'b0;
+        cal_clamped  <= 1'b0;
+        cal_ran_out  <= 1'b0;
+        phase_clocks <= '0;
+        state        <= TrainCal;
+        cal_second   <= 1'b0;
+        cal_swap     <= 1'b0;
+        cal_clk      <= 1'b0;
+        cal_probe    <= '0;
+        cal_step     <= '0;
+        term_code    <= 6'd0;
+      end
+
+      // start, from any state that is not training
       if (start) begin
         clocks         <= '0;
         done           <= !role_read;
         cal_timeout    <= 1'b0;
+        cal_clamped    <= 1'b0;
         search_timeout <= 1'b0;
         align_timeout  <= 1'b0;
         finished       <= !role_read;
         phase_clocks   <= '0;
         if (role_read) state <= TrainCal;
         else           state <= TrainIdle;
+        cal_only       <= 1'b0;
         cal_second     <= 1'b0;
         cal_swap       <= 1'b0;
         cal_clk        <= 1'b0;
+        cal_ran_out    <= 1'b0;
         cal_probe      <= '0;
         cal_step       <= '0;
         if (role_read) term_code <= 6'd0;
