@@ -50,7 +50,13 @@ module dq_lane (
   logic       r_cal_swap;
   logic       r_cal_out;
   logic [7:0] r_rx_data;
+  logic [7:0] r_rx_sliced;
   logic       r_rx_ck250;
+
+  // Bits the bench turns wrong on their way to the reader's gearbox
+  logic [7:0] rx_flip = '0;
+
+  assign r_rx_data = r_rx_sliced ^ rx_flip;
 
   // ---------------------------------------------------------------------------
   // Writer slice
@@ -144,7 +150,7 @@ module dq_lane (
     .cal_clk    (r_cal_clk),
     .cal_swap   (r_cal_swap),
     .cal_out    (r_cal_out),
-    .rx_data    (r_rx_data),
+    .rx_data    (r_rx_sliced),
     .rx_ck250   (r_rx_ck250)
   );
 

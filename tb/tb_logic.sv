@@ -6,25 +6,38 @@
 
 module tb_logic;
 
+  import dq_model_pkg::*;
+
   // ===========================================================================
   // Case settings
   // ===========================================================================
 
   localparam int unsigned TrainLimit = 100000;     // word clocks, the specification's
   localparam int unsigned DrainLimit = 2000;
+  localparam int unsigned CalLimit   = 2000;       // word clocks of a calibration alone
+
+  // sweep of the delay codes under the PRBS check: clocks a code
+  localparam int unsigned SweepSettle = 4;
+  localparam int unsigned SweepCount  = 24;
+  localparam int unsigned CheckWarmUp = 80;
 
   // turnaround traffic: words of each burst and the idle clocks after it
   localparam int TurnSize [12] = '{1, 2, 16, 3, 100, 5, 31, 64, 8, 1, 250, 17};
   localparam int TurnIdle [12] = '{1, 2, 3, 4, 5, 7, 9, 13, 21, 40, 100, 300};
 
   string case_name;
-  string expect_end;         // done, cal_timeout or search_timeout
+  string expect_end;         // done, cal_timeout, search_timeout, align_timeout or calibrated
   string traffic;            // none, short or turnaround
   int    reset_delay;
   int    silent_until;       // writer's DQ held low until this training clock
   int    late_edges;         // DQS rising edges the reader's divider misses
   bit    main_only;
   bit    long_pattern;
+  bit    sweep;              // delay codes swept under the PRBS check after training
+  bit    registers;          // refused writes during training, PRBS counts after it
+  bit    silent_align;       // writer silent from the start of alignment
+  real   cal_extra_mv;       // added to the calibration comparator's offset
+  string cal_only_params;    // termination tables for a calibration alone at the end
 
   initial begin
     if (!$value$plusargs("case=%s", case_name))         $fatal(1, "no case name given (+case=NAME)");
@@ -33,9 +46,14 @@ module tb_logic;
     if (!$value$plusargs("reset_delay=%d", reset_delay)) reset_delay = -1;
     if (!$value$plusargs("silent_until=%d", silent_until)) silent_until = 0;
     if (!$value$plusargs("rx_late_edges=%d", late_edges)) late_edges = 0;
+    if (!$value$plusargs("cal_extra_mv=%f", cal_extra_mv)) cal_extra_mv = 0.0;
+    if (!$value$plusargs("cal_only_params=%s", cal_only_params)) cal_only_params = "";
     main_only    = $test$plusargs("main_only");
     long_pattern = $test$plusargs("prbs15");
-    if (!(expect_end inside {"done", "cal_timeout", "search_timeout"}))
+    sweep        = $test$plusargs("sweep");
+    registers    = $test$plusargs("registers");
+    silent_align = $test$plusargs("silent_align");
+    if (!(expect_end inside {"done", "cal_timeout", "search_timeout", "align_timeout", "calibrated"}))
       $fatal(1, "unknown end %s", expect_end);
     if (!(traffic inside {"none", "short", "turnaround"})) $fatal(1, "unknown traffic %s", traffic);
   end
@@ -107,21 +125,42 @@ module tb_logic;
   // Register bus
   // ===========================================================================
 
+  // One process serves every transfer, so that each caller waits once.
+  bit          bus_busy = 1'b0;
+  bit          bus_reader, bus_write;
+  logic [3:0]  bus_address;
+  logic [15:0] bus_value;
+
+  initial begin
+    forever begin
+      wait (bus_busy);
+      @(negedge clk);
+      if (bus_reader) begin
+        rd_addr = bus_address;
+        if (bus_write) begin rd_wdata = bus_value; rd_write = 1'b1; end
+      end else begin
+        wr_addr = bus_address;
+        if (bus_write) begin wr_wdata = bus_value; wr_write = 1'b1; end
+      end
+      @(negedge clk);
+      rd_write  = 1'b0;
+      wr_write  = 1'b0;
+      bus_value = bus_reader ? rd_rdata : wr_rdata;
+      bus_busy  = 1'b0;
+    end
+  end
+
   task automatic write_reg(bit reader, logic [3:0] address, logic [15:0] value);
-    @(negedge clk);
-    if (reader) begin rd_addr = address; rd_wdata = value; rd_write = 1'b1; end
-    else        begin wr_addr = address; wr_wdata = value; wr_write = 1'b1; end
-    @(negedge clk);
-    rd_write = 1'b0;
-    wr_write = 1'b0;
+    {bus_reader, bus_write, bus_address, bus_value} = {reader, 1'b1, address, value};
+    bus_busy = 1'b1;
+    wait (!bus_busy);
   endtask
 
   task automatic read_reg(bit reader, logic [3:0] address, output logic [15:0] value);
-    @(negedge clk);
-    if (reader) rd_addr = address;
-    else        wr_addr = address;
-    @(negedge clk);
-    value = reader ? rd_rdata : wr_rdata;
+    {bus_reader, bus_write, bus_address} = {reader, 1'b0, address};
+    bus_busy = 1'b1;
+    wait (!bus_busy);
+    value = bus_value;
   endtask
 
   // ===========================================================================
@@ -220,36 +259,119 @@ module tb_logic;
   end
 
   // ===========================================================================
-  // Case
+  // Writer silent during alignment
   // ===========================================================================
 
-  logic [15:0] status, clocks_low, clocks_high, term, vref, delay, errors;
+  // The reader's requests no longer reach the writer, so no alignment burst
+  // ever arrives.
+  initial begin
+    #1;
+    if (silent_align) begin
+      wait (u_lane.u_read.phase == 2'd3);
+      force u_lane.read_to_write = 2'b00;
+    end
+  end
+
+  // ===========================================================================
+  // Stages
+  // ===========================================================================
+
+  // Each stage of a case runs in its own process, which keeps every process
+  // small enough for the compiler.
+  typedef enum int {Setup, Train, Sweep, Counts, Traffic, Again, Report, Calibrate, Finish} stage_t;
+
+  stage_t      stage = Setup;
+  logic [15:0] status, term, vref, delay, errors;
   int          clocks;
   bit          pass;
   string       why;
 
-  initial begin
-    #1;
+  task automatic check_result(string name, bit good, string figures, string failure);
+    $display("case %s %s %s%s", name, good ? "pass" : "FAIL", figures, good ? "" : {" ", failure});
+  endtask
 
-    // reset, then both slices programmed and started
-    #2500 rst_n = 1'b0;
-    repeat (4) @(negedge clk);
-    rst_n = 1'b1;
-    if (reset_delay >= 0) write_reg(1, 4'd3, 16'(reset_delay));
-    write_reg(0, 4'd0, {12'd0, 1'b0, long_pattern, main_only, 1'b1});
-    write_reg(1, 4'd0, {12'd0, 1'b1, long_pattern, 1'b0, 1'b1});
-    train_clock = 0;
+  function automatic logic [15:0] control_word(bit check, bit calibrate);
+    return {10'd0, calibrate, check, 1'b1, long_pattern, 1'b0, 1'b0};
+  endfunction
+
+  // the PRBS check on or off, with its burst warmed up or drained
+  task automatic set_check(bit on);
+    write_reg(1, 4'd0, control_word(on, 0));
+    repeat (on ? CheckWarmUp : 40) @(negedge clk);
+  endtask
+
+  // ===========================================================================
+  // Writes refused during training
+  // ===========================================================================
+
+  // A write to control that would start the slice as a writer must leave
+  // training running and the register as it was. During the search, code
+  // writes must leave the termination still and the delay within the one
+  // step of the scan.
+  localparam string RefusedName [4] = '{"", "refused_calibration", "refused_search", "refused_alignment"};
+
+  bit refused_seen [4];
+  bit refuse_go = 1'b0;
+  int refuse_phase;
+
+  initial begin
+    logic [15:0] kept, seen, status_now, old_value, new_value;
+    int          moved;
+    forever begin
+      wait (refuse_go);
+      read_reg(1, 4'd0, kept);
+      write_reg(1, 4'd0, 16'h0001);
+      read_reg(1, 4'd0, seen);
+      read_reg(1, 4'd4, status_now);
+      check_result(RefusedName[refuse_phase],
+                   seen == kept && status_now[6] && status_now[5:4] == 2'(refuse_phase),
+                   $sformatf("control=%0d status=%0d", seen, status_now), "control write taken during training");
+      if (refuse_phase == 2) begin
+        for (int address = 1; address <= 3; address += 2) begin
+          read_reg(1, 4'(address), old_value);
+          write_reg(1, 4'(address), old_value ^ 16'd32);
+          read_reg(1, 4'(address), new_value);
+          if (address == 1) kept = new_value ^ old_value;
+          else              moved = int'(new_value) - int'(old_value);
+        end
+        read_reg(1, 4'd4, status_now);
+        check_result("refused_codes", kept == 16'd0 && moved >= -1 && moved <= 1 && status_now[6] &&
+                     status_now[5:4] == 2'd2,
+                     $sformatf("term_moved=%0d delay_moved=%0d status=%0d", kept, moved, status_now),
+                     "code write taken during the search");
+      end
+      rd_addr   = 4'd4;
+      refuse_go = 1'b0;
+    end
+  end
+
+  // ===========================================================================
+  // Training
+  // ===========================================================================
+
+  localparam logic [3:0] ReportAddress [6] = '{4'd4, 4'd6, 4'd7, 4'd1, 4'd2, 4'd3};
+
+  initial begin
+    logic [15:0] report [6];
+    wait (stage == Train);
 
     // status polled on the bus until training ends
     rd_addr = 4'd4;
-    while (!(rd_rdata[0] || rd_rdata[3:1] != 3'b000) && train_clock < TrainLimit) @(negedge clk);
-    read_reg(1, 4'd4, status);
-    read_reg(1, 4'd6, clocks_low);
-    read_reg(1, 4'd7, clocks_high);
-    read_reg(1, 4'd1, term);
-    read_reg(1, 4'd2, vref);
-    read_reg(1, 4'd3, delay);
-    clocks = int'({clocks_high[3:0], clocks_low});
+    while (!(rd_rdata[0] || rd_rdata[3:1] != 3'b000) && train_clock < TrainLimit) begin
+      @(negedge clk);
+      if (registers && rd_rdata[5:4] != 2'd0 && !refused_seen[rd_rdata[5:4]]) begin
+        refuse_phase               = int'(rd_rdata[5:4]);
+        refused_seen[refuse_phase] = 1'b1;
+        refuse_go                  = 1'b1;
+        wait (!refuse_go);
+      end
+    end
+    foreach (report[k]) read_reg(1, ReportAddress[k], report[k]);
+    status = report[0];
+    clocks = int'({report[2][3:0], report[1]});
+    term   = report[3];
+    vref   = report[4];
+    delay  = report[5];
 
     pass = 1'b1;
     why  = "";
@@ -265,13 +387,98 @@ module tb_logic;
     end else if (expect_end == "search_timeout" && status[3:0] != 4'b0100) begin
       pass = 1'b0;
       why  = "no search time-out alone";
+    end else if (expect_end == "align_timeout" && status[3:0] != 4'b1000) begin
+      pass = 1'b0;
+      why  = "no alignment time-out alone";
     end else if (clocks > TrainLimit) begin
       pass = 1'b0;
       why  = "over the training limit";
     end
+    stage = (pass && expect_end == "done") ? Sweep : Report;
+  end
 
-    // user words through both gearboxes and the FIFO
-    if (pass && expect_end == "done" && traffic != "none") begin
+  // ===========================================================================
+  // Delay codes swept under the PRBS check
+  // ===========================================================================
+
+  // Each code is forced while the check runs, settles, and has its wrong bits
+  // counted afresh. The sweep starts from code 0 with the check off, so that
+  // every later step moves the strobe by one code.
+  initial begin
+    logic [15:0] errors_at [64];
+    string       text;
+    wait (stage == Sweep);
+    if (sweep) begin
+      write_reg(1, 4'd3, 16'd0);
+      set_check(1);
+      for (int code = 0; code < 64; code++) begin
+        if (code > 0) write_reg(1, 4'd3, 16'(code));
+        repeat (SweepSettle) @(negedge clk);
+        write_reg(1, 4'd5, 16'h0000);
+        repeat (SweepCount) @(negedge clk);
+        read_reg(1, 4'd5, errors_at[code]);
+      end
+      set_check(0);
+      write_reg(1, 4'd3, delay);
+      text = "";
+      foreach (errors_at[code]) text = {text, $sformatf(" %0d", errors_at[code])};
+      $display("sweep %s%s", case_name, text);
+    end
+    stage = Counts;
+  end
+
+  // ===========================================================================
+  // Wrong bits counted by the PRBS check at the trained codes
+  // ===========================================================================
+
+  // Bit k goes wrong on stream k mod 8, four receive words apart, so no
+  // stream sees two within 32 of its bits. The count is read twice, and the
+  // last is cleared by a write to its address.
+  localparam int    Flips [4]     = '{0, 1, 5, 100};
+  localparam string FlipsName [4] = '{"prbs_none", "prbs_1", "prbs_5", "prbs_100"};
+
+  initial begin
+    logic [15:0] first, second, cleared;
+    wait (stage == Counts);
+    if (registers) begin
+      set_check(1);
+      foreach (Flips[n]) begin
+        write_reg(1, 4'd5, 16'h0000);
+        repeat (16) @(negedge clk);
+        if (Flips[n] == 0) repeat (200) @(negedge clk);
+        for (int k = 0; k < Flips[n]; k++) begin
+          @(negedge u_lane.r_rx_ck250);
+          #100;
+          u_lane.rx_flip = 8'(1 << (k % 8));
+          @(posedge u_lane.r_rx_ck250);
+          #100;
+          u_lane.rx_flip = '0;
+          repeat (3) @(negedge u_lane.r_rx_ck250);
+        end
+        repeat (20) @(negedge clk);
+        read_reg(1, 4'd5, first);
+        read_reg(1, 4'd5, second);
+        check_result(FlipsName[n], first == 16'(Flips[n]) && second == first,
+                     $sformatf("errors=%0d again=%0d", first, second),
+                     $sformatf("%0d wrong bits counted as %0d and %0d", Flips[n], first, second));
+      end
+      write_reg(1, 4'd5, 16'h0000);
+      repeat (4) @(negedge clk);
+      read_reg(1, 4'd5, cleared);
+      check_result("errors_cleared", cleared == 16'd0, $sformatf("errors=%0d", cleared),
+                   "the count survived a write to its address");
+      set_check(0);
+    end
+    stage = Traffic;
+  end
+
+  // ===========================================================================
+  // User words through both gearboxes and the FIFO
+  // ===========================================================================
+
+  initial begin
+    wait (stage == Traffic);
+    if (traffic != "none") begin
       if (traffic == "short") begin
         offer(64, 40);
         offer(7, 0);
@@ -287,11 +494,98 @@ module tb_logic;
         why  = "user words lost or wrong";
       end
     end
-    read_reg(1, 4'd5, errors);
+    stage = (pass && cal_only_params != "") ? Again : Report;
+  end
 
-    $write("case %s %s train_clocks=%0d status=%0d term=%0d vref=%0d delay=%0d prbs_errors=%0d",
-           case_name, pass ? "pass" : "FAIL", clocks, status, term, vref, delay, errors);
+  // ===========================================================================
+  // Calibration alone
+  // ===========================================================================
+
+  // The termination and replica tables of another parameter set replace the
+  // model's, as a change of temperature would move them.
+  initial begin
+    dq_params    other;
+    logic [15:0] old_term, term_now, status_now;
+    int          waited;
+    bit          seen_running;
+    wait (stage == Again);
+    other = new(cal_only_params);
+    u_lane.u_model.params.term_ohm = other.term_ohm;
+    u_lane.u_model.params.rep_ohm  = other.rep_ohm;
+
+    read_reg(1, 4'd1, old_term);
+    write_reg(1, 4'd0, control_word(0, 1));
+    rd_addr = 4'd4;
+    seen_running = 1'b0;
+    for (waited = 0; waited < CalLimit; waited++) begin
+      @(negedge clk);
+      if (rd_rdata[5:4] == 2'd1) seen_running = 1'b1;
+      else if (seen_running) break;
+    end
+    read_reg(1, 4'd4, status_now);
+    read_reg(1, 4'd1, term_now);
+    check_result({"cal_only_", other.corner}, seen_running && waited < CalLimit && status_now[1] == 1'b0 &&
+                 status_now[0] == 1'b1 && status_now[5:4] == 2'd0,
+                 $sformatf("cal_clocks=%0d status=%0d old=%0d term=%0d clamped=%0d",
+                           waited, status_now, old_term[5:0], term_now[5:0], term_now[6]),
+                 seen_running ? "calibration alone ended with a time-out or not done" :
+                                "calibration alone never ran");
+    stage = Report;
+  end
+
+  // ===========================================================================
+  // Calibration only
+  // ===========================================================================
+
+  // The case ends when the reader leaves its first phase or reports a
+  // time-out.
+  initial begin
+    logic [15:0] status_now, term_now;
+    int          waited;
+    wait (stage == Calibrate);
+    rd_addr = 4'd4;
+    for (waited = 0; waited < CalLimit; waited++) begin
+      @(negedge clk);
+      if (rd_rdata[5:4] == 2'd2 || rd_rdata[3:0] != 4'b0000) break;
+    end
+    read_reg(1, 4'd4, status_now);
+    read_reg(1, 4'd1, term_now);
+    check_result(case_name, waited < CalLimit && status_now[1] == 1'b0 && status_now[5:4] == 2'd2,
+                 $sformatf("cal_clocks=%0d status=%0d term=%0d clamped=%0d",
+                           waited, status_now, term_now[5:0], term_now[6]),
+                 waited < CalLimit ? "calibration time-out" : "calibration did not end");
+    stage = Finish;
+  end
+
+  // ===========================================================================
+  // Case
+  // ===========================================================================
+
+  initial begin
+    #1;
+    if (cal_extra_mv != 0.0)
+      u_lane.u_model.params.cal_offset_mv = u_lane.u_model.params.cal_offset_mv + cal_extra_mv;
+
+    // reset, then both slices programmed and started
+    #2500 rst_n = 1'b0;
+    repeat (4) @(negedge clk);
+    rst_n = 1'b1;
+    if (reset_delay >= 0) write_reg(1, 4'd3, 16'(reset_delay));
+    write_reg(0, 4'd0, {12'd0, 1'b0, long_pattern, main_only, 1'b1});
+    write_reg(1, 4'd0, {12'd0, 1'b1, long_pattern, 1'b0, 1'b1});
+    train_clock = 0;
+    stage = (expect_end == "calibrated") ? Calibrate : Train;
+
+    wait (stage == Report);
+    read_reg(1, 4'd5, errors);
+    $write("case %s %s train_clocks=%0d status=%0d term=%0d clamped=%0d vref=%0d delay=%0d prbs_errors=%0d",
+           case_name, pass ? "pass" : "FAIL", clocks, status, term[5:0], term[6], vref, delay, errors);
     $display(" sent=%0d received=%0d word_errors=%0d %s", words_sent, words_received, word_errors, why);
+    stage = Finish;
+  end
+
+  initial begin
+    wait (stage == Finish);
     $finish;
   end
 
