@@ -68,8 +68,39 @@ def pass_map(points):
     return grid
 
 
+def trace_period(grid, shortest=2, bounds=(30, 60)):
+    """Delay codes in one UI from a pass map, or None where no row shows it.
+
+    A pass run and the fail run beside it span one UI where both are bounded by
+    runs within the row. Each of the four runs must be at least shortest codes
+    long, so that a blip of one code is no edge. The median over every such
+    pair in range is taken.
+    """
+    spans = []
+    for row in np.asarray(grid):
+        runs, start = [], 0
+        for code in range(1, len(row) + 1):
+            if code == len(row) or row[code] != row[start]:
+                runs.append((int(row[start]), code - start))
+                start = code
+        # the runs at the ends of the row, and any run next to an unvisited code, are open
+        for index in range(1, len(runs) - 2):
+            before, left, right, after = runs[index - 1:index + 3]
+            values = {before[0], left[0], right[0], after[0]}
+            if values == {0, 1} and min(before[1], left[1], right[1], after[1]) >= shortest:
+                span = left[1] + right[1]
+                if bounds[0] <= span <= bounds[1]:
+                    spans.append(span)
+    return int(round(float(np.median(spans)))) if spans else None
+
+
 def plot_training(path, points, chosen, title):
-    """Pass map of Vref against delay code, with the trained point."""
+    """Pass map of Vref against delay code, with the trained point.
+
+    Where the map shows how many codes make one UI, the codes past 63 repeat
+    the codes one UI earlier, so an eye that lies across both ends of the
+    delay range is drawn whole, as the training joins it.
+    """
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -79,15 +110,24 @@ def plot_training(path, points, chosen, title):
     vref, delay = chosen
     if not (0 <= vref < VREF_CODES and 0 <= delay < DELAY_CODES):
         raise ValueError(f"the trained point {chosen} lies outside the map")
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
+    period = trace_period(grid)
+    shown = grid if period is None else np.hstack([grid, grid[:, DELAY_CODES - period:]])
+
+    figure, axes = plt.subplots(figsize=(5 if period is None else 7, 3.2), dpi=80)
     colours = ListedColormap(["white", "tab:red", "tab:green"])
-    axes.imshow(grid + 1, cmap=colours, vmin=0, vmax=2, origin="lower", aspect="auto",
-                interpolation="nearest", extent=(-0.5, DELAY_CODES - 0.5, -0.5, VREF_CODES - 0.5))
+    axes.imshow(shown + 1, cmap=colours, vmin=0, vmax=2, origin="lower", aspect="auto",
+                interpolation="nearest", extent=(-0.5, shown.shape[1] - 0.5, -0.5, VREF_CODES - 0.5))
     axes.plot([delay], [vref], marker="o", markersize=7, markerfacecolor="none",
               markeredgecolor="black", markeredgewidth=1.5)
-    axes.set_xlabel("delay code")
+    if period is None:
+        axes.set_xlabel("delay code")
+        note = "green: no error, red: errors, trained point circled"
+    else:
+        axes.axvline(DELAY_CODES - 0.5, color="black", linewidth=1, linestyle="--")
+        axes.set_xlabel(f"delay code, and past 63 the code {period} below (one UI later)")
+        note = f"one UI is {period} codes; green: no error, red: errors, trained point circled"
     axes.set_ylabel("Vref code")
-    axes.set_title(f"{title}\ngreen: no error, red: errors, trained point circled", fontsize=9)
+    axes.set_title(f"{title}\n{note}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
