@@ -273,22 +273,19 @@ module tb_logic;
   end
 
   // ===========================================================================
-  // Stages
+  // Case state
   // ===========================================================================
 
-  // Each stage of a case runs in its own process, which keeps every process
-  // small enough for the compiler.
-  typedef enum int {Setup, Train, Sweep, Counts, Traffic, Again, Report, Calibrate, Finish} stage_t;
-
-  stage_t      stage = Setup;
+  // Each step of a case is a task called once, because Verilator inlines a
+  // task at every call and a long process slows its compiler.
   logic [15:0] status, term, vref, delay, errors;
   int          clocks;
   bit          pass;
   string       why;
 
-  task automatic check_result(string name, bit good, string figures, string failure);
+  function automatic void check_result(string name, bit good, string figures, string failure);
     $display("case %s %s %s%s", name, good ? "pass" : "FAIL", figures, good ? "" : {" ", failure});
-  endtask
+  endfunction
 
   function automatic logic [15:0] control_word(bit check, bit calibrate);
     return {10'd0, calibrate, check, 1'b1, long_pattern, 1'b0, 1'b0};
@@ -311,39 +308,33 @@ module tb_logic;
   localparam string RefusedName [4] = '{"", "refused_calibration", "refused_search", "refused_alignment"};
 
   bit refused_seen [4];
-  bit refuse_go = 1'b0;
-  int refuse_phase;
 
-  initial begin
+  task automatic refuse_writes(int refuse_phase);
     logic [15:0] kept, seen, status_now, old_value, new_value;
     int          moved;
-    forever begin
-      wait (refuse_go);
-      read_reg(1, 4'd0, kept);
-      write_reg(1, 4'd0, 16'h0001);
-      read_reg(1, 4'd0, seen);
-      read_reg(1, 4'd4, status_now);
-      check_result(RefusedName[refuse_phase],
-                   seen == kept && status_now[6] && status_now[5:4] == 2'(refuse_phase),
-                   $sformatf("control=%0d status=%0d", seen, status_now), "control write taken during training");
-      if (refuse_phase == 2) begin
-        for (int address = 1; address <= 3; address += 2) begin
-          read_reg(1, 4'(address), old_value);
-          write_reg(1, 4'(address), old_value ^ 16'd32);
-          read_reg(1, 4'(address), new_value);
-          if (address == 1) kept = new_value ^ old_value;
-          else              moved = int'(new_value) - int'(old_value);
-        end
-        read_reg(1, 4'd4, status_now);
-        check_result("refused_codes", kept == 16'd0 && moved >= -1 && moved <= 1 && status_now[6] &&
-                     status_now[5:4] == 2'd2,
-                     $sformatf("term_moved=%0d delay_moved=%0d status=%0d", kept, moved, status_now),
-                     "code write taken during the search");
+    read_reg(1, 4'd0, kept);
+    write_reg(1, 4'd0, 16'h0001);
+    read_reg(1, 4'd0, seen);
+    read_reg(1, 4'd4, status_now);
+    check_result(RefusedName[refuse_phase],
+                 seen == kept && status_now[6] && status_now[5:4] == 2'(refuse_phase),
+                 $sformatf("control=%0d status=%0d", seen, status_now), "control write taken during training");
+    if (refuse_phase == 2) begin
+      for (int address = 1; address <= 3; address += 2) begin
+        read_reg(1, 4'(address), old_value);
+        write_reg(1, 4'(address), old_value ^ 16'd32);
+        read_reg(1, 4'(address), new_value);
+        if (address == 1) kept = new_value ^ old_value;
+        else              moved = int'(new_value) - int'(old_value);
       end
-      rd_addr   = 4'd4;
-      refuse_go = 1'b0;
+      read_reg(1, 4'd4, status_now);
+      check_result("refused_codes", kept == 16'd0 && moved >= -1 && moved <= 1 && status_now[6] &&
+                   status_now[5:4] == 2'd2,
+                   $sformatf("term_moved=%0d delay_moved=%0d status=%0d", kept, moved, status_now),
+                   "code write taken during the search");
     end
-  end
+    rd_addr = 4'd4;
+  endtask
 
   // ===========================================================================
   // Training
@@ -351,19 +342,16 @@ module tb_logic;
 
   localparam logic [3:0] ReportAddress [6] = '{4'd4, 4'd6, 4'd7, 4'd1, 4'd2, 4'd3};
 
-  initial begin
+  task automatic train();
     logic [15:0] report [6];
-    wait (stage == Train);
 
     // status polled on the bus until training ends
     rd_addr = 4'd4;
     while (!(rd_rdata[0] || rd_rdata[3:1] != 3'b000) && train_clock < TrainLimit) begin
       @(negedge clk);
       if (registers && rd_rdata[5:4] != 2'd0 && !refused_seen[rd_rdata[5:4]]) begin
-        refuse_phase               = int'(rd_rdata[5:4]);
-        refused_seen[refuse_phase] = 1'b1;
-        refuse_go                  = 1'b1;
-        wait (!refuse_go);
+        refused_seen[rd_rdata[5:4]] = 1'b1;
+        refuse_writes(int'(rd_rdata[5:4]));
       end
     end
     foreach (report[k]) read_reg(1, ReportAddress[k], report[k]);
@@ -394,8 +382,7 @@ module tb_logic;
       pass = 1'b0;
       why  = "over the training limit";
     end
-    stage = (pass && expect_end == "done") ? Sweep : Report;
-  end
+  endtask
 
   // ===========================================================================
   // Delay codes swept under the PRBS check
@@ -404,28 +391,24 @@ module tb_logic;
   // Each code is forced while the check runs, settles, and has its wrong bits
   // counted afresh. The sweep starts from code 0 with the check off, so that
   // every later step moves the strobe by one code.
-  initial begin
+  task automatic sweep_codes();
     logic [15:0] errors_at [64];
     string       text;
-    wait (stage == Sweep);
-    if (sweep) begin
-      write_reg(1, 4'd3, 16'd0);
-      set_check(1);
-      for (int code = 0; code < 64; code++) begin
-        if (code > 0) write_reg(1, 4'd3, 16'(code));
-        repeat (SweepSettle) @(negedge clk);
-        write_reg(1, 4'd5, 16'h0000);
-        repeat (SweepCount) @(negedge clk);
-        read_reg(1, 4'd5, errors_at[code]);
-      end
-      set_check(0);
-      write_reg(1, 4'd3, delay);
-      text = "";
-      foreach (errors_at[code]) text = {text, $sformatf(" %0d", errors_at[code])};
-      $display("sweep %s%s", case_name, text);
+    write_reg(1, 4'd3, 16'd0);
+    set_check(1);
+    for (int code = 0; code < 64; code++) begin
+      if (code > 0) write_reg(1, 4'd3, 16'(code));
+      repeat (SweepSettle) @(negedge clk);
+      write_reg(1, 4'd5, 16'h0000);
+      repeat (SweepCount) @(negedge clk);
+      read_reg(1, 4'd5, errors_at[code]);
     end
-    stage = Counts;
-  end
+    set_check(0);
+    write_reg(1, 4'd3, delay);
+    text = "";
+    foreach (errors_at[code]) text = {text, $sformatf(" %0d", errors_at[code])};
+    $display("sweep %s%s", case_name, text);
+  endtask
 
   // ===========================================================================
   // Wrong bits counted by the PRBS check at the trained codes
@@ -437,65 +420,57 @@ module tb_logic;
   localparam int    Flips [4]     = '{0, 1, 5, 100};
   localparam string FlipsName [4] = '{"prbs_none", "prbs_1", "prbs_5", "prbs_100"};
 
-  initial begin
+  task automatic count_errors();
     logic [15:0] first, second, cleared;
-    wait (stage == Counts);
-    if (registers) begin
-      set_check(1);
-      foreach (Flips[n]) begin
-        write_reg(1, 4'd5, 16'h0000);
-        repeat (16) @(negedge clk);
-        if (Flips[n] == 0) repeat (200) @(negedge clk);
-        for (int k = 0; k < Flips[n]; k++) begin
-          @(negedge u_lane.r_rx_ck250);
-          #100;
-          u_lane.rx_flip = 8'(1 << (k % 8));
-          @(posedge u_lane.r_rx_ck250);
-          #100;
-          u_lane.rx_flip = '0;
-          repeat (3) @(negedge u_lane.r_rx_ck250);
-        end
-        repeat (20) @(negedge clk);
-        read_reg(1, 4'd5, first);
-        read_reg(1, 4'd5, second);
-        check_result(FlipsName[n], first == 16'(Flips[n]) && second == first,
-                     $sformatf("errors=%0d again=%0d", first, second),
-                     $sformatf("%0d wrong bits counted as %0d and %0d", Flips[n], first, second));
-      end
+    set_check(1);
+    foreach (Flips[n]) begin
       write_reg(1, 4'd5, 16'h0000);
-      repeat (4) @(negedge clk);
-      read_reg(1, 4'd5, cleared);
-      check_result("errors_cleared", cleared == 16'd0, $sformatf("errors=%0d", cleared),
-                   "the count survived a write to its address");
-      set_check(0);
+      repeat (16) @(negedge clk);
+      if (Flips[n] == 0) repeat (200) @(negedge clk);
+      for (int k = 0; k < Flips[n]; k++) begin
+        @(negedge u_lane.r_rx_ck250);
+        #100;
+        u_lane.rx_flip = 8'(1 << (k % 8));
+        @(posedge u_lane.r_rx_ck250);
+        #100;
+        u_lane.rx_flip = '0;
+        repeat (3) @(negedge u_lane.r_rx_ck250);
+      end
+      repeat (20) @(negedge clk);
+      read_reg(1, 4'd5, first);
+      read_reg(1, 4'd5, second);
+      check_result(FlipsName[n], first == 16'(Flips[n]) && second == first,
+                   $sformatf("errors=%0d again=%0d", first, second),
+                   $sformatf("%0d wrong bits counted as %0d and %0d", Flips[n], first, second));
     end
-    stage = Traffic;
-  end
+    write_reg(1, 4'd5, 16'h0000);
+    repeat (4) @(negedge clk);
+    read_reg(1, 4'd5, cleared);
+    check_result("errors_cleared", cleared == 16'd0, $sformatf("errors=%0d", cleared),
+                 "the count survived a write to its address");
+    set_check(0);
+  endtask
 
   // ===========================================================================
   // User words through both gearboxes and the FIFO
   // ===========================================================================
 
-  initial begin
-    wait (stage == Traffic);
-    if (traffic != "none") begin
-      if (traffic == "short") begin
-        offer(64, 40);
-        offer(7, 0);
-        offer(200, 0);
-      end else begin
-        // read, the sender's driver off for a while, read again
-        foreach (TurnIdle[k]) offer(TurnSize[k], TurnIdle[k]);
-      end
-      for (int k = 0; k < DrainLimit && words_received < words_sent; k++) @(negedge clk);
-      repeat (40) @(negedge clk);
-      if (word_errors != 0 || words_received != words_sent) begin
-        pass = 1'b0;
-        why  = "user words lost or wrong";
-      end
+  task automatic user_words();
+    if (traffic == "short") begin
+      offer(64, 40);
+      offer(7, 0);
+      offer(200, 0);
+    end else begin
+      // read, the sender's driver off for a while, read again
+      foreach (TurnIdle[k]) offer(TurnSize[k], TurnIdle[k]);
     end
-    stage = (pass && cal_only_params != "") ? Again : Report;
-  end
+    for (int k = 0; k < DrainLimit && words_received < words_sent; k++) @(negedge clk);
+    repeat (40) @(negedge clk);
+    if (word_errors != 0 || words_received != words_sent) begin
+      pass = 1'b0;
+      why  = "user words lost or wrong";
+    end
+  endtask
 
   // ===========================================================================
   // Calibration alone
@@ -503,12 +478,11 @@ module tb_logic;
 
   // The termination and replica tables of another parameter set replace the
   // model's, as a change of temperature would move them.
-  initial begin
+  task automatic calibrate_again();
     dq_params    other;
     logic [15:0] old_term, term_now, status_now;
     int          waited;
     bit          seen_running;
-    wait (stage == Again);
     other = new(cal_only_params);
     u_lane.u_model.params.term_ohm = other.term_ohm;
     u_lane.u_model.params.rep_ohm  = other.rep_ohm;
@@ -530,8 +504,7 @@ module tb_logic;
                            waited, status_now, old_term[5:0], term_now[5:0], term_now[6]),
                  seen_running ? "calibration alone ended with a time-out or not done" :
                                 "calibration alone never ran");
-    stage = Report;
-  end
+  endtask
 
   // ===========================================================================
   // Calibration only
@@ -539,10 +512,9 @@ module tb_logic;
 
   // The case ends when the reader leaves its first phase or reports a
   // time-out.
-  initial begin
+  task automatic calibration_end();
     logic [15:0] status_now, term_now;
     int          waited;
-    wait (stage == Calibrate);
     rd_addr = 4'd4;
     for (waited = 0; waited < CalLimit; waited++) begin
       @(negedge clk);
@@ -554,8 +526,7 @@ module tb_logic;
                  $sformatf("cal_clocks=%0d status=%0d term=%0d clamped=%0d",
                            waited, status_now, term_now[5:0], term_now[6]),
                  waited < CalLimit ? "calibration time-out" : "calibration did not end");
-    stage = Finish;
-  end
+  endtask
 
   // ===========================================================================
   // Case
@@ -574,18 +545,22 @@ module tb_logic;
     write_reg(0, 4'd0, {12'd0, 1'b0, long_pattern, main_only, 1'b1});
     write_reg(1, 4'd0, {12'd0, 1'b1, long_pattern, 1'b0, 1'b1});
     train_clock = 0;
-    stage = (expect_end == "calibrated") ? Calibrate : Train;
+    if (expect_end == "calibrated") begin
+      calibration_end();
+      $finish;
+    end
 
-    wait (stage == Report);
+    train();
+    if (pass && expect_end == "done") begin
+      if (sweep)     sweep_codes();
+      if (registers) count_errors();
+      if (traffic != "none") user_words();
+      if (pass && cal_only_params != "") calibrate_again();
+    end
     read_reg(1, 4'd5, errors);
     $write("case %s %s train_clocks=%0d status=%0d term=%0d clamped=%0d vref=%0d delay=%0d prbs_errors=%0d",
            case_name, pass ? "pass" : "FAIL", clocks, status, term[5:0], term[6], vref, delay, errors);
     $display(" sent=%0d received=%0d word_errors=%0d %s", words_sent, words_received, word_errors, why);
-    stage = Finish;
-  end
-
-  initial begin
-    wait (stage == Finish);
     $finish;
   end
 

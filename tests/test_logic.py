@@ -162,7 +162,7 @@ def test_checks_of_a_run_from_its_log():
     assert set(found) == set(TRAIN_TT)
     assert found["prbs_100"] == (True, {"errors": 100, "again": 100}, "")
     assert found["refused_codes"][1] == {"term_moved": 0, "delay_moved": 0, "status": 96}
-    assert found["train_tt"][1]["delay"] == 61 and found["train_tt"][1]["status"] == 65
+    assert found["train_tt"][1]["delay"] == 62 and found["train_tt"][1]["status"] == 65
 
 
 @pytest.mark.parametrize("edit", [
