@@ -41,14 +41,15 @@ module dq_regs (
   // Addresses
   // ---------------------------------------------------------------------------
 
-  localparam logic [3:0] AddrControl = 4'd0;
-  localparam logic [3:0] AddrTerm    = 4'd1;
-  localparam logic [3:0] AddrVref    = 4'd2;
-  localparam logic [3:0] AddrDelay   = 4'd3;
-  localparam logic [3:0] AddrStatus  = 4'd4;
-  localparam logic [3:0] AddrErrors  = 4'd5;
-  localparam logic [3:0] AddrClocks  = 4'd6;
-  localparam logic [3:0] AddrClocksH = 4'd7;
+  localparam logic [3:0] AddrControl  = 4'd0;
+  localparam logic [3:0] AddrTerm     = 4'd1;
+  localparam logic [3:0] AddrVref     = 4'd2;
+  localparam logic [3:0] AddrDelay    = 4'd3;
+  localparam logic [3:0] AddrStatus   = 4'd4;
+  localparam logic [3:0] AddrErrors   = 4'd5;
+  localparam logic [3:0] AddrClocks   = 4'd6;
+  localparam logic [3:0] AddrClocksH  = 4'd7;
+  localparam logic [3:0] AddrCalFlags = 4'd8;     // bit 0: a pass ran out of trim
 
   // ---------------------------------------------------------------------------
   // Writes refused while training runs
@@ -143,16 +144,17 @@ module dq_regs (
     if (!rst_n) reg_rdata <= '0;
     else begin
       case (reg_addr)
-        AddrControl: reg_rdata <= {11'd0, check_enable, written_role_read, written_long_pattern,
-                                   written_main_only, 1'b0};
-        AddrTerm:    reg_rdata <= {9'd0, cal_clamped, term_code};
-        AddrVref:    reg_rdata <= {11'd0, vref_code};
-        AddrDelay:   reg_rdata <= {10'd0, delay_code};
-        AddrStatus:  reg_rdata <= {9'd0, refused, status};
-        AddrErrors:  reg_rdata <= errors;
-        AddrClocks:  reg_rdata <= clocks[15:0];
-        AddrClocksH: reg_rdata <= {12'd0, clocks[19:16]};
-        default:     reg_rdata <= '0;
+        AddrControl:  reg_rdata <= {11'd0, check_enable, written_role_read, written_long_pattern,
+                                    written_main_only, 1'b0};
+        AddrTerm:     reg_rdata <= {10'd0, term_code};
+        AddrVref:     reg_rdata <= {11'd0, vref_code};
+        AddrDelay:    reg_rdata <= {10'd0, delay_code};
+        AddrStatus:   reg_rdata <= {9'd0, refused, status};
+        AddrErrors:   reg_rdata <= errors;
+        AddrClocks:   reg_rdata <= clocks[15:0];
+        AddrClocksH:  reg_rdata <= {12'd0, clocks[19:16]};
+        AddrCalFlags: reg_rdata <= {15'd0, cal_clamped};
+        default:      reg_rdata <= '0;
       endcase
     end
   end
