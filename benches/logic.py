@@ -71,6 +71,9 @@ def cases():
     train_CORNER has no strobe shift, the reset delay code 0 and no slip, so it
     stands for those points of the strobe and alignment sweeps. It and the
     strobe cases sweep the delay codes after training to check the centring.
+    The cases about alignment and bursts (+trained) skip the search and take
+    the codes that train_tt found, because a slip or a late divider does not
+    change what the search sees.
     train_tt also checks the registers, and train_ss ends with a calibration
     alone on the termination tables of ss_cold. Symbolic plusargs (+cal_sigmas,
     +cal_only_params) are resolved against the parameter sets when a case runs.
@@ -93,10 +96,10 @@ def cases():
         for shift, code in [(0.25, 16), (0.5, 32), (0.75, 48)]:
             found.append((f"strobe_{shift}_delay_{code}_{corner}", corner,
                           [f"+strobe_shift_ui={shift}", f"+reset_delay={code}", "+sweep"]))
-    found.append(("rx_late", "tt", ["+rx_late_edges=4"]))
-    found += [(f"slip_{bits}", "tt", [f"+rx_slip_bits={bits}"]) for bits in range(1, 16)]
+    found.append(("rx_late", "tt", ["+rx_late_edges=4", "+trained=train_tt"]))
+    found += [(f"slip_{bits}", "tt", [f"+rx_slip_bits={bits}", "+trained=train_tt"]) for bits in range(1, 16)]
     found += [
-        ("turnaround", "tt", ["+traffic=turnaround"]),
+        ("turnaround", "tt", ["+traffic=turnaround", "+trained=train_tt"]),
         ("prbs15", "tt", ["+prbs15"]),
         ("main_only", "tt", ["+main_only"]),
         ("offset_plus", "tt", [f"+slicer_offset_mv={OFFSET_3SIGMA_MV}"]),
@@ -119,6 +122,10 @@ def select(names):
         raise BenchError("no such case: " + ", ".join(unknown))
     if "late_sender" in names and "train_tt" not in names:
         raise BenchError("late_sender is judged against train_tt, which is not selected")
+    for name, _, plusargs in every:
+        for arg in plusargs:
+            if name in names and arg.startswith("+trained=") and arg.split("=")[1] not in names:
+                raise BenchError(f"{name} takes the codes of {arg.split('=')[1]}, which is not selected")
     return [case for case in every if case[0] in names]
 
 
@@ -357,12 +364,17 @@ def build(folder, top, paths, reuse=False):
     return folder / "obj" / top
 
 
-def resolve(corner, plusargs):
-    """Plusargs with the symbolic ones replaced from the parameter sets."""
+def resolve(corner, plusargs, results):
+    """Plusargs with the symbolic ones replaced from the parameter sets and earlier results."""
     resolved = []
     for arg in plusargs:
         key, _, value = arg.partition("=")
-        if key == "+cal_sigmas":
+        if key == "+trained":
+            earlier = results.get(value, [False, {}, ""])[1]
+            if earlier.get("status", 0) & 0b1111 != 1 or "vref" not in earlier or "delay" not in earlier:
+                raise BenchError(f"no trained codes from {value}")
+            resolved += [f"+trained_vref={earlier['vref']}", f"+trained_delay={earlier['delay']}"]
+        elif key == "+cal_sigmas":
             sigma = read_keys(params_path(corner), ["cal_sigma_mv"])["cal_sigma_mv"][0]
             resolved.append(f"+cal_extra_mv={int(value) * sigma:.4f}")
         elif key == "+cal_only_params":
@@ -375,7 +387,7 @@ def resolve(corner, plusargs):
     return resolved
 
 
-def run_case(binary, folder, case):
+def run_case(binary, folder, case, results):
     """Outcomes of the case and of every check its run reports, each as name, pass, figures, reason."""
     name, corner, plusargs = case
     names = [name] + CHECKS.get(name, [])
@@ -387,7 +399,7 @@ def run_case(binary, folder, case):
     if not params.is_file():
         return failed(f"no parameter set {params.relative_to(ROOT)}")
     try:
-        resolved = resolve(corner, plusargs)
+        resolved = resolve(corner, plusargs, results)
     except BenchError as error:
         return failed(str(error))
     command = [str(binary), f"+params={params}", f"+case={name}", f"+seed={SEED}"] + resolved
@@ -533,10 +545,11 @@ def main(names):
 
     # one case at a time, each on its own process
     start = children_cpu()
-    outcomes = [outcome for case in chosen
-                for outcome in run_case(fifo if case[0] in FIFO_CASES else lane, folder, case)]
+    results = {}
+    for case in chosen:
+        for name, passed, figures, why in run_case(fifo if case[0] in FIFO_CASES else lane, folder, case, results):
+            results[name] = [passed, figures, why]
     parts["cases"] = children_cpu() - start
-    results = {name: [passed, figures, why] for name, passed, figures, why in outcomes}
 
     centred, why = late_sender_centred(results)
     if not centred:

@@ -36,6 +36,8 @@ module tb_logic;
   bit    sweep;              // delay codes swept under the PRBS check after training
   bit    registers;          // refused writes during training, PRBS counts after it
   bit    silent_align;       // writer silent from the start of alignment
+  int    trained_vref;       // codes of an earlier training, taken instead of a search
+  int    trained_delay;
   real   cal_extra_mv;       // added to the calibration comparator's offset
   string cal_only_params;    // termination tables for a calibration alone at the end
 
@@ -47,6 +49,9 @@ module tb_logic;
     if (!$value$plusargs("silent_until=%d", silent_until)) silent_until = 0;
     if (!$value$plusargs("rx_late_edges=%d", late_edges)) late_edges = 0;
     if (!$value$plusargs("cal_extra_mv=%f", cal_extra_mv)) cal_extra_mv = 0.0;
+    if (!$value$plusargs("trained_vref=%d", trained_vref)) trained_vref = -1;
+    if (!$value$plusargs("trained_delay=%d", trained_delay)) trained_delay = -1;
+    if ((trained_vref < 0) != (trained_delay < 0)) $fatal(1, "+trained_vref and +trained_delay go together");
     if (!$value$plusargs("cal_only_params=%s", cal_only_params)) cal_only_params = "";
     main_only    = $test$plusargs("main_only");
     long_pattern = $test$plusargs("prbs15");
@@ -273,12 +278,37 @@ module tb_logic;
   end
 
   // ===========================================================================
+  // Search skipped
+  // ===========================================================================
+
+  // Cases about alignment and bursts take the codes of an earlier training at
+  // their corner. As the search opens, the reader is set to those codes and
+  // moved on to alignment (state 5, AlignOpen), which saves the search's 41,000
+  // clocks and leaves every later step as training would.
+  initial begin
+    #1;
+    if (trained_vref >= 0) begin
+      wait (u_lane.u_read.phase == 2'd2);
+      @(negedge clk);
+      force u_lane.u_read.u_train.vref_code  = 5'(trained_vref);
+      force u_lane.u_read.u_train.delay_code = 6'(trained_delay);
+      /* verilator lint_off ENUMVALUE */
+      force u_lane.u_read.u_train.state      = 4'd5;
+      /* verilator lint_on ENUMVALUE */
+      @(negedge clk);
+      release u_lane.u_read.u_train.vref_code;
+      release u_lane.u_read.u_train.delay_code;
+      release u_lane.u_read.u_train.state;
+    end
+  end
+
+  // ===========================================================================
   // Case state
   // ===========================================================================
 
   // Each step of a case is a task called once, because Verilator inlines a
   // task at every call and a long process slows its compiler.
-  logic [15:0] status, term, vref, delay, errors;
+  logic [15:0] status, term, vref, delay, flags, errors;
   int          clocks;
   bit          pass;
   string       why;
@@ -340,10 +370,10 @@ module tb_logic;
   // Training
   // ===========================================================================
 
-  localparam logic [3:0] ReportAddress [6] = '{4'd4, 4'd6, 4'd7, 4'd1, 4'd2, 4'd3};
+  localparam logic [3:0] ReportAddress [7] = '{4'd4, 4'd6, 4'd7, 4'd1, 4'd2, 4'd3, 4'd8};
 
   task automatic train();
-    logic [15:0] report [6];
+    logic [15:0] report [7];
 
     // status polled on the bus until training ends
     rd_addr = 4'd4;
@@ -360,6 +390,7 @@ module tb_logic;
     term   = report[3];
     vref   = report[4];
     delay  = report[5];
+    flags  = report[6];
 
     pass = 1'b1;
     why  = "";
@@ -480,7 +511,7 @@ module tb_logic;
   // model's, as a change of temperature would move them.
   task automatic calibrate_again();
     dq_params    other;
-    logic [15:0] old_term, term_now, status_now;
+    logic [15:0] old_term, term_now, status_now, flags_now;
     int          waited;
     bit          seen_running;
     other = new(cal_only_params);
@@ -498,22 +529,23 @@ module tb_logic;
     end
     read_reg(1, 4'd4, status_now);
     read_reg(1, 4'd1, term_now);
+    read_reg(1, 4'd8, flags_now);
     check_result({"cal_only_", other.corner}, seen_running && waited < CalLimit && status_now[1] == 1'b0 &&
                  status_now[0] == 1'b1 && status_now[5:4] == 2'd0,
                  $sformatf("cal_clocks=%0d status=%0d old=%0d term=%0d clamped=%0d",
-                           waited, status_now, old_term[5:0], term_now[5:0], term_now[6]),
+                           waited, status_now, old_term, term_now, flags_now[0]),
                  seen_running ? "calibration alone ended with a time-out or not done" :
                                 "calibration alone never ran");
   endtask
 
   // ===========================================================================
-  // Calibration only
+  // Calibration at the start of training
   // ===========================================================================
 
   // The case ends when the reader leaves its first phase or reports a
   // time-out.
   task automatic calibration_end();
-    logic [15:0] status_now, term_now;
+    logic [15:0] status_now, term_now, flags_now;
     int          waited;
     rd_addr = 4'd4;
     for (waited = 0; waited < CalLimit; waited++) begin
@@ -522,9 +554,10 @@ module tb_logic;
     end
     read_reg(1, 4'd4, status_now);
     read_reg(1, 4'd1, term_now);
+    read_reg(1, 4'd8, flags_now);
     check_result(case_name, waited < CalLimit && status_now[1] == 1'b0 && status_now[5:4] == 2'd2,
                  $sformatf("cal_clocks=%0d status=%0d term=%0d clamped=%0d",
-                           waited, status_now, term_now[5:0], term_now[6]),
+                           waited, status_now, term_now, flags_now[0]),
                  waited < CalLimit ? "calibration time-out" : "calibration did not end");
   endtask
 
@@ -559,7 +592,7 @@ module tb_logic;
     end
     read_reg(1, 4'd5, errors);
     $write("case %s %s train_clocks=%0d status=%0d term=%0d clamped=%0d vref=%0d delay=%0d prbs_errors=%0d",
-           case_name, pass ? "pass" : "FAIL", clocks, status, term[5:0], term[6], vref, delay, errors);
+           case_name, pass ? "pass" : "FAIL", clocks, status, term, flags[0], vref, delay, errors);
     $display(" sent=%0d received=%0d word_errors=%0d %s", words_sent, words_received, word_errors, why);
     $finish;
   end

@@ -132,7 +132,7 @@ def test_selection_keeps_the_bench_order():
     assert [name for name, _, _ in chosen] == ["train_tt", "silent_sender"]
 
 
-@pytest.mark.parametrize("names", [["silent_senders"], ["late_sender"], ["train_tt", ""]])
+@pytest.mark.parametrize("names", [["silent_senders"], ["late_sender"], ["train_tt", ""], ["turnaround"]])
 def test_unknown_or_incomplete_selection_fails(names):
     with pytest.raises(logic.BenchError):
         logic.select(names)
@@ -223,14 +223,36 @@ def test_missing_doubled_or_garbled_key_fails(tmp_path, edit):
 
 def test_sigmas_resolved_from_the_set_and_missing_sigma_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "params_path", lambda corner: PARAMS)
-    assert logic.resolve("test", ["+cal_sigmas=3", "+expect=calibrated"]) == \
+    assert logic.resolve("test", ["+cal_sigmas=3", "+expect=calibrated"], {}) == \
         ["+cal_extra_mv=7.5000", "+expect=calibrated"]
-    assert logic.resolve("test", ["+cal_sigmas=-3"]) == ["+cal_extra_mv=-7.5000"]
+    assert logic.resolve("test", ["+cal_sigmas=-3"], {}) == ["+cal_extra_mv=-7.5000"]
     path = tmp_path / "params.txt"
     path.write_text(PARAMS.read_text().replace("cal_sigma_mv      2.5\n", ""))
     monkeypatch.setattr(logic, "params_path", lambda corner: path)
     with pytest.raises(logic.BenchError):
-        logic.resolve("test", ["+cal_sigmas=3"])
+        logic.resolve("test", ["+cal_sigmas=3"], {})
+
+
+def test_trained_codes_taken_from_an_earlier_training():
+    results = {"train_tt": [False, {"status": 65, "vref": 14, "delay": 62}, "trained off centre"]}
+    assert logic.resolve("tt", ["+rx_slip_bits=3", "+trained=train_tt"], results) == \
+        ["+rx_slip_bits=3", "+trained_vref=14", "+trained_delay=62"]
+
+
+@pytest.mark.parametrize("results", [
+    {},
+    {"train_tt": [False, {"status": 2, "vref": 15, "delay": 0}, "no calibration"]},
+    {"train_tt": [False, {}, "simulation exit 1"]},
+])
+def test_no_trained_codes_fails(results):
+    with pytest.raises(logic.BenchError):
+        logic.resolve("tt", ["+trained=train_tt"], results)
+
+
+def test_case_taking_codes_needs_its_training_selected():
+    with pytest.raises(logic.BenchError):
+        logic.select(["slip_3"])
+    assert [name for name, _, _ in logic.select(["slip_3", "train_tt"])] == ["train_tt", "slip_3"]
 
 
 def test_strobe_table_is_the_mean_of_both_edges_where_given():
