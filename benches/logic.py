@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # Sources and settings
 # ------------------------------------------------------------------------------
 
-RTL     = ["dq_sync", "dq_gearbox", "dq_rx_fifo", "dq_prbs", "dq_train", "dq_regs", "dq_logic"]
+RTL     = ["dq_sync", "dq_reset_sync", "dq_gearbox", "dq_rx_fifo", "dq_prbs", "dq_train", "dq_regs", "dq_logic"]
 MODEL   = ["model/dq_model_pkg.sv", "model/dq_lane_model.sv", "model/dq_lane.sv"]
 CORNERS = ["tt", "ss", "ss_cold", "ff"]
 SEED    = 1
@@ -32,7 +32,7 @@ ZQ_CASES = ["zq_missing", "zq_2k", "zq_20"]
 # The bench replaces the product's synchroniser with its own, which models the
 # flops' delays.
 BENCH_RTL = [f"rtl/{name}.sv" for name in RTL if name != "dq_sync"] + ["tb/dq_sync.sv", "tb/tb_logic.sv"]
-FIFO_RTL  = ["rtl/dq_gearbox.sv", "rtl/dq_rx_fifo.sv", "tb/dq_sync.sv", "tb/tb_fifo.sv"]
+FIFO_RTL  = ["rtl/dq_reset_sync.sv", "rtl/dq_gearbox.sv", "rtl/dq_rx_fifo.sv", "tb/dq_sync.sv", "tb/tb_fifo.sv"]
 RESET_RTL = [f"rtl/{name}.sv" for name in RTL] + ["tb/tb_reset.sv"]
 
 # The FIFO sweep has its own top, because its processes, though idle, cost

@@ -5,7 +5,8 @@
 module dq_gearbox (
   input  logic        clk,
   input  logic        ck250,
-  input  logic        rst_n,
+  input  logic        clk_rst_n,
+  input  logic        ck250_rst_n,
 
   // transmit, words on clk
   input  logic [15:0] send_word,
@@ -17,6 +18,7 @@ module dq_gearbox (
 
   // receive, groups on rx_ck250
   input  logic        rx_ck250,
+  input  logic        rx_rst_n,
   input  logic        rx_restart,
   input  logic [7:0]  rx_data,
   output logic [15:0] rx_pair,
@@ -34,13 +36,13 @@ module dq_gearbox (
   logic word_toggle;
   logic toggle_seen;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) word_toggle <= 1'b0;
-    else        word_toggle <= ~word_toggle;
+  always_ff @(posedge clk or negedge clk_rst_n) begin
+    if (!clk_rst_n) word_toggle <= 1'b0;
+    else            word_toggle <= ~word_toggle;
   end
 
-  always_ff @(posedge ck250 or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ck250 or negedge ck250_rst_n) begin
+    if (!ck250_rst_n) begin
       toggle_seen <= 1'b0;
       tx_data     <= '0;
       dqs_data    <= '0;
@@ -63,15 +65,18 @@ module dq_gearbox (
   // ---------------------------------------------------------------------------
 
   // The group phase restarts with the divider. rx_restart is released while
-  // DQS is held low, when rx_ck250 has no edges.
-  logic       rx_rst_n;
+  // DQS is held low, when rx_ck250 has no edges. rx_rst_n is released by the
+  // first two edges of the first burst after reset, an even count, so the
+  // groups pair as they do after rx_restart and only that burst's first word
+  // is lost.
+  logic       group_rst_n;
   logic       second;
   logic [7:0] first_group;
 
-  assign rx_rst_n = rst_n & ~rx_restart;
+  assign group_rst_n = rx_rst_n & ~rx_restart;
 
-  always_ff @(posedge rx_ck250 or negedge rx_rst_n) begin
-    if (!rx_rst_n) begin
+  always_ff @(posedge rx_ck250 or negedge group_rst_n) begin
+    if (!group_rst_n) begin
       second      <= 1'b0;
       first_group <= '0;
     end else begin

@@ -43,6 +43,32 @@ module dq_logic (
 );
 
   // ===========================================================================
+  // Reset synchronisers
+  // ===========================================================================
+
+  // rst_n is asynchronous. Each clock domain's flops are cleared by it at once
+  // and released by their own clock through a synchroniser.
+  logic clk_rst_n, ck250_rst_n, rx_rst_n;
+
+  dq_reset_sync u_clk_reset (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .domain_rst_n (clk_rst_n)
+  );
+
+  dq_reset_sync u_ck250_reset (
+    .clk          (ck250),
+    .rst_n        (rst_n),
+    .domain_rst_n (ck250_rst_n)
+  );
+
+  dq_reset_sync u_rx_reset (
+    .clk          (rx_ck250),
+    .rst_n        (rst_n),
+    .domain_rst_n (rx_rst_n)
+  );
+
+  // ===========================================================================
   // Registers
   // ===========================================================================
 
@@ -55,7 +81,7 @@ module dq_logic (
 
   dq_regs u_regs (
     .clk          (clk),
-    .rst_n        (rst_n),
+    .rst_n        (clk_rst_n),
     .reg_addr     (reg_addr),
     .reg_wdata    (reg_wdata),
     .reg_write    (reg_write),
@@ -126,8 +152,8 @@ module dq_logic (
   logic        send_enable;
   logic [15:0] gen_word;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clk_rst_n) begin
+    if (!clk_rst_n) begin
       peer_seen <= RequestIdle;
       peer_line <= '0;
     end else begin
@@ -149,8 +175,8 @@ module dq_logic (
     endcase
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clk_rst_n) begin
+    if (!clk_rst_n) begin
       send_state  <= SendIdle;
       send_code   <= RequestIdle;
       send_count  <= '0;
@@ -220,7 +246,8 @@ module dq_logic (
   dq_gearbox u_gearbox (
     .clk         (clk),
     .ck250       (ck250),
-    .rst_n       (rst_n),
+    .clk_rst_n   (clk_rst_n),
+    .ck250_rst_n (ck250_rst_n),
     .send_word   (send_word),
     .send_strobe (send_strobe),
     .send_enable (send_enable),
@@ -228,6 +255,7 @@ module dq_logic (
     .dqs_data    (dqs_data),
     .tx_en       (tx_en),
     .rx_ck250    (rx_ck250),
+    .rx_rst_n    (rx_rst_n),
     .rx_restart  (div_reset),
     .rx_data     (rx_data),
     .rx_pair     (rx_pair),
@@ -235,11 +263,12 @@ module dq_logic (
   );
 
   dq_rx_fifo u_fifo (
-    .rst_n  (rst_n),
     .wclk   (rx_ck250),
+    .wrst_n (rx_rst_n),
     .write  (rx_write),
     .wdata  (rx_pair),
     .rclk   (clk),
+    .rrst_n (clk_rst_n),
     .rdata  (raw_word),
     .rvalid (raw_valid)
   );
@@ -253,7 +282,7 @@ module dq_logic (
 
   dq_prbs u_prbs (
     .clk          (clk),
-    .rst_n        (rst_n),
+    .rst_n        (clk_rst_n),
     .long_pattern (long_pattern),
     .advance      (data_slot && send_code == RequestPrbs),
     .gen_word     (gen_word),
@@ -267,14 +296,14 @@ module dq_logic (
 
   dq_sync u_cal_sync (
     .clk   (clk),
-    .rst_n (rst_n),
+    .rst_n (clk_rst_n),
     .d     (cal_out),
     .q     (cal_decision)
   );
 
   dq_train u_train (
     .clk            (clk),
-    .rst_n          (rst_n),
+    .rst_n          (clk_rst_n),
     .start          (start),
     .role_read      (role_read),
     .force_term     (force_term),

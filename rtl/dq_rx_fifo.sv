@@ -6,15 +6,15 @@ module dq_rx_fifo #(
   parameter int unsigned Depth      = 8,
   parameter int unsigned StartLevel = 4
 ) (
-  input  logic        rst_n,
-
   // write side
   input  logic        wclk,
+  input  logic        wrst_n,
   input  logic        write,
   input  logic [15:0] wdata,
 
   // read side
   input  logic        rclk,
+  input  logic        rrst_n,
   output logic [15:0] rdata,
   output logic        rvalid
 );
@@ -46,13 +46,13 @@ module dq_rx_fifo #(
   // pointers on the edges between writes and holds through a write. That
   // keeps the pointer compare off the write enable of every entry, and the
   // read pointer it sees only lags, which overstates the level.
-  always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n)      full <= 1'b0;
+  always_ff @(posedge wclk or negedge wrst_n) begin
+    if (!wrst_n)     full <= 1'b0;
     else if (!write) full <= (wptr_gray == {~rgray_sync[Bits:Bits-1], rgray_sync[Bits-2:0]});
   end
 
-  always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge wclk or negedge wrst_n) begin
+    if (!wrst_n) begin
       wptr      <= '0;
       wptr_gray <= '0;
     end else if (write && !full) begin
@@ -66,7 +66,7 @@ module dq_rx_fifo #(
   end
 
   dq_sync #(.Width(Bits+1)) u_rptr_sync (
-    .clk(wclk), .rst_n(rst_n), .d(rptr_gray), .q(rgray_sync)
+    .clk(wclk), .rst_n(wrst_n), .d(rptr_gray), .q(rgray_sync)
   );
 
   // ---------------------------------------------------------------------------
@@ -81,15 +81,15 @@ module dq_rx_fifo #(
   logic          take;
 
   dq_sync #(.Width(Bits+1)) u_wptr_sync (
-    .clk(rclk), .rst_n(rst_n), .d(wptr_gray), .q(wgray_sync)
+    .clk(rclk), .rst_n(rrst_n), .d(wptr_gray), .q(wgray_sync)
   );
 
   assign wptr_seen = from_gray(wgray_sync);
   assign level     = wptr_seen - rptr;
   assign take      = (reading || level >= (Bits+1)'(StartLevel)) && level != '0;
 
-  always_ff @(posedge rclk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge rclk or negedge rrst_n) begin
+    if (!rrst_n) begin
       rptr      <= '0;
       rptr_gray <= '0;
       reading   <= 1'b0;

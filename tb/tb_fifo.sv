@@ -48,10 +48,26 @@ module tb_fifo;
   logic        sweep_write, sweep_valid;
   logic        sweep_run   = 1'b0;
 
+  // each side released on its own clock, as in dq_logic
+  logic sweep_clk_rst_n, sweep_rx_rst_n;
+
+  dq_reset_sync u_sweep_clk_reset (
+    .clk          (clk),
+    .rst_n        (sweep_rst_n),
+    .domain_rst_n (sweep_clk_rst_n)
+  );
+
+  dq_reset_sync u_sweep_rx_reset (
+    .clk          (sweep_ck),
+    .rst_n        (sweep_rst_n),
+    .domain_rst_n (sweep_rx_rst_n)
+  );
+
   dq_gearbox u_sweep_gearbox (
     .clk         (clk),
     .ck250       (ck250),
-    .rst_n       (sweep_rst_n),
+    .clk_rst_n   (sweep_clk_rst_n),
+    .ck250_rst_n (sweep_clk_rst_n),
     .send_word   (16'h0000),
     .send_strobe (16'h0000),
     .send_enable (1'b0),
@@ -59,6 +75,7 @@ module tb_fifo;
     .dqs_data    (),
     .tx_en       (),
     .rx_ck250    (sweep_ck),
+    .rx_rst_n    (sweep_rx_rst_n),
     .rx_restart  (1'b0),
     .rx_data     (sweep_data),
     .rx_pair     (sweep_pair),
@@ -66,11 +83,12 @@ module tb_fifo;
   );
 
   dq_rx_fifo u_sweep_fifo (
-    .rst_n  (sweep_rst_n),
     .wclk   (sweep_ck),
+    .wrst_n (sweep_rx_rst_n),
     .write  (sweep_write),
     .wdata  (sweep_pair),
     .rclk   (clk),
+    .rrst_n (sweep_clk_rst_n),
     .rdata  (sweep_word),
     .rvalid (sweep_valid)
   );
