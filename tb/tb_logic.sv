@@ -231,10 +231,12 @@ module tb_logic;
   initial begin
     #1;
 
-    // reset, then both slices programmed and started
+    // reset, then both slices programmed and started once their word clock
+    // domains have left reset on the second edge
     #2500 rst_n = 1'b0;
     repeat (4) @(negedge clk);
     rst_n = 1'b1;
+    repeat (2) @(negedge clk);
     if (reset_delay >= 0) write_reg(1, 4'd3, 16'(reset_delay));
     write_reg(0, 4'd0, {12'd0, 1'b0, long_pattern, main_only, 1'b1});
     write_reg(1, 4'd0, {12'd0, 1'b1, long_pattern, 1'b0, 1'b1});
