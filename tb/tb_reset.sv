@@ -56,9 +56,43 @@ module tb_reset;
   // Clocks
   // ---------------------------------------------------------------------------
 
+  // rx_ck250 stays low through reset and the first clocks after it, as it
+  // does until the first burst
+  logic rx_run = 1'b0;
+
   always #2    ck250    = ~ck250;
   always #4    clk      = ~clk;
-  always #2.13 rx_ck250 = ~rx_ck250;
+  always #2.13 rx_ck250 = rx_run & ~rx_ck250;
+
+  // ---------------------------------------------------------------------------
+  // Synchroniser release
+  // ---------------------------------------------------------------------------
+
+  // Each domain must leave reset on the second edge of its own clock after
+  // rst_n rises, and not before.
+  int clk_edges      = 0;
+  int ck250_edges    = 0;
+  int rx_edges       = 0;
+  int release_errors = 0;
+
+  always @(posedge clk) begin
+    if (rst_n) clk_edges++;
+    #0.1 if (u_dut.clk_rst_n !== (clk_edges >= 2)) release_errors++;
+  end
+
+  always @(posedge ck250) begin
+    if (rst_n) ck250_edges++;
+    #0.1 if (u_dut.ck250_rst_n !== (ck250_edges >= 2)) release_errors++;
+  end
+
+  always @(posedge rx_ck250) begin
+    if (rst_n) rx_edges++;
+    #0.1 if (u_dut.rx_rst_n !== (rx_edges >= 2)) release_errors++;
+  end
+
+  function automatic bit all_in_reset();
+    return u_dut.clk_rst_n === 1'b0 && u_dut.ck250_rst_n === 1'b0 && u_dut.rx_rst_n === 1'b0;
+  endfunction
 
   // ---------------------------------------------------------------------------
   // Checks
@@ -86,18 +120,26 @@ module tb_reset;
   endtask
 
   // Reset is asserted before the first clock edge. Every output is sampled in
-  // reset and over the first clocks after it, with every register read back.
+  // reset and over the first clocks after it, with every register read back,
+  // and rx_ck250 starts halfway through.
   initial begin
     int count;
     #0.5 rst_n = 1'b0;
     #0.5 sample();
+    if (!all_in_reset()) release_errors++;
     #20 sample();
     @(negedge clk) rst_n = 1'b1;
     for (int k = 0; k < 64; k++) begin
       @(negedge clk);
       reg_addr = 4'(k);
+      rx_run   = (k >= 16);
       sample();
     end
+
+    // asserted again between edges, all domains at once
+    @(posedge clk) #1 rst_n = 1'b0;
+    #0.1 if (!all_in_reset()) release_errors++;
+    sample();
     count = 0;
     for (int i = 0; i < Outputs; i++) begin
       if (unknown[i]) begin
@@ -106,6 +148,8 @@ module tb_reset;
       end
     end
     $display("reset_unknowns = %0d", count);
+    if (rx_edges < 2 || release_errors != 0)
+      $fatal(1, "reset synchronisers: %0d errors over %0d rx_ck250 edges", release_errors, rx_edges);
     $finish;
   end
 
