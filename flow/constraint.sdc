@@ -23,11 +23,9 @@ create_clock -name clk      -period $word_period   [get_ports clk]
 create_clock -name ck250    -period $stream_period [get_ports ck250]
 create_clock -name rx_ck250 -period $stream_period [get_ports rx_ck250]
 
-# clk and ck250 come from the same clock buffer with coincident rising edges,
-# so they stay in one group. rx_ck250 is divided from the far end's strobe and
-# has no phase relation to either. The receive FIFO crosses it with Gray-coded
-# pointers through two-flop synchronisers.
-set_clock_groups -asynchronous -group {clk ck250} -group {rx_ck250}
+# clk and ck250 come from the same clock buffer with coincident rising edges.
+# rx_ck250 is divided from the far end's strobe and has no phase relation to
+# either, so the paths between them are bounded under Clock crossings below.
 
 # ------------------------------------------------------------------------------
 # Derates
@@ -53,7 +51,7 @@ set_load             $port_load        [all_outputs]
 # Word clock ports
 # ------------------------------------------------------------------------------
 
-set word_inputs [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_write tx_word[*] tx_valid peer_in[*]}]
+set word_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write tx_word[*] tx_valid peer_in[*]}]
 set word_outputs [get_ports {reg_rdata[*] tx_ready rx_word[*] rx_valid peer_out[*]
                              tap_enable[*] odt_en term_code[*] vref_code[*] delay_code[*]
                              dqs_gate div_reset cal_clk cal_swap}]
@@ -89,10 +87,40 @@ set_input_delay -clock rx_ck250 -clock_fall -max 0.50 [get_ports {rx_data[*]}]
 set_input_delay -clock rx_ck250 -clock_fall -min 0.15 [get_ports {rx_data[*]}]
 
 # ------------------------------------------------------------------------------
-# Calibration comparator
+# Asynchronous inputs
 # ------------------------------------------------------------------------------
 
-# cal_out changes whenever the comparator decides, with no relation to clk.
-# It enters through the two-flop synchroniser u_cal_sync, so the path from the
-# port to the first flop is false.
-set_false_path -from [get_ports cal_out]
+# rst_n reaches only the asynchronous pins of the three reset synchronisers,
+# and cal_out only the first flop of u_cal_sync. Neither has a clock, so each
+# arrives unclocked at the port and its wire is bounded instead of timed.
+set async_inputs [get_ports {rst_n cal_out}]
+
+set_input_delay 0.0           $async_inputs
+set_max_delay   $word_period -from $async_inputs
+
+# ------------------------------------------------------------------------------
+# Clock crossings
+# ------------------------------------------------------------------------------
+
+# Paths between rx_ck250 and the other clocks are bounded from the launching
+# flop's clock pin and have no hold check. Clock latency is left out, as it only
+# moves the phase of rx_ck250. FIFO data is read two word clocks or more after
+# its write pointer crosses, and in the logic bench div_reset changes 14 ns or
+# more away from any rx_ck250 edge, so a word period bounds both.
+set word_clocks [get_clocks {clk ck250}]
+
+set_max_delay   -ignore_clock_latency $word_period -from $word_clocks -to [get_clocks rx_ck250]
+set_max_delay   -ignore_clock_latency $word_period -from [get_clocks rx_ck250] -to $word_clocks
+set_false_path  -hold -from $word_clocks -to [get_clocks rx_ck250]
+set_false_path  -hold -from [get_clocks rx_ck250] -to $word_clocks
+
+# The FIFO's phase sweep passes with the pointers' clock-to-output, wire and
+# setup up to 1.97 ns and fails from 2.0 ns. The logic bench's synchroniser
+# model delays every crossing by this bound.
+set pointer_bound 1.5
+set pointer_pins  [get_pins {u_fifo.u_wptr_sync.meta*/D u_fifo.u_rptr_sync.meta*/D}]
+
+if {[llength $pointer_pins] == 0} {
+  error "no FIFO pointer synchroniser found"
+}
+set_max_delay -ignore_clock_latency $pointer_bound -to $pointer_pins

@@ -3,9 +3,10 @@
 // =============================================================================
 
 // Stands in for the product's two-flop synchroniser in the logic bench. The
-// input reaches the first flop one launch clock-to-output plus one setup time
+// input reaches the first flop one launch clock-to-output, wire and setup time
 // after it changes, so an edge that falls within that window of a launch
-// captures the old value, as zero-delay RTL never would.
+// captures the old value, as zero-delay RTL never would. The window is the
+// longest that the flow's constraints allow on the FIFO's pointers.
 
 module dq_sync #(
   parameter int unsigned Width = 1
@@ -16,7 +17,7 @@ module dq_sync #(
   output logic [Width-1:0] q
 );
 
-  localparam realtime Window = 500ps;    // 350 ps clock-to-output, 150 ps setup
+  localparam realtime Window = 1500ps;
 
   logic [Width-1:0] late = '0;
   logic [Width-1:0] meta;
