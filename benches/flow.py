@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN      = "dq_logic"
 PLATFORM    = "sky130hd"
 CORNERS     = ["slow", "fast"]
+CLOCKS      = ["clk", "ck250", "rx_ck250"]
 CORES       = 2
 TARGETS     = ["finish", "drc"]
 FLOW_FILES  = ["config.mk", "constraint.sdc", "corner_slack.tcl", "tie_padding.tcl", "fastroute.tcl",
@@ -99,6 +100,57 @@ def worst(slacks, delay):
     """Worst slack of one kind over the corners, and its corner."""
     corner = min((corner for corner, kind in slacks if kind == delay), key=lambda name: slacks[name, delay])
     return slacks[corner, delay], corner
+
+
+ENDPOINT = re.compile(r"^Endpoint: \S+\s+\((?P<check>\w+) check against \w+-edge clock (?P<clock>\S+)\)",
+                      re.MULTILINE)
+RESET_CHECK = {"max": "recovery", "min": "removal"}
+
+
+def reset_slacks(text, corners=CORNERS, clocks=CLOCKS):
+    """Worst recovery (max) and removal (min) slack of each corner and domain, in ns."""
+    found = sections(text)
+    slacks = {}
+    for corner in corners:
+        for clock in clocks:
+            for delay, check in RESET_CHECK.items():
+                title = f"finish report_checks -path_group asynchronous -path_delay {delay} -corner {corner} -to {clock}"
+                if title not in found:
+                    raise FlowError(f"corner report: no section '{title}'")
+                body = found[title]
+                slacks[corner, clock, delay] = path_slack(body, corner, delay, title)
+                ends = [(match.group("check"), match.group("clock")) for match in ENDPOINT.finditer(body)]
+                if len(ends) != len(SLACK.findall(body)) or set(ends) != {(check, clock)}:
+                    raise FlowError(f"{title}: checks {sorted(set(ends))} where {check} on {clock} is expected")
+    return slacks
+
+
+def worst_reset(slacks, delay, corner=None, clock=None):
+    """Worst recovery or removal slack, over every corner and domain unless one is named."""
+    values = [value for (at, domain, kind), value in slacks.items()
+              if kind == delay and corner in (None, at) and clock in (None, domain)]
+    if not values:
+        raise FlowError(f"no {RESET_CHECK[delay]} slack of corner {corner} and clock {clock}")
+    return min(values)
+
+
+def unconstrained(text, kind):
+    """Pins that no max check reaches, from the corner report's list of one kind."""
+    title = f"finish unconstrained {kind}"
+    found = sections(text)
+    if title not in found:
+        raise FlowError(f"corner report: no section '{title}'")
+    lines = [line for line in found[title].splitlines() if line.strip()]
+    checked = re.fullmatch(r"checked (\d+)", lines[0]) if lines else None
+    listed = re.fullmatch(r"unconstrained (\d+)", lines[1]) if len(lines) > 1 else None
+    if not checked or not listed:
+        raise FlowError(f"{title}: no checked and unconstrained counts")
+    names = [line.strip() for line in lines[2:]]
+    if int(checked.group(1)) == 0:
+        raise FlowError(f"{title}: no pin checked")
+    if int(listed.group(1)) != len(names) or any(not re.fullmatch(r"  \S+", line) for line in lines[2:]):
+        raise FlowError(f"{title}: {listed.group(1)} unconstrained, {len(names)} pins listed")
+    return names
 
 
 def route_violations(text):
@@ -202,7 +254,14 @@ def figures(folder):
     route = metrics(read(logs / "5_2_route.json"), "route metrics")
     final = metrics(read(logs / "6_report.json"), "final metrics")
 
-    slacks = corner_slacks(read(reports / "6_corner_slack.rpt"))
+    report = read(reports / "6_corner_slack.rpt")
+    slacks = corner_slacks(report)
+    resets = reset_slacks(report)
+    endpoints = unconstrained(report, "endpoints")
+    startpoints = unconstrained(report, "startpoints")
+    for kind, names in (("endpoint", endpoints), ("startpoint", startpoints)):
+        for name in names:
+            print(f"unconstrained {kind}: {name}", file=sys.stderr)
     setup, _ = worst(slacks, "max")
     hold, _ = worst(slacks, "min")
     for value, key in ((setup, "finish__timing__setup__ws"), (hold, "finish__timing__hold__ws")):
@@ -227,6 +286,14 @@ def figures(folder):
     for corner in CORNERS:
         values[f"setup_slack_{corner}_ns"] = slacks[corner, "max"]
         values[f"hold_slack_{corner}_ns"] = slacks[corner, "min"]
+    for delay, check in RESET_CHECK.items():
+        values[f"{check}_slack_ns"] = worst_reset(resets, delay)
+        for corner in CORNERS:
+            values[f"{check}_slack_{corner}_ns"] = worst_reset(resets, delay, corner=corner)
+        for clock in CLOCKS:
+            values[f"{check}_slack_{clock}_ns"] = worst_reset(resets, delay, clock=clock)
+    values["unconstrained_endpoints"] = len(endpoints)
+    values["unconstrained_startpoints"] = len(startpoints)
     values["cells"] = count(final, "finish__design__instance__count__stdcell", "final metrics")
     values["area_um2"] = metric(final, "finish__design__instance__area__stdcell", "final metrics")
     values["utilisation_pct"] = 100 * metric(final, "finish__design__instance__utilization", "final metrics")

@@ -111,6 +111,135 @@ def test_path_of_another_corner_fails():
 
 
 # ------------------------------------------------------------------------------
+# Recovery and removal
+# ------------------------------------------------------------------------------
+
+def reset_section(text, delay, corner, clock):
+    """Start and end of one reset section's body."""
+    title = f"finish report_checks -path_group asynchronous -path_delay {delay} -corner {corner} -to {clock}\n"
+    start = text.index("\n", text.index(title) + len(title)) + 1
+    return start, text.index(RULE, start)
+
+
+def test_reset_slacks_known_values():
+    slacks = flow.reset_slacks(corner_report())
+    assert slacks == {
+        ("slow", "clk", "max"): pytest.approx(3.1520, abs=1e-9),
+        ("slow", "clk", "min"): pytest.approx(0.3121, abs=1e-9),
+        ("slow", "ck250", "max"): pytest.approx(1.8034, abs=1e-9),
+        ("slow", "ck250", "min"): pytest.approx(0.0815, abs=1e-9),
+        ("slow", "rx_ck250", "max"): pytest.approx(1.2174, abs=1e-9),
+        ("slow", "rx_ck250", "min"): pytest.approx(0.1002, abs=1e-9),
+        ("fast", "clk", "max"): pytest.approx(4.6012, abs=1e-9),
+        ("fast", "clk", "min"): pytest.approx(0.2210, abs=1e-9),
+        ("fast", "ck250", "max"): pytest.approx(2.7003, abs=1e-9),
+        ("fast", "ck250", "min"): pytest.approx(0.0561, abs=1e-9),
+        ("fast", "rx_ck250", "max"): pytest.approx(2.9120, abs=1e-9),
+        ("fast", "rx_ck250", "min"): pytest.approx(0.1370, abs=1e-9),
+    }
+
+
+@pytest.mark.parametrize("order", [lambda text: text, fast_first], ids=["slow_first", "fast_first"])
+def test_worst_reset_slack_over_corners_and_domains(order):
+    slacks = flow.reset_slacks(order(corner_report()))
+    assert flow.worst_reset(slacks, "max") == pytest.approx(1.2174)
+    assert flow.worst_reset(slacks, "min") == pytest.approx(0.0561)
+    assert flow.worst_reset(slacks, "max", corner="fast") == pytest.approx(2.7003)
+    assert flow.worst_reset(slacks, "min", corner="slow") == pytest.approx(0.0815)
+    assert flow.worst_reset(slacks, "max", clock="clk") == pytest.approx(3.1520)
+    assert flow.worst_reset(slacks, "min", clock="rx_ck250") == pytest.approx(0.1002)
+
+
+def test_worst_reset_path_of_a_section_in_either_order():
+    text = corner_report()
+    start, end = reset_section(text, "max", "slow", "ck250")
+    first, second = text[start:end].split("\n\nStartpoint:")
+    swapped = text[:start] + "Startpoint:" + second.rstrip("\n") + "\n\n" + first + "\n\n" + text[end:]
+    for version in (text, swapped):
+        assert flow.reset_slacks(version)["slow", "ck250", "max"] == pytest.approx(1.8034)
+    assert swapped.index("1.8034   slack") < swapped.index("2.5000   slack")
+
+
+def test_negative_recovery_keeps_its_sign():
+    text = corner_report().replace("1.2174   slack (MET)", "-1.2174   slack (VIOLATED)")
+    assert flow.worst_reset(flow.reset_slacks(text), "max") == pytest.approx(-1.2174)
+
+
+def test_missing_reset_section_fails():
+    text = corner_report()
+    start, end = reset_section(text, "min", "fast", "rx_ck250")
+    title_start = text.rindex(RULE, 0, start)
+    with pytest.raises(flow.FlowError, match="no section"):
+        flow.reset_slacks(text[:title_start] + text[end:])
+
+
+def test_reset_section_without_paths_fails():
+    text = corner_report()
+    start, end = reset_section(text, "max", "fast", "clk")
+    with pytest.raises(flow.FlowError, match="no slack line"):
+        flow.reset_slacks(text[:start] + "No paths found.\n\n" + text[end:])
+
+
+@pytest.mark.parametrize("section, good, bad", [
+    (("min", "fast", "ck250"), "(removal check against rising-edge clock ck250)",
+     "(recovery check against rising-edge clock ck250)"),
+    (("max", "slow", "clk"), "(recovery check against rising-edge clock clk)",
+     "(setup check against rising-edge clock clk)"),
+    (("max", "slow", "rx_ck250"), "(recovery check against rising-edge clock rx_ck250)",
+     "(recovery check against rising-edge clock clk)"),
+    (("max", "slow", "ck250"), "(recovery check against rising-edge clock ck250)",
+     "(recovery check against rising-edge clock rx_ck250)"),
+])
+def test_path_of_another_check_or_domain_fails(section, good, bad):
+    text = corner_report()
+    start, end = reset_section(text, *section)
+    assert good in text[start:end]
+    body = text[start:end].replace(good, bad, 1)
+    with pytest.raises(flow.FlowError, match="where"):
+        flow.reset_slacks(text[:start] + body + text[end:])
+
+
+def test_reset_path_of_another_corner_fails():
+    text = corner_report()
+    start, end = reset_section(text, "min", "slow", "clk")
+    swapped = text[:start] + text[start:end].replace("Corner: slow", "Corner: fast") + text[end:]
+    with pytest.raises(flow.FlowError, match="paths of corner"):
+        flow.reset_slacks(swapped)
+
+
+# ------------------------------------------------------------------------------
+# Unconstrained pins
+# ------------------------------------------------------------------------------
+
+def test_unconstrained_pins_listed():
+    text = corner_report()
+    assert flow.unconstrained(text, "endpoints") == ["u_rx_reset.domain_rst_n$_DFF_PN0_/RESET_B",
+                                                     "u_rx_reset.meta$_DFF_PN0_/RESET_B"]
+    assert flow.unconstrained(text, "startpoints") == []
+
+
+@pytest.mark.parametrize("kind, good, bad, error", [
+    ("endpoints", "unconstrained 2\n", "unconstrained 3\n", "3 unconstrained, 2 pins listed"),
+    ("startpoints", "unconstrained 0\n", "unconstrained 1\n", "1 unconstrained, 0 pins listed"),
+    ("endpoints", "unconstrained 2\n", "unconstrained two\n", "no checked and unconstrained counts"),
+    ("startpoints", "checked 880\n", "", "no checked and unconstrained counts"),
+    ("endpoints", "checked 1731\n", "checked 0\n", "no pin checked"),
+    ("endpoints", "  u_rx_reset.meta$_DFF_PN0_/RESET_B\n", "  u_rx_reset.meta $_DFF_PN0_/RESET_B\n", "pins listed"),
+])
+def test_garbled_unconstrained_list_fails(kind, good, bad, error):
+    text = corner_report()
+    assert text.count(good) == 1
+    with pytest.raises(flow.FlowError, match=error):
+        flow.unconstrained(text.replace(good, bad), kind)
+
+
+def test_missing_unconstrained_section_fails():
+    text = corner_report().replace("finish unconstrained startpoints", "finish unconstrained start")
+    with pytest.raises(flow.FlowError, match="no section"):
+        flow.unconstrained(text, "startpoints")
+
+
+# ------------------------------------------------------------------------------
 # Violation counts
 # ------------------------------------------------------------------------------
 
