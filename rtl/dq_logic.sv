@@ -46,8 +46,9 @@ module dq_logic (
   // Reset synchronisers
   // ===========================================================================
 
-  // rst_n is asynchronous. Each clock domain's flops are cleared by it at once
-  // and released by their own clock through a synchroniser.
+  // rst_n clears every flop at once. Each domain leaves reset on the second
+  // edge of its own clock after rst_n rises, so register writes count from the
+  // third clk edge.
   logic clk_rst_n, ck250_rst_n, rx_rst_n;
 
   dq_reset_sync u_clk_reset (
