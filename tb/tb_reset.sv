@@ -76,17 +76,17 @@ module tb_reset;
   int release_errors = 0;
 
   always @(posedge clk) begin
-    if (rst_n) clk_edges++;
+    clk_edges   = rst_n ? clk_edges + 1 : 0;
     #0.1 if (u_dut.clk_rst_n !== (clk_edges >= 2)) release_errors++;
   end
 
   always @(posedge ck250) begin
-    if (rst_n) ck250_edges++;
+    ck250_edges = rst_n ? ck250_edges + 1 : 0;
     #0.1 if (u_dut.ck250_rst_n !== (ck250_edges >= 2)) release_errors++;
   end
 
   always @(posedge rx_ck250) begin
-    if (rst_n) rx_edges++;
+    rx_edges    = rst_n ? rx_edges + 1 : 0;
     #0.1 if (u_dut.rx_rst_n !== (rx_edges >= 2)) release_errors++;
   end
 
@@ -136,6 +136,9 @@ module tb_reset;
       sample();
     end
 
+    // the rx_ck250 domain released by its own edges
+    if (rx_edges < 2) release_errors++;
+
     // asserted again between edges, all domains at once
     @(posedge clk) #1 rst_n = 1'b0;
     #0.1 if (!all_in_reset()) release_errors++;
@@ -148,8 +151,7 @@ module tb_reset;
       end
     end
     $display("reset_unknowns = %0d", count);
-    if (rx_edges < 2 || release_errors != 0)
-      $fatal(1, "reset synchronisers: %0d errors over %0d rx_ck250 edges", release_errors, rx_edges);
+    if (release_errors != 0) $fatal(1, "reset synchronisers: %0d errors", release_errors);
     $finish;
   end
 
