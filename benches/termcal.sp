@@ -1,6 +1,6 @@
 rx_termcal comparator decision against code
 * ==============================================================================
-* termcal.sp   Calibration flip codes with and without swap
+* termcal.sp   Calibration flip codes and comparator offset
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -54,6 +54,14 @@ rswap swap cal_swap 50
 
 xdut zq vtt t0 t1 t2 t3 t4 t5 cal_clk cal_swap cal_out vdd 0 rx_termcal
 
+* ZQ forced for the offset search, disconnected until then. The searched
+* level is mirrored about the reference's mid-point while cal_swap is high,
+* so both passes search the comparator's own input difference.
+.param middle = {0.75*vdd}
+vlevel level 0 pwl(0 {middle} 1 {middle})
+bforce force 0 v = {middle} + (v(level) - {middle}) * (1 - 2 * v(swap) / {vdd})
+rforce force zq 1e12
+
 * termination set to the mean flip code, pad forced near VTT
 vodt odt_en 0 {vdd}
 vm0  m0     0 0
@@ -70,11 +78,13 @@ set num_threads = 1
 op
 let supply_op = v(vdd)
 let mid_op = v(vtt)
+let middle_op = (v(vdd) + v(vtt)) / 2
 set operating = $curplot
 setplot new
 set store = $curplot
 let supply = {$operating}.supply_op
 let mid = {$operating}.mid_op
+let mid_level = {$operating}.middle_op
 let half = supply / 2
 let first_side = vector(2)
 let flips = vector(4)
@@ -225,6 +235,99 @@ let current = {$term_run}.vpad#branch
 let cal_term_ohm = 0.01 / (current[0] - current[1])
 if calibrated = 1
   print cal_term_ohm
+end
+
+* ------------------------------------------------------------------------------
+* Comparator offset
+* ------------------------------------------------------------------------------
+
+* Each trial runs from the operating point over two decisions at the logic's
+* timing: a level 204.8 mV beyond the mid-point sets the decision, then the
+* trial level follows at the synchroniser's read. Trials from below and from
+* above take turns, and each bisects its own bracket of +-102.4 mV in 11
+* steps to 0.1 mV, first with cal_swap low, then high. The offset is the mean of
+* the four flips, which the swap cancels, and the reference's error half the
+* difference of the passes, which it does not.
+alter rforce = 1m
+let trial_read = 17 * clock + 3 * clock
+let trial_end = trial_read + step
+let stop = trial_end + 1n
+set read_at = "$&trial_read"
+set end_at = "$&trial_end"
+let search_span = 102.4m
+let force = 2 * search_span
+let flips = vector(4)
+let worst_hysteresis = 0
+let misses = 0
+let trial = 0
+while trial < 44
+  let pass = floor(trial / 22)
+  if trial - 22 * pass = 0
+    let swap_level = supply * pass
+    alter vswap dc = $&swap_level
+    let below_low = 0 - search_span
+    let below_high = search_span
+    let above_low = 0 - search_span
+    let above_high = search_span
+  end
+  let above = trial - 2 * floor(trial / 2)
+  let outside = 0 - force + 2 * force * above
+  let level = (below_low + below_high) / 2 * (1 - above) + (above_low + above_high) / 2 * above
+  let wave = vector(6)
+  let wave[0] = 0
+  let wave[1] = mid_level + outside
+  let wave[2] = trial_read
+  let wave[3] = mid_level + outside
+  let wave[4] = trial_read + 10p
+  let wave[5] = mid_level + level
+  alter @vlevel[pwl] = wave
+  save cal_out
+  tran 0.1n $&stop 0 5n
+  set trial_plot = $curplot
+  meas tran set_out find v(cal_out) at=$read_at > /dev/null
+  meas tran trial_out find v(cal_out) at=$end_at > /dev/null
+  set set_value = "$&set_out"
+  set trial_value = "$&trial_out"
+  setplot $store
+  destroy $trial_plot
+  let set_one = $set_value gt half
+  let one = $trial_value gt half
+  if set_one ne above
+    let misses = misses + 1
+  end
+  if above
+    if one
+      let above_high = level
+    else
+      let above_low = level
+    end
+  else
+    if one
+      let below_high = level
+    else
+      let below_low = level
+    end
+  end
+  if trial - 22 * pass = 21
+    let flips[2 * pass] = (below_low + below_high) / 2
+    let flips[2 * pass + 1] = (above_low + above_high) / 2
+    let hysteresis = abs(flips[2 * pass] - flips[2 * pass + 1])
+    if hysteresis gt worst_hysteresis
+      let worst_hysteresis = hysteresis
+    end
+  end
+  let trial = trial + 1
+end
+
+* A flip outside the search or a setting level that did not set its
+* decision leaves the offset unprinted.
+let below_edge = vecmin(flips) le 0.1m - search_span
+let above_edge = vecmax(flips) ge search_span - 0.1m
+if misses + below_edge + above_edge = 0
+  let cal_offset_mv = 1000 * mean(flips)
+  let cal_reference_mv = 1000 * (flips[0] + flips[1] - flips[2] - flips[3]) / 4
+  let cal_offset_hysteresis_mv = 1000 * worst_hysteresis
+  print cal_offset_mv cal_reference_mv cal_offset_hysteresis_mv
 end
 
 * ------------------------------------------------------------------------------
