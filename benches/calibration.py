@@ -26,8 +26,8 @@ UNOPTIMISED = "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
 # Parameter file
 # ------------------------------------------------------------------------------
 
-def calibration_params(committed, corner, vdd, table, taps, replica):
-    """The corner's committed parameter set, with every table this bench simulates in its place.
+def calibration_params(committed, corner, vdd, table, taps, replica, offset_mv):
+    """The corner's committed parameter set, with every table and figure this bench simulates in its place.
 
     The model's calibration reads vdd, vtt, rep_ohm and cal_offset_mv alone,
     and the rest only has to pass the model's own checks.
@@ -40,7 +40,7 @@ def calibration_params(committed, corner, vdd, table, taps, replica):
             "vtt":           vdd / 2,
             "term_ohm":      [table[code][0] for code in range(64)],
             "rep_ohm":       [replica[code] for code in range(64)],
-            "cal_offset_mv": characterise.CAL_OFFSET_MV,
+            "cal_offset_mv": float(offset_mv),
             "vref_v":        [taps[code] for code in range(32)],
         }
     except (KeyError, IndexError, TypeError) as error:
@@ -51,6 +51,19 @@ def calibration_params(committed, corner, vdd, table, taps, replica):
 def calibration_status(status):
     """True when the reader left calibration for the search with no time-out."""
     return (status >> 4) & 0b11 == 2 and not status & 0b1111
+
+
+def figures(found, table):
+    """Figures of the run; those at the code the logic left only when calibration finished."""
+    calibrated = calibration_status(found["status"])
+    code = found["term_code"]
+    rows = [("calibrated", int(calibrated)), ("cal_status", found["status"]),
+            ("calibration_clocks", found["calibration_clocks"])]
+    if calibrated:
+        if code not in table:
+            raise SimulationError(f"calibration: term_code {code} lies outside the termination table")
+        rows += [("term_code", code), ("term_ohm", table[code][0])]
+    return rows
 
 
 # ------------------------------------------------------------------------------
@@ -101,12 +114,13 @@ def run_calibration(corner):
     begin = model.cpu_seconds()
     table = characterise.termination(corner)
     taps, _, replica = characterise.taps_and_replica(corner)
+    offset, _, _ = characterise.comparator_offset(corner, characterise.nearest(replica, characterise.ZQ_OHM))
 
     committed_path = COMMITTED / f"{corner.name}.txt"
     params_path = folder / f"params_calibration_{corner.name}.txt"
     try:
         committed = characterise.read_params(committed_path)
-        params = calibration_params(committed, corner.name, corner.vdd, table, taps, replica)
+        params = calibration_params(committed, corner.name, corner.vdd, table, taps, replica, offset * 1e3)
         characterise.write_params(params_path, params)
     except ValueError as error:
         raise SimulationError(f"parameter file: {error}") from None
@@ -118,21 +132,15 @@ def run_calibration(corner):
     found = calibrate(folder, binary, params_path)
     finished = model.cpu_seconds()
 
-    # A time-out is a result, as in the model bench, and the code the logic left is judged.
-    code = found["term_code"]
-    calibrated = calibration_status(found["status"])
-    if not calibrated:
-        print(f"calibration: status {found['status']:#08b} after {found['calibration_clocks']} word clocks; "
-              f"see {folder / 'calibrate.log'}", file=sys.stderr)
-    if code not in table:
-        raise SimulationError(f"calibration: term_code {code} lies outside the termination table")
+    # A time-out is a result, as in the model bench, and leaves the figures
+    # at the code the logic left unprinted, so their rows fail unmeasured.
+    if not calibration_status(found["status"]):
+        print(f"calibration: status {found['status']:#08b} after {found['calibration_clocks']} word clocks, "
+              f"so term_code and term_ohm are not printed; see {folder / 'calibrate.log'}", file=sys.stderr)
 
     return [
-        ("calibrated",         int(calibrated)),
-        ("cal_status",         found["status"]),
-        ("calibration_clocks", found["calibration_clocks"]),
-        ("term_code",          code),
-        ("term_ohm",           table[code][0]),
+        *figures(found, table),
+        ("cal_offset_mv",      offset * 1e3),
         ("cpu_characterise_s", characterised - begin),
         *((f"cpu_{name}_s", seconds) for name, seconds in corner.cpu.items()),
         ("cpu_build_s",        built - characterised),

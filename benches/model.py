@@ -5,6 +5,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -40,16 +41,23 @@ SETTLE_PS  = 100.0         # edge run beyond the strobe path's delay after the D
 
 PARAMS_DIR = ROOT / "model" / "params"
 LIMITS     = ROOT / "signoff" / "dq.limits.toml"
+CROSSED    = ROOT / "benches" / "crossed.toml"
 
 # Largest difference between a fresh and a committed parameter, absolute in
 # the parameter's own unit or relative, within which the two sets agree.
 AGREE = {
     "vdd": ("abs", 1e-3), "vtt": ("abs", 1e-3), "ui_ps": ("abs", 1e-3), "drv_ohm": ("rel", 2e-3),
     "drv_up_v": ("abs", 1e-3), "drv_dn_v": ("abs", 1e-3), "step_dt_ps": ("abs", 1e-3), "step": ("abs", 1e-3),
+    "step_codes": ("abs", 0.5), "step_lower": ("abs", 1e-3), "step_upper": ("abs", 1e-3),
     "term_ohm": ("rel", 2e-3), "rep_ohm": ("rel", 2e-3), "cal_offset_mv": ("abs", 0.5),
-    "vref_v": ("abs", 1e-3), "slicer_offset_mv": ("abs", 0.5), "slicer_noise_mv": ("abs", 0.1),
-    "aperture_ps": ("abs", 1.0), "strobe_path_ps": ("abs", 1.0), "tx_latency_ps": ("abs", 1.0),
+    "cal_sigma_mv": ("abs", 0.1), "vref_v": ("abs", 1e-3), "vref_tau_ps": ("rel", 2e-2),
+    "slicer_offset_mv": ("abs", 0.5), "slicer_noise_mv": ("abs", 0.1), "aperture_ps": ("abs", 1.0),
+    "strobe_path_ps": ("abs", 1.0), "strobe_fall_ps": ("abs", 1.0), "tx_latency_ps": ("abs", 1.0),
 }
+
+# Characterisation checks and figures printed beside the parameters
+DETAILS = ["strobe_composed", "strobe_check_ps", "strobe_dcd_ps", "slicer_narrow", "slicer_hysteresis_mv",
+           "step_check_pct", "cal_reference_mv", "cal_hysteresis_mv", "cal_sigma_recorded"]
 
 SOURCES = [ROOT / "model" / name for name in ("dq_model_pkg.sv", "dq_lane_model.sv", "dq_lane.sv", "tb_model.sv")]
 
@@ -111,15 +119,15 @@ class LaneModel:
         out = self.run("train", ["+mode=train", f"+max_clocks={MAX_CLOCKS}", f"+trace={trace}"])
         return lanemodel.figures(out, ["status", "train_clocks", "term_code", "vref_code", "delay_code"])
 
-    def far_pad(self, name, serial, main_only, stop_ps):
+    def far_pad(self, name, serial, main_only, stop_ps, term_code):
         """Far DQ pad of the model for a serial record, word 0 on the first CK250 edge."""
         bits = self.folder / f"{name}_bits.txt"
         wave = self.folder / f"{name}.txt"
         bits.write_text("".join(str(bit) for bit in whole_words(serial)) + "\n")
         if wave.exists():
             wave.unlink()
-        self.run(name, ["+mode=eye", f"+bits={bits}", f"+stop_ps={stop_ps:.1f}", f"+wave={wave}"]
-                 + (["+main_only"] if main_only else []))
+        self.run(name, ["+mode=eye", f"+bits={bits}", f"+stop_ps={stop_ps:.1f}", f"+wave={wave}",
+                        f"+term_code={term_code}"] + (["+main_only"] if main_only else []))
         try:
             data = waves.read_wrdata(wave, ["v(dq)"])
         except ValueError as error:
@@ -146,24 +154,48 @@ def arrival_ps(params):
 # Committed parameter sets
 # ------------------------------------------------------------------------------
 
-def committed_set(corner, limits=LIMITS, folder=PARAMS_DIR):
-    """The committed parameter file of the corner, or None where the run is off its point.
+def passives(header):
+    """Resistor and capacitor corners of the kit models that a corner's header includes.
 
-    A run moved off its corner (signoff sim --at) has no committed set, and
-    neither has a run whose process, supply or temperature is not known.
+    Each is None where the header names none.
     """
     try:
-        corners = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text()).get("corner", [])}
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise SimulationError(f"cannot read the corners of {limits}: {error}") from None
+        text = Path(header).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SimulationError(f"cannot read the corner's header {header}: {error}") from None
+    found = []
+    for kind in ("res", "cap"):
+        names = set(re.findall(rf"parameters_{kind}_(\w+)\.spice", text))
+        found.append(names.pop() if len(names) == 1 else None)
+    return tuple(found)
+
+
+def committed_set(corner, limits=None, folder=None):
+    """The committed parameter file of the corner, or None where the run is off its point.
+
+    A run moved off its corner (signoff sim --at, or passives other than the
+    corner's) has no committed set, and neither has a run whose process,
+    supply, temperature or passives are not known, or whose set is missing.
+    """
+    limits = (LIMITS, CROSSED) if limits is None else limits
+    folder = PARAMS_DIR if folder is None else folder
+    corners = {}
+    for path in limits:
+        try:
+            corners.update({entry["name"]: entry for entry in tomllib.loads(Path(path).read_text()).get("corner", [])})
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+            raise SimulationError(f"cannot read the corners of {path}: {error}") from None
     point = corners.get(corner.name)
     process, temp = getattr(corner, "process", None), getattr(corner, "temp", None)
     if point is None or process is None or temp is None:
         return None
+    res, cap = passives(corner.header)
     if (process != point.get("process") or not math.isclose(corner.vdd, point.get("vdd", math.nan))
-            or not math.isclose(temp, point.get("temp", math.nan), abs_tol=1e-9)):
+            or not math.isclose(temp, point.get("temp", math.nan), abs_tol=1e-9)
+            or res != point.get("res", "nom") or cap != point.get("cap", "nom")):
         return None
-    return Path(folder) / f"{corner.name}.txt"
+    path = Path(folder) / f"{corner.name}.txt"
+    return path if path.is_file() else None
 
 
 def params_drift(fresh, committed):
@@ -191,7 +223,7 @@ def params_drift(fresh, committed):
 # Eye of the lane's record
 # ------------------------------------------------------------------------------
 
-def eye_run(model, params, main_only, name):
+def eye_run(model, params, main_only, name, term_code):
     pattern = prbs.prbs7(127)
     serial = LEAD + PREAMBLE + pattern + POSTAMBLE
     first = len(LEAD) + len(PREAMBLE)
@@ -199,7 +231,7 @@ def eye_run(model, params, main_only, name):
     start = launch_ps(params, first) * 1e-12
     delays = [(flight + k * GRID_PS - 0.5 * UI_PS) * 1e-12 for k in range(int(2 * UI_PS / GRID_PS) + 1)]
     stop = launch_ps(params, len(whole_words(serial))) + flight + 2 * UI_PS
-    t, v = model.far_pad(name, serial, main_only, stop)
+    t, v = model.far_pad(name, serial, main_only, stop, term_code)
     try:
         return t, v, start, eye.measure(t, v, start, UI_PS * 1e-12, pattern, delays)
     except ValueError as error:
@@ -215,7 +247,7 @@ def pulse_error(model, params, corner, term_code):
     flight = arrival_ps(params)
     serial = [0] * (8 * PULSE_LEAD) + PULSE
     stop = launch_ps(params, len(serial)) + flight + 4 * UI_PS
-    t, v = model.far_pad("pulse", serial, False, stop)
+    t, v = model.far_pad("pulse", serial, False, stop, term_code)
     t = t - (FIRST_PS + (PULSE_LEAD + PULSE_WORD) * WORD_PS) * 1e-12
     reference_t, reference_v = characterise.driver_pulse(corner, term_code)
 
@@ -300,6 +332,14 @@ def ber_figures(result, jitter, check):
 # Whole run
 # ------------------------------------------------------------------------------
 
+def calibration_finished(status):
+    """True when the status shows calibration finished with no time-out.
+
+    Done, or a later phase or its time-out, follows a finished calibration.
+    """
+    return not status & 0b10 and (bool(status & 0b1101) or (status >> 4) & 0b11 >= 2)
+
+
 def run_model(corner, estimate=True):
     """Characterise, build, train and measure the model at the corner.
 
@@ -318,10 +358,15 @@ def run_model(corner, estimate=True):
         params = characterise.characterise(corner, pulse=estimate)
         params_path = folder / f"params_{corner.name}.txt"
         characterise.write_params(params_path, params)
+        # An unreadable committed set leaves params_drift unprinted, so its
+        # row fails unmeasured while the other rows are judged.
         if estimate and committed is not None:
-            drift, worst = params_drift(params, characterise.read_params(committed))
-            print(f"model: the fresh parameters differ most from the committed set in {worst}", file=sys.stderr)
-            checked = [("params_drift", drift)]
+            try:
+                drift, worst = params_drift(params, characterise.read_params(committed))
+                print(f"model: the fresh parameters differ most from the committed set in {worst}", file=sys.stderr)
+                checked = [("params_drift", drift)]
+            except ValueError as error:
+                print(f"model: no drift from the committed set, which cannot be read: {error}", file=sys.stderr)
     else:
         params = characterise.read_params(committed)
         params["term_table"] = characterise.termination(corner)
@@ -337,9 +382,11 @@ def run_model(corner, estimate=True):
     finished = cpu_seconds()
 
     # A time-out is a result, not a failed run: the training row stays
-    # unmeasured and the codes the logic left are still judged.
+    # unmeasured and the codes the logic left are still judged. Figures at
+    # the termination code need a finished calibration.
     status = trained["status"]
     done = bool(status & 1) and not status & 0b1110
+    calibrated = calibration_finished(status)
     codes = {"term": trained["term_code"], "vref": trained["vref_code"], "delay": trained["delay_code"]}
     if done:
         try:
@@ -351,20 +398,25 @@ def run_model(corner, estimate=True):
     else:
         print(f"model: training ended with status {status:#06b} after {trained['train_clocks']} word clocks, "
               f"so train_clocks is not printed; see {folder / 'train.log'}", file=sys.stderr)
+    if not calibrated:
+        print("model: calibration did not finish, so no figure at the termination code is printed", file=sys.stderr)
 
-    t, v, start, preset = eye_run(model, params, False, "eye_preset")
+    # From here the far pad is terminated at the code that the logic left.
+    params = characterise.with_step_at(params, codes["term"])
+    t, v, start, preset = eye_run(model, params, False, "eye_preset", codes["term"])
     eye.plot(folder / "eye_model.png", t, v, start, UI_PS * 1e-12, preset,
              f"Far pad, {corner.name}, 127 PRBS7 bits (model)")
     compared = []
     if estimate:
-        main = eye_run(model, params, True, "eye_main")[3]
+        main = eye_run(model, params, True, "eye_main", codes["term"])[3]
         try:
             gain = lanemodel.preset_gain_pct(preset.height, main.height)
         except ValueError as error:
             raise SimulationError(f"preset gain: {error}") from None
         pulse = pulse_error(model, params, corner, params["details"]["term_code"])
         compared = [("eye_height_main_mv", main.height * 1e3), ("eye_width_main_ui", main.width_ui),
-                    ("preset_gain_pct", gain), ("pulse_error_pct", pulse)]
+                    ("preset_gain_pct", gain)] if calibrated else []
+        compared.append(("pulse_error_pct", pulse))
 
     measured = cpu_seconds()
     estimated = ber_figures(*ber_estimate(corner, params, codes, (t, v))) if estimate else []
@@ -373,17 +425,17 @@ def run_model(corner, estimate=True):
     figures = [("train_status", status)]
     if done:
         figures.append(("train_clocks", trained["train_clocks"]))
-    figures += [
-        ("term_code", codes["term"]), ("vref_code", codes["vref"]), ("delay_code", codes["delay"]),
-        ("term_ohm", params["term_table"][codes["term"]][0]),
-        ("eye_height_mv", preset.height * 1e3), ("eye_width_ui", preset.width_ui),
-    ]
+    figures += [("term_code", codes["term"]), ("vref_code", codes["vref"]), ("delay_code", codes["delay"])]
+    if calibrated:
+        figures += [("term_ohm", params["term_table"][codes["term"]][0]),
+                    ("eye_height_mv", preset.height * 1e3), ("eye_width_ui", preset.width_ui)]
     figures += compared + checked
     figures.append(("params_committed", int(params_path == committed)))
     if "details" in params:
         details = params["details"]
-        figures += [("strobe_composed", details["strobe_composed"]), ("strobe_check_ps", details["strobe_check_ps"]),
-                    ("slicer_narrow", details["slicer_narrow"])]
+        figures += [(name, details[name]) for name in DETAILS]
+        figures += [(name, params[name]) for name in ("cal_offset_mv", "cal_sigma_mv", "slicer_offset_mv",
+                                                      "vref_tau_ps")]
     figures += estimated
     figures += [
         ("cpu_characterise_s", characterised - begin), ("cpu_build_s", built - characterised),

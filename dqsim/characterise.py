@@ -25,6 +25,7 @@ class OutOfRange(ValueError):
 
 UI             = 500e-12
 TERM_OHM       = 50.0
+STEP_OHMS      = (55.0, 45.0) # outer step tables, the calibrated termination's range
 ZQ_OHM         = 200.0
 STEP_DT        = 5e-12
 STEP_MAX       = 10e-12       # largest time step of the step run, table still on STEP_DT
@@ -33,8 +34,11 @@ STEP_START     = 0.2e-9
 SOURCE_EDGE    = 50e-12       # equivalent source, 0 to 100 %
 STROBE_SWING   = 0.35         # DQS at the far pad, about VTT
 STROBE_EDGE    = 150e-12
+ENDS_STOP      = 4.5e-9       # pulse at code 63, its falling edge at rx_ck_b by 3.7 ns at ss
+LAST_STAGE     = 32           # the code loads rx_delay's stages n1 to n32 alone
+VREF_STOP      = 300e-9       # Vref step run, past 63 % at ss_cold (112 ns)
+VREF_STEP      = 2e-9         # its largest time step
 STROBE_OHM     = 25.0         # channel and far termination in parallel
-RAMP_STEP      = 1e-3         # offset ramp, per clock cycle
 APERTURE_STEP  = 5e-12        # aperture sweep, per clock cycle
 APERTURE_SWING = 0.1          # input step of the aperture run, each side of Vref
 TERM_STEP      = 0.1          # rx_term sweep, with VTT and VTT +- 0.3 V on its grid
@@ -48,29 +52,63 @@ LOAD_POINTS    = 18           # channel load sweep, steps from 0 to VDD
 TERM_ERROR     = 1e-3
 LOAD_ERROR     = 1e-6
 
-# Offset ramp span and first aperture step time of the slicer run. The
-# narrow sweep comes first, and a flip outside it sends the run to the wide
-# sweep. Step times are from the nominal clock edge, whose mid-rail crossing
-# comes about 50 ps later, so the narrow sweep spans about -10 to 65 ps.
-SLICER_SWEEPS  = {"narrow": (4e-3, 40e-12), "wide": (12e-3, -40e-12)}
+# Largest time step of the strobe sweep. At 20 ps the composed tables of
+# both edges missed the every-code sweep by up to 11 ps at ff and a check by
+# 7.9 ps, so the sweep fell back to every code and cost nearly twice as much
+# as at 10 ps, where every check lay within 2.1 ps at tt, ss and ff.
+STROBE_STEP    = 10e-12
 
-# The calibration comparator is carried without offset or hysteresis. Its
-# circuit is symmetric and buffers keep the latch's state off the regeneration
-# nodes, so the termcal bench finds the same flip code rising and falling in
-# each swap setting at all four corners.
-CAL_OFFSET_MV = 0.0
+# Offset search span about the tap, bisection steps and first aperture step
+# time of the slicer run, and the count of aperture steps. The narrow sweep
+# comes first, and a flip outside it sends the run to the wide sweep. Both
+# close their bracket to 0.1 mV. Step times are from the nominal clock edge,
+# whose mid-rail crossing comes about 50 ps later, so the narrow sweep spans
+# about -10 to 65 ps.
+SLICER_SWEEPS  = {"narrow": (6.4e-3, 7, 40e-12, 16), "wide": (25.6e-3, 9, -40e-12, 48)}
+
+# Each offset trial runs from the operating point, one cycle that sets the
+# decision and then the trial, the first clock edge 0.3 ns in. Ten setting
+# cycles in place of one moved the offset by 0.02 mV at tt, 0.003 mV at
+# ss_cold and 0.05 mV at ff, while a first edge at 1 ns with one setting cycle
+# left it 0.2 mV off at tt, because the pair's drains and tail recharge from
+# their operating point only through the cross pair.
+SEARCH_FIRST   = 0.3e-9
+SEARCH_CYCLES  = 2
+SEARCH_READ    = 0.6e-9       # decision read, and the trial level set, after its clock edge
+
+# The calibration comparator is searched to 0.1 mV, once with cal_swap low
+# and once high, at the logic's calibration timing (a decision every 22 word
+# clocks, cal_clk high for two of them). Without mismatch its offset lies
+# near zero, so the narrow search comes first, and the wide one follows a
+# flip outside it.
+CAL_SWEEPS     = {"narrow": (3.2e-3, 6), "wide": (25.6e-3, 9)}
+CAL_PERIOD     = 176e-9
+CAL_HIGH       = 16e-9
+CAL_READ       = 24e-9        # after cal_clk rising, as the logic's synchroniser reads it
+CAL_STEP       = 5e-9         # largest time step, which read the levels of 2 ns at tt in 60 % of the CPU
+
+# Sigma of the calibration comparator's offset over mismatch samples (mV), by
+# corner, from the termcal bench with samples and its fixed seeds, and the run
+# that made it. Thirty samples hold a sigma within 13 % (one sigma of the
+# estimate), and within a factor of 1.34 at 95 % confidence.
+CAL_SIGMA_MV = {
+    "tt":              (13.77, "termcal, 30 samples, run termcal_sigma_tt"),
+}
 
 # Leg groups of tx_driver that fire together, by number of legs: A1 alone,
 # then A0, A3 and A2 added as the A-FFE rule allows.
 LEG_GROUPS = {5: (1,), 6: (1, 0), 7: (1, 0, 3), 8: (1, 2), 9: (1, 2, 0), 10: (1, 2, 0, 3)}
 
-# Names, counts and order of the parameter file; 0 is any count of two or more.
+# Names and counts of the parameter file, in the order written; 0 is any
+# count of two or more, and every table of that count has one length.
 PARAMETERS = [
     ("corner", 1), ("vdd", 1), ("vtt", 1), ("ui_ps", 1), ("drv_ohm", 1),
     ("drv_up_v", 6), ("drv_dn_v", 6), ("step_dt_ps", 1), ("step", 0),
-    ("term_ohm", 64), ("rep_ohm", 64), ("cal_offset_mv", 1), ("vref_v", 32),
+    ("step_codes", 3), ("step_lower", 0), ("step_upper", 0),
+    ("term_ohm", 64), ("rep_ohm", 64), ("cal_offset_mv", 1), ("cal_sigma_mv", 1),
+    ("vref_v", 32), ("vref_tau_ps", 1),
     ("slicer_offset_mv", 1), ("slicer_noise_mv", 1), ("aperture_ps", 1),
-    ("strobe_path_ps", 64), ("tx_latency_ps", 1),
+    ("strobe_path_ps", 64), ("strobe_fall_ps", 64), ("tx_latency_ps", 1),
 ]
 
 # KLU as in the lane, and bypass: a device whose terminals have not moved is
@@ -288,28 +326,88 @@ def pulse_peak(step, samples_per_ui):
     return float(pulse[index]), index
 
 
-def flip_offset(inputs, decisions, threshold):
-    """Input difference at the first decision change of a rising and a falling ramp.
+def bisection_flips(levels, decisions, threshold):
+    """Flip levels of a decision from below and from above, from the cycles of a bisection.
 
-    inputs holds the input difference at each clock edge and decisions the
-    output level after it; the ramp rises, then falls. Returns the mean of the
-    two flips and their difference (hysteresis).
+    The cycles come in fours: a level well below the flip, a trial from
+    below, a level well above it, a trial from above. levels holds the input
+    of each cycle and decisions the output after it. Each flip is the middle
+    of its trials' tightest bracket. Returns the mean of the two flips and
+    their difference (hysteresis).
     """
-    inputs = np.asarray(inputs, dtype=float)
+    levels = np.asarray(levels, dtype=float)
     decided = np.asarray(decisions, dtype=float) > threshold
-    if inputs.shape != decided.shape or inputs.size < 4:
-        raise ValueError("inputs and decisions need one length of at least four")
-    top = int(np.argmax(inputs))
-    rising, falling = slice(0, top + 1), slice(top, inputs.size)
-    up = np.nonzero(decided[rising])[0]
-    down = np.nonzero(~decided[falling])[0]
-    if not len(up) or decided[0] or not decided[top]:
-        raise OutOfRange("the rising ramp does not flip the decision from 0 to 1")
-    if not len(down) or decided[-1]:
-        raise OutOfRange("the falling ramp does not flip the decision from 1 to 0")
-    flip_up = inputs[rising][up[0]]
-    flip_down = inputs[falling][down[0]]
-    return (flip_up + flip_down) / 2, flip_up - flip_down
+    if levels.shape != decided.shape or levels.size < 8 or levels.size % 4:
+        raise ValueError("levels and decisions need one length, a multiple of four cycles")
+    if decided[0::4].any() or not decided[2::4].all():
+        raise OutOfRange("a level outside the search does not set its decision")
+    flips = []
+    for phase, side in ((1, "below"), (3, "above")):
+        trials, ones = levels[phase::4], decided[phase::4]
+        if ones.all() or not ones.any():
+            raise OutOfRange(f"every trial from {side} decides alike, so the flip lies outside the search")
+        low, high = trials[~ones].max(), trials[ones].min()
+        if low >= high:
+            raise ValueError(f"the trials from {side} do not rise from 0 to 1 with the level")
+        flips.append((low + high) / 2)
+    return (flips[0] + flips[1]) / 2, flips[0] - flips[1]
+
+
+def bisection_control(source, node, probe, center, span, steps, edges, read, threshold, tran, passes=((), ),
+                      reference=None):
+    """Control lines that bisect a flip level, pass after pass, one short transient a trial.
+
+    Each transient starts from the operating point and clocks a cycle at
+    each of edges: a level well beyond the flip on one side, which sets the
+    decision, on every edge but the last, then a trial from that side. The
+    trials from below and from above take turns, so the cycles come in the
+    fours that bisection_flips reads (the first and the trial of each
+    transient). The trial level is set at the edge before it plus read,
+    where that decision is read, and source (a PWL source driving node)
+    carries it. The level at node, less the reference node's level there or
+    else less center, and the decision at probe of both cycles are echoed
+    as "bisect_cycle N level decision". Each pass begins with its own alter
+    lines, and tran holds the print and largest time steps and the stop time.
+    """
+    if len(edges) < 2 or any(later <= earlier + read for earlier, later in zip(edges, edges[1:])):
+        raise ValueError("two or more clock edges, each after the decision before it, are needed")
+    force = 2 * span
+    change = edges[-2] + read
+    lines = [f"let center = {center:.9g}", f"let span = {span:.6g}", f"let force = {force:.6g}",
+             "let trial = 0", f"while trial < {2 * steps * len(passes)}", "  setplot const"]
+    for number, settings in enumerate(passes):
+        lines += [f"  if trial = {2 * steps * number}", *(f"    {line}" for line in settings),
+                  "    let below_low = center - span", "    let below_high = center + span",
+                  "    let above_low = center - span", "    let above_high = center + span", "  end"]
+    lines += ["  let above = trial - 2 * floor(trial / 2)",
+              "  let outside = center - force + 2 * force * above",
+              "  let level = (below_low + below_high) / 2 * (1 - above) + (above_low + above_high) / 2 * above",
+              "  let wave = vector(6)", "  let wave[0] = 0", "  let wave[1] = outside",
+              f"  let wave[2] = {change:.9g}", "  let wave[3] = outside",
+              f"  let wave[4] = {change + 10e-12:.9g}", "  let wave[5] = level",
+              f"  alter @{source}[pwl] = wave", f"  tran {tran[0]:.6g} {tran[2]:.6g} 0 {tran[1]:.6g}"]
+    # The level is echoed in uV, because echo keeps five digits.
+    for cycle, edge in enumerate((edges[0], edges[-1])):
+        lines += [f"  meas tran level{cycle} find {node} at={edge:.9g}",
+                  f"  meas tran decided{cycle} find {probe} at={edge + read:.9g}",
+                  f"  let number = 2 * trial + {cycle}"]
+        if reference:
+            lines += [f"  meas tran against{cycle} find {reference} at={edge:.9g}"]
+        lines += [f"  let micro{cycle} = (level{cycle} - {f'against{cycle}' if reference else 'center'}) * 1e6",
+                  f'  echo "bisect_cycle $&number $&micro{cycle} $&decided{cycle}"']
+    lines += ['  set decided = "$&decided1"', "  setplot const", "  destroy all",
+              f"  let one = $decided gt {threshold:.6g}",
+              "  if above", "    if one", "      let above_high = level", "    else", "      let above_low = level",
+              "    end", "  else", "    if one", "      let below_high = level", "    else", "      let below_low = level",
+              "    end", "  end",
+              "  let trial = trial + 1", "end"]
+    return lines
+
+
+def bisection_cycles(out, count, deck):
+    """Levels (V from the centre) and decisions of the cycles that bisection_control echoed."""
+    rows = _echoes(out, "bisect_cycle", count, 2, deck)
+    return np.array([rows[k][0] * 1e-6 for k in range(count)]), np.array([rows[k][1] for k in range(count)])
 
 
 def aperture_time(offsets, decisions, threshold):
@@ -353,23 +451,29 @@ def window_sigma(freq, density, window):
     return float(np.sqrt(np.trapezoid(power, freq)))
 
 
-def strobe_pairs(t, pad, clock, level, clock_level, windows):
-    """Delay from each window's rising pad crossing to the first clock rising edge after it.
+def strobe_pairs(t, pad, clock, level, clock_level, windows, rising=True, stop=None):
+    """Delay from each window's pad crossing to the clock's first rising edge after it.
 
-    windows holds (start, end) times; each must contain exactly one rising pad
-    crossing, and the clock edge must follow it inside the window.
+    windows holds (start, end) times, and each must contain exactly one pad
+    crossing in the direction given. The clock edge of a window may come
+    after the window closes, but exactly one must come between its crossing
+    and the next window's, or stop after the last.
     """
-    pad_rise = waves.crossings(t, pad, level, "rise")
+    pads = waves.crossings(t, pad, level, "rise" if rising else "fall")
     clock_rise = waves.crossings(t, clock, clock_level, "rise")
-    delays = []
+    found = []
     for number, (start, end) in enumerate(windows):
-        edges = pad_rise[(pad_rise >= start) & (pad_rise < end)]
+        edges = pads[(pads >= start) & (pads < end)]
         if len(edges) != 1:
-            raise ValueError(f"window {number}: {len(edges)} rising pad crossings")
-        after = clock_rise[(clock_rise > edges[0]) & (clock_rise < end)]
+            raise ValueError(f"window {number}: {len(edges)} {'rising' if rising else 'falling'} pad crossings")
+        found.append(edges[0])
+    limits = found[1:] + [t[-1] if stop is None else stop]
+    delays = []
+    for number, (crossing, limit) in enumerate(zip(found, limits)):
+        after = clock_rise[(clock_rise > crossing) & (clock_rise < limit)]
         if len(after) != 1:
-            raise ValueError(f"window {number}: {len(after)} clock edges before the window closes")
-        delays.append(after[0] - edges[0])
+            raise ValueError(f"window {number}: {len(after)} clock edges before the next crossing")
+        delays.append(after[0] - crossing)
     return np.array(delays)
 
 
@@ -478,6 +582,57 @@ def taps_and_replica(corner):
     return taps, float(np.mean(middle)), replica
 
 
+def settling_tau(t, v, start, final):
+    """Time from a change at start until the settling toward final has covered 1 - 1/e of it."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or t.size < 3 or np.any(np.diff(t) <= 0):
+        raise ValueError("the settling needs rising times and one value a time")
+    if not t[0] <= start < t[-1]:
+        raise ValueError("the change lies outside the record")
+    initial = float(np.interp(start, t, v))
+    change = final - initial
+    if change == 0:
+        raise ValueError("the settling has no change")
+    later = t >= start
+    found = waves.crossings(t[later], v[later], initial + (1 - np.exp(-1)) * change, "rise" if change > 0 else "fall")
+    if not len(found):
+        raise ValueError("the settling never covers 1 - 1/e of its change")
+    return float(found[0] - start)
+
+
+def vref_tau(corner, vref_code, taps):
+    """Time constant of rx_vref's output after a one-code step near VTT, with both slicers on it.
+
+    The step changes code bit 0 alone, so no other tap is passed on the
+    way. The slicers' clocks are held low, so they load the output with
+    their input capacitance, and their kickback, whose mean shifts the
+    output, is left to the Vref error under load. The output covers the
+    first half of a step faster than a single pole and the rest slower (at
+    tt from code 16, 63 % in 22.7 ns, then 32.4 ns from 63 to 86 %), and the
+    model takes the time to 63 %.
+    """
+    vdd = corner.vdd
+    vtt = vdd / 2
+    low = vref_code - vref_code % 2
+    start = 1e-9
+    lines = _head(corner, "rx_vref settling after a one-code step")
+    lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}"]
+    lines += [f"vv{k} v{k} 0 {_level(bit, vdd)}" for k, bit in enumerate(_bits(low, 5)) if k]
+    lines += [f"vv0 v0 0 pwl(0 0 {start:.4g} 0 {start + 50e-12:.4g} {vdd})",
+              "xvref vref vref_mid v0 v1 v2 v3 v4 vdd 0 rx_vref",
+              "xse vtt vref 0 qe qeb vdd 0 rx_slicer", "xso vtt vref 0 qo qob vdd 0 rx_slicer",
+              "cqe qe 0 6f", "cqeb qeb 0 6f", "cqo qo 0 6f", "cqob qob 0 6f",
+              ".control", *CONTROL, TRAN_OPTIONS, "save v(vref)",
+              f"tran 10p {VREF_STOP:.4g} 0 {VREF_STEP:.4g}", "wrdata vref_step.txt v(vref)", ".endc"]
+    corner.run("vref_step", lines)
+    try:
+        data = read_tran(corner.folder / "vref_step.txt", ["v(vref)"])
+        return settling_tau(data["t"], data["v(vref)"], start, taps[low + 1])
+    except ValueError as error:
+        raise SimulationError(f"vref_step: {error}") from None
+
+
 # ------------------------------------------------------------------------------
 # Driver levels against the channel's DC load
 # ------------------------------------------------------------------------------
@@ -487,25 +642,26 @@ def _predrv_sources(vdd):
            [f"ven tx_en 0 {vdd}"]
 
 
-def _near_loads(pad):
+def _near_loads(pad, suffix=""):
     """The writer's own pad blocks: dq_pad and the idle read half on DQ."""
-    return [f"xnear_pad {pad} vdd 0 dq_pad",
-            f"xnear_term {pad} vtt 0 0 0 0 0 0 0 vdd 0 rx_term",
-            f"xnear_se {pad} vtt 0 nse nseb vdd 0 rx_slicer",
-            f"xnear_so {pad} vtt 0 nso nsob vdd 0 rx_slicer"]
+    return [f"xnear_pad{suffix} {pad} vdd 0 dq_pad",
+            f"xnear_term{suffix} {pad} vtt 0 0 0 0 0 0 0 vdd 0 rx_term",
+            f"xnear_se{suffix} {pad} vtt 0 nse{suffix} nseb{suffix} vdd 0 rx_slicer",
+            f"xnear_so{suffix} {pad} vtt 0 nso{suffix} nsob{suffix} vdd 0 rx_slicer"]
 
 
-def _far_loads(pad, code):
+def _far_loads(pad, code, suffix=""):
     """The reader's pad blocks: dq_pad, rx_term, both slicers and the idle write half.
 
     The slicer clocks are held low, so the step carries no kickback.
     """
-    return [f"xfar_pad {pad} vdd 0 dq_pad",
-            f"xfar_term {pad} vtt hi {_pins(code, 6)} vdd 0 rx_term",
-            f"xfar_se {pad} vtt 0 fse fseb vdd 0 rx_slicer",
-            f"xfar_so {pad} vtt 0 fso fsob vdd 0 rx_slicer",
-            "xfar_pre 0 0 0 0 0 0 0 0 0 fpg0 fng0 fpg1 fng1 fpg2 fng2 fpg3 fng3 vdd 0 tx_predrv",
-            f"xfar_drv {pad} fpg0 fng0 fpg1 fng1 fpg2 fng2 fpg3 fng3 vdd 0 tx_driver"]
+    gates = " ".join(f"f{kind}{k}{suffix}" for k in range(4) for kind in ("pg", "ng"))
+    return [f"xfar_pad{suffix} {pad} vdd 0 dq_pad",
+            f"xfar_term{suffix} {pad} vtt hi {_pins(code, 6)} vdd 0 rx_term",
+            f"xfar_se{suffix} {pad} vtt 0 fse{suffix} fseb{suffix} vdd 0 rx_slicer",
+            f"xfar_so{suffix} {pad} vtt 0 fso{suffix} fsob{suffix} vdd 0 rx_slicer",
+            f"xfar_pre{suffix} 0 0 0 0 0 0 0 0 0 {gates} vdd 0 tx_predrv",
+            f"xfar_drv{suffix} {pad} {gates} vdd 0 tx_driver"]
 
 
 def load_curve(corner, term_code, points):
@@ -593,42 +749,69 @@ def driver_levels(corner, term_code):
 # Step response of the equivalent source through the channel
 # ------------------------------------------------------------------------------
 
-def step_response(corner, drv_ohm, term_code):
-    """Far-pad step table for a 1 V step behind drv_ohm, from the step's start."""
+def step_responses(corner, drv_ohm, codes):
+    """Far-pad step tables for a 1 V step behind drv_ohm, from the step's start, at each termination code.
+
+    One deck holds a copy of the source, channel and pad blocks for each
+    code, so all share one set of time points.
+    """
     vdd = corner.vdd
     vtt = vdd / 2
     low, high = vtt - 0.5, vtt + 0.5
     stop = STEP_START + STEP_LENGTH + 0.1e-9
     lines = _head(corner, "equivalent source step through the channel", channel=True)
     lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vhi hi 0 {vdd}",
-              f"vsrc src 0 pwl(0 {low:.6g} {STEP_START:.6g} {low:.6g} {STEP_START + SOURCE_EDGE:.6g} {high:.6g})",
-              f"rsrc src npad {drv_ohm:.6g}"]
-    lines += _near_loads("npad") + ["xch npad fpad dq_channel"] + _far_loads("fpad", term_code)
+              f"vsrc src 0 pwl(0 {low:.6g} {STEP_START:.6g} {low:.6g} {STEP_START + SOURCE_EDGE:.6g} {high:.6g})"]
+    probes = []
+    for code in codes:
+        lines += [f"rsrc{code} src npad{code} {drv_ohm:.6g}", *_near_loads(f"npad{code}", code),
+                  f"xch{code} npad{code} fpad{code} dq_channel", *_far_loads(f"fpad{code}", code, code)]
+        probes.append(f"v(fpad{code})")
     lines += [".control", *CONTROL,
-              "save v(npad) v(fpad)", TRAN_OPTIONS,
+              "save " + " ".join(probes), TRAN_OPTIONS,
               f"tran {STEP_DT:.3g} {stop:.4g} 0 {STEP_MAX:.3g}",
-              "linearize v(npad) v(fpad)",
-              "wrdata step.txt v(npad) v(fpad)", ".endc"]
+              "linearize " + " ".join(probes),
+              "wrdata step.txt " + " ".join(probes), ".endc"]
     corner.run("step", lines)
 
     try:
-        data = read_tran(corner.folder / "step.txt", ["v(npad)", "v(fpad)"])
-        return step_table(data["t"], data["v(fpad)"], STEP_START, STEP_DT, STEP_LENGTH, high - low)
+        data = read_tran(corner.folder / "step.txt", probes)
+        return {code: step_table(data["t"], data[probe], STEP_START, STEP_DT, STEP_LENGTH, high - low)
+                for code, probe in zip(codes, probes)}
     except ValueError as error:
         raise SimulationError(f"step: {error}") from None
+
+
+def step_codes(table):
+    """Codes of the step tables: nearest 55, 50 and 45 ohm, each apart from the middle one."""
+    middle = nearest(table, TERM_OHM)
+    lower = min(nearest(table, STEP_OHMS[0]), middle - 1)
+    upper = max(nearest(table, STEP_OHMS[1]), middle + 1)
+    if lower < 0 or upper > 63:
+        raise SimulationError(f"the code nearest {TERM_OHM:g} ohm is {middle}, at the end of the trim")
+    return lower, middle, upper
+
+
+def step_check(tables, codes, term_ohm):
+    """Largest miss of the middle table interpolated from the outer two, as a share of its final value.
+
+    The model interpolates between the middle table and one outer one, over
+    half this span, so this bounds its own error.
+    """
+    lower, middle, upper = codes
+    conductance = [1 / term_ohm[code] for code in codes]
+    weight = (conductance[1] - conductance[0]) / (conductance[2] - conductance[0])
+    outer = np.asarray(tables[lower], dtype=float)
+    guess = outer + weight * (np.asarray(tables[upper], dtype=float) - outer)
+    final = float(tables[middle][-1])
+    if final == 0:
+        raise ValueError("the middle step table ends at zero")
+    return float(np.max(np.abs(guess - np.asarray(tables[middle], dtype=float)))) / abs(final)
 
 
 # ------------------------------------------------------------------------------
 # Slicer and calibration comparator
 # ------------------------------------------------------------------------------
-
-def _ramp(center, span, cycles, t0, period):
-    """Rises from center - span to center + span over cycles clock periods, then falls back."""
-    rise_end = t0 + cycles * period
-    fall_end = rise_end + cycles * period
-    return (f"pwl(0 {center - span:.6g} {t0:.6g} {center - span:.6g} {rise_end:.6g} {center + span:.6g} "
-            f"{fall_end:.6g} {center - span:.6g})"), fall_end
-
 
 def aperture_wave(edges, offsets, center, swing, edge=30e-12, back=0.6e-9):
     """Input stepping from center - swing to center + swing at each offset after its clock edge."""
@@ -649,56 +832,62 @@ def slicer(corner, vref_code, tap):
 
 
 def slicer_sweep(corner, vref_code, tap, sweep):
-    """Slicer offset and aperture delay from one transient of two slicers.
+    """Slicer offset and aperture delay of two slicers on one reference.
 
-    A flip outside a narrow sweep raises OutOfRange, and any other fault
-    SimulationError.
+    One transient sweeps the aperture slicer's input step across its clock
+    edge, and short transients from the operating point bisect the offset of
+    the other slicer, so that no trial carries kickback left on the ladder by
+    the trials before. The offset is the source level at the flip less the
+    reference input just before the clock edge, which leaves out both the
+    ladder's loaded shift and the kick of the edge itself. A flip outside a
+    narrow sweep raises OutOfRange, and any other fault SimulationError.
     """
     vdd = corner.vdd
-    span, first = SLICER_SWEEPS[sweep]
+    span, steps, first, count = SLICER_SWEEPS[sweep]
     name = "slicer" if sweep == "narrow" else f"slicer_{sweep}"
     t0, period = 1e-9, 1e-9
-    cycles = int(round(2 * span / RAMP_STEP))
-    slicer_ramp, ramp_end = _ramp(tap, span, cycles, t0 + 0.75e-9, period)
+    read = SEARCH_READ
 
-    # aperture: the second slicer's input steps once a cycle, swept across the edge
-    offsets = [first + k * APERTURE_STEP for k in range(2 * cycles)]
-    edges = [t0 + (k + 1) * period for k in range(len(offsets))]
-    clock_count = 2 * cycles + 2
+    # aperture: the input steps once a cycle from the second clock edge
+    offsets = [first + k * APERTURE_STEP for k in range(count)]
+    edges = [t0 + (k + 1) * period for k in range(count)]
+    searched = [SEARCH_FIRST + k * period for k in range(SEARCH_CYCLES)]
 
     lines = _head(corner, "rx_slicer offset and aperture")
     lines += [f"vdd vdd 0 {vdd}"]
     lines += [f"vv{k} v{k} 0 {_level(bit, vdd)}" for k, bit in enumerate(_bits(vref_code, 5))]
-    lines += ["xvref vref vref_mid v0 v1 v2 v3 v4 vdd 0 rx_vref"]
-
+    lines += ["xvref vref vref_mid v0 v1 v2 v3 v4 vdd 0 rx_vref",
+              f"vck sck 0 {stim.pwl_clock(searched[0], period, len(searched), 0.0, vdd)}", "rck sck ck 50",
+              f"vin sin 0 pwl(0 {tap:.9g} 1 {tap:.9g})", "rin sin inp 50",
+              f"vcka scka 0 {stim.pwl_clock(t0, period, count + 2, 0.0, vdd)}", "rcka scka cka 50",
+              f"vap sap 0 {aperture_wave(edges, offsets, tap, APERTURE_SWING)}", "rap sap ap 50"]
     # slicers, loaded by a demux latch input and its wiring
-    lines += [f"vck sck 0 {stim.pwl_clock(t0, period, clock_count, 0.0, vdd)}", "rck sck ck 50",
-              f"vin sin 0 {slicer_ramp}", "rin sin inp 50",
-              "xs inp vref ck q qb vdd 0 rx_slicer", "cq q 0 6f", "cqb qb 0 6f",
-              f"vap sap 0 {aperture_wave(edges, offsets, tap, APERTURE_SWING)}", "rap sap ap 50",
-              "xa ap vref ck qa qab vdd 0 rx_slicer", "cqa qa 0 6f", "cqab qab 0 6f"]
-    probes = ["v(inp)", "v(vref)", "v(ck)", "v(q)", "v(ap)", "v(qa)"]
-    lines += [".control", *CONTROL,
-              "save " + " ".join(probes), TRAN_OPTIONS,
-              f"tran 2p {ramp_end + 1e-9:.4g} 0 20p",
-              f"wrdata {name}.txt " + " ".join(probes), ".endc"]
-    corner.run(name, lines)
+    lines += ["xs inp vref ck q qb vdd 0 rx_slicer", "cq q 0 6f", "cqb qb 0 6f",
+              "xa ap vref cka qa qab vdd 0 rx_slicer", "cqa qa 0 6f", "cqab qab 0 6f"]
+    probes = ["v(cka)", "v(ap)", "v(qa)"]
+    lines += [".control", *CONTROL, TRAN_OPTIONS, "save " + " ".join(probes),
+              f"tran 2p {edges[-1] + 1e-9:.6g} 0 20p", f"wrdata {name}.txt " + " ".join(probes),
+              "alter @vcka[pwl] = [ 0 0 1 0 ]", f"alter @vap[pwl] = [ 0 {tap:.9g} 1 {tap:.9g} ]", "destroy all",
+              "save v(sin) v(q) v(vref)"]
+    lines += bisection_control("vin", "v(sin)", "v(q)", tap, span, steps, searched, read, vdd / 2,
+                               (2e-12, 20e-12, searched[-1] + read + 50e-12), reference="v(vref)")
+    lines += [".endc"]
+    out = corner.run(name, lines)
 
     try:
+        levels, decisions = bisection_cycles(out, 4 * steps, name)
+        offset, hysteresis = bisection_flips(levels, decisions, vdd / 2)
+
         data = read_tran(corner.folder / f"{name}.txt", probes)
         t = data["t"]
-        clock = waves.crossings(t, data["v(ck)"], vdd / 2, "rise")
-        ramp = clock[(clock > t0 + 0.5e-9) & (clock < ramp_end)]
-        offset, hysteresis = flip_offset(waves.sample(t, data["v(inp)"] - data["v(vref)"], ramp),
-                                         waves.sample(t, data["v(q)"], ramp + 0.9e-9), vdd / 2)
-
+        clock = waves.crossings(t, data["v(cka)"], vdd / 2, "rise")
         sampled = clock[(clock > edges[0] - 0.5e-9)][:len(offsets)]
-        steps = waves.crossings(t, data["v(ap)"], tap, "rise")
-        steps = steps[steps > edges[0] - 0.5e-9][:len(offsets)]
-        if len(sampled) != len(offsets) or len(steps) != len(offsets):
-            raise ValueError(f"{len(sampled)} clock edges and {len(steps)} input steps "
+        steps_at = waves.crossings(t, data["v(ap)"], tap, "rise")
+        steps_at = steps_at[steps_at > edges[0] - 0.5e-9][:len(offsets)]
+        if len(sampled) != len(offsets) or len(steps_at) != len(offsets):
+            raise ValueError(f"{len(sampled)} clock edges and {len(steps_at)} input steps "
                              f"in the aperture sweep, {len(offsets)} expected")
-        aperture = aperture_time(steps - sampled, waves.sample(t, data["v(qa)"], sampled + 0.9e-9), vdd / 2)
+        aperture = aperture_time(steps_at - sampled, waves.sample(t, data["v(qa)"], sampled + 0.9e-9), vdd / 2)
     except OutOfRange as error:
         if sweep == "narrow":
             raise
@@ -760,6 +949,62 @@ def slicer_noise(corner, vref_code, window):
         raise SimulationError(f"noise: {error}") from None
 
 
+def comparator_offset(corner, code):
+    """Offset and reference error of the calibration comparator, each pass bisected at ZQ.
+
+    ZQ is forced through a source that mirrors the searched level about the
+    mid-point of VDD and VTT while cal_swap is high, so both passes search
+    the comparator's own input difference. The replica holds code. Returns
+    the comparator's offset (the mean of the two passes, which the swap
+    cancels), the reference's error (half their difference, which it does
+    not) and the worse hysteresis, all in V.
+    """
+    try:
+        return comparator_sweep(corner, code, "narrow")
+    except OutOfRange:
+        try:
+            return comparator_sweep(corner, code, "wide")
+        except OutOfRange as error:
+            raise SimulationError(f"comparator_wide: {error}") from None
+
+
+def comparator_sweep(corner, code, sweep):
+    """One search of comparator_offset; a flip outside it raises OutOfRange."""
+    vdd = corner.vdd
+    vtt = vdd / 2
+    middle = (vdd + vtt) / 2
+    span, steps = CAL_SWEEPS[sweep]
+    name = "comparator" if sweep == "narrow" else f"comparator_{sweep}"
+    first = 20e-9
+    edges = [first, first + CAL_PERIOD]
+    clock = stim.pwl_clock(first, CAL_PERIOD, 2, 0.0, vdd, duty=CAL_HIGH / CAL_PERIOD)
+    lines = _head(corner, "rx_termcal comparator offset")
+    lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", "vswap cal_swap 0 0",
+              f"vlevel level 0 pwl(0 {middle:.6g} 1 {middle:.6g})",
+              f"bzq zq 0 v = {middle:.9g} + (v(level) - {middle:.9g}) * (1 - 2 * v(cal_swap) / {vdd})",
+              f"vck sck 0 {clock}", "rck sck cal_clk 50"]
+    lines += _code_sources(code, vdd)
+    lines += ["xcal zq vtt c0 c1 c2 c3 c4 c5 cal_clk cal_swap cal_out vdd 0 rx_termcal",
+              ".control", *CONTROL, TRAN_OPTIONS, "save v(level) v(cal_out)"]
+    passes = (("alter vswap dc=0",), (f"alter vswap dc={vdd}",))
+    lines += bisection_control("vlevel", "v(level)", "v(cal_out)", middle, span, steps, edges, CAL_READ,
+                               vdd / 2, (0.1e-9, CAL_STEP, edges[1] + CAL_READ + 1e-9), passes)
+    lines += [".endc"]
+    out = corner.run(name, lines)
+
+    count = 4 * steps
+    levels, decisions = bisection_cycles(out, 2 * count, name)
+    try:
+        low, low_hysteresis = bisection_flips(levels[:count], decisions[:count], vdd / 2)
+        high, high_hysteresis = bisection_flips(levels[count:], decisions[count:], vdd / 2)
+    except OutOfRange:
+        raise
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    worse = max(low_hysteresis, high_hysteresis, key=abs)
+    return (low + high) / 2, (low - high) / 2, worse
+
+
 # ------------------------------------------------------------------------------
 # Strobe path delay by code
 # ------------------------------------------------------------------------------
@@ -783,57 +1028,86 @@ def _strobe_bench(corner, vref_code):
     return lines
 
 
+def strobe_ends(t, pad, rx_ck, rx_ck_b, line_end, level, clock_level):
+    """Rising delay, falling delay and hold of one DQS pulse of a single code.
+
+    The rising delay runs from the pad's rising crossing to rx_ck rising, the
+    falling delay from its falling crossing to rx_ck_b rising, and the hold
+    from the falling crossing to the last crossing of the line's last loaded
+    stage, after which the code no longer acts on the edge.
+    """
+    rises = waves.crossings(t, pad, level, "rise")
+    falls = waves.crossings(t, pad, level, "fall")
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise ValueError(f"{len(rises)} rising and {len(falls)} falling pad crossings, one of each in turn expected")
+    even = waves.crossings(t, rx_ck, clock_level, "rise")
+    odd = waves.crossings(t, rx_ck_b, clock_level, "rise")
+    even, odd = even[even > rises[0]], odd[odd > falls[0]]
+    stage = np.concatenate([waves.crossings(t, line_end, clock_level, edge) for edge in ("rise", "fall")])
+    stage = stage[stage > falls[0]]
+    if len(even) != 1 or len(odd) != 1 or not len(stage):
+        raise ValueError(f"{len(even)} rx_ck and {len(odd)} rx_ck_b edges after the pulse, one of each expected, "
+                         f"and {len(stage)} crossings of the last loaded stage after its falling edge")
+    return float(even[0] - rises[0]), float(odd[0] - falls[0]), float(stage.max() - falls[0])
+
+
 def _strobe_ends(corner, vref_code):
-    """Delays at codes 63 and 0 from single DQS edges, to plan the code sweep."""
+    """Delays and holds at codes 0 and 63 from single DQS pulses, to plan the code sweep.
+
+    Returns {"rise": (code 0, code 63), "fall": (...), "hold": (...)}.
+    """
     vdd = corner.vdd
     vtt = vdd / 2
     low, high = vtt - STROBE_SWING, vtt + STROBE_SWING
     edge_at = 0.1e-9
+    fall_at = edge_at + UI
+    probes = ["v(pad)", "v(rx_ck)", "v(rx_ck_b)", f"v(xdelay.n{LAST_STAGE})"]
     lines = _head(corner, "strobe path delay at codes 0 and 63")
     lines += _strobe_bench(corner, vref_code)
-    lines += [f"vsrc src 0 pwl(0 {low:.4g} {edge_at:.4g} {low:.4g} {edge_at + STROBE_EDGE:.4g} {high:.4g})"]
+    lines += [f"vsrc src 0 pwl(0 {low:.4g} {edge_at:.4g} {low:.4g} {edge_at + STROBE_EDGE:.4g} {high:.4g} "
+              f"{fall_at:.4g} {high:.4g} {fall_at + STROBE_EDGE:.4g} {low:.4g})"]
     lines += [f"vc{k} c{k} 0 {vdd}" for k in range(6)]
-    lines += [".control", *CONTROL, TRAN_OPTIONS, "save v(pad) v(rx_ck)",
-              "tran 5p 3.2n 0 20p",
-              f"meas tran pad63 when v(pad)={vtt} rise=1",
-              f"meas tran ck63 when v(rx_ck)={vdd / 2} rise=1",
-              "let end0 = ck63 + 0.1n", 'set end0 = "$&end0"',
-              "let delay63 = ck63 - pad63", 'echo "strobe_end 63 $&delay63"']
+    lines += [".control", *CONTROL, TRAN_OPTIONS, "save " + " ".join(probes),
+              f"tran 5p {ENDS_STOP:.4g} 0 20p", "wrdata strobe_end63.txt " + " ".join(probes),
+              f"meas tran ck63 when v(rx_ck_b)={vdd / 2} rise=1",
+              "let end0 = ck63 + 0.1n", 'set end0 = "$&end0"']
     lines += [f"alter vc{k} dc=0" for k in range(6)]
-    lines += ["tran 5p $end0 0 20p",
-              f"meas tran pad0 when v(pad)={vtt} rise=1",
-              f"meas tran ck0 when v(rx_ck)={vdd / 2} rise=1",
-              "let delay0 = ck0 - pad0", 'echo "strobe_end 0 $&delay0"', ".endc"]
-    out = corner.run("strobe_ends", lines)
-    found = {int(code): float(value) for code, value in re.findall(r"(?m)^strobe_end (\d+) (\S+)\s*$", out)}
-    if sorted(found) != [0, 63] or not all(0 < value < 3.2e-9 for value in found.values()):
-        raise SimulationError(f"strobe_ends: delays {found}; see {corner.folder / 'strobe_ends.log'}")
-    return found[0], found[63]
+    lines += ["tran 5p $end0 0 20p", "wrdata strobe_end0.txt " + " ".join(probes), ".endc"]
+    corner.run("strobe_ends", lines)
+
+    found = {}
+    try:
+        for code in (0, 63):
+            data = read_tran(corner.folder / f"strobe_end{code}.txt", probes)
+            found[code] = strobe_ends(data["t"], *(data[probe] for probe in probes), vtt, vdd / 2)
+    except ValueError as error:
+        raise SimulationError(f"strobe_ends: code {code}: {error}") from None
+    return {name: (found[0][k], found[63][k]) for k, name in enumerate(("rise", "fall", "hold"))}
 
 
-def strobe_schedule(first, last, codes, settle=150e-12, after=60e-12, start=0.3e-9):
+def strobe_schedule(ends, codes, settle=150e-12, after=60e-12, start=0.3e-9):
     """Windows of the strobe sweep, one a code: (code start, DQS rising edge start, window end).
 
-    Each window lasts the delay expected at its code, interpolated from codes 0
-    and 63 with a tenth of the range to spare, so the next code is set only
-    once the measured edge has reached rx_ck. Tighter windows (100 ps to set
-    the code, 2 % of the range to spare) left the composed delays 4 to 8 ps
-    off their checks at ss and ff.
+    DQS is high for one UI from the rising edge, as in 1010. Each window
+    lasts until the falling edge is due to leave the line's last loaded
+    stage, from a straight line between the holds at codes 0 and 63 with a
+    tenth of their range to spare, and the next code is set then. The
+    outputs of a window may reach rx_ck and rx_ck_b after it closes.
 
-    Note that the time points follow the 20 ps largest step from the last
+    Note that the time points follow the largest step from the last
     breakpoint, so a delay moves with the placement of the deck's
-    breakpoints. A spare 10 ps longer moved single codes by up to 2.4 ps at
-    tt, 1.1 ps at ss, 3.9 ps at ss_cold and 10.4 ps at ff, so any change of
-    the windows needs new committed parameter sets.
+    breakpoints, and any change of the windows needs new committed
+    parameter sets.
     """
-    if not 0 < first < last:
-        raise ValueError("the delays at codes 0 and 63 must be positive and rising")
+    first, last = ends["hold"]
+    if not 0 < first < last or not all(0 < value for pair in ends.values() for value in pair):
+        raise ValueError("the delays and holds at codes 0 and 63 must be positive, and the holds rising")
     spare = 0.1 * (last - first) + after
     windows = []
     code_at = 0.0
     for number, code in enumerate(codes):
         rise = max(code_at + settle, start) if number == 0 else code_at + settle
-        end = rise + STROBE_EDGE / 2 + first + (last - first) * code / 63 + spare
+        end = rise + UI + STROBE_EDGE / 2 + first + (last - first) * code / 63 + spare
         windows.append((code_at, rise, end))
         code_at = end
     return windows
@@ -874,18 +1148,22 @@ def compose_delays(measured):
 
 
 def strobe_sweep(corner, vref_code, codes, ends, name="strobe"):
-    """Delay from the DQS crossing of VTT at the pad to rx_ck rising, for each code in turn."""
+    """Delays of each code in turn, from the DQS crossings of VTT at the pad.
+
+    Returns {"rise": {code: delay to rx_ck rising}, "fall": {code: delay to
+    rx_ck_b rising}}.
+    """
     vdd = corner.vdd
     vtt = vdd / 2
     low, high = vtt - STROBE_SWING, vtt + STROBE_SWING
-    windows = strobe_schedule(*ends, codes)
-    stop = windows[-1][2]
+    windows = strobe_schedule(ends, codes)
+    _, rise, end = windows[-1]
+    stop = rise + UI + STROBE_EDGE / 2 + max(ends["fall"]) + 0.1 * (max(ends["fall"]) - min(ends["fall"])) + 0.1e-9
 
-    # DQS high for half of each window, from its rising edge
+    # DQS high for one UI in each window
     points = [(0.0, low)]
     for _, rise, end in windows:
-        fall = rise + (end - rise) / 2
-        points += [(rise, low), (rise + STROBE_EDGE, high), (fall, high), (fall + STROBE_EDGE, low)]
+        points += [(rise, low), (rise + STROBE_EDGE, high), (rise + UI, high), (rise + UI + STROBE_EDGE, low)]
     dqs = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
     lines = _head(corner, "strobe path delay by code")
@@ -898,45 +1176,50 @@ def strobe_sweep(corner, vref_code, codes, ends, name="strobe"):
                 at = windows[number][0]
                 points += [(at, vdd * before), (at + 50e-12, vdd * now)]
         lines.append(f"vc{k} c{k} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
-    lines += [".control", *CONTROL, TRAN_OPTIONS, "save v(pad) v(rx_ck)",
-              f"tran 5p {stop:.4g} 0 20p",
-              f"wrdata {name}.txt v(pad) v(rx_ck)", "rusage all", ".endc"]
+    probes = ["v(pad)", "v(rx_ck)", "v(rx_ck_b)"]
+    lines += [".control", *CONTROL, TRAN_OPTIONS, "save " + " ".join(probes),
+              f"tran 5p {stop:.4g} 0 {STROBE_STEP:.3g}",
+              f"wrdata {name}.txt " + " ".join(probes), "rusage all", ".endc"]
     corner.run(name, lines)
 
     try:
-        data = read_tran(corner.folder / f"{name}.txt", ["v(pad)", "v(rx_ck)"])
-        found = strobe_pairs(data["t"], data["v(pad)"], data["v(rx_ck)"], vtt, vdd / 2,
-                             [(rise - 1e-12, end) for _, rise, end in windows])
+        data = read_tran(corner.folder / f"{name}.txt", probes)
+        spans = [(rise - 1e-12, end) for _, rise, end in windows]
+        found = {edge: strobe_pairs(data["t"], data["v(pad)"], data[clock], vtt, vdd / 2, spans, edge == "rise")
+                 for edge, clock in (("rise", "v(rx_ck)"), ("fall", "v(rx_ck_b)"))}
     except ValueError as error:
         raise SimulationError(f"{name}: {error}") from None
-    return {code: float(delay) for code, delay in zip(codes, found)}
+    return {edge: {code: float(delay) for code, delay in zip(codes, delays)} for edge, delays in found.items()}
 
 
 def composed_or_simulated(measured, simulate):
-    """Composed delays of every code where they meet their checks, else every code simulated.
+    """Composed delays of every code and both edges where they meet their checks, else every code simulated.
 
-    measured holds the swept codes and simulate(codes) returns the delays of
-    the codes given. Returns the delays, whether they were composed, and the
-    worst miss of the composed table at its check codes.
+    measured holds {"rise": {code: delay}, "fall": {...}} of the swept codes,
+    and simulate(codes) returns the same of the codes given. Returns the
+    delays, whether they were composed, and the worst miss of the composed
+    tables at their check codes.
     """
-    try:
-        delays = compose_delays(measured)
-    except ValueError as error:
-        raise SimulationError(f"strobe: {error}") from None
-    missing = [code for code in STROBE_CHECKS if code not in measured]
-    if missing:
-        raise SimulationError(f"strobe: check codes {missing} were not simulated")
-    worst = max(abs(delays[code] - measured[code]) for code in STROBE_CHECKS)
+    composed, worst = {}, 0.0
+    for edge in ("rise", "fall"):
+        try:
+            composed[edge] = compose_delays(measured[edge])
+        except (KeyError, ValueError) as error:
+            raise SimulationError(f"strobe: {edge}: {error}") from None
+        missing = [code for code in STROBE_CHECKS if code not in measured[edge]]
+        if missing:
+            raise SimulationError(f"strobe: {edge}: check codes {missing} were not simulated")
+        worst = max([worst] + [abs(composed[edge][code] - measured[edge][code]) for code in STROBE_CHECKS])
     if worst <= STROBE_TOLERANCE:
-        return delays, True, worst
+        return composed, True, worst
     delays = simulate(list(range(64)))
-    if sorted(delays) != list(range(64)):
-        raise SimulationError(f"strobe: {len(delays)} of 64 codes simulated")
+    if any(sorted(delays.get(edge, {})) != list(range(64)) for edge in ("rise", "fall")):
+        raise SimulationError("strobe: the sweep of every code left codes out")
     return delays, False, worst
 
 
 def strobe_delays(corner, vref_code, every_code=False):
-    """DQS crossing of VTT at the pad to rx_ck rising, by delay code.
+    """DQS crossing of VTT at the pad to rx_ck rising (rising edge) and rx_ck_b rising (falling edge), by code.
 
     The binary codes and the ends and middle of every thermometer segment are
     simulated, and the other codes are composed from them and checked against
@@ -950,7 +1233,7 @@ def strobe_delays(corner, vref_code, every_code=False):
     if every_code:
         return every(list(range(64))), {"ends": ends, "composed": False, "worst_check": 0.0}
 
-    # Where the composed table misses a check code by more than the
+    # Where a composed table misses a check code by more than the
     # tolerance, every code is simulated, so the bench never stops here.
     measured = strobe_sweep(corner, vref_code, STROBE_BINARY + STROBE_SEGMENTS + STROBE_CHECKS, ends)
     delays, composed, worst = composed_or_simulated(measured, every)
@@ -1315,6 +1598,18 @@ def driver_pulse(corner, term_code=None):
 # Whole characterisation
 # ------------------------------------------------------------------------------
 
+def cal_sigma(name):
+    """Recorded sigma of the comparator's offset at the corner (mV), and whether the corner has its own.
+
+    A corner without its own record takes the largest recorded sigma.
+    """
+    if name in CAL_SIGMA_MV:
+        return CAL_SIGMA_MV[name][0], True
+    if not CAL_SIGMA_MV:
+        raise SimulationError("no sigma of the comparator's offset is recorded")
+    return max(sigma for sigma, _ in CAL_SIGMA_MV.values()), False
+
+
 def characterise(corner, pulse=True):
     """Every model parameter of the corner, from block simulations.
 
@@ -1325,15 +1620,24 @@ def characterise(corner, pulse=True):
     vtt = vdd / 2
 
     table = termination(corner)
-    term_code = nearest(table, TERM_OHM)
+    codes = step_codes(table)
+    term_code = codes[1]
     taps, vref_mid, replica = taps_and_replica(corner)
     vref_code = nearest(taps, vtt)
     rep_code = nearest(replica, ZQ_OHM)
+    term_ohm = [table[code][0] for code in range(64)]
 
     ohm, r_up, r_down, levels = driver_levels(corner, term_code)
-    step = step_response(corner, ohm, term_code)
+    steps = step_responses(corner, ohm, codes)
+    try:
+        interpolated = step_check(steps, codes, term_ohm)
+    except ValueError as error:
+        raise SimulationError(f"step: {error}") from None
     slicing = slicer(corner, vref_code, taps[vref_code])
     noise, noise_clock = slicer_noise(corner, vref_code, slicing["aperture"])
+    offset, reference, hysteresis = comparator_offset(corner, rep_code)
+    sigma, recorded = cal_sigma(corner.name)
+    tau = vref_tau(corner, vref_code, taps)
     delays, strobe_check = strobe_delays(corner, vref_code)
     latency = tx_latency(corner, term_code, pulse)
 
@@ -1341,15 +1645,21 @@ def characterise(corner, pulse=True):
         "corner": corner.name, "vdd": vdd, "vtt": vtt, "ui_ps": UI * 1e12, "drv_ohm": ohm,
         "drv_up_v": [levels[("up", legs)][0] for legs in sorted(LEG_GROUPS)],
         "drv_dn_v": [levels[("dn", legs)][0] for legs in sorted(LEG_GROUPS)],
-        "step_dt_ps": STEP_DT * 1e12, "step": [float(value) for value in step],
-        "term_ohm": [table[code][0] for code in range(64)],
+        "step_dt_ps": STEP_DT * 1e12, "step": [float(value) for value in steps[codes[1]]],
+        "step_codes": list(codes),
+        "step_lower": [float(value) for value in steps[codes[0]]],
+        "step_upper": [float(value) for value in steps[codes[2]]],
+        "term_ohm": term_ohm,
         "rep_ohm": [replica[code] for code in range(64)],
-        "cal_offset_mv": CAL_OFFSET_MV,
+        "cal_offset_mv": offset * 1e3,
+        "cal_sigma_mv": sigma,
         "vref_v": [taps[code] for code in range(32)],
+        "vref_tau_ps": tau * 1e12,
         "slicer_offset_mv": slicing["offset"] * 1e3,
         "slicer_noise_mv": noise * 1e3,
         "aperture_ps": slicing["aperture"] * 1e12,
-        "strobe_path_ps": [delays[code] * 1e12 for code in range(64)],
+        "strobe_path_ps": [delays["rise"][code] * 1e12 for code in range(64)],
+        "strobe_fall_ps": [delays["fall"][code] * 1e12 for code in range(64)],
         "tx_latency_ps": latency * 1e12,
         "term_table": table,
     }
@@ -1357,11 +1667,15 @@ def characterise(corner, pulse=True):
         "term_code": term_code, "vref_code": vref_code, "rep_code": rep_code, "vref_mid": vref_mid,
         "drv_up_ohm": r_up, "drv_dn_ohm": r_down,
         "pads": {key: value[1] for key, value in levels.items()},
+        "step_check_pct": interpolated * 100,
         "slicer_hysteresis_mv": slicing["hysteresis"] * 1e3, "noise_clock_fraction": noise_clock,
         "slicer_narrow": slicing["narrow"],
-        "strobe_ends_ps": tuple(value * 1e12 for value in strobe_check["ends"]),
+        "cal_reference_mv": reference * 1e3, "cal_hysteresis_mv": hysteresis * 1e3,
+        "cal_sigma_recorded": int(recorded),
+        "strobe_ends_ps": {edge: tuple(value * 1e12 for value in pair) for edge, pair in strobe_check["ends"].items()},
         "strobe_check_ps": strobe_check["worst_check"] * 1e12,
         "strobe_composed": int(strobe_check["composed"]),
+        "strobe_dcd_ps": max(abs(delays["fall"][code] - delays["rise"][code]) for code in range(64)) * 1e12,
     }
     return params
 
@@ -1371,7 +1685,7 @@ def characterise(corner, pulse=True):
 # ------------------------------------------------------------------------------
 
 def write_params(path, params):
-    """One parameter a line, in the fixed order."""
+    """One parameter a line, in the order of PARAMETERS."""
     lines = [f"# model parameters at {params['corner']}"]
     for name, count in PARAMETERS:
         value = params[name]
@@ -1386,28 +1700,31 @@ def write_params(path, params):
         if not np.all(np.isfinite(np.asarray(values, dtype=float))):
             raise ValueError(f"{name} holds values that are not finite")
         lines.append(f"{name:<17} " + " ".join(f"{float(item):.7g}" for item in values))
+    _check_tables({name: params[name] for name, _ in PARAMETERS}, path)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read_params(path):
-    """The parameter file as a dict; any missing, extra, miscounted or unparsed line raises."""
+    """The parameter file as a dict, read by key.
+
+    A missing, repeated, unknown, miscounted or unparsed parameter raises.
+    """
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"cannot read {path}: {error}") from error
-    rows = []
+    counts = dict(PARAMETERS)
+    params = {}
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.split("#", 1)[0].strip()
-        if line:
-            fields = line.split()
-            rows.append((number, fields[0], fields[1:]))
-    names = [name for _, name, _ in rows]
-    expected = [name for name, _ in PARAMETERS]
-    if names != expected:
-        raise ValueError(f"{path}: parameters {names} differ from {expected}")
-
-    params = {}
-    for (number, name, fields), (_, count) in zip(rows, PARAMETERS):
+        if not line:
+            continue
+        name, *fields = line.split()
+        if name not in counts:
+            raise ValueError(f"{path} line {number}: unknown parameter {name}")
+        if name in params:
+            raise ValueError(f"{path} line {number}: {name} given twice")
+        count = counts[name]
         if (count and len(fields) != count) or (not count and len(fields) < 2):
             raise ValueError(f"{path} line {number}: {name} holds {len(fields)} values")
         if name == "corner":
@@ -1422,4 +1739,49 @@ def read_params(path):
         if not np.all(np.isfinite(values)):
             raise ValueError(f"{path} line {number}: {name} holds values that are not finite")
         params[name] = values[0] if count == 1 else values
+    missing = [name for name in counts if name not in params]
+    if missing:
+        raise ValueError(f"{path}: parameters {missing} are missing")
+    _check_tables(params, path)
     return params
+
+
+def _check_tables(params, path):
+    """The step tables share one length, and their codes rise inside the trim."""
+    lengths = {len(params[name]) for name in ("step", "step_lower", "step_upper")}
+    if len(lengths) != 1:
+        raise ValueError(f"{path}: the step tables differ in length")
+    codes = list(params["step_codes"])
+    if not all(float(code).is_integer() and 0 <= code <= 63 for code in codes) or not codes[0] < codes[1] < codes[2]:
+        raise ValueError(f"{path}: step_codes {codes} are not three rising trim codes")
+
+
+# ------------------------------------------------------------------------------
+# Step table at a termination code
+# ------------------------------------------------------------------------------
+
+def step_at(params, code):
+    """Far-pad step table at a termination code, as the model takes it.
+
+    The tables at the three step codes are interpolated linearly in the
+    termination's conductance, between the middle code and the nearer one
+    (extrapolated beyond the outer codes).
+    """
+    if not (float(code).is_integer() and 0 <= code <= 63):
+        raise ValueError(f"termination code {code!r} lies outside the trim")
+    lower, middle, upper = (int(value) for value in params["step_codes"])
+    conductance = [1 / params["term_ohm"][index] for index in (lower, middle, upper, int(code))]
+    if code <= middle:
+        first, second, g_first, g_second = params["step_lower"], params["step"], conductance[0], conductance[1]
+    else:
+        first, second, g_first, g_second = params["step"], params["step_upper"], conductance[1], conductance[2]
+    if g_second == g_first:
+        raise ValueError("two step codes have one termination")
+    weight = (conductance[3] - g_first) / (g_second - g_first)
+    first = np.asarray(first, dtype=float)
+    return first + weight * (np.asarray(second, dtype=float) - first)
+
+
+def with_step_at(params, code):
+    """A copy of params whose step is the table at the termination code."""
+    return {**params, "step": [float(value) for value in step_at(params, code)]}

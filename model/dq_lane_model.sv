@@ -56,6 +56,8 @@ module dq_lane_model
     dq_line_far  = new(params);
     dqs_line_far = new(params);
     arrival_ps   = dq_line_far.arrival();
+    follow_termination();
+    start_vref();
 
     if (!$value$plusargs("zq_ohm=%f", zq_ohm)) zq_ohm = 200.0;
     if (!$value$plusargs("slicer_offset_mv=%f", offset_extra_mv)) offset_extra_mv = 0.0;
@@ -74,6 +76,48 @@ module dq_lane_model
     if (params.tx_latency_ps < LoadPs + params.ui_ps)
       $fatal(1, "tx_latency_ps %0.1f is shorter than the load and one bit", params.tx_latency_ps);
   end
+
+  // ---------------------------------------------------------------------------
+  // Far-end termination and Vref
+  // ---------------------------------------------------------------------------
+
+  // Both pads take the step table at the reader's termination code. The
+  // code changes only while calibration runs, when the lines carry no data
+  // that is judged.
+  function automatic void follow_termination();
+    real response[$];
+    if (params == null || $isunknown(term_code)) return;
+    params.step_at(int'(term_code), response);
+    dq_line_far.use_table(response);
+    dqs_line_far.use_table(response);
+    arrival_ps = dq_line_far.arrival();
+  endfunction
+
+  always @(term_code) follow_termination();
+
+  // The swept output moves toward a new tap with the ladder's time constant.
+  // A code first known is taken as settled.
+  real vref_from;
+  real vref_to;
+  real vref_since = -1.0;
+
+  function automatic real vref_now(real instant);
+    if (vref_since < 0.0) $fatal(1, "Vref read at %0.1f ps before its code is known", instant);
+    return vref_to + (vref_from - vref_to) * $exp(-(instant - vref_since) / params.vref_tau_ps);
+  endfunction
+
+  always @(vref_code) if (params != null && !$isunknown(vref_code)) begin
+    vref_from  = (vref_since < 0.0) ? params.vref_v[vref_code] : vref_now($realtime);
+    vref_to    = params.vref_v[vref_code];
+    vref_since = $realtime;
+  end
+
+  function automatic void start_vref();
+    if ($isunknown(vref_code)) return;
+    vref_from  = params.vref_v[vref_code];
+    vref_to    = vref_from;
+    vref_since = $realtime;
+  endfunction
 
   // ---------------------------------------------------------------------------
   // Transmit: load, A-FFE legs, launch
@@ -286,13 +330,15 @@ module dq_lane_model
 
   always @(dqs_gate) if (params != null) strobe_edge($realtime);
 
-  // The delay line and divider follow the gated receiver output.
+  // The delay line and divider follow the gated receiver output, rx_ck its
+  // rising edges and rx_ck_b its falling ones, each with its own delays.
   task automatic strobe_edge(real instant);
     logic level;
     level = dqs_gate && dqs_high;
     if (level === strobe_out) return;
     strobe_out = level;
-    schedule_clock(instant + params.strobe_path_ps[delay_code] + strobe_shift_ps, level);
+    schedule_clock(instant + (level ? params.strobe_path_ps[delay_code] : params.strobe_fall_ps[delay_code])
+                   + strobe_shift_ps, level);
   endtask
 
   task automatic schedule_clock(real instant, logic rising);
@@ -311,7 +357,8 @@ module dq_lane_model
   // ---------------------------------------------------------------------------
 
   // Decision of the slicer clocked at the current instant, taken one aperture
-  // later against the swept Vref, with the offset and seeded noise.
+  // later against the swept Vref as it settles, with the offset and seeded
+  // noise.
   task automatic slice(output bit decision);
     real instant, volts, noise, threshold;
     #(params.aperture_ps);
@@ -320,7 +367,7 @@ module dq_lane_model
     assert (odt_en) else $error("slicer samples at %0.1f ps with the termination off", instant);
     volts     = dq_line_far.at(instant);
     noise     = params.slicer_noise_mv * 1.0e-3 * $dist_normal(seed, 0, 1000000) / 1.0e6;
-    threshold = params.vref_v[vref_code] + (params.slicer_offset_mv + offset_extra_mv) * 1.0e-3;
+    threshold = vref_now(instant) + (params.slicer_offset_mv + offset_extra_mv) * 1.0e-3;
     decision  = (volts - threshold + noise > 0.0);
     count_error(instant, decision);
   endtask

@@ -20,48 +20,58 @@ package dq_model_pkg;
     real   drv_up_v[6];            // 5 to 10 legs
     real   drv_dn_v[6];
     real   step_dt_ps;
-    real   step[$];
+    real   step[$];                // at step_codes[1], nearest 50 ohm
+    int    step_codes[3];
+    real   step_lower[$];          // at step_codes[0]
+    real   step_upper[$];          // at step_codes[2]
     real   term_ohm[64];
     real   rep_ohm[64];
     real   cal_offset_mv;
+    real   cal_sigma_mv;
     real   vref_v[32];
+    real   vref_tau_ps;
     real   slicer_offset_mv;
     real   slicer_noise_mv;
     real   aperture_ps;
-    real   strobe_path_ps[64];
+    real   strobe_path_ps[64];     // rising DQS edge to rx_ck
+    real   strobe_fall_ps[64];     // falling DQS edge to rx_ck_b
     real   tx_latency_ps;
 
     local string path;
     local int    number;
 
+    localparam int Count = 24;
+    local string names[Count] = '{"corner", "vdd", "vtt", "ui_ps", "drv_ohm", "drv_up_v", "drv_dn_v",
+                                  "step_dt_ps", "step", "step_codes", "step_lower", "step_upper",
+                                  "term_ohm", "rep_ohm", "cal_offset_mv", "cal_sigma_mv", "vref_v",
+                                  "vref_tau_ps", "slicer_offset_mv", "slicer_noise_mv", "aperture_ps",
+                                  "strobe_path_ps", "strobe_fall_ps", "tx_latency_ps"};
+
+    // Parameters are read by key, each exactly once, in any order.
     function new(string path);
       int    fd;
-      int    index;
+      bit    found;
       string line;
       string words[$];
-      string names[18] = '{"corner", "vdd", "vtt", "ui_ps", "drv_ohm", "drv_up_v", "drv_dn_v",
-                           "step_dt_ps", "step", "term_ohm", "rep_ohm", "cal_offset_mv", "vref_v",
-                           "slicer_offset_mv", "slicer_noise_mv", "aperture_ps", "strobe_path_ps",
-                           "tx_latency_ps"};
+      bit    seen[string];
       this.path = path;
       fd = $fopen(path, "r");
       if (fd == 0) $fatal(1, "cannot read the parameter file %s", path);
 
-      index = 0;
       number = 0;
       while ($fgets(line, fd) > 0) begin
         number++;
         split(line, words);
         if (words.size() == 0) continue;
-        if (index == 18) fail($sformatf("'%s' after the last parameter", words[0]));
-        if (words[0] != names[index])
-          fail($sformatf("'%s' where '%s' is expected", words[0], names[index]));
-        words.pop_front();
-        store(names[index], words);
-        index++;
+        found = 0;
+        foreach (names[k]) if (names[k] == words[0]) found = 1;
+        if (!found) fail($sformatf("unknown parameter '%s'", words[0]));
+        if (seen.exists(words[0])) fail($sformatf("'%s' given twice", words[0]));
+        seen[words[0]] = 1;
+        store(words[0], words[1:$]);
       end
       $fclose(fd);
-      if (index != 18) fail($sformatf("'%s' and what follows are missing", names[index]));
+      foreach (names[k]) if (!seen.exists(names[k])) fail($sformatf("'%s' is missing", names[k]));
       check();
     endfunction
 
@@ -75,10 +85,17 @@ package dq_model_pkg;
       if (ui_ps != 500.0) fail("ui_ps must be 500");
       if (!(drv_ohm > 0.0 && step_dt_ps > 0.0)) fail("drv_ohm and step_dt_ps must be positive");
       if (step.size() < 2) fail("the step table holds fewer than two points");
+      if (step_lower.size() != step.size() || step_upper.size() != step.size())
+        fail("the step tables differ in length");
+      if (!(0 <= step_codes[0] && step_codes[0] < step_codes[1] && step_codes[1] < step_codes[2] && step_codes[2] <= 63))
+        fail("step_codes are not three rising trim codes");
+      if (!(vref_tau_ps > 0.0)) fail("vref_tau_ps must be positive");
+      if (!(cal_sigma_mv >= 0.0)) fail("negative comparator sigma");
       if (!(aperture_ps >= 0.0 && aperture_ps < ui_ps)) fail("the aperture lies outside one UI");
       if (!(slicer_noise_mv >= 0.0)) fail("negative slicer noise");
       foreach (term_ohm[code]) if (!(term_ohm[code] > 0.0 && rep_ohm[code] > 0.0)) fail("a resistance is not positive");
-      foreach (strobe_path_ps[code]) if (!(strobe_path_ps[code] > 0.0)) fail("a strobe delay is not positive");
+      foreach (strobe_path_ps[code])
+        if (!(strobe_path_ps[code] > 0.0 && strobe_fall_ps[code] > 0.0)) fail("a strobe delay is not positive");
       for (int legs = 1; legs < 6; legs++)
         if (!(drv_up_v[legs] >= drv_up_v[legs - 1] && drv_dn_v[legs] <= drv_dn_v[legs - 1]))
           fail("driver levels do not spread with the leg count");
@@ -118,6 +135,8 @@ package dq_model_pkg;
     local function void values(string words[$], int count, ref real into[$]);
       if (count > 0 && words.size() != count)
         fail($sformatf("%0d values where %0d are expected", words.size(), count));
+      if (count == 0 && words.size() < 2)
+        fail($sformatf("%0d values where two or more are expected", words.size()));
       into.delete();
       foreach (words[k]) into.push_back(number_of(words[k]));
     endfunction
@@ -130,11 +149,12 @@ package dq_model_pkg;
         return;
       end
       case (name)
-        "drv_up_v", "drv_dn_v":                values(words, 6, list);
-        "step":                                values(words, 0, list);
-        "term_ohm", "rep_ohm", "strobe_path_ps": values(words, 64, list);
-        "vref_v":                              values(words, 32, list);
-        default:                               values(words, 1, list);
+        "drv_up_v", "drv_dn_v":                                  values(words, 6, list);
+        "step", "step_lower", "step_upper":                      values(words, 0, list);
+        "step_codes":                                            values(words, 3, list);
+        "term_ohm", "rep_ohm", "strobe_path_ps", "strobe_fall_ps": values(words, 64, list);
+        "vref_v":                                                values(words, 32, list);
+        default:                                                 values(words, 1, list);
       endcase
       case (name)
         "vdd":              vdd              = list[0];
@@ -145,17 +165,47 @@ package dq_model_pkg;
         "drv_dn_v":         foreach (drv_dn_v[k]) drv_dn_v[k] = list[k];
         "step_dt_ps":       step_dt_ps       = list[0];
         "step":             step             = list;
+        "step_codes":       foreach (step_codes[k]) step_codes[k] = code_of(list[k]);
+        "step_lower":       step_lower       = list;
+        "step_upper":       step_upper       = list;
         "term_ohm":         foreach (term_ohm[k]) term_ohm[k] = list[k];
         "rep_ohm":          foreach (rep_ohm[k]) rep_ohm[k] = list[k];
         "cal_offset_mv":    cal_offset_mv    = list[0];
+        "cal_sigma_mv":     cal_sigma_mv     = list[0];
         "vref_v":           foreach (vref_v[k]) vref_v[k] = list[k];
+        "vref_tau_ps":      vref_tau_ps      = list[0];
         "slicer_offset_mv": slicer_offset_mv = list[0];
         "slicer_noise_mv":  slicer_noise_mv  = list[0];
         "aperture_ps":      aperture_ps      = list[0];
         "strobe_path_ps":   foreach (strobe_path_ps[k]) strobe_path_ps[k] = list[k];
+        "strobe_fall_ps":   foreach (strobe_fall_ps[k]) strobe_fall_ps[k] = list[k];
         "tx_latency_ps":    tx_latency_ps    = list[0];
         default:            fail({"no slot for ", name});
       endcase
+    endfunction
+
+    local function int code_of(real value);
+      if (value != $floor(value) || value < 0.0 || value > 63.0)
+        fail($sformatf("%0g is not a termination code", value));
+      return $rtoi(value);
+    endfunction
+
+    // Step table at a termination code, interpolated in the termination's
+    // conductance between the middle table and the outer one on the code's
+    // side, and extrapolated beyond the outer codes.
+    function void step_at(int code, ref real response[$]);
+      real weight, g_first, g_second;
+      int  first, second;
+      if (code <= step_codes[1]) begin first = step_codes[0]; second = step_codes[1]; end
+      else                       begin first = step_codes[1]; second = step_codes[2]; end
+      g_first  = 1.0 / term_ohm[first];
+      g_second = 1.0 / term_ohm[second];
+      if (g_second == g_first) $fatal(1, "%s: step codes %0d and %0d have one termination", path, first, second);
+      weight = (1.0 / term_ohm[code] - g_first) / (g_second - g_first);
+      response.delete();
+      for (int k = 0; k < step.size(); k++)
+        if (code <= step_codes[1]) response.push_back(step_lower[k] + weight * (step[k] - step_lower[k]));
+        else                       response.push_back(step[k] + weight * (step_upper[k] - step[k]));
     endfunction
 
   endclass
@@ -182,7 +232,7 @@ package dq_model_pkg;
     local int  points;
     local real dt;
     local real span;
-    local real settled;
+    local real settled;            // sum of the changes older than the table
     local real vtt;
     local real times[Events];
     local real deltas[Events];
@@ -202,8 +252,7 @@ package dq_model_pkg;
 
     function new(dq_params params);
       if (params.step.size() > Points) $fatal(1, "the step table holds more than %0d points", Points);
-      points = params.step.size();
-      foreach (params.step[k]) step[k] = params.step[k];
+      points      = params.step.size();
       dt          = params.step_dt_ps;
       span        = dt * (points - 1);
       vtt         = params.vtt;
@@ -214,8 +263,16 @@ package dq_model_pkg;
       latest      = 0.0;
       last_change = -1.0e30;
       dropped     = 0;
-      held_at     = -1.0e30;
       margin      = 0.0;
+      use_table(params.step);
+    endfunction
+
+    // A new far-end termination changes the response of every change,
+    // settled or in flight, from the instant it is taken.
+    function void use_table(real values[$]);
+      if (values.size() != points) $fatal(1, "a step table of %0d points where %0d are expected", values.size(), points);
+      foreach (values[k]) step[k] = values[k];
+      held_at = -1.0e30;
 
       // step spread over one reach from each point, with a point of slack for
       // rounding of the index and of the reach at each end
@@ -275,12 +332,12 @@ package dq_model_pkg;
       if (t < latest - Lookback) $fatal(1, "the channel is read at %0.1f ps, before %0.1f ps", t, latest - Lookback);
       if (t > latest) latest = t;
       while (count > 0 && latest - times[first] > span + Lookback) begin
-        settled += deltas[first] * step[points - 1];
+        settled += deltas[first];
         first = (first + 1) % Events;
         count--;
         dropped++;
       end
-      sum  = vtt + settled;
+      sum  = vtt + settled * step[points - 1];
       slot = first;
       for (int k = 0; k < count; k++) begin
         sum += deltas[slot] * response(t - times[slot]);
@@ -296,7 +353,7 @@ package dq_model_pkg;
       real age;
       int  k;
       held_at = t;
-      held    = vtt + settled;
+      held    = vtt + settled * step[points - 1];
       margin  = Rounding;
       held_slot = first;
       for (k = 0; k < count; k++) begin

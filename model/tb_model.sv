@@ -169,6 +169,7 @@ module tb_model;
   logic [7:0] eye_data   = '0;
   logic [7:0] eye_strobe = 8'h55;     // 1010 on DQS, even streams high
   logic [2:0] eye_taps;
+  logic [5:0] eye_term = '0;
   logic       eye_cal_out;
   logic [7:0] eye_rx_data;
   logic       eye_rx_ck250;
@@ -182,7 +183,7 @@ module tb_model;
     .tx_en      (1'b1),
     .tap_enable (eye_taps),
     .odt_en     (1'b1),
-    .term_code  (6'd0),
+    .term_code  (eye_term),
     .vref_code  (5'd0),
     .delay_code (6'd0),
     .dqs_gate   (1'b0),
@@ -195,14 +196,19 @@ module tb_model;
   );
 
   // Word w leaves on the CK250 edge at FirstPs + w * WordPs, stream j
-  // carrying serial bit 8w + j, and zeros follow the last word.
+  // carrying serial bit 8w + j, and zeros follow the last word. The far pad
+  // is terminated at the code given.
   task automatic far_pad();
     string path, text;
     int    fd;
+    int    code;
     real   stop_ps;
     bit    serial[$];
     if (!$value$plusargs("bits=%s", path)) $fatal(1, "no bit file given (+bits=FILE)");
     if (!$value$plusargs("stop_ps=%f", stop_ps)) $fatal(1, "no stop time given (+stop_ps=T)");
+    if (!$value$plusargs("term_code=%d", code)) $fatal(1, "no termination code given (+term_code=N)");
+    if (code < 0 || code > 63) $fatal(1, "+term_code must lie in 0 to 63");
+    eye_term = code[5:0];
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot read %s", path);
     if ($fgets(text, fd) <= 0) $fatal(1, "%s is empty", path);

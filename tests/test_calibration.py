@@ -29,8 +29,7 @@ def committed():
 
 
 def written(folder, replica=REPLICA, offset_mv=0.0):
-    params = calibration.calibration_params(committed(), "case", VDD, TABLE, TAPS, replica)
-    params["cal_offset_mv"] = offset_mv
+    params = calibration.calibration_params(committed(), "case", VDD, TABLE, TAPS, replica, offset_mv)
     path = folder / "params.txt"
     characterise.write_params(path, params)
     return path
@@ -41,12 +40,13 @@ def written(folder, replica=REPLICA, offset_mv=0.0):
 # ------------------------------------------------------------------------------
 
 def test_simulated_tables_replace_the_committed_ones():
-    params = calibration.calibration_params(committed(), "case", VDD, TABLE, TAPS, REPLICA)
+    params = calibration.calibration_params(committed(), "case", VDD, TABLE, TAPS, REPLICA, -1.25)
     assert params["vdd"] == VDD and params["vtt"] == pytest.approx(VDD / 2)
     assert params["term_ohm"][0] == 70.0 and params["term_ohm"][63] == pytest.approx(38.5)
     assert params["rep_ohm"][31] == 199.0
     assert params["vref_v"][31] == pytest.approx(0.81)
-    assert params["cal_offset_mv"] == characterise.CAL_OFFSET_MV
+    assert params["cal_offset_mv"] == -1.25
+    assert params["cal_sigma_mv"] == committed()["cal_sigma_mv"]
     assert params["tx_latency_ps"] == committed()["tx_latency_ps"]
     assert params["step"] == committed()["step"]
 
@@ -59,7 +59,7 @@ def test_parameter_file_reads_back(tmp_path):
 
 def test_committed_set_of_another_corner_fails():
     with pytest.raises(ValueError):
-        calibration.calibration_params(committed(), "tt", VDD, TABLE, TAPS, REPLICA)
+        calibration.calibration_params(committed(), "tt", VDD, TABLE, TAPS, REPLICA, 0.0)
 
 
 @pytest.mark.parametrize("table, taps, replica", [
@@ -70,7 +70,7 @@ def test_committed_set_of_another_corner_fails():
 ])
 def test_short_or_missing_table_fails(table, taps, replica):
     with pytest.raises(ValueError):
-        calibration.calibration_params(committed(), "case", VDD, table, taps, replica)
+        calibration.calibration_params(committed(), "case", VDD, table, taps, replica, 0.0)
 
 
 def test_missing_committed_set_fails(tmp_path):
@@ -92,6 +92,24 @@ def test_missing_committed_set_fails(tmp_path):
 ])
 def test_status_word(status, calibrated):
     assert calibration.calibration_status(status) is calibrated
+
+
+def test_figures_at_the_code_follow_a_finished_calibration():
+    found = calibration.figures({"status": 0b100000, "calibration_clocks": 352, "term_code": 31}, TABLE)
+    assert dict(found) == {"calibrated": 1, "cal_status": 0b100000, "calibration_clocks": 352,
+                           "term_code": 31, "term_ohm": 54.5}
+
+
+@pytest.mark.parametrize("status", [0b000010, 0b100010, 0b010000, 0b000000])
+def test_calibration_time_out_prints_no_term_ohm(status):
+    found = dict(calibration.figures({"status": status, "calibration_clocks": 4096, "term_code": 32}, TABLE))
+    assert "term_ohm" not in found and "term_code" not in found
+    assert found["calibrated"] == 0 and found["cal_status"] == status
+
+
+def test_finished_calibration_outside_the_table_fails():
+    with pytest.raises(calibration.SimulationError):
+        calibration.figures({"status": 0b100000, "calibration_clocks": 352, "term_code": 64}, TABLE)
 
 
 # ------------------------------------------------------------------------------

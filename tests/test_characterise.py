@@ -39,12 +39,21 @@ def test_read_case():
     assert len(params["vref_v"]) == 32
     assert params["slicer_offset_mv"] == -1.5
     assert params["strobe_path_ps"][63] == 990 + 13 * 63
+    assert params["strobe_fall_ps"][63] == 1010 + 13 * 63
+    assert params["step_codes"] == [27, 28, 29] and params["step_upper"][-1] == 0.44
+    assert params["cal_sigma_mv"] == 4.5 and params["vref_tau_ps"] == 18000
+
+
+def test_read_in_any_order(tmp_path):
+    params = ch.read_params(edited(tmp_path, lambda lines: [lines[0]] + lines[:0:-1]))
+    assert params == ch.read_params(PARAMS)
 
 
 def test_round_trip(tmp_path):
     params = ch.read_params(PARAMS)
     params["drv_ohm"] = 47.99077028719835
-    params["step"] = list(np.linspace(0, 0.5, 300))
+    for name in ("step", "step_lower", "step_upper"):
+        params[name] = list(np.linspace(0, 0.5, 300))
     path = tmp_path / "again.txt"
     ch.write_params(path, params)
     again = ch.read_params(path)
@@ -61,7 +70,12 @@ def test_round_trip(tmp_path):
     lambda lines: [line.replace("27.5", "27.5x") for line in lines],
     lambda lines: [line.replace("-1.5", "nan") for line in lines],
     lambda lines: [line.replace("step              0 0.1 0.3 0.45 0.48", "step 0") for line in lines],
-    lambda lines: [lines[0], lines[2], lines[1]] + lines[3:],
+    lambda lines: lines + [lines[2]],
+    lambda lines: lines + ["spare_ohm 50"],
+    lambda lines: [line for line in lines if not line.startswith("strobe_fall_ps")],
+    lambda lines: [line + " 0.5" if line.startswith("step_lower") else line for line in lines],
+    lambda lines: [line.replace("27 28 29", "28 27 29") for line in lines],
+    lambda lines: [line.replace("27 28 29", "27 28.5 29") for line in lines],
     lambda lines: [line.replace("corner            test", "corner  tt ss") for line in lines],
 ])
 def test_garbled_files_raise(tmp_path, change):
@@ -231,36 +245,88 @@ def test_pulse_peak_of_an_rc():
 # Offsets and aperture
 # ------------------------------------------------------------------------------
 
-def ramp(offset, hysteresis=0.0, span=5e-3, step=0.5e-3):
-    up = np.arange(-span, span + step / 2, step)
-    down = up[::-1][1:]
-    decisions = list((up > offset + hysteresis / 2).astype(float) * 1.8)
-    decisions += list((down > offset - hysteresis / 2).astype(float) * 1.8)
-    return np.concatenate([up, down]), decisions
+def bisection(flip, hysteresis=0.0, span=6.4e-3, steps=7):
+    """Levels and decisions of a bisection of a slicer that flips at flip.
+
+    A trial from below flips at flip + hysteresis / 2 and one from above at
+    flip - hysteresis / 2.
+    """
+    levels, decisions = [], []
+    brackets = {"below": [-span, span], "above": [-span, span]}
+    for _ in range(steps):
+        for side, outside, flip_at in (("below", -2 * span, flip + hysteresis / 2),
+                                       ("above", 2 * span, flip - hysteresis / 2)):
+            low, high = brackets[side]
+            trial = (low + high) / 2
+            one = trial > flip_at
+            levels += [outside, trial]
+            decisions += [1.8 * (outside > 0), 1.8 * one]
+            brackets[side] = [low, trial] if one else [trial, high]
+    return np.array(levels), np.array(decisions)
 
 
-@pytest.mark.parametrize("offset", [2.2e-3, -2.2e-3])
-def test_flip_offset_sign(offset):
-    inputs, decisions = ramp(offset)
-    found, hysteresis = ch.flip_offset(inputs, decisions, 0.9)
-    assert found == pytest.approx(offset, abs=0.3e-3)
-    assert hysteresis == pytest.approx(0.5e-3, abs=1e-9)
+@pytest.mark.parametrize("offset", [2.23e-3, -2.23e-3])
+def test_bisection_finds_the_offset_of_either_sign(offset):
+    found, hysteresis = ch.bisection_flips(*bisection(offset), 0.9)
+    assert found == pytest.approx(offset, abs=0.05e-3)
+    assert hysteresis == pytest.approx(0.0, abs=0.1e-3)
 
 
-def test_flip_offset_with_hysteresis():
-    inputs, decisions = ramp(1e-3, hysteresis=2e-3)
-    found, hysteresis = ch.flip_offset(inputs, decisions, 0.9)
-    assert found == pytest.approx(1e-3, abs=0.3e-3)
-    assert hysteresis == pytest.approx(2.5e-3, abs=1e-9)
+@pytest.mark.parametrize("offset", [1.0377e-3, -0.0123e-3, 5.9e-3])
+def test_bisection_closes_to_a_tenth_of_a_millivolt(offset):
+    assert ch.bisection_flips(*bisection(offset), 0.9)[0] == pytest.approx(offset, abs=0.05e-3)
 
 
-def test_flip_offset_out_of_range_raises():
-    inputs, decisions = ramp(7e-3)
+@pytest.mark.parametrize("hysteresis", [0.8e-3, -0.8e-3])
+def test_bisection_splits_hysteresis_by_side(hysteresis):
+    found, measured = ch.bisection_flips(*bisection(-1.3e-3, hysteresis), 0.9)
+    assert found == pytest.approx(-1.3e-3, abs=0.05e-3)
+    assert measured == pytest.approx(hysteresis, abs=0.1e-3)
+
+
+@pytest.mark.parametrize("offset", [7e-3, -7e-3])
+def test_bisection_flip_outside_the_search_is_out_of_range(offset):
     with pytest.raises(ch.OutOfRange):
-        ch.flip_offset(inputs, decisions, 0.9)
-    inputs, decisions = ramp(-7e-3)
+        ch.bisection_flips(*bisection(offset), 0.9)
+
+
+def test_bisection_setting_level_that_does_not_set_is_out_of_range():
+    levels, decisions = bisection(0.5e-3)
+    decisions[0] = 1.8
     with pytest.raises(ch.OutOfRange):
-        ch.flip_offset(inputs, decisions, 0.9)
+        ch.bisection_flips(levels, decisions, 0.9)
+
+
+def test_bisection_decisions_against_the_level_fail():
+    levels, decisions = bisection(0.5e-3)
+    trials = decisions[1::4].copy()
+    decisions[1::4] = 1.8 - trials
+    with pytest.raises(ValueError) as raised:
+        ch.bisection_flips(levels, decisions, 0.9)
+    assert not isinstance(raised.value, ch.OutOfRange)
+    with pytest.raises(ValueError):
+        ch.bisection_flips(levels[:-2], decisions[:-2], 0.9)
+
+
+def test_bisection_cycles_read_and_garbled():
+    out = "bisect_cycle 1 -1250 1.8\nbisect_cycle 0 -12800 0.01\n"
+    levels, decisions = ch.bisection_cycles(out, 2, "deck")
+    assert list(levels) == pytest.approx([-12.8e-3, -1.25e-3])
+    assert list(decisions) == [0.01, 1.8]
+    with pytest.raises(ch.SimulationError):
+        ch.bisection_cycles(out, 3, "deck")
+    with pytest.raises(ch.SimulationError):
+        ch.bisection_cycles(out.replace("1.8", "x"), 2, "deck")
+
+
+def test_bisection_control_needs_ordered_edges():
+    lines = ch.bisection_control("vin", "v(sin)", "v(q)", 0.9, 6.4e-3, 7, [0.3e-9, 1.3e-9], 0.6e-9, 0.9,
+                                 (2e-12, 20e-12, 2e-9))
+    assert "  alter @vin[pwl] = wave" in lines
+    assert sum(line.strip().startswith("tran ") for line in lines) == 1
+    with pytest.raises(ValueError):
+        ch.bisection_control("vin", "v(sin)", "v(q)", 0.9, 6.4e-3, 7, [0.3e-9, 0.8e-9], 0.6e-9, 0.9,
+                             (2e-12, 20e-12, 2e-9))
 
 
 def test_aperture_in_both_orders():
@@ -314,6 +380,35 @@ def test_slicer_flip_outside_the_narrow_sweep_runs_the_wide_one(monkeypatch):
     assert called == ["narrow", "wide"]
 
 
+def comparator_sweeps(monkeypatch, outcomes):
+    """Comparator sweeps requested, each raising its outcome if it is an exception."""
+    called = []
+
+    def sweep(corner, code, name):
+        called.append(name)
+        if isinstance(outcomes[name], Exception):
+            raise outcomes[name]
+        return outcomes[name]
+
+    monkeypatch.setattr(ch, "comparator_sweep", sweep)
+    return called
+
+
+def test_comparator_keeps_the_narrow_search(monkeypatch):
+    called = comparator_sweeps(monkeypatch, {"narrow": (0.1e-3, -0.8e-3, 0.0), "wide": (9.0, 9.0, 9.0)})
+    assert ch.comparator_offset(None, 32) == (0.1e-3, -0.8e-3, 0.0)
+    assert called == ["narrow"]
+
+
+def test_comparator_flip_outside_the_narrow_search_runs_the_wide_one(monkeypatch):
+    called = comparator_sweeps(monkeypatch, {"narrow": ch.OutOfRange("no flip"), "wide": (-11e-3, 0.5e-3, 0.0)})
+    assert ch.comparator_offset(None, 32) == (-11e-3, 0.5e-3, 0.0)
+    assert called == ["narrow", "wide"]
+    comparator_sweeps(monkeypatch, {"narrow": ch.OutOfRange("no flip"), "wide": ch.OutOfRange("no flip")})
+    with pytest.raises(ch.SimulationError):
+        ch.comparator_offset(None, 32)
+
+
 def test_slicer_fault_in_the_narrow_sweep_fails(monkeypatch):
     called = sweeps_called(monkeypatch, ch.SimulationError("slicer: unparsed row"))
     with pytest.raises(ch.SimulationError):
@@ -321,14 +416,17 @@ def test_slicer_fault_in_the_narrow_sweep_fails(monkeypatch):
     assert called == ["narrow"]
 
 
-def test_slicer_sweeps_share_their_grids():
-    # The same ramp slope and step grid keep the narrow sweep's flips where the wide one finds them.
-    (narrow_span, narrow_first), (wide_span, wide_first) = ch.SLICER_SWEEPS["narrow"], ch.SLICER_SWEEPS["wide"]
+def test_slicer_sweeps_close_to_a_tenth_and_share_their_grids():
+    # the aperture step times of both sweeps lie on one grid
+    for span, steps, _, _ in ch.SLICER_SWEEPS.values():
+        assert 2 * span / 2 ** steps <= 0.1e-3
+    (narrow_span, _, narrow_first, _), (wide_span, _, wide_first, _) = \
+        ch.SLICER_SWEEPS["narrow"], ch.SLICER_SWEEPS["wide"]
     assert narrow_span < wide_span
     assert ((narrow_first - wide_first) / ch.APERTURE_STEP) == pytest.approx(round((narrow_first - wide_first)
                                                                                     / ch.APERTURE_STEP))
-    assert ((wide_span - narrow_span) / ch.RAMP_STEP) == pytest.approx(round((wide_span - narrow_span)
-                                                                            / ch.RAMP_STEP))
+    for span, steps in ch.CAL_SWEEPS.values():
+        assert 2 * span / 2 ** steps <= 0.1e-3 + 1e-12
 
 
 # ------------------------------------------------------------------------------
@@ -437,30 +535,59 @@ def test_strobe_paths_are_chains():
 # Strobe path
 # ------------------------------------------------------------------------------
 
-def square_pair(delays, period=2e-9, dt=1e-12):
-    t = np.arange(0, period * len(delays) + 1e-9, dt)
-    pad = np.zeros(t.shape)
-    clock = np.zeros(t.shape)
-    for k, delay in enumerate(delays):
+def square_pair(delays, falls=None, period=2e-9, high=0.5e-9, dt=1e-12):
+    """DQS pulses a period apart, each high for high, and clocks following their edges.
+
+    rx_ck rises delays[k] after pulse k rises and rx_ck_b falls[k] after it
+    falls; either clock stays high for a quarter of the period.
+    """
+    falls = delays if falls is None else falls
+    t = np.arange(0, period * len(delays) + 3e-9, dt)
+    pad, even, odd = (np.zeros(t.shape) for _ in range(3))
+    for k, (delay, fall) in enumerate(zip(delays, falls)):
         rise = 0.3e-9 + k * period
-        pad[(t >= rise) & (t < rise + period / 2)] = 1.0
-        clock[(t >= rise + delay) & (t < rise + delay + period / 2)] = 1.0
-    return t, pad, clock
+        pad[(t >= rise) & (t < rise + high)] = 1.0
+        even[(t >= rise + delay) & (t < rise + delay + period / 4)] = 1.0
+        odd[(t >= rise + high + fall) & (t < rise + high + fall + period / 4)] = 1.0
+    return t, pad, even, odd
 
 
-def test_strobe_pairs_known_delays():
-    delays = [1.0e-9, 1.2e-9, 0.9e-9]
-    t, pad, clock = square_pair(delays)
-    windows = [(0.3e-9 + k * 2e-9 - 0.1e-9, 0.3e-9 + (k + 1) * 2e-9 - 0.1e-9) for k in range(3)]
-    found = ch.strobe_pairs(t, pad, clock, 0.5, 0.5, windows)
-    assert found == pytest.approx(delays, abs=2e-12)
+WINDOWS = [(0.2e-9 + k * 2e-9, 0.2e-9 + k * 2e-9 + 1.2e-9) for k in range(3)]
 
 
-def test_strobe_pairs_late_clock_raises():
-    t, pad, clock = square_pair([1.0e-9, 2.5e-9, 0.9e-9])
-    windows = [(0.3e-9 + k * 2e-9 - 0.1e-9, 0.3e-9 + (k + 1) * 2e-9 - 0.1e-9) for k in range(3)]
+def test_strobe_pairs_known_delays_of_both_edges():
+    # the second window's edges reach the clocks after it closes
+    rises, falls = [1.0e-9, 1.8e-9, 0.9e-9], [1.05e-9, 1.86e-9, 0.93e-9]
+    t, pad, even, odd = square_pair(rises, falls)
+    assert ch.strobe_pairs(t, pad, even, 0.5, 0.5, WINDOWS) == pytest.approx(rises, abs=2e-12)
+    assert ch.strobe_pairs(t, pad, odd, 0.5, 0.5, WINDOWS, rising=False) == pytest.approx(falls, abs=2e-12)
+    # the clock that follows the other edge gives the other delays, so swapped edges show
+    assert ch.strobe_pairs(t, pad, odd, 0.5, 0.5, WINDOWS[:1], stop=2.3e-9) == \
+        pytest.approx([0.5e-9 + 1.05e-9], abs=2e-12)
+
+
+def test_strobe_pairs_clock_past_the_next_crossing_raises():
+    t, pad, even, _ = square_pair([1.0e-9, 3.9e-9, 0.9e-9])
     with pytest.raises(ValueError):
-        ch.strobe_pairs(t, pad, clock, 0.5, 0.5, windows)
+        ch.strobe_pairs(t, pad, even, 0.5, 0.5, WINDOWS)
+    with pytest.raises(ValueError):
+        ch.strobe_pairs(t, pad, even, 0.5, 0.5, WINDOWS[:2] + [(5.0e-9, 6.0e-9)])
+
+
+def test_strobe_ends_of_one_pulse():
+    t = np.arange(0, 4e-9, 1e-12)
+    pad = ((t >= 0.2e-9) & (t < 0.7e-9)) * 1.0
+    even = (t >= 2.0e-9) * 1.0
+    odd = (t >= 2.55e-9) * 1.0
+    # the last loaded stage inverts, and the rising edge reaches it after DQS has fallen
+    stage = 1.0 - ((t >= 1.6e-9) & (t < 2.12e-9))
+    rise, fall, hold = ch.strobe_ends(t, pad, even, odd, stage, 0.5, 0.5)
+    assert (rise, fall, hold) == pytest.approx((1.8e-9, 1.85e-9, 1.42e-9), abs=2e-12)
+    assert ch.strobe_ends(t, pad, odd, even, stage, 0.5, 0.5)[:2] == pytest.approx((2.35e-9, 1.3e-9), abs=2e-12)
+    with pytest.raises(ValueError):
+        ch.strobe_ends(t, 1.0 - pad, even, odd, stage, 0.5, 0.5)
+    with pytest.raises(ValueError):
+        ch.strobe_ends(t, pad, even, np.zeros(t.shape), stage, 0.5, 0.5)
 
 
 def test_composed_delays_exact_for_a_quadratic():
@@ -499,49 +626,71 @@ def sweep_of(truth):
     return simulate, simulated
 
 
+def both(truth, shift=20e-12):
+    """Rising delays of truth and falling ones shift later."""
+    return {"rise": {code: truth(code) for code in ch.STROBE_BINARY + ch.STROBE_SEGMENTS + ch.STROBE_CHECKS},
+            "fall": {code: truth(code) + shift for code in ch.STROBE_BINARY + ch.STROBE_SEGMENTS + ch.STROBE_CHECKS}}
+
+
+def sweep_of(truth, shift=20e-12):
+    simulated = []
+
+    def simulate(codes):
+        simulated.append(list(codes))
+        return {"rise": {code: truth(code) for code in codes}, "fall": {code: truth(code) + shift for code in codes}}
+
+    return simulate, simulated
+
+
 def test_composed_table_that_meets_its_checks_is_kept():
     simulate, simulated = sweep_of(bowed)
-    measured = {code: bowed(code) for code in ch.STROBE_BINARY + ch.STROBE_SEGMENTS + ch.STROBE_CHECKS}
-    delays, composed, worst = ch.composed_or_simulated(measured, simulate)
+    delays, composed, worst = ch.composed_or_simulated(both(bowed), simulate)
     assert composed and simulated == []
     assert worst < 1e-15
-    assert delays[45] == pytest.approx(bowed(45), abs=1e-15)
+    assert delays["rise"][45] == pytest.approx(bowed(45), abs=1e-15)
+    assert delays["fall"][45] == pytest.approx(bowed(45) + 20e-12, abs=1e-15)
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("check", ch.STROBE_CHECKS)
 @pytest.mark.parametrize("miss", [7.6e-12, -7.6e-12])
-def test_composed_table_that_misses_a_check_falls_back_to_every_code(check, miss):
+def test_composed_table_that_misses_a_check_falls_back_to_every_code(edge, check, miss):
     def truth(code):
         return bowed(code) + (miss if code == check else 0.0)
 
     simulate, simulated = sweep_of(truth)
-    measured = {code: truth(code) for code in ch.STROBE_BINARY + ch.STROBE_SEGMENTS + ch.STROBE_CHECKS}
+    measured = both(bowed)
+    measured[edge][check] += miss
     delays, composed, worst = ch.composed_or_simulated(measured, simulate)
     assert not composed
     assert simulated == [list(range(64))]
     assert worst == pytest.approx(abs(miss), abs=1e-15)
-    assert delays[check] == pytest.approx(bowed(check) + miss, abs=1e-15)
-    assert delays[check + 1] == pytest.approx(bowed(check + 1), abs=1e-15)
+    assert delays["rise"][check] == pytest.approx(bowed(check) + miss, abs=1e-15)
+    assert delays["fall"][check + 1] == pytest.approx(bowed(check + 1) + 20e-12, abs=1e-15)
 
 
 def test_composed_table_within_tolerance_is_kept():
-    def truth(code):
-        return bowed(code) + (0.8 * ch.STROBE_TOLERANCE if code == 36 else 0.0)
-
-    simulate, simulated = sweep_of(truth)
-    measured = {code: truth(code) for code in ch.STROBE_BINARY + ch.STROBE_SEGMENTS + ch.STROBE_CHECKS}
+    simulate, simulated = sweep_of(bowed)
+    measured = both(bowed)
+    measured["fall"][36] += 0.8 * ch.STROBE_TOLERANCE
     assert ch.composed_or_simulated(measured, simulate)[1]
     assert simulated == []
 
 
-def test_fallback_that_misses_codes_fails():
-    measured = {code: bowed(code) + (9e-12 if code == 52 else 0.0)
-                for code in ch.STROBE_BINARY + ch.STROBE_SEGMENTS + ch.STROBE_CHECKS}
+def test_fallback_that_misses_codes_or_an_edge_fails():
+    measured = both(bowed)
+    measured["rise"][52] += 9e-12
     with pytest.raises(ch.SimulationError):
-        ch.composed_or_simulated(measured, lambda codes: {code: bowed(code) for code in codes[:-1]})
-    del measured[36]
+        ch.composed_or_simulated(measured, lambda codes: sweep_of(bowed)[0](codes[:-1]))
     with pytest.raises(ch.SimulationError):
-        ch.composed_or_simulated(measured, lambda codes: {code: bowed(code) for code in codes})
+        ch.composed_or_simulated(measured, lambda codes: {"rise": {code: bowed(code) for code in codes}})
+    del measured["fall"][36]
+    with pytest.raises(ch.SimulationError):
+        ch.composed_or_simulated(measured, sweep_of(bowed)[0])
+
+
+ENDS = {"rise": (bowed(0), bowed(63)), "fall": (bowed(0) + 20e-12, bowed(63) + 20e-12),
+        "hold": (bowed(0) - 0.2e-9, bowed(63) - 0.2e-9)}
 
 
 def test_strobe_delays_report_the_fallback(monkeypatch):
@@ -549,25 +698,31 @@ def test_strobe_delays_report_the_fallback(monkeypatch):
 
     def sweep(corner, vref_code, codes, ends, name="strobe"):
         sweeps.append((name, len(codes)))
-        return {code: bowed(code) + (7.6e-12 if code == 20 else 0.0) for code in codes}
+        return {"rise": {code: bowed(code) for code in codes},
+                "fall": {code: bowed(code) + (7.6e-12 if code == 20 and len(codes) < 64 else 0.0) for code in codes}}
 
-    monkeypatch.setattr(ch, "_strobe_ends", lambda corner, vref_code: (bowed(0), bowed(63)))
+    monkeypatch.setattr(ch, "_strobe_ends", lambda corner, vref_code: ENDS)
     monkeypatch.setattr(ch, "strobe_sweep", sweep)
     delays, check = ch.strobe_delays(None, 14)
     assert sweeps == [("strobe", 28), ("strobe_every", 64)]
     assert check["composed"] is False
     assert check["worst_check"] == pytest.approx(7.6e-12, abs=1e-15)
-    assert sorted(delays) == list(range(64))
+    assert sorted(delays["rise"]) == list(range(64)) and sorted(delays["fall"]) == list(range(64))
 
 
-def test_schedule_windows_follow_the_delay():
-    windows = ch.strobe_schedule(1.0e-9, 1.8e-9, [0, 63])
+def test_schedule_windows_hold_each_code_until_its_falling_edge_leaves_the_line():
+    ends = {"rise": (1.2e-9, 2.0e-9), "fall": (1.25e-9, 2.06e-9), "hold": (1.0e-9, 1.8e-9)}
+    windows = ch.strobe_schedule(ends, [0, 63])
     assert windows[0][1] >= 0.3e-9
-    assert windows[0][2] - windows[0][1] > 1.0e-9
-    assert windows[1][2] - windows[1][1] > 1.8e-9
+    # DQS falls one UI after it rises, and the hold runs from the falling edge
+    assert windows[0][2] - windows[0][1] > ch.UI + 1.0e-9
+    assert windows[1][2] - windows[1][1] > ch.UI + 1.8e-9
+    assert windows[1][2] - windows[1][1] < ch.UI + 2.0e-9 + ch.STROBE_EDGE
     assert windows[1][0] == windows[0][2]
     with pytest.raises(ValueError):
-        ch.strobe_schedule(1.8e-9, 1.0e-9, [0, 63])
+        ch.strobe_schedule({**ends, "hold": (1.8e-9, 1.0e-9)}, [0, 63])
+    with pytest.raises(ValueError):
+        ch.strobe_schedule({**ends, "fall": (0.0, 2.06e-9)}, [0, 63])
 
 
 # ------------------------------------------------------------------------------
@@ -648,3 +803,74 @@ def test_launch_latency_needs_one_bit():
     pad = np.where(((t > 10.6e-9) & (t < 11.1e-9)) | ((t > 12.6e-9) & (t < 13.1e-9)), 1.5, 0.3)
     with pytest.raises(ValueError):
         ch.launch_latency(t, pad, clock * 1.8, 0.9, 0.9, 1)
+
+
+# ------------------------------------------------------------------------------
+# Step tables by termination code
+# ------------------------------------------------------------------------------
+
+def test_step_at_the_table_codes_and_between():
+    params = ch.read_params(PARAMS)
+    assert list(ch.step_at(params, 27)) == pytest.approx(params["step_lower"], abs=1e-12)
+    assert list(ch.step_at(params, 28)) == pytest.approx(params["step"], abs=1e-12)
+    assert list(ch.step_at(params, 29)) == pytest.approx(params["step_upper"], abs=1e-12)
+
+
+def test_step_at_follows_the_conductance():
+    params = {"step_codes": [10, 20, 40], "term_ohm": [70.0 - 0.5 * code for code in range(64)],
+              "step_lower": [0.0, 0.45], "step": [0.0, 0.5], "step_upper": [0.0, 0.6]}
+    # 55 ohm at code 30 lies 5/11 of the conductance from 60 to 50 ohm
+    assert ch.step_at(params, 30)[-1] == pytest.approx(0.5 + 0.1 * 5 / 11, rel=1e-12)
+    # below the middle code the lower pair serves, and beyond the outer codes it extrapolates
+    assert ch.step_at(params, 15)[-1] == pytest.approx(0.45 + 0.05 * (1 / 62.5 - 1 / 65) / (1 / 60 - 1 / 65))
+    assert ch.step_at(params, 50)[-1] == pytest.approx(0.5 + 0.1 * (1 / 45 - 1 / 60) / (1 / 50 - 1 / 60))
+    assert ch.with_step_at(params, 30)["step"][-1] == pytest.approx(ch.step_at(params, 30)[-1])
+    with pytest.raises(ValueError):
+        ch.step_at(params, 64)
+
+
+def test_step_codes_straddle_the_code_nearest_50_ohm():
+    table = {code: (62.5 - 0.35 * code,) for code in range(64)}
+    assert ch.step_codes(table) == (21, 36, 50)
+    with pytest.raises(ch.SimulationError):
+        ch.step_codes({code: (50.0 - 0.3 * code,) for code in range(64)})
+
+
+def test_step_check_of_curved_and_straight_tables():
+    term_ohm = [70.0 - 0.5 * code for code in range(64)]
+    codes = (20, 30, 40)
+    straight = {20: [0.0, 0.5], 30: [0.0, 0.5 + 0.1 * 5 / 11], 40: [0.0, 0.6]}
+    assert ch.step_check(straight, codes, term_ohm) == pytest.approx(0.0, abs=1e-12)
+    curved = {**straight, 30: [0.0, 0.56]}
+    assert ch.step_check(curved, codes, term_ohm) == pytest.approx((0.56 - 0.5 - 0.1 * 5 / 11) / 0.56)
+
+
+# ------------------------------------------------------------------------------
+# Vref settling and the comparator's sigma
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_time_constant_of_either_direction(sign):
+    t = np.linspace(0, 200e-9, 20001)
+    v = 0.9 + sign * np.where(t < 5e-9, 0.0, 0.0232 * (1 - np.exp(-(t - 5e-9) / 18e-9)))
+    assert ch.settling_tau(t, v, 5e-9, 0.9 + sign * 0.0232) == pytest.approx(18e-9, rel=1e-3)
+    # a step twice as fast reads half the time
+    v = 0.9 + sign * np.where(t < 5e-9, 0.0, 0.0232 * (1 - np.exp(-(t - 5e-9) / 9e-9)))
+    assert ch.settling_tau(t, v, 5e-9, 0.9 + sign * 0.0232) == pytest.approx(9e-9, rel=1e-3)
+
+
+def test_settling_that_never_arrives_or_has_no_change_fails():
+    t = np.linspace(0, 20e-9, 2001)
+    v = 0.9 + 0.0232 * (1 - np.exp(-t / 100e-9))
+    with pytest.raises(ValueError):
+        ch.settling_tau(t, v, 0.0, 0.9232)
+    with pytest.raises(ValueError):
+        ch.settling_tau(t, v, 0.0, 0.9)
+    with pytest.raises(ValueError):
+        ch.settling_tau(t, v, 30e-9, 0.9232)
+
+
+def test_cal_sigma_by_corner_and_the_largest_elsewhere(monkeypatch):
+    monkeypatch.setattr(ch, "CAL_SIGMA_MV", {"tt": (9.0, "run A"), "ss": (12.5, "run B")})
+    assert ch.cal_sigma("tt") == (9.0, True)
+    assert ch.cal_sigma("ff_hot") == (12.5, False)

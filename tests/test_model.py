@@ -198,42 +198,63 @@ class Folder:
         self.folder = path
 
 
+def parameter_set():
+    return {"corner": "tt", "vdd": 1.8, "vtt": 0.9, "ui_ps": 500.0, "drv_ohm": 64.0,
+            "drv_up_v": [2.0] * 6, "drv_dn_v": [-0.3] * 6, "step_dt_ps": 5.0, "step": [0.0, 0.1, 0.4],
+            "step_codes": [20, 28, 36], "step_lower": [0.0, 0.1, 0.38], "step_upper": [0.0, 0.1, 0.42],
+            "term_ohm": [50.0 + 0.4 * (28 - code) for code in range(64)], "rep_ohm": [200.0] * 64,
+            "cal_offset_mv": 0.0, "cal_sigma_mv": 9.0, "vref_v": [0.9] * 32, "vref_tau_ps": 18000.0,
+            "slicer_offset_mv": 0.3, "slicer_noise_mv": 0.5, "aperture_ps": 20.0,
+            "strobe_path_ps": [1000.0 + 15 * code for code in range(64)],
+            "strobe_fall_ps": [1020.0 + 15 * code for code in range(64)], "tx_latency_ps": 3000.0}
+
+
+DETAILS = {"term_code": 28, "strobe_composed": 0, "strobe_check_ps": 7.6, "strobe_dcd_ps": 20.0, "slicer_narrow": 1,
+           "slicer_hysteresis_mv": -0.5, "step_check_pct": 0.4, "cal_reference_mv": -0.85,
+           "cal_hysteresis_mv": 0.0, "cal_sigma_recorded": 1}
+
+
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    """benches/model.py with every simulation replaced, and the calls it made."""
+    """benches/model.py with every simulation replaced, the calls it made and the status training gives."""
     sys.path.insert(0, str(ROOT / "benches"))
     import model
     calls = []
-    details = {"term_code": 28, "strobe_composed": 0, "strobe_check_ps": 7.6, "slicer_narrow": 1}
+    trained = {"status": 1, "train_clocks": 44343, "term_code": 28, "vref_code": 14, "delay_code": 17}
 
     def characterise(corner, pulse=True):
         calls.append(("characterise", pulse))
-        return {"term_table": {28: (50.0, 49.0, 51.0)}, "details": details}
+        return {**parameter_set(), "term_table": {28: (50.0, 49.0, 51.0), 32: (48.4, 47.5, 49.3)},
+                "details": DETAILS}
 
-    def main_only(*args):
-        calls.append(("eye", args[2]))
+    def eye_run(model_, params, main_only, name, term_code):
+        calls.append(("eye", main_only, term_code, params["step"][-1]))
         return None, None, None, Opening()
 
     monkeypatch.setattr(model.characterise, "characterise", characterise)
     monkeypatch.setattr(model.characterise, "write_params", lambda path, params: None)
     monkeypatch.setattr(model.LaneModel, "build", lambda self: calls.append(("build",)))
-    monkeypatch.setattr(model.LaneModel, "train", lambda self, trace: {
-        "status": 1, "train_clocks": 44343, "term_code": 28, "vref_code": 14, "delay_code": 17})
+    monkeypatch.setattr(model.LaneModel, "train", lambda self, trace: dict(trained))
     monkeypatch.setattr(model.lanemodel, "read_trace", lambda path: {(14, 17): (1, 0)})
     monkeypatch.setattr(model.lanemodel, "plot_training", lambda *args: None)
     monkeypatch.setattr(model.eye, "plot", lambda *args: None)
-    monkeypatch.setattr(model, "eye_run", main_only)
-    monkeypatch.setattr(model, "pulse_error", lambda *args: calls.append(("pulse",)) or 1.0)
+    monkeypatch.setattr(model, "eye_run", eye_run)
+    monkeypatch.setattr(model, "pulse_error", lambda *args: calls.append(("pulse", args[3])) or 1.0)
     monkeypatch.setattr(model, "ber_estimate", lambda *args: calls.append(("estimate",)) or (None, None, None))
     monkeypatch.setattr(model, "ber_figures", lambda *args: [("log10_ber", -40.0)])
-    return model, Folder(tmp_path), calls
+    # no corner of these limits is the bench's, so nothing committed is read
+    empty = tmp_path / "none.toml"
+    empty.write_text("")
+    monkeypatch.setattr(model, "LIMITS", empty)
+    monkeypatch.setattr(model, "CROSSED", empty)
+    return model, Folder(tmp_path), calls, trained
 
 
 def test_lane_run_leaves_out_what_only_the_model_bench_prints(bench):
-    model, corner, calls = bench
+    model, corner, calls, _ = bench
     result = model.run_model(corner, estimate=False)
     names = [name for name, _ in result["figures"]]
-    assert calls == [("characterise", False), ("build",), ("eye", False)]
+    assert calls == [("characterise", False), ("build",), ("eye", False, 28, 0.4)]
     assert result["done"] and result["codes"] == {"term": 28, "vref": 14, "delay": 17}
     assert result["eye_height_mv"] == pytest.approx(700.0)
     for name in ("eye_height_main_mv", "preset_gain_pct", "pulse_error_pct", "log10_ber", "cpu_ber_s"):
@@ -242,14 +263,49 @@ def test_lane_run_leaves_out_what_only_the_model_bench_prints(bench):
 
 
 def test_model_bench_prints_every_figure(bench):
-    model, corner, calls = bench
+    model, corner, calls, _ = bench
     result = model.run_model(corner)
     names = [name for name, _ in result["figures"]]
-    assert calls == [("characterise", True), ("build",), ("eye", False), ("eye", True), ("pulse",), ("estimate",)]
+    assert calls == [("characterise", True), ("build",), ("eye", False, 28, 0.4), ("eye", True, 28, 0.4),
+                     ("pulse", 28), ("estimate",)]
     for name in ("train_clocks", "term_ohm", "eye_height_mv", "eye_height_main_mv", "preset_gain_pct",
-                 "pulse_error_pct", "log10_ber", "strobe_composed", "strobe_check_ps", "cpu_ber_s"):
+                 "pulse_error_pct", "log10_ber", "strobe_composed", "strobe_check_ps", "strobe_dcd_ps",
+                 "step_check_pct", "cal_offset_mv", "cal_sigma_mv", "cal_reference_mv", "vref_tau_ps",
+                 "slicer_offset_mv", "cpu_ber_s"):
         assert name in names
     assert dict(result["figures"])["strobe_check_ps"] == pytest.approx(7.6)
+
+
+def test_eyes_take_the_step_at_the_calibrated_code(bench):
+    model, corner, calls, trained = bench
+    trained["term_code"] = 32
+    figures = dict(model.run_model(corner)["figures"])
+    # 48.4 ohm at code 32 lies part of the way in conductance from code 28 to code 36
+    share = (1 / 48.4 - 1 / 50.0) / (1 / 46.8 - 1 / 50.0)
+    eyes = [call for call in calls if call[0] == "eye"]
+    assert [call[2] for call in eyes] == [32, 32]
+    assert eyes[0][3] == pytest.approx(0.4 + 0.02 * share)
+    assert ("pulse", 28) in calls
+    assert figures["term_ohm"] == pytest.approx(48.4)
+
+
+@pytest.mark.parametrize("status", [0b000010, 0b010010, 0b010000])
+def test_model_bench_without_a_finished_calibration_prints_nothing_at_its_code(bench, status):
+    model, corner, calls, trained = bench
+    trained["status"] = status
+    figures = dict(model.run_model(corner)["figures"])
+    for name in ("train_clocks", "term_ohm", "eye_height_mv", "eye_width_ui", "eye_height_main_mv",
+                 "preset_gain_pct"):
+        assert name not in figures
+    assert figures["train_status"] == status and figures["term_code"] == 28
+
+
+@pytest.mark.parametrize("status, finished", [
+    (0b000001, True), (0b000100, True), (0b001000, True), (0b100000, True), (0b110000, True),
+    (0b000010, False), (0b010000, False), (0b000000, False), (0b100010, False), (0b000011, False),
+])
+def test_calibration_finished(bench, status, finished):
+    assert bench[0].calibration_finished(status) is finished
 
 
 # ------------------------------------------------------------------------------
@@ -262,60 +318,94 @@ name    = "tt"
 process = "tt"
 vdd     = 1.80
 temp    = 27
+
+[[corner]]
+name    = "ss"
+process = "ss"
+vdd     = 1.71
+temp    = 105
+res     = "high"
+cap     = "high"
+"""
+
+HEADER = """* corner
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_{process}.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_{res}.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_{cap}.spice
 """
 
 
 class Point:
-    name = "tt"
-    vdd = 1.8
+    def __init__(self, folder, name="tt", process="tt", vdd=1.8, temp=27.0, res="nom", cap="nom"):
+        self.name, self.process, self.vdd, self.temp = name, process, vdd, temp
+        self.folder = folder
+        self.header = folder / f"header_{name}_{res}_{cap}.spice"
+        self.header.write_text(HEADER.format(process=process, res=res, cap=cap))
 
-    def __init__(self, process="tt", temp=27.0, vdd=1.8, name="tt"):
-        self.process, self.temp, self.vdd, self.name = process, temp, vdd, name
+
+def hot(folder, **change):
+    return Point(folder, **{**dict(name="ss", process="ss", vdd=1.71, temp=105.0, res="high", cap="high"), **change})
 
 
 @pytest.fixture
 def limits(tmp_path):
     path = tmp_path / "dq.limits.toml"
     path.write_text(LIMITS_TEXT)
+    for corner in ("tt", "ss"):
+        (tmp_path / f"{corner}.txt").write_text(f"corner {corner}\n")
     return path
 
 
 def test_committed_set_at_its_corner(bench, limits, tmp_path):
     model = bench[0]
-    assert model.committed_set(Point(), limits, tmp_path) == tmp_path / "tt.txt"
+    assert model.committed_set(Point(tmp_path), [limits], tmp_path) == tmp_path / "tt.txt"
+    assert model.committed_set(hot(tmp_path), [limits], tmp_path) == tmp_path / "ss.txt"
 
 
-@pytest.mark.parametrize("point", [Point(temp=105.0), Point(vdd=1.89), Point(process="ff"), Point(temp=None),
-                                   Point(process=None), Point(name="nokit")])
-def test_no_committed_set_off_the_corner(bench, limits, tmp_path, point):
+@pytest.mark.parametrize("change", [dict(temp=0.0), dict(vdd=1.89), dict(process="ff"), dict(temp=None),
+                                   dict(process=None), dict(name="nokit"), dict(res="low"), dict(cap="low"),
+                                   dict(res="nom", cap="nom")])
+def test_no_committed_set_off_the_corner(bench, limits, tmp_path, change):
     model = bench[0]
-    assert model.committed_set(point, limits, tmp_path) is None
+    assert model.committed_set(hot(tmp_path, **change), [limits], tmp_path) is None
 
 
-@pytest.mark.parametrize("text", ["[[corner]\nname = 'tt'", "", "corner = 3"])
+def test_missing_committed_file_gives_no_set(bench, limits, tmp_path):
+    model = bench[0]
+    (tmp_path / "tt.txt").unlink()
+    assert model.committed_set(Point(tmp_path), [limits], tmp_path) is None
+
+
+def test_passives_read_from_the_header(bench, tmp_path):
+    model = bench[0]
+    assert model.passives(hot(tmp_path, res="low").header) == ("low", "high")
+    header = tmp_path / "plain.spice"
+    header.write_text("* no kit models\n")
+    assert model.passives(header) == (None, None)
+    with pytest.raises(model.SimulationError):
+        model.passives(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("text", ["[[corner]\nname = 'tt'", "corner = 3"])
 def test_garbled_limits_fail(bench, tmp_path, text):
     model = bench[0]
     path = tmp_path / "dq.limits.toml"
     path.write_text(text)
-    if text == "":
-        assert model.committed_set(Point(), path, tmp_path) is None
-    else:
-        with pytest.raises(model.SimulationError):
-            model.committed_set(Point(), path, tmp_path)
+    with pytest.raises(model.SimulationError):
+        model.committed_set(Point(tmp_path), [path], tmp_path)
+
+
+def test_empty_limits_give_no_set(bench, tmp_path):
+    model = bench[0]
+    path = tmp_path / "dq.limits.toml"
+    path.write_text("")
+    assert model.committed_set(Point(tmp_path), [path], tmp_path) is None
 
 
 def test_missing_limits_fail(bench, tmp_path):
     model = bench[0]
     with pytest.raises(model.SimulationError):
-        model.committed_set(Point(), tmp_path / "absent.toml", tmp_path)
-
-
-def parameter_set():
-    return {"corner": "tt", "vdd": 1.8, "vtt": 0.9, "ui_ps": 500.0, "drv_ohm": 64.0,
-            "drv_up_v": [2.0] * 6, "drv_dn_v": [-0.3] * 6, "step_dt_ps": 5.0, "step": [0.0, 0.1, 0.4],
-            "term_ohm": [50.0] * 64, "rep_ohm": [200.0] * 64, "cal_offset_mv": 0.0, "vref_v": [0.9] * 32,
-            "slicer_offset_mv": 0.3, "slicer_noise_mv": 0.5, "aperture_ps": 20.0,
-            "strobe_path_ps": [1000.0 + 15 * code for code in range(64)], "tx_latency_ps": 3000.0}
+        model.committed_set(Point(tmp_path), [tmp_path / "absent.toml"], tmp_path)
 
 
 def test_drift_of_equal_sets_is_zero(bench):
@@ -329,11 +419,35 @@ def test_drift_known_answers(bench):
     fresh["strobe_path_ps"][40] += 2.0
     assert model.params_drift(fresh, parameter_set()) == (pytest.approx(2.0), "strobe_path_ps")
     fresh = parameter_set()
+    fresh["strobe_fall_ps"][40] -= 3.0
+    assert model.params_drift(fresh, parameter_set()) == (pytest.approx(3.0), "strobe_fall_ps")
+    fresh = parameter_set()
     fresh["term_ohm"][7] *= 1.004
     assert model.params_drift(fresh, parameter_set()) == (pytest.approx(2.0), "term_ohm")
     fresh = parameter_set()
     fresh["step"][2] -= 3e-3
     assert model.params_drift(fresh, parameter_set()) == (pytest.approx(3.0), "step")
+    fresh = parameter_set()
+    fresh["step_upper"][2] += 2e-3
+    assert model.params_drift(fresh, parameter_set()) == (pytest.approx(2.0), "step_upper")
+    fresh = parameter_set()
+    fresh["vref_tau_ps"] *= 1.06
+    assert model.params_drift(fresh, parameter_set()) == (pytest.approx(3.0), "vref_tau_ps")
+    fresh = parameter_set()
+    fresh["cal_offset_mv"] = 1.0
+    assert model.params_drift(fresh, parameter_set()) == (pytest.approx(2.0), "cal_offset_mv")
+    fresh = parameter_set()
+    fresh["cal_sigma_mv"] += 0.3
+    assert model.params_drift(fresh, parameter_set()) == (pytest.approx(3.0), "cal_sigma_mv")
+    fresh = parameter_set()
+    fresh["step_codes"] = [20, 29, 36]
+    assert model.params_drift(fresh, parameter_set()) == (pytest.approx(2.0), "step_codes")
+
+
+def test_drift_covers_every_parameter_but_the_corner(bench):
+    model = bench[0]
+    from dqsim import characterise
+    assert sorted(model.AGREE) == sorted(name for name, _ in characterise.PARAMETERS if name != "corner")
 
 
 @pytest.mark.parametrize("strobe, term, worst", [(1.5, 3.0, "term_ohm"), (3.0, 1.5, "strobe_path_ps")])
@@ -366,7 +480,7 @@ def test_drift_against_another_corner_fails(bench):
 @pytest.fixture
 def committed(bench, tmp_path, monkeypatch):
     """The bench with a committed set at its corner, and the sets it read."""
-    model, corner, calls = bench
+    model, corner, calls, _ = bench
     path = tmp_path / "tt.txt"
     monkeypatch.setattr(model, "committed_set", lambda corner: path)
     monkeypatch.setattr(model.characterise, "read_params", lambda file: calls.append(("read", file)) or
@@ -380,21 +494,42 @@ def test_lane_trains_on_the_committed_set(committed):
     model, corner, calls, path = committed
     result = model.run_model(corner, estimate=False)
     figures = dict(result["figures"])
-    assert calls == [("read", path), ("termination",), ("build",), ("eye", False)]
+    assert calls == [("read", path), ("termination",), ("build",), ("eye", False, 28, 0.4)]
     assert result["term_table"] == {28: (50.0, 49.0, 51.0)}
     assert figures["params_committed"] == 1
     assert "params_drift" not in figures and "strobe_composed" not in figures
 
 
-def test_model_bench_measures_the_drift_of_the_committed_set(committed, monkeypatch):
+def test_model_bench_measures_the_drift_of_the_committed_set(committed):
     model, corner, calls, path = committed
-    monkeypatch.setattr(model.characterise, "characterise",
-                        lambda corner, pulse=True: calls.append(("characterise", pulse)) or {
-                            **parameter_set(), "term_table": {28: (50.0, 49.0, 51.0)},
-                            "details": {"term_code": 28, "strobe_composed": 1, "strobe_check_ps": 1.0,
-                                        "slicer_narrow": 1}})
     result = model.run_model(corner)
     figures = dict(result["figures"])
     assert calls[:2] == [("characterise", True), ("read", path)]
     assert figures["params_drift"] == pytest.approx(1.5)
     assert figures["params_committed"] == 0
+
+
+def test_a_corner_moved_only_in_its_resistors_trains_on_fresh_parameters(bench, limits, tmp_path, monkeypatch):
+    model, _, calls, _ = bench
+    monkeypatch.setattr(model, "LIMITS", limits)
+    monkeypatch.setattr(model, "PARAMS_DIR", tmp_path)
+    monkeypatch.setattr(model.characterise, "read_params", lambda file: calls.append(("read", file)) or
+                        parameter_set())
+    monkeypatch.setattr(model.characterise, "termination", lambda corner: {28: (50.0, 49.0, 51.0)})
+    for moved, committed in ((hot(tmp_path, res="low"), False), (hot(tmp_path), True)):
+        calls.clear()
+        figures = dict(model.run_model(moved, estimate=False)["figures"])
+        assert figures["params_committed"] == int(committed)
+        assert (("characterise", False) in calls) is not committed
+
+
+def test_unreadable_committed_set_leaves_only_the_drift_unprinted(committed, monkeypatch):
+    model, corner, calls, path = committed
+
+    def unreadable(file):
+        raise ValueError(f"{file}: parameters ['strobe_fall_ps'] are missing")
+
+    monkeypatch.setattr(model.characterise, "read_params", unreadable)
+    figures = dict(model.run_model(corner)["figures"])
+    assert "params_drift" not in figures
+    assert "train_clocks" in figures and "eye_height_mv" in figures

@@ -80,7 +80,7 @@ module tb_model_case;
   int received = 0;
 
   always @(posedge rx_ck250) begin
-    $display("rx %0d %08b", received, rx_data);
+    $display("rx %0d %08b %0.1f", received, rx_data, $realtime);
     received++;
   end
 
@@ -91,8 +91,14 @@ module tb_model_case;
   initial begin
     string mode;
     int    words;
+    int    code;
+    real   vref_at;
     if (!$value$plusargs("case=%s", mode)) $fatal(1, "no +case");
     if (!$value$plusargs("words=%d", words)) words = 40;
+    if ($value$plusargs("term_code=%d", code)) term_code = code[5:0];
+
+    // the swept Vref jumps to code 31, above every level, at the time given
+    if ($value$plusargs("vref_at_ps=%f", vref_at)) fork begin #(vref_at); vref_code = 5'd31; end join_none
 
     if (mode == "far") send(words);
 
