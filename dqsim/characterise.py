@@ -93,6 +93,9 @@ CAL_STEP       = 5e-9         # largest time step, which read the levels of 2 ns
 # estimate), and within a factor of 1.34 at 95 % confidence.
 CAL_SIGMA_MV = {
     "tt":              (13.77, "termcal, 30 samples, run termcal_sigma_tt"),
+    "ss":              (17.40, "termcal, 30 samples, run termcal_sigma_ss"),
+    "ss_cold":         (12.53, "termcal, 30 samples, run termcal_sigma_ss_cold"),
+    "ff":              (13.75, "termcal, 30 samples, run termcal_sigma_ff"),
 }
 
 # Leg groups of tx_driver that fire together, by number of legs: A1 alone,
