@@ -96,6 +96,7 @@ CAL_SIGMA_MV = {
     "ss":              (17.40, "termcal, 30 samples, run termcal_sigma_ss"),
     "ss_cold":         (12.53, "termcal, 30 samples, run termcal_sigma_ss_cold"),
     "ff":              (13.75, "termcal, 30 samples, run termcal_sigma_ff"),
+    "ss_passives_low": (12.53, "termcal, 30 samples, run termcal_sigma_ss_passives_low"),
 }
 
 # Leg groups of tx_driver that fire together, by number of legs: A1 alone,
