@@ -15,6 +15,7 @@ module tb_logic;
   localparam int unsigned TrainLimit = 100000;     // word clocks, the specification's
   localparam int unsigned DrainLimit = 2000;
   localparam int unsigned CalLimit   = 2000;       // word clocks of a calibration alone
+  localparam int unsigned SkipAfter  = 64;         // search clocks before a skip to alignment
 
   // sweep of the delay codes under the PRBS check: clocks a code
   localparam int unsigned SweepSettle = 4;
@@ -282,14 +283,16 @@ module tb_logic;
   // ===========================================================================
 
   // Cases about alignment and bursts take the codes of an earlier training at
-  // their corner. As the search opens, the reader is set to those codes and
-  // moved on to alignment (state 5, AlignOpen), which saves the search's 41,000
-  // clocks and leaves every later step as training would.
+  // their corner. Once the search's first burst has warmed up, the reader is
+  // set to those codes and moved on to alignment (state 5, AlignOpen), which
+  // saves the search's 41,000 clocks and leaves every later step as training
+  // would. A burst of one or two clocks ahead of alignment, which no training
+  // makes, left slip 4 unaligned.
   initial begin
     #1;
     if (trained_vref >= 0) begin
       wait (u_lane.u_read.phase == 2'd2);
-      @(negedge clk);
+      repeat (SkipAfter) @(negedge clk);
       force u_lane.u_read.u_train.vref_code  = 5'(trained_vref);
       force u_lane.u_read.u_train.delay_code = 6'(trained_delay);
       /* verilator lint_off ENUMVALUE */
