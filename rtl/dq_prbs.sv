@@ -60,6 +60,10 @@ module dq_prbs (
   // not again at the taps that read it. A run of mismatches reseeds it from
   // the stream. All zeros obey the recurrence too, so an all-zero seed is
   // refused and counted as a wrong bit, and a point needs a 1 on every stream.
+  //
+  // A stream takes both bits of a word at once. Neither prediction reads the
+  // other, because the taps lie six bits or more back, which keeps the path
+  // from the history short.
   localparam logic [3:0] MissWeight = 4'd4;
   localparam logic [3:0] ReseedAt   = 4'd10;
 
@@ -82,46 +86,47 @@ module dq_prbs (
 
   assign seed_length = long_pattern ? 4'd15 : 4'd7;
 
+  // score after one bit: a mismatch adds MissWeight, a match takes one away
+  function automatic logic [3:0] scored(logic [3:0] was, logic miss);
+    if (miss)           return (was > 4'd15 - MissWeight) ? 4'd15 : was + MissWeight;
+    else if (was != '0) return was - 4'd1;
+    else                return was;
+  endfunction
+
   always_comb begin
-    logic expected, zero_seed;
+    logic       zero_seed, ready, lock_now;
+    logic [1:0] expected;
+    logic [3:0] first_score;
     for (int j = 0; j < 8; j++) begin
-      history_next[j] = history[j];
-      filled_next[j]  = filled[j];
-      locked_next[j]  = locked[j];
-      score_next[j]   = score[j];
-      for (int half = 0; half < 2; half++) begin
-        counted[j][half] = 1'b0;
+      expected[0] = predict(history[j][14:13], history[j][6:5], long_pattern);
+      expected[1] = predict(history[j][13:12], history[j][5:4], long_pattern);
+      zero_seed   = long_pattern ? (history[j] == '0) : (history[j][6:0] == '0);
 
-        // lock once the seed is in and checking has begun
-        zero_seed = long_pattern ? (history_next[j] == '0) : (history_next[j][6:0] == '0);
-        if (!locked_next[j] && check && filled_next[j] >= seed_length) begin
-          if (zero_seed) begin
-            filled_next[j]   = '0;
-            counted[j][half] = count;
-          end else begin
-            locked_next[j]   = 1'b1;
-          end
-        end
+      // lock once the seed is in and checking has begun
+      ready          = !locked[j] && check && filled[j] >= seed_length;
+      lock_now       = locked[j] || (ready && !zero_seed);
+      mismatch[j][0] = lock_now && rx_pair[j]     != expected[0];
+      mismatch[j][1] = lock_now && rx_pair[8 + j] != expected[1];
+      first_score    = scored(score[j], mismatch[j][0]);
+      locked_next[j] = lock_now;
 
-        expected = predict(history_next[j][14:13], history_next[j][6:5], long_pattern);
-        mismatch[j][half] = locked_next[j] && rx_pair[8*half + j] != expected;
-        if (locked_next[j]) begin
-          history_next[j] = {history_next[j][13:0], expected};
-          if (mismatch[j][half]) begin
-            counted[j][half] = count;
-            score_next[j]    = (score_next[j] > 4'd15 - MissWeight) ? 4'd15 : score_next[j] + MissWeight;
-          end else if (score_next[j] != '0) begin
-            score_next[j]    = score_next[j] - 4'd1;
-          end
-          if (score_next[j] >= ReseedAt) begin
-            locked_next[j] = 1'b0;
-            filled_next[j] = '0;
-            score_next[j]  = '0;
-          end
-        end else begin
-          history_next[j] = {history_next[j][13:0], rx_pair[8*half + j]};
-          if (filled_next[j] != 4'd15) filled_next[j] = filled_next[j] + 4'd1;
+      if (lock_now) begin
+        history_next[j] = {history[j][12:0], expected[0], expected[1]};
+        filled_next[j]  = filled[j];
+        score_next[j]   = scored(first_score, mismatch[j][1]);
+        counted[j][0]   = count && mismatch[j][0];
+        counted[j][1]   = count && mismatch[j][1] && first_score < ReseedAt;
+        if (first_score >= ReseedAt || score_next[j] >= ReseedAt) begin
+          locked_next[j] = 1'b0;
+          filled_next[j] = '0;
+          score_next[j]  = '0;
         end
+      end else begin
+        // a refused seed starts the fill again with this word's two bits
+        history_next[j] = {history[j][12:0], rx_pair[j], rx_pair[8 + j]};
+        filled_next[j]  = (ready && zero_seed) ? 4'd2 : (filled[j] >= 4'd14) ? 4'd15 : filled[j] + 4'd2;
+        score_next[j]   = score[j];
+        counted[j]      = {1'b0, count && ready && zero_seed};
       end
     end
   end

@@ -162,7 +162,7 @@ def test_checks_of_a_run_from_its_log():
     assert set(found) == set(TRAIN_TT)
     assert found["prbs_100"] == (True, {"errors": 100, "again": 100}, "")
     assert found["refused_codes"][1] == {"term_moved": 0, "delay_moved": 0, "status": 96}
-    assert found["train_tt"][1]["delay"] == 62 and found["train_tt"][1]["status"] == 65
+    assert found["train_tt"][1]["delay"] == 61 and found["train_tt"][1]["status"] == 65
 
 
 @pytest.mark.parametrize("edit", [
@@ -180,7 +180,7 @@ def test_missing_doubled_foreign_or_garbled_check_fails(edit):
 def test_sweep_line_read_by_code():
     errors = logic.parse_sweep("train_tt", (CASES / "logic_train_tt_checks.log").read_text())
     assert len(errors) == 64
-    assert errors[35] == 0 and errors[36:42] == [1, 23, 39, 36, 35, 18] and errors[42] == 0
+    assert errors[36] == 0 and errors[37:42] == [2, 42, 64, 35, 5] and errors[42] == 0
 
 
 @pytest.mark.parametrize("text", [
