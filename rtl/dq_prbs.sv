@@ -63,20 +63,20 @@ module dq_prbs (
   //
   // A stream takes both bits of a word at once. Neither prediction reads the
   // other, because the taps lie six bits or more back, which keeps the path
-  // from the history short.
-  localparam logic [3:0] MissWeight = 4'd4;
-  localparam logic [3:0] ReseedAt   = 4'd10;
+  // from the history short. Three words in a row with a mismatch on a stream
+  // reseed it, so wrong bits at least two words apart are each counted.
+  localparam logic [1:0] ReseedAt = 2'd3;      // words in a row with a mismatch
 
   logic [14:0] history [8];
   logic [3:0]  filled  [8];
   logic [7:0]  locked;
-  logic [3:0]  score   [8];
+  logic [1:0]  misses  [8];
   logic [7:0]  failed;
   logic [7:0]  ones;
   logic [14:0] history_next [8];
   logic [3:0]  filled_next  [8];
   logic [7:0]  locked_next;
-  logic [3:0]  score_next   [8];
+  logic [1:0]  misses_next  [8];
   logic [1:0]  mismatch     [8];
   logic [1:0]  counted      [8];
   logic [4:0]  counted_sum;
@@ -86,17 +86,9 @@ module dq_prbs (
 
   assign seed_length = long_pattern ? 4'd15 : 4'd7;
 
-  // score after one bit: a mismatch adds MissWeight, a match takes one away
-  function automatic logic [3:0] scored(logic [3:0] was, logic miss);
-    if (miss)           return (was > 4'd15 - MissWeight) ? 4'd15 : was + MissWeight;
-    else if (was != '0) return was - 4'd1;
-    else                return was;
-  endfunction
-
   always_comb begin
     logic       zero_seed, ready, lock_now;
     logic [1:0] expected;
-    logic [3:0] first_score;
     for (int j = 0; j < 8; j++) begin
       expected[0] = predict(history[j][14:13], history[j][6:5], long_pattern);
       expected[1] = predict(history[j][13:12], history[j][5:4], long_pattern);
@@ -107,25 +99,23 @@ module dq_prbs (
       lock_now       = locked[j] || (ready && !zero_seed);
       mismatch[j][0] = lock_now && rx_pair[j]     != expected[0];
       mismatch[j][1] = lock_now && rx_pair[8 + j] != expected[1];
-      first_score    = scored(score[j], mismatch[j][0]);
       locked_next[j] = lock_now;
+      misses_next[j] = '0;
 
       if (lock_now) begin
         history_next[j] = {history[j][12:0], expected[0], expected[1]};
         filled_next[j]  = filled[j];
-        score_next[j]   = scored(first_score, mismatch[j][1]);
-        counted[j][0]   = count && mismatch[j][0];
-        counted[j][1]   = count && mismatch[j][1] && first_score < ReseedAt;
-        if (first_score >= ReseedAt || score_next[j] >= ReseedAt) begin
+        counted[j]      = {count && mismatch[j][1], count && mismatch[j][0]};
+        if (mismatch[j] != 2'b00) misses_next[j] = misses[j] + 2'd1;
+        if (misses_next[j] == ReseedAt) begin
           locked_next[j] = 1'b0;
           filled_next[j] = '0;
-          score_next[j]  = '0;
+          misses_next[j] = '0;
         end
       end else begin
         // a refused seed starts the fill again with this word's two bits
         history_next[j] = {history[j][12:0], rx_pair[j], rx_pair[8 + j]};
         filled_next[j]  = (ready && zero_seed) ? 4'd2 : (filled[j] >= 4'd14) ? 4'd15 : filled[j] + 4'd2;
-        score_next[j]   = score[j];
         counted[j]      = {1'b0, count && ready && zero_seed};
       end
     end
@@ -154,7 +144,7 @@ module dq_prbs (
       for (int j = 0; j < 8; j++) begin
         history[j] <= '0;
         filled[j]  <= '0;
-        score[j]   <= '0;
+        misses[j]  <= '0;
       end
       locked     <= '0;
       failed     <= '0;
@@ -163,7 +153,7 @@ module dq_prbs (
     end else if (restart) begin
       for (int j = 0; j < 8; j++) begin
         filled[j] <= '0;
-        score[j]  <= '0;
+        misses[j] <= '0;
       end
       locked     <= '0;
       failed     <= '0;
@@ -175,7 +165,7 @@ module dq_prbs (
         for (int j = 0; j < 8; j++) begin
           history[j] <= history_next[j];
           filled[j]  <= filled_next[j];
-          score[j]   <= score_next[j];
+          misses[j]  <= misses_next[j];
           locked[j]  <= locked_next[j];
           if (check) begin
             if (mismatch[j] != 2'b00) failed[j] <= 1'b1;

@@ -347,7 +347,6 @@ module dq_train (
   logic         beats_row, beats_best, row_beats_best, start_below, beats_closed;
   logic [7:0]   enter_period, leave_period;
   logic         enter_valid, leave_valid;
-  logic [5:0]   enter_next, leave_next;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -358,8 +357,6 @@ module dq_train (
       beats_closed   <= 1'b0;
       enter_valid    <= 1'b0;
       leave_valid    <= 1'b0;
-      enter_next     <= '0;
-      leave_next     <= '0;
     end else begin
       beats_row      <= run_length + 1'b1 > row_length;
       beats_best     <= run_length + 1'b1 > best_length;
@@ -370,9 +367,6 @@ module dq_train (
                         enter_period >= 8'(PeriodMin) && enter_period <= 8'(PeriodMax);
       leave_valid    <= pass_bounded && last_fail >= 7'(EdgeRun) && run_length >= 7'(EdgeRun) &&
                         leave_period >= 8'(PeriodMin) && leave_period <= 8'(PeriodMax);
-      // a new period is averaged with the one learned so far
-      enter_next     <= period_known ? 6'((7'(period) + enter_period[6:0] + 7'd1) >> 1) : enter_period[5:0];
-      leave_next     <= period_known ? 6'((7'(period) + leave_period[6:0] + 7'd1) >> 1) : leave_period[5:0];
     end
   end
 
@@ -408,34 +402,27 @@ module dq_train (
   // longest together is joined across one UI, from the end run at code 63 to
   // the twin of the end run at code 0, when both ends cover the codes that lie
   // beyond one UI, so that the two pieces are one eye and not two bits.
-  logic [6:0]   join_overlap;
+  logic [6:0]   join_overlap, join_centre_raw;
   logic [7:0]   join_length;
   logic         join_valid, use_join, use_closed;
-  logic [6:0]   join_centre_raw;
   logic [5:0]   join_centre, closed_centre, any_centre;
 
+  // With both pieces past the overlap the joined run is never empty, and a sum
+  // of at most 62 codes leaves at least two failing codes in the UI.
+  always_comb begin
+    join_overlap    = 7'd64 - 7'(period);
+    join_length     = 8'(period) + join_sum - 8'd64;
+    join_valid      = period_known && join_sum != '0 && join_sum <= 8'd62 &&
+                      join_zero + 7'(JoinSlack) >= join_overlap &&
+                      join_top + 7'(JoinSlack) >= join_overlap;
+    join_centre_raw = 7'((8'd64 - 8'(join_top) + 8'(period) + 8'(join_zero)) >> 1);
+    use_join        = join_valid && join_length > 8'(closed_length);
+    use_closed      = period_known && closed_length != '0;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      join_overlap    <= '0;
-      join_length     <= '0;
-      join_valid      <= 1'b0;
-      join_centre_raw <= '0;
-      use_join        <= 1'b0;
-      use_closed      <= 1'b0;
-      centre_delay    <= '0;
-    end else begin
-      join_overlap    <= 7'd64 - 7'(period);
-      join_length     <= 8'(period) + 8'(join_zero) + 8'(join_top) - 8'd64;
-      join_valid      <= period_known && join_sum != '0 &&
-                         join_zero + 7'(JoinSlack) >= join_overlap &&
-                         join_top + 7'(JoinSlack) >= join_overlap &&
-                         8'(period) + 8'(join_zero) + 8'(join_top) > 8'd64 &&
-                         join_length + 8'd2 <= 8'(period);
-      join_centre_raw <= 7'((8'd64 - 8'(join_top) + 8'(period) + 8'(join_zero)) >> 1);
-      use_join        <= join_valid && join_length > 8'(closed_length);
-      use_closed      <= period_known && closed_length != '0;
-      centre_delay    <= use_join ? join_centre : use_closed ? closed_centre : any_centre;
-    end
+    if (!rst_n) centre_delay <= '0;
+    else        centre_delay <= use_join ? join_centre : use_closed ? closed_centre : any_centre;
   end
 
   // A run of an even number of codes has two centre codes. The later one is
@@ -743,7 +730,7 @@ module dq_train (
               if (point_enter) begin
                 last_fail <= fail_bounded ? fail_length : '0;
                 if (enter_valid) begin
-                  period       <= enter_next;
+                  period       <= enter_period[5:0];
                   period_known <= 1'b1;
                 end
               end
@@ -756,7 +743,7 @@ module dq_train (
                   closed_high   <= closed_high_next;
                 end
                 if (leave_valid) begin
-                  period       <= leave_next;
+                  period       <= leave_period[5:0];
                   period_known <= 1'b1;
                 end
               end
