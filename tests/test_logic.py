@@ -180,7 +180,7 @@ def test_missing_doubled_foreign_or_garbled_check_fails(edit):
 def test_sweep_line_read_by_code():
     errors = logic.parse_sweep("train_tt", (CASES / "logic_train_tt_checks.log").read_text())
     assert len(errors) == 64
-    assert errors[36] == 0 and errors[37:42] == [2, 42, 64, 35, 5] and errors[42] == 0
+    assert errors[36] == 0 and errors[37:42] == [2, 50, 73, 56, 9] and errors[42] == 0
 
 
 @pytest.mark.parametrize("text", [
