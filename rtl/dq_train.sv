@@ -404,26 +404,33 @@ module dq_train (
   // beyond one UI, so that the two pieces are one eye and not two bits.
   logic [6:0]   join_overlap, join_centre_raw;
   logic [7:0]   join_length;
-  logic         join_valid, use_join, use_closed;
+  logic         join_valid, join_longer, use_closed;
   logic [5:0]   join_centre, closed_centre, any_centre;
 
   // With both pieces past the overlap the joined run is never empty, and a sum
-  // of at most 62 codes leaves at least two failing codes in the UI.
-  always_comb begin
-    join_overlap    = 7'd64 - 7'(period);
-    join_length     = 8'(period) + join_sum - 8'd64;
-    join_valid      = period_known && join_sum != '0 && join_sum <= 8'd62 &&
-                      join_zero + 7'(JoinSlack) >= join_overlap &&
-                      join_top + 7'(JoinSlack) >= join_overlap;
-    join_centre_raw = 7'((8'd64 - 8'(join_top) + 8'(period) + 8'(join_zero)) >> 1);
-    use_join        = join_valid && join_length > 8'(closed_length);
-    use_closed      = period_known && closed_length != '0;
-  end
+  // of at most 62 codes leaves at least two failing codes in the UI. The join
+  // is judged a clock ahead of the choice, whose inputs hold still for the
+  // clocks that the last burst takes to close.
+  assign join_overlap = 7'd64 - 7'(period);
+  assign join_length  = 8'(period) + join_sum - 8'd64;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) centre_delay <= '0;
-    else        centre_delay <= use_join ? join_centre : use_closed ? closed_centre : any_centre;
+    if (!rst_n) begin
+      join_valid      <= 1'b0;
+      join_longer     <= 1'b0;
+      join_centre_raw <= '0;
+      centre_delay    <= '0;
+    end else begin
+      join_valid      <= period_known && join_sum != '0 && join_sum <= 8'd62 &&
+                         join_zero + 7'(JoinSlack) >= join_overlap &&
+                         join_top + 7'(JoinSlack) >= join_overlap;
+      join_longer     <= join_length > 8'(closed_length);
+      join_centre_raw <= 7'((8'd64 - 8'(join_top) + 8'(period) + 8'(join_zero)) >> 1);
+      centre_delay    <= (join_valid && join_longer) ? join_centre : use_closed ? closed_centre : any_centre;
+    end
   end
+
+  assign use_closed = period_known && closed_length != '0;
 
   // A run of an even number of codes has two centre codes. The later one is
   // taken, which lay nearer the centre of the passing phases over the logic
