@@ -82,6 +82,11 @@ SEARCH_READ    = 0.6e-9       # decision read, and the trial level set, after it
 # near zero, so the narrow search comes first, and the wide one follows a
 # flip outside it.
 CAL_SWEEPS     = {"narrow": (3.2e-3, 6), "wide": (25.6e-3, 9)}
+
+# The first decision after the operating point took 6.4 mV below the
+# mid-point for a 1 at ss_cold, so every search sets its decisions from
+# 51.2 mV away.
+CAL_FORCE      = 51.2e-3
 CAL_PERIOD     = 176e-9
 CAL_HIGH       = 16e-9
 CAL_READ       = 24e-9        # after cal_clk rising, as the logic's synchroniser reads it
@@ -358,7 +363,7 @@ def bisection_flips(levels, decisions, threshold):
 
 
 def bisection_control(source, node, probe, center, span, steps, edges, read, threshold, tran, passes=((), ),
-                      reference=None):
+                      reference=None, force=None):
     """Control lines that bisect a flip level, pass after pass, one short transient a trial.
 
     Each transient starts from the operating point and clocks a cycle at
@@ -372,10 +377,13 @@ def bisection_control(source, node, probe, center, span, steps, edges, read, thr
     else less center, and the decision at probe of both cycles are echoed
     as "bisect_cycle N level decision". Each pass begins with its own alter
     lines, and tran holds the print and largest time steps and the stop time.
+    The setting levels lie force from center, by default twice the span.
     """
     if len(edges) < 2 or any(later <= earlier + read for earlier, later in zip(edges, edges[1:])):
         raise ValueError("two or more clock edges, each after the decision before it, are needed")
-    force = 2 * span
+    force = 2 * span if force is None else force
+    if force <= span:
+        raise ValueError("the setting levels must lie beyond the search")
     change = edges[-2] + read
     lines = [f"let center = {center:.9g}", f"let span = {span:.6g}", f"let force = {force:.6g}",
              "let trial = 0", f"while trial < {2 * steps * len(passes)}", "  setplot const"]
@@ -992,7 +1000,7 @@ def comparator_sweep(corner, code, sweep):
               ".control", *CONTROL, TRAN_OPTIONS, "save v(level) v(cal_out)"]
     passes = (("alter vswap dc=0",), (f"alter vswap dc={vdd}",))
     lines += bisection_control("vlevel", "v(level)", "v(cal_out)", middle, span, steps, edges, CAL_READ,
-                               vdd / 2, (0.1e-9, CAL_STEP, edges[1] + CAL_READ + 1e-9), passes)
+                               vdd / 2, (0.1e-9, CAL_STEP, edges[1] + CAL_READ + 1e-9), passes, force=CAL_FORCE)
     lines += [".endc"]
     out = corner.run(name, lines)
 

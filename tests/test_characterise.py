@@ -874,3 +874,14 @@ def test_cal_sigma_by_corner_and_the_largest_elsewhere(monkeypatch):
     monkeypatch.setattr(ch, "CAL_SIGMA_MV", {"tt": (9.0, "run A"), "ss": (12.5, "run B")})
     assert ch.cal_sigma("tt") == (9.0, True)
     assert ch.cal_sigma("ff_hot") == (12.5, False)
+
+
+def test_bisection_control_setting_levels_lie_beyond_the_search():
+    lines = ch.bisection_control("vlevel", "v(level)", "v(cal_out)", 1.35, 3.2e-3, 6, [20e-9, 196e-9], 24e-9, 0.9,
+                                 (0.1e-9, 5e-9, 221e-9), force=51.2e-3)
+    assert "let force = 0.0512" in lines
+    assert "let force = 0.0128" in ch.bisection_control("vin", "v(sin)", "v(q)", 0.9, 6.4e-3, 7, [0.3e-9, 1.3e-9],
+                                                         0.6e-9, 0.9, (2e-12, 20e-12, 2e-9))
+    with pytest.raises(ValueError):
+        ch.bisection_control("vlevel", "v(level)", "v(cal_out)", 1.35, 3.2e-3, 6, [20e-9, 196e-9], 24e-9, 0.9,
+                             (0.1e-9, 5e-9, 221e-9), force=3.2e-3)
