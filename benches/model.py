@@ -247,9 +247,18 @@ def model_check(params, t, v):
 
 
 def ber_estimate(corner, params, codes, record):
-    """Statistical eye at the trained codes, with the strobe path's jitter from its noise."""
+    """Error rate and margins at the trained codes, with the strobe path's jitter from its noise.
+
+    A run off its corner's point (signoff sim --at) has no recorded margin
+    terms, so it estimates nothing and returns Nones.
+    """
     folder = corner.folder
+    if committed_set(corner) is None:
+        print("model: the run is off its corner's point, for which no margin terms are recorded, so neither "
+              "the error-rate estimate nor the margins are printed", file=sys.stderr)
+        return None, None, None, None
     try:
+        terms = ber.margin_terms(params, corner.name, codes["vref"], codes["delay"])
         check = model_check(params, *record)
     except ValueError as error:
         raise SimulationError(f"estimate: {error}") from None
@@ -275,24 +284,41 @@ def ber_estimate(corner, params, codes, record):
 
     try:
         result = ber.estimate(params, codes["vref"], codes["delay"],
-                              {slicer: parts["total"] * 1e12 for slicer, parts in jitter.items()})
+                              {slicer: parts["total"] * 1e12 for slicer, parts in jitter.items()}, terms)
         ber.plot_bathtub(folder / "bathtub.png", result, UI_PS, f"Bathtub at {corner.name} (model estimate)")
     except ValueError as error:
         raise SimulationError(f"estimate: {error}") from None
-    return result, jitter, check
+    return result, jitter, check, terms
 
 
-def ber_figures(result, jitter, check):
+def ber_figures(result, jitter, check, terms):
+    """Figures of the estimate and the margins, with every term; none for a run that estimated nothing."""
+    if result is None:
+        return []
     judged = result["judged"]
     slicer = result["slicers"][judged]
     printed, was_floored = ber.floored(slicer["log10_ber"])
     figures = [("log10_ber", printed), ("log10_ber_floored", was_floored)]
     figures += [(f"log10_ber_{name}", ber.floored(result["slicers"][name]["log10_ber"])[0])
                 for name in sorted(result["slicers"])]
-    figures += [("ber_noise_mv", result["noise_mv"]), ("ber_jitter_ps", slicer["jitter_ps"])]
+    figures += [("ber_noise_mv", result["noise_mv"]), ("ber_jitter_ps", slicer["jitter_ps"]),
+                ("ber_tx_jitter_ps", terms["tx_jitter_ps"])]
     figures += [(f"jitter_{block}_ps", jitter[judged][block] * 1e12) for block in characterise.STROBE_BLOCKS]
     figures += [("ber_phase_ui", slicer["phase_ps"] / UI_PS), ("bathtub_width_ui", slicer["width_ui"]),
                 ("ber_model_check_mv", check)]
+
+    # deterministic terms
+    figures += [(f"margin_{name}_mv", value) for name, value in terms["voltage_mv"].items()]
+    figures += [(f"margin_{name}_{side}_ps", value) for side in sorted(terms["timing_ps"])
+                for name, value in terms["timing_ps"][side].items()]
+
+    # margins, least of the two slicers and each slicer's own
+    for margin in ber.MARGINS:
+        figures.append((f"margin_{margin}", result["least"][margin][0]))
+    for name in sorted(result["slicers"]):
+        for margin in ber.MARGINS:
+            direction, unit = margin.split("_")
+            figures.append((f"margin_{direction}_{name}_{unit}", result["slicers"][name]["margins"][margin]))
     return figures
 
 
@@ -366,8 +392,15 @@ def run_model(corner, estimate=True):
         compared = [("eye_height_main_mv", main.height * 1e3), ("eye_width_main_ui", main.width_ui),
                     ("preset_gain_pct", gain), ("pulse_error_pct", pulse)]
 
+    # The estimate and the margins are taken at the trained codes, so a run
+    # whose training did not finish prints neither and their rows fail.
     measured = cpu_seconds()
-    estimated = ber_figures(*ber_estimate(corner, params, codes, (t, v))) if estimate else []
+    estimated = []
+    if estimate and done:
+        estimated = ber_figures(*ber_estimate(corner, params, codes, (t, v)))
+    elif estimate:
+        print("model: training did not finish, so neither the error-rate estimate nor the margins are printed",
+              file=sys.stderr)
     estimated_cpu = cpu_seconds() - measured
 
     figures = [("train_status", status)]

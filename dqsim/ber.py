@@ -3,7 +3,8 @@
 # ==============================================================================
 
 import numpy as np
-from scipy.special import log_ndtr, logsumexp
+from scipy.optimize import brentq
+from scipy.special import log_ndtr, logsumexp, ndtri_exp
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -22,6 +23,7 @@ LN10         = np.log(10.0)
 # Below 1e-40 the Gaussian tails of the stated noise and jitter say nothing
 # about the lane, so an estimate is printed at the floor and flagged.
 LOG10_FLOOR  = -40.0
+LOG10_LEAST  = -1e4           # below any share of BER that can matter, in place of log(0)
 
 
 # ------------------------------------------------------------------------------
@@ -236,9 +238,10 @@ def isi_distribution(weights, first, table, vtt, bit, resolution=RESOLUTION):
         n = first + index
         following = [bit] if n + 1 == 0 else [0, 1]
         chance = 1.0 / len(following)
+        alive = np.nonzero(states[:, low:high].any(axis=1))[0]
         shifts = [(state, bit_next, (table[bit_next, state >> 2, (state >> 1) & 1, state & 1] - vtt)
                    * weight / resolution)
-                  for state in range(8) for bit_next in following if states[state, low:high].any()]
+                  for state in alive for bit_next in following]
         reach = (min(int(np.floor(shift)) for _, _, shift in shifts),
                  max(int(np.floor(shift)) + 1 for _, _, shift in shifts))
         moved[:, low + reach[0]:high + reach[1]] = 0.0
@@ -274,7 +277,8 @@ def jittered(phases, log10_ber, jitter, at):
     """log10 BER averaged over a Gaussian sampling phase of sigma jitter (ps).
 
     log10_ber is given on a rising grid of phases and is interpolated linearly
-    between its points.
+    between its points on the Q scale (the Gaussian argument that gives each
+    BER), on which an edge that noise or jitter blurs is a straight line.
     """
     phases = np.asarray(phases, dtype=float)
     values = np.asarray(log10_ber, dtype=float)
@@ -294,23 +298,27 @@ def jittered(phases, log10_ber, jitter, at):
     points = at[:, None] + offsets[None, :]
     if points.min() < phases[0] or points.max() > phases[-1]:
         raise ValueError("the phase average runs off the BER curve, so widen its grid")
-    logs = np.interp(points, phases, values) * LN10
+    scale = -ndtri_exp(values * LN10)
+    logs = log_ndtr(-np.interp(points, phases, scale))
     return logsumexp(logs + logw[None, :], axis=1) / LN10
 
 
-def width(phases, log10_ber, target=TARGET):
-    """Span of phases around the lowest BER where log10 BER stays at or below target.
+def edges(phases, log10_ber, target=TARGET, exact=None):
+    """Early and late edge of the span around the lowest BER where log10 BER stays at or below target.
 
-    The edges are interpolated linearly in log10 BER. The width is 0 when the
-    curve never reaches the target.
+    The edges are interpolated linearly in log10 BER, or found by root search
+    on exact (a function of the phase) between the two grid points that
+    bracket each. None when the curve never reaches the target.
     """
     phases = np.asarray(phases, dtype=float)
     values = np.asarray(log10_ber, dtype=float)
     if phases.ndim != 1 or values.shape != phases.shape or phases.size < 3:
         raise ValueError("the BER curve needs a grid of at least three phases")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(phases) <= 0):
+        raise ValueError("the BER curve needs a rising grid of phases and finite values")
     best = int(np.argmin(values))
     if values[best] > target:
-        return 0.0
+        return None
     left, right = best, best
     while left > 0 and values[left - 1] <= target:
         left -= 1
@@ -320,10 +328,19 @@ def width(phases, log10_ber, target=TARGET):
         raise ValueError("the bathtub stays below the target at an end of its grid, so widen it")
 
     def edge(inside, outside):
+        if exact is not None:
+            return brentq(lambda phase: exact(phase) - target, *sorted((phases[inside], phases[outside])),
+                          xtol=1e-6)
         return phases[inside] + (target - values[inside]) / (values[outside] - values[inside]) \
             * (phases[outside] - phases[inside])
 
-    return float(edge(right, right + 1) - edge(left, left - 1))
+    return float(edge(left, left - 1)), float(edge(right, right + 1))
+
+
+def width(phases, log10_ber, target=TARGET):
+    """Span of phases around the lowest BER where log10 BER stays at or below target, 0 when it never does."""
+    found = edges(phases, log10_ber, target)
+    return 0.0 if found is None else found[1] - found[0]
 
 
 def worse(results):
@@ -341,61 +358,282 @@ def worse(results):
 
 
 # ------------------------------------------------------------------------------
-# Estimate at the trained codes
+# Margin terms
 # ------------------------------------------------------------------------------
 
-def estimate(params, vref_code, delay_code, jitters, taps=PRESET):
-    """Statistical eye of the model at the trained Vref and delay code, for both slicers.
+# Stated budgets, not simulated. Transmit jitter is DQ against DQS at the
+# sender's pads, Gaussian, and 5 ps rms is the budget with which the margin
+# aim of 0.25 UI was set; the sender's clock is common to both and cancels.
+# Supply noise is the peak excursion about the corner's DC supply, the same on
+# VDD and VDDS of one slice (one rail on the die, apart on the benches only
+# for the energy figures) and independent between the two slices. It is taken
+# as slower than the strobe path's 1.1 to 2.8 ns, so a DC shift of the supply
+# in the benches stands for it.
+TX_JITTER_PS = 5.0
+SUPPLY_NOISE = 0.02
+
+# Slicer offsets are held as the difference of the pair at three sigma, the
+# multiple of the slicer offset row; training centres only their mean.
+OFFSET_SIGMAS = 3.0
+
+# Recorded figures by corner, each from the run named. The vref bench reads
+# its output 25 to 40 ns after a one-code step, which still holds part of the
+# step's settling, so the load's offset is taken either way at its size.
+#   vref_load_mv      Vref output at code 16 with two slicers clocked, less its DC tap (vref bench, run MG-V)
+#   kick_mv           peak excursion of that output about its mean (vref bench, run MG-V)
+#   offset_sigma_mv   slicer offset sigma over 16 mismatch samples (slicer bench, run MG-O)
+#   dcd_ps            largest falling less rising delay of rx_strobe and rx_delay over 64 codes (strobe bench, run MG-D)
+#   delay_per_supply  largest relative change of that delay, either edge and any code, over the
+#                     relative change of VDD, at VDD +-2 % (strobe bench, runs MG-S)
+RECORDED_KEYS = ("vref_load_mv", "kick_mv", "offset_sigma_mv", "dcd_ps", "delay_per_supply")
+RECORDED = {
+    #              vref_load_mv   kick_mv  offset_sigma_mv  dcd_ps  delay_per_supply
+    "tt":      (   -6.03,         2.36,    6.47,            11.33,  1.822),
+    "ss":      (   -8.01,         1.97,    6.26,            33.29,  1.902),
+    "ss_cold": (  -14.84,         1.85,    6.13,            30.92,  2.385),
+    "ff":      (   -3.17,         2.73,    6.96,             3.22,  1.518),
+}
+
+MARGINS       = ("early_ui", "late_ui", "high_mv", "low_mv")
+VOLTAGE_TERMS = ("vref_load", "kick", "offsets", "supply")
+TIMING_TERMS  = {"even": ("supply",), "odd": ("supply", "dcd")}
+
+
+def recorded(corner):
+    """The recorded figures of a corner by name; a corner without them raises."""
+    if corner not in RECORDED:
+        raise ValueError(f"no recorded margin figures for corner {corner!r}")
+    return dict(zip(RECORDED_KEYS, RECORDED[corner]))
+
+
+def margin_terms(params, corner, vref_code, delay_code, taps=PRESET):
+    """Deterministic and stated terms of the margins at the trained codes.
+
+    Voltage bounds (mV) and timing bounds (ps, by slicer) each move the
+    threshold or the sampling instant either way. Supply noise moves every
+    level with its own supply in proportion: the sender's source levels, and
+    the receiver's VTT and Vref taps. The whole strobe path and the aperture
+    take the relative delay change that the strobe bench recorded for the
+    receiver and the delay line.
+    """
+    figures = recorded(corner)
+    vtt = _number(params, "vtt")
+    vref = _list(params, "vref_v", 32)
+    paths = _list(params, "strobe_path_ps", 64)
+    if not 0 <= vref_code < 32:
+        raise ValueError(f"vref code {vref_code} lies outside 0 to 31")
+    if not 0 <= delay_code < 64:
+        raise ValueError(f"delay code {delay_code} lies outside 0 to 63")
+    table = source_levels(params, taps)
+    gain = _list(params, "step")[-1]
+    sender = gain * np.max(np.abs(table))
+    receiver = abs(vtt * (1.0 - gain) - vref[vref_code])
+    delay = paths[delay_code] + _number(params, "aperture_ps")
+    supply_ps = figures["delay_per_supply"] * SUPPLY_NOISE * delay
+    return {
+        "voltage_mv": {"vref_load": abs(figures["vref_load_mv"]), "kick": figures["kick_mv"],
+                       "offsets": OFFSET_SIGMAS * figures["offset_sigma_mv"] / np.sqrt(2.0),
+                       "supply": SUPPLY_NOISE * (sender + receiver) * 1e3},
+        "timing_ps": {"even": {"supply": supply_ps}, "odd": {"supply": supply_ps, "dcd": figures["dcd_ps"]}},
+        "tx_jitter_ps": TX_JITTER_PS,
+    }
+
+
+def _checked_terms(terms, slicers):
+    try:
+        voltage = {name: float(value) for name, value in terms["voltage_mv"].items()}
+        timing = {slicer: {name: float(value) for name, value in terms["timing_ps"][slicer].items()}
+                  for slicer in slicers}
+        tx = float(terms["tx_jitter_ps"])
+    except (KeyError, TypeError, AttributeError, ValueError) as error:
+        raise ValueError(f"the margin terms are incomplete or garbled: {error!r}") from None
+    if sorted(voltage) != sorted(VOLTAGE_TERMS):
+        raise ValueError(f"the voltage terms are {sorted(voltage)}, not {sorted(VOLTAGE_TERMS)}")
+    for slicer, parts in timing.items():
+        if sorted(parts) != sorted(TIMING_TERMS.get(slicer, ())):
+            raise ValueError(f"the {slicer} slicer's timing terms are {sorted(parts)}, "
+                             f"not {sorted(TIMING_TERMS.get(slicer, ()))}")
+    bounds = list(voltage.values()) + [value for parts in timing.values() for value in parts.values()] + [tx]
+    if not all(np.isfinite(value) and value >= 0 for value in bounds):
+        raise ValueError("every margin term must be finite and not negative")
+    return voltage, timing, tx
+
+
+# ------------------------------------------------------------------------------
+# Statistical eye at the trained codes
+# ------------------------------------------------------------------------------
+
+class StatisticalEye:
+    """ISI distributions of the far pad by sampling phase in the bit window, each built once."""
+
+    def __init__(self, params, noise, taps=PRESET):
+        if not (np.isfinite(noise) and noise > 0):
+            raise ValueError(f"the noise sigma {noise!r} must be positive and finite")
+        self.params = params
+        self.noise = noise
+        self.vtt = _number(params, "vtt")
+        self.table = source_levels(params, taps)
+        self.flight = arrival(params)
+        self.known = {}
+
+    def distributions(self, phase):
+        """Pad voltages and their log probabilities for a sent 0 and a sent 1."""
+        key = round(float(phase), 6)
+        if key not in self.known:
+            first, weights = cursors(self.params, self.flight + key)
+            self.known[key] = tuple((self.vtt + values, np.log(probability)) for values, probability in
+                                    (isi_distribution(weights, first, self.table, self.vtt, bit) for bit in (0, 1)))
+        return self.known[key]
+
+    def side(self, phases, threshold, bit):
+        """log10 of half the chance that bit is read wrong, by phase (its share of the BER).
+
+        Bins more than 40 sigma beyond the threshold are left out, which
+        changes no result above 1e-300.
+        """
+        logs = []
+        for phase in phases:
+            values, logp = self.distributions(phase)[bit]
+            if bit:
+                kept = slice(0, np.searchsorted(values, threshold + 40 * self.noise))
+                margin = (values[kept] - threshold) / self.noise
+            else:
+                kept = slice(np.searchsorted(values, threshold - 40 * self.noise), values.size)
+                margin = (threshold - values[kept]) / self.noise
+            if margin.size:
+                terms = logp[kept] + log_ndtr(-margin)
+                top = terms.max()
+                logs.append(top + np.log(np.exp(terms - top).sum()))
+            else:
+                logs.append(-np.inf)
+        return np.maximum((np.array(logs) - np.log(2.0)) / LN10, LOG10_LEAST)
+
+    def ber(self, phases, threshold):
+        """log10 BER by phase, both bits equiprobable."""
+        return np.logaddexp(*(self.side(phases, threshold, bit) * LN10 for bit in (0, 1))) / LN10
+
+
+def _window(phases, centre, reach):
+    """Grid phases covering centre +- reach, one more each side."""
+    low = max(int(np.searchsorted(phases, centre - reach)) - 1, 0)
+    high = min(int(np.searchsorted(phases, centre + reach, side="right")) + 1, phases.size)
+    if phases[low] > centre - reach or phases[high - 1] < centre + reach:
+        raise ValueError("the phase average runs off the BER curve, so widen its grid")
+    return phases[low:high]
+
+
+def _level(eye, phases, instant, sigma, bit):
+    """Threshold at which the jitter-averaged share of BER of bit reaches the target."""
+    window = _window(phases, instant, JITTER_SPAN * sigma)
+    found = [eye.distributions(phase)[bit][0] for phase in window]
+    lowest = min(values[0] for values in found) - 12 * eye.noise
+    highest = max(values[-1] for values in found) + 12 * eye.noise
+
+    def excess(threshold):
+        return jittered(window, eye.side(window, threshold, bit), sigma, instant)[0] - TARGET
+
+    if (excess(lowest) < 0) != bool(bit) or (excess(highest) > 0) != bool(bit):
+        raise ValueError("the threshold search does not bracket the target")
+    return brentq(excess, lowest, highest, xtol=1e-6)
+
+
+def slicer_margins(eye, phases, instant, sigma, timing, threshold, voltage, ui):
+    """Margins of one slicer at 1e-12 about its trained instant and threshold.
+
+    timing and voltage are the sums of the deterministic bounds (ps and V),
+    which move the instant and the threshold either way, and sigma the
+    Gaussian jitter (ps). Each margin is the least over the bounds' ends. The
+    timing margins are read from the jitter-averaged bathtub at each end of
+    the threshold's range and the voltage margins from the jitter-averaged
+    contours of the ones and zeros at each end of the instant's range. A
+    closed bathtub gives both edges at its lowest point, so one margin at
+    least is negative. Returns the margins, the log10 BER at the worst ends
+    and the bathtubs by threshold end.
+    """
+    inner = phases[(phases >= phases[0] + JITTER_SPAN * sigma) & (phases <= phases[-1] - JITTER_SPAN * sigma)]
+    thresholds = (threshold - voltage, threshold + voltage)
+    instants = (instant - timing, instant + timing)
+    early, late, worst, curves = np.inf, np.inf, -np.inf, []
+    for level in thresholds:
+        raw = eye.ber(phases, level)
+
+        def exact(phase, raw=raw):
+            return jittered(phases, raw, sigma, phase)[0]
+
+        smeared = jittered(phases, raw, sigma, inner)
+        found = edges(inner, smeared, TARGET, exact)
+        if found is None:
+            lowest = float(inner[int(np.argmin(smeared))])
+            found = (lowest, lowest)
+        early = min(early, instants[0] - found[0])
+        late = min(late, found[1] - instants[1])
+        worst = max(worst, float(np.max(jittered(phases, raw, sigma, instants))))
+        curves.append(smeared)
+    top = min(_level(eye, phases, moment, sigma, 1) for moment in instants)
+    bottom = max(_level(eye, phases, moment, sigma, 0) for moment in instants)
+    margins = {"early_ui": early / ui, "late_ui": late / ui,
+               "high_mv": (top - thresholds[1]) * 1e3, "low_mv": (thresholds[0] - bottom) * 1e3}
+    return margins, worst, inner, np.maximum(*curves)
+
+
+def least_margins(slicers):
+    """Each margin at the slicer where it is least, and that slicer's name (the first one on a tie)."""
+    if not slicers:
+        raise ValueError("no slicers to compare")
+    least = {}
+    for margin in MARGINS:
+        judged = None
+        for name, result in slicers.items():
+            value = result["margins"][margin]
+            if not np.isfinite(value):
+                raise ValueError(f"{name}: margin {margin} is not finite")
+            if judged is None or value < slicers[judged]["margins"][margin]:
+                judged = name
+        least[margin] = (slicers[judged]["margins"][margin], judged)
+    return least
+
+
+def estimate(params, vref_code, delay_code, jitters, terms, taps=PRESET):
+    """Error rate and margins of the model at the trained Vref and delay code, for both slicers.
 
     jitters gives the strobe path's Gaussian sigma (ps) of each slicer clock,
-    by "even" and "odd". The slicer noise and offset come from the parameters.
+    by "even" and "odd", and terms those of margin_terms. The slicer noise
+    and offset come from the parameters.
     """
     ui = _number(params, "ui_ps")
-    vtt = _number(params, "vtt")
     noise = _number(params, "slicer_noise_mv") * 1e-3
     vref = _list(params, "vref_v", 32)
     if not 0 <= vref_code < 32:
         raise ValueError(f"vref code {vref_code} lies outside 0 to 31")
-    threshold = vref[vref_code] + _number(params, "slicer_offset_mv") * 1e-3
-    table = source_levels(params, taps)
-    flight = arrival(params)
     trained = sampling_phases(params, delay_code, taps)
     if sorted(jitters) != sorted(trained):
         raise ValueError(f"jitter is given for {sorted(jitters)}, not for {sorted(trained)}")
+    voltage, timing, tx = _checked_terms(terms, trained)
+    for name in trained:
+        if not (np.isfinite(jitters[name]) and jitters[name] >= 0):
+            raise ValueError(f"the {name} slicer's jitter {jitters[name]!r} must be finite and not negative")
+    threshold = vref[vref_code] + _number(params, "slicer_offset_mv") * 1e-3
+    spread = sum(voltage.values()) * 1e-3
+    sigmas = {name: float(np.hypot(jitters[name], tx)) for name in trained}
 
-    known = {}
-
-    def evaluate(points):
-        for phase in np.round(points, 6):
-            if phase not in known:
-                first, weights = cursors(params, flight + phase)
-                known[phase] = error_log10(weights, first, table, vtt, threshold, noise)
-        phases = np.array(sorted(known))
-        return phases, np.array([known[phase] for phase in phases])
-
-    # The coarse grid is refined where the bathtub crosses the target and
-    # around each trained phase, where the width and estimate are read.
-    phases, curve = evaluate(np.arange(PHASE_SPAN[0] * ui, PHASE_SPAN[1] * ui + PHASE_STEP / 2, PHASE_STEP))
-    above = curve > TARGET
-    fine = []
-    for k in np.nonzero(above[1:] != above[:-1])[0]:
-        fine.append(np.arange(phases[k] - PHASE_STEP, phases[k + 1] + PHASE_STEP + FINE_STEP / 2, FINE_STEP))
-    for name, phase in trained.items():
-        reach = JITTER_SPAN * float(jitters[name]) + 2 * FINE_STEP
-        fine.append(phase + np.arange(-reach, reach + FINE_STEP / 2, FINE_STEP))
-    if fine:
-        phases, curve = evaluate(np.concatenate(fine))
+    # The grid is no coarser than the least jitter, which the phase average
+    # interpolates across in log10 BER.
+    step = float(np.clip(min(sigmas.values()), FINE_STEP, PHASE_STEP))
+    phases = np.arange(np.ceil(PHASE_SPAN[0] * ui / step), np.floor(PHASE_SPAN[1] * ui / step) + 1) * step
+    eye = StatisticalEye(params, noise, taps)
 
     results = {}
+    centred = eye.ber(phases, threshold)
     for name, phase in trained.items():
-        sigma = float(jitters[name])
-        inner = phases[(phases >= phases[0] + JITTER_SPAN * sigma) & (phases <= phases[-1] - JITTER_SPAN * sigma)]
-        smeared = jittered(phases, curve, sigma, inner)
-        results[name] = {"phase_ps": phase, "jitter_ps": sigma,
-                         "log10_ber": float(jittered(phases, curve, sigma, phase)[0]),
-                         "width_ui": width(inner, smeared) / ui, "phases_ps": inner, "curve": smeared}
-    return {"noise_mv": noise * 1e3, "threshold_v": threshold, "phases_ps": phases, "curve": curve,
-            "slicers": results, "judged": worse(results)}
+        sigma = sigmas[name]
+        bound = sum(timing[name].values())
+        margins, worst, inner, curve = slicer_margins(eye, phases, phase, sigma, bound, threshold, spread, ui)
+        nominal = jittered(phases, centred, sigma, inner)
+        results[name] = {"phase_ps": phase, "jitter_ps": float(jitters[name]), "sigma_ps": sigma,
+                         "timing_ps": bound, "log10_ber": worst, "width_ui": width(inner, nominal) / ui,
+                         "margins": margins, "phases_ps": inner, "curve": curve}
+    return {"noise_mv": noise * 1e3, "threshold_v": threshold, "voltage_mv": spread * 1e3,
+            "slicers": results, "judged": worse(results), "least": least_margins(results)}
 
 
 def floored(log10_ber):
@@ -412,27 +650,33 @@ def floored(log10_ber):
 # ------------------------------------------------------------------------------
 
 def plot_bathtub(path, result, ui, title):
-    """log10 BER against sampling phase for each slicer, the trained phases marked."""
+    """Jitter-averaged log10 BER against sampling phase for each slicer, at the worse end of the
+    threshold's range, with the trained instant and its deterministic range marked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    phases = np.asarray(result["phases_ps"]) / ui
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=80)
+    lows, highs = [], []
     for (name, slicer), color in zip(sorted(result["slicers"].items()), ("tab:blue", "tab:orange")):
-        axes.plot(np.asarray(slicer["phases_ps"]) / ui, np.maximum(slicer["curve"], LOG10_FLOOR), color=color,
-                  linewidth=1.2,
-                  label=f"{name} slicer, jitter {slicer['jitter_ps']:.2f} ps")
-        axes.axvline(slicer["phase_ps"] / ui, color=color, linewidth=0.8, linestyle="--")
+        phases = np.asarray(slicer["phases_ps"]) / ui
+        lows.append(phases[0])
+        highs.append(phases[-1])
+        axes.plot(phases, np.maximum(slicer["curve"], LOG10_FLOOR), color=color, linewidth=1.2,
+                  label=f"{name} slicer, jitter {slicer['sigma_ps']:.2f} ps rms")
+        instant = slicer["phase_ps"] / ui
+        reach = slicer["timing_ps"] / ui
+        axes.axvspan(instant - reach, instant + reach, color=color, alpha=0.15, linewidth=0)
+        axes.axvline(instant, color=color, linewidth=0.8, linestyle="--")
     axes.axhline(TARGET, color="tab:red", linewidth=0.8)
-    axes.set_xlim(phases[0], phases[-1])
+    axes.set_xlim(min(lows), max(highs))
     axes.set_ylim(LOG10_FLOOR - 1, 0.5)
     axes.set_xlabel("sampling phase in the bit window (UI)")
     axes.set_ylabel(f"log10 BER (floored at {LOG10_FLOOR:.0f})")
     axes.legend(fontsize=7, loc="lower left")
-    judged = result["slicers"][result["judged"]]
-    axes.set_title(f"{title}\nnoise {result['noise_mv']:.2f} mV, {result['judged']} slicer "
-                   f"{judged['width_ui']:.2f} UI wide at 1e-12", fontsize=9)
+    least = result["least"]
+    axes.set_title(f"{title}\nmargins at 1e-12: early {least['early_ui'][0]:.3f} UI, late {least['late_ui'][0]:.3f} UI, "
+                   f"high {least['high_mv'][0]:.0f} mV, low {least['low_mv'][0]:.0f} mV", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -8,7 +8,8 @@ import sys
 
 import numpy as np
 import pytest
-from scipy.special import log_ndtr, ndtr
+from scipy.optimize import brentq
+from scipy.special import log_ndtr, ndtr, ndtri
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -36,6 +37,16 @@ def params(**changes):
     values["step"] = list(RAMP)
     values.update(changes)
     return values
+
+
+def terms(voltage=(0.0, 0.0, 0.0, 0.0), even=0.0, odd=(0.0, 0.0), tx=0.0):
+    """Margin terms: voltage bounds (mV), each slicer's timing bounds (ps) and transmit jitter (ps)."""
+    return {"voltage_mv": dict(zip(ber.VOLTAGE_TERMS, voltage)),
+            "timing_ps": {"even": {"supply": even}, "odd": dict(zip(ber.TIMING_TERMS["odd"], odd))},
+            "tx_jitter_ps": tx}
+
+
+NONE = terms()
 
 
 # ------------------------------------------------------------------------------
@@ -199,7 +210,7 @@ def test_estimate_of_a_settled_pulse():
     sigma = 0.5
     ones = [q((level - threshold) / sigma) for level in table[:, 1].ravel()]
     zeros = [q((threshold - level) / sigma) for level in table[:, 0].ravel()]
-    result = ber.estimate(values, 16, 3, {"even": 0.0, "odd": 1.0})
+    result = ber.estimate(values, 16, 3, {"even": 0.0, "odd": 1.0}, NONE)
     for slicer in result["slicers"].values():
         assert 10 ** slicer["log10_ber"] == pytest.approx(0.5 * (np.mean(ones) + np.mean(zeros)), rel=1e-3)
         assert slicer["width_ui"] == 0.0
@@ -210,22 +221,243 @@ def test_missing_parameter_raises(name):
     values = params()
     del values[name]
     with pytest.raises(ValueError):
-        ber.estimate(values, 16, 3, {"even": 0.5, "odd": 0.5})
+        ber.estimate(values, 16, 3, {"even": 0.5, "odd": 0.5}, NONE)
 
 
 def test_codes_and_jitter_checked():
     values = params()
     with pytest.raises(ValueError):
-        ber.estimate(values, 32, 3, {"even": 0.5, "odd": 0.5})
+        ber.estimate(values, 32, 3, {"even": 0.5, "odd": 0.5}, NONE)
     with pytest.raises(ValueError):
-        ber.estimate(values, 16, 64, {"even": 0.5, "odd": 0.5})
+        ber.estimate(values, 16, 64, {"even": 0.5, "odd": 0.5}, NONE)
     with pytest.raises(ValueError):
-        ber.estimate(values, 16, 3, {"even": 0.5})
+        ber.estimate(values, 16, 3, {"even": 0.5}, NONE)
+    with pytest.raises(ValueError):
+        ber.estimate(values, 16, 3, {"even": 0.5, "odd": np.nan}, NONE)
 
 
 def test_bathtub_plot(tmp_path):
     values = params(slicer_noise_mv=60.0)
-    result = ber.estimate(values, 16, 3, {"even": 0.5, "odd": 1.0})
+    result = ber.estimate(values, 16, 3, {"even": 0.5, "odd": 1.0}, terms(tx=5.0))
     path = tmp_path / "bathtub.png"
     ber.plot_bathtub(path, result, 500.0, "test bathtub")
     assert 0 < path.stat().st_size < 100_000
+
+
+# ------------------------------------------------------------------------------
+# Margins at the trained point
+# ------------------------------------------------------------------------------
+
+MAIN    = (0, 0, 0)
+LINEAR  = list(np.linspace(0.0, 1.0, 41))    # step that rises linearly over 200 ps
+ONE     = 1.2
+ZERO    = 0.6
+
+
+def linear_lane(offset_mv, instant):
+    """Main-only lane with a 200 ps linear step, levels 1.2 and 0.6 V, sampling instant in the bit window."""
+    values = params(step=list(LINEAR), drv_up_v=[ONE] * 6, drv_dn_v=[ZERO] * 6, slicer_offset_mv=offset_mv,
+                    slicer_noise_mv=5.0)
+    paths = list(values["strobe_path_ps"])
+    paths[3] = 1000.0 + (instant - values["aperture_ps"]) % 500
+    values["strobe_path_ps"] = paths
+    return values
+
+
+def isf(share):
+    return -ndtri(share)
+
+
+def linear_edges(threshold, sigma):
+    """Early and late edge of the linear lane's bathtub at 1e-12 for Gaussian timing sigma (ps)."""
+    span = ONE - ZERO
+    rising = 200 * (threshold - ZERO) / span - 100
+    falling = 200 * (ONE - threshold) / span - 100
+
+    def early(phase):
+        return np.log10(0.25 * (q((phase - rising) / sigma) + q((phase - falling) / sigma))) + 12
+
+    def late(phase):
+        return np.log10(0.25 * (q((rising + 500 - phase) / sigma) + q((falling + 500 - phase) / sigma))) + 12
+
+    return brentq(early, -100, 100), brentq(late, 400, 600)
+
+
+@pytest.mark.parametrize("offset_mv", [30.0, -30.0])
+def test_margins_of_linear_edges(offset_mv):
+    jitter, tx, bound_v, bound_even, bound_odd = 3.0, 4.0, 10.0, 7.0, (7.0, 5.0)
+    values = linear_lane(offset_mv, 230.0)
+    result = ber.estimate(values, 16, 3, {"even": jitter, "odd": jitter},
+                          terms((bound_v, 0.0, 0.0, 0.0), bound_even, bound_odd, tx), MAIN)
+    threshold = values["vref_v"][16] + offset_mv * 1e-3
+    sigma = np.sqrt(jitter ** 2 + tx ** 2 + (5e-3 / ((ONE - ZERO) / 200)) ** 2)
+    ends = [linear_edges(threshold + side * bound_v * 1e-3, sigma) for side in (-1, 1)]
+    for name, bound in (("even", bound_even), ("odd", sum(bound_odd))):
+        slicer = result["slicers"][name]
+        instant = slicer["phase_ps"]
+        assert instant == pytest.approx(230.0, abs=0.01)
+        early = min(instant - bound - edge for edge, _ in ends) / 500
+        late = min(edge - instant - bound for _, edge in ends) / 500
+        assert slicer["margins"]["early_ui"] == pytest.approx(early, abs=1e-3)
+        assert slicer["margins"]["late_ui"] == pytest.approx(late, abs=1e-3)
+
+    # the threshold's end farther from the centre sets both edges
+    farther = 1 if offset_mv > 0 else 0
+    nearer = linear_edges(threshold + (1 - 2 * farther) * bound_v * 1e-3, sigma)
+    assert result["slicers"]["even"]["margins"]["early_ui"] < (230.0 - bound_even - nearer[0]) / 500 - 0.004
+    assert result["least"]["early_ui"] == (result["slicers"]["odd"]["margins"]["early_ui"], "odd")
+    assert result["least"]["late_ui"] == (result["slicers"]["odd"]["margins"]["late_ui"], "odd")
+
+
+@pytest.mark.parametrize("offset_mv", [30.0, -30.0])
+def test_margins_of_a_flat_eye(offset_mv):
+    noise, bound_v = 5e-3, (4.0, 3.0, 2.0, 1.0)
+    values = linear_lane(offset_mv, 250.0)
+    result = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0}, terms(bound_v, 7.0, (7.0, 5.0), 4.0), MAIN)
+    threshold = values["vref_v"][16] + offset_mv * 1e-3
+    reach = sum(bound_v) * 1e-3
+    high = (ONE - noise * isf(2e-12) - threshold - reach) * 1e3
+    low = (threshold - reach - ZERO - noise * isf(2e-12)) * 1e3
+    for slicer in result["slicers"].values():
+        assert slicer["margins"]["high_mv"] == pytest.approx(high, abs=0.05)
+        assert slicer["margins"]["low_mv"] == pytest.approx(low, abs=0.05)
+    assert result["least"]["high_mv"][0] == pytest.approx(high, abs=0.05)
+    assert np.sign(low - high) == np.sign(offset_mv) and abs(high - low) > 30
+
+
+def test_bounds_count_once():
+    values = linear_lane(0.0, 230.0)
+    single = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0}, terms((5.0, 0.0, 0.0, 0.0), 4.0, (4.0, 0.0)),
+                          MAIN)
+    double = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0}, terms((5.0, 5.0, 0.0, 0.0), 4.0, (4.0, 4.0)),
+                          MAIN)
+    even, odd = single["slicers"]["even"]["margins"], double["slicers"]["odd"]["margins"]
+    assert even["high_mv"] - odd["high_mv"] == pytest.approx(5.0, abs=0.05)
+    assert even["low_mv"] - odd["low_mv"] == pytest.approx(5.0, abs=0.05)
+    late = single["slicers"]["even"]["margins"]["late_ui"] - double["slicers"]["even"]["margins"]["late_ui"]
+    assert late > 0
+    assert even["late_ui"] - odd["late_ui"] > late + 4.0 / 500 - 1e-3
+
+
+class Tilted(ber.StatisticalEye):
+    """An eye open from phase 0 to 500 whose one and zero levels move linearly with phase."""
+
+    def __init__(self, tilt_one, tilt_zero, noise=5e-3):
+        self.noise = noise
+        self.tilt = (tilt_zero, tilt_one)
+
+    def level(self, phase, bit):
+        if not 0 <= phase <= 500:
+            return ZERO
+        return (ZERO, ONE)[bit] + self.tilt[bit] * (phase - 250)
+
+    def distributions(self, phase):
+        return tuple((np.array([self.level(phase, bit)]), np.zeros(1)) for bit in (0, 1))
+
+
+@pytest.mark.parametrize("tilt_one, tilt_zero", [(1e-3, 0.5e-3), (-1e-3, -0.5e-3)])
+def test_voltage_margins_take_the_worse_instant(tilt_one, tilt_zero):
+    eye = Tilted(tilt_one, tilt_zero)
+    phases = np.arange(-125.0, 626.0)
+    threshold, reach, instant, timing = 0.9, 0.01, 250.0, 20.0
+    margins = ber.slicer_margins(eye, phases, instant, 0.0, timing, threshold, reach, 500.0)[0]
+    ones = [eye.level(moment, 1) for moment in (instant - timing, instant + timing)]
+    zeros = [eye.level(moment, 0) for moment in (instant - timing, instant + timing)]
+    spread = 5e-3 * isf(2e-12)
+    assert margins["high_mv"] == pytest.approx((min(ones) - spread - threshold - reach) * 1e3, abs=0.01)
+    assert margins["low_mv"] == pytest.approx((threshold - reach - max(zeros) - spread) * 1e3, abs=0.01)
+    assert max(ones) - min(ones) == pytest.approx(0.04)
+
+
+def test_closed_eye_gives_negative_margins():
+    values = params(slicer_noise_mv=500.0)
+    result = ber.estimate(values, 16, 3, {"even": 0.0, "odd": 1.0}, NONE)
+    for slicer in result["slicers"].values():
+        margins = slicer["margins"]
+        assert margins["early_ui"] + margins["late_ui"] == pytest.approx(0.0, abs=1e-9)
+        assert margins["high_mv"] < 0 and margins["low_mv"] < 0
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.20), (0.20, 0.30)])
+def test_least_margins_in_both_orders(first, second):
+    slicers = {"even": {"margins": {"early_ui": first, "late_ui": second, "high_mv": 150.0, "low_mv": 120.0}},
+               "odd": {"margins": {"early_ui": second, "late_ui": first, "high_mv": 140.0, "low_mv": 130.0}}}
+    for order in (slicers, dict(reversed(slicers.items()))):
+        least = ber.least_margins(order)
+        assert least["early_ui"] == (0.20, "odd" if second < first else "even")
+        assert least["late_ui"] == (0.20, "even" if second < first else "odd")
+        assert least["high_mv"] == (140.0, "odd")
+        assert least["low_mv"] == (120.0, "even")
+
+
+def test_least_margins_refuse_garbled_input():
+    with pytest.raises(ValueError):
+        ber.least_margins({})
+    with pytest.raises(ValueError):
+        ber.least_margins({"even": {"margins": {"early_ui": np.nan, "late_ui": 0.3, "high_mv": 1.0, "low_mv": 1.0}}})
+    with pytest.raises(KeyError):
+        ber.least_margins({"even": {"margins": {"early_ui": 0.3}}})
+
+
+@pytest.mark.parametrize("broken", [
+    {"tx_jitter_ps": np.nan}, {"tx_jitter_ps": -1.0}, {"tx_jitter_ps": "five"},
+    {"voltage_mv": {"vref_load": 1.0, "kick": 1.0, "offsets": 1.0}},
+    {"voltage_mv": {"vref_load": 1.0, "kick": -1.0, "offsets": 1.0, "supply": 1.0}},
+    {"timing_ps": {"even": {"supply": 1.0}}},
+    {"timing_ps": {"even": {"supply": 1.0}, "odd": {"supply": 1.0}}},
+    {"timing_ps": {"even": {"supply": np.inf}, "odd": {"supply": 1.0, "dcd": 1.0}}},
+    {"voltage_mv": None},
+])
+def test_garbled_terms_raise(broken):
+    changed = {**NONE, **broken}
+    with pytest.raises(ValueError):
+        ber.estimate(params(), 16, 3, {"even": 0.5, "odd": 0.5}, changed)
+    missing = dict(NONE)
+    del missing[next(iter(broken))]
+    with pytest.raises(ValueError):
+        ber.estimate(params(), 16, 3, {"even": 0.5, "odd": 0.5}, missing)
+
+
+def test_margin_terms_of_a_corner():
+    values = ch.read_params(PARAMS)
+    figures = ber.recorded("ss")
+    found = ber.margin_terms(values, "ss", 16, 3)
+    gain, vtt = values["step"][-1], values["vtt"]
+    sender = gain * max(max(np.abs(values["drv_up_v"])), max(np.abs(values["drv_dn_v"])))
+    receiver = abs(vtt * (1 - gain) - values["vref_v"][16])
+    assert found["voltage_mv"] == pytest.approx({
+        "vref_load": abs(figures["vref_load_mv"]), "kick": figures["kick_mv"],
+        "offsets": 3 * figures["offset_sigma_mv"] / np.sqrt(2), "supply": 20 * (sender + receiver)})
+    delay = figures["delay_per_supply"] * 0.02 * (values["strobe_path_ps"][3] + values["aperture_ps"])
+    assert found["timing_ps"]["even"] == pytest.approx({"supply": delay})
+    assert found["timing_ps"]["odd"] == pytest.approx({"supply": delay, "dcd": figures["dcd_ps"]})
+    assert found["tx_jitter_ps"] == 5.0
+    assert found["voltage_mv"]["vref_load"] > 0 > figures["vref_load_mv"]
+
+
+@pytest.mark.parametrize("corner, vref_code, delay_code", [("test", 16, 3), ("tt", 32, 3), ("tt", 16, 64)])
+def test_margin_terms_refuse_an_unknown_point(corner, vref_code, delay_code):
+    with pytest.raises(ValueError):
+        ber.margin_terms(ch.read_params(PARAMS), corner, vref_code, delay_code)
+
+
+# ------------------------------------------------------------------------------
+# Model bench figures
+# ------------------------------------------------------------------------------
+
+def test_model_bench_prints_the_least_margins():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model
+    values = linear_lane(0.0, 230.0)
+    found = terms((1.0, 2.0, 3.0, 4.0), 5.0, (5.0, 6.0), 4.0)
+    result = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 2.0}, found, MAIN)
+    jitter = {name: {"strobe": 1e-12, "delay": 2e-12, "divider": 3e-12, "total": 4e-12} for name in ("even", "odd")}
+    figures = dict(model.ber_figures(result, jitter, 0.001, found))
+    for margin in ber.MARGINS:
+        assert figures[f"margin_{margin}"] == result["least"][margin][0]
+        assert figures[f"margin_{margin}"] == min(figures[f"margin_{margin.replace('_', '_even_')}"],
+                                                  figures[f"margin_{margin.replace('_', '_odd_')}"])
+    assert figures["margin_early_ui"] == result["slicers"]["odd"]["margins"]["early_ui"]
+    assert figures["margin_supply_mv"] == 4.0 and figures["margin_dcd_odd_ps"] == 6.0
+    assert figures["ber_tx_jitter_ps"] == 4.0 and figures["jitter_delay_ps"] == pytest.approx(2.0)
+    assert model.ber_figures(None, None, None, None) == []
