@@ -658,16 +658,17 @@ def plot_bathtub(path, result, ui, title):
 
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=80)
     lows, highs = [], []
-    for (name, slicer), color in zip(sorted(result["slicers"].items()), ("tab:blue", "tab:orange")):
+    styles = (("tab:blue", "-"), ("tab:orange", "--"))
+    for (name, slicer), (color, style) in zip(sorted(result["slicers"].items()), styles):
         phases = np.asarray(slicer["phases_ps"]) / ui
         lows.append(phases[0])
         highs.append(phases[-1])
-        axes.plot(phases, np.maximum(slicer["curve"], LOG10_FLOOR), color=color, linewidth=1.2,
+        axes.plot(phases, np.maximum(slicer["curve"], LOG10_FLOOR), color=color, linestyle=style, linewidth=1.2,
                   label=f"{name} slicer, jitter {slicer['sigma_ps']:.2f} ps rms")
         instant = slicer["phase_ps"] / ui
         reach = slicer["timing_ps"] / ui
         axes.axvspan(instant - reach, instant + reach, color=color, alpha=0.15, linewidth=0)
-        axes.axvline(instant, color=color, linewidth=0.8, linestyle="--")
+        axes.axvline(instant, color=color, linewidth=0.8, linestyle=":")
     axes.axhline(TARGET, color="tab:red", linewidth=0.8)
     axes.set_xlim(min(lows), max(highs))
     axes.set_ylim(LOG10_FLOOR - 1, 0.5)
