@@ -372,9 +372,11 @@ def worse(results):
 TX_JITTER_PS = 5.0
 SUPPLY_NOISE = 0.02
 
-# Slicer offsets are held as the difference of the pair at three sigma, the
-# multiple of the slicer offset row; training centres only their mean.
-OFFSET_SIGMAS = 3.0
+# Mismatch is held at three sigma, the multiple of the slicer offset row.
+# Both slicers share the swept Vref and the delay code, so training centres
+# the mean of their offsets and of their two edges' instants, and each slicer
+# keeps half the difference of the pair.
+MISMATCH_SIGMAS = 3.0
 
 # Recorded figures by corner, each from the run named. The vref bench reads
 # its output 25 to 40 ns after a one-code step, which still holds part of the
@@ -383,20 +385,22 @@ OFFSET_SIGMAS = 3.0
 #   kick_mv           peak excursion of that output about its mean (vref bench, run MG-V)
 #   offset_sigma_mv   slicer offset sigma over 16 mismatch samples (slicer bench, run MG-O)
 #   dcd_ps            largest falling less rising delay of rx_strobe and rx_delay over 64 codes (strobe bench, run MG-D)
+#   dcd_sigma_ps      sigma of that difference over 8 mismatch samples at codes 0 and 63, linear in
+#                     between within 0.5 ps (strobe bench, runs MG-DM)
 #   delay_per_supply  largest relative change of that delay, either edge and any code, over the
 #                     relative change of VDD, at VDD +-2 % (strobe bench, runs MG-S)
-RECORDED_KEYS = ("vref_load_mv", "kick_mv", "offset_sigma_mv", "dcd_ps", "delay_per_supply")
+RECORDED_KEYS = ("vref_load_mv", "kick_mv", "offset_sigma_mv", "dcd_ps", "dcd_sigma_ps", "delay_per_supply")
 RECORDED = {
-    #              vref_load_mv   kick_mv  offset_sigma_mv  dcd_ps  delay_per_supply
-    "tt":      (   -6.03,         2.36,    6.47,            11.33,  1.822),
-    "ss":      (   -8.01,         1.97,    6.26,            33.29,  1.902),
-    "ss_cold": (  -14.84,         1.85,    6.13,            30.92,  2.385),
-    "ff":      (   -3.17,         2.73,    6.96,             3.22,  1.518),
+    #              vref_load_mv   kick_mv  offset_sigma_mv  dcd_ps  dcd_sigma_ps    delay_per_supply
+    "tt":      (   -6.03,         2.36,    6.47,            11.33,  ( 8.03, 14.12), 1.822),
+    "ss":      (   -8.01,         1.97,    6.26,            33.29,  (11.77, 21.36), 1.902),
+    "ss_cold": (  -14.84,         1.85,    6.13,            30.92,  (11.53, 20.75), 2.385),
+    "ff":      (   -3.17,         2.73,    6.96,             3.22,  ( 6.32,  9.87), 1.518),
 }
 
 MARGINS       = ("early_ui", "late_ui", "high_mv", "low_mv")
 VOLTAGE_TERMS = ("vref_load", "kick", "offsets", "supply")
-TIMING_TERMS  = {"even": ("supply",), "odd": ("supply", "dcd")}
+TIMING_TERMS  = {"even": ("supply", "dcd_spread"), "odd": ("supply", "dcd_spread", "dcd")}
 
 
 def recorded(corner):
@@ -430,11 +434,13 @@ def margin_terms(params, corner, vref_code, delay_code, taps=PRESET):
     receiver = abs(vtt * (1.0 - gain) - vref[vref_code])
     delay = paths[delay_code] + _number(params, "aperture_ps")
     supply_ps = figures["delay_per_supply"] * SUPPLY_NOISE * delay
+    spread_ps = MISMATCH_SIGMAS * np.interp(delay_code, (0, 63), figures["dcd_sigma_ps"]) / 2
     return {
         "voltage_mv": {"vref_load": abs(figures["vref_load_mv"]), "kick": figures["kick_mv"],
-                       "offsets": OFFSET_SIGMAS * figures["offset_sigma_mv"] / np.sqrt(2.0),
+                       "offsets": MISMATCH_SIGMAS * figures["offset_sigma_mv"] / np.sqrt(2.0),
                        "supply": SUPPLY_NOISE * (sender + receiver) * 1e3},
-        "timing_ps": {"even": {"supply": supply_ps}, "odd": {"supply": supply_ps, "dcd": figures["dcd_ps"]}},
+        "timing_ps": {"even": {"supply": supply_ps, "dcd_spread": spread_ps},
+                      "odd": {"supply": supply_ps, "dcd_spread": spread_ps, "dcd": figures["dcd_ps"]}},
         "tx_jitter_ps": TX_JITTER_PS,
     }
 

@@ -39,10 +39,11 @@ def params(**changes):
     return values
 
 
-def terms(voltage=(0.0, 0.0, 0.0, 0.0), even=0.0, odd=(0.0, 0.0), tx=0.0):
+def terms(voltage=(0.0, 0.0, 0.0, 0.0), even=(0.0, 0.0), odd=(0.0, 0.0, 0.0), tx=0.0):
     """Margin terms: voltage bounds (mV), each slicer's timing bounds (ps) and transmit jitter (ps)."""
     return {"voltage_mv": dict(zip(ber.VOLTAGE_TERMS, voltage)),
-            "timing_ps": {"even": {"supply": even}, "odd": dict(zip(ber.TIMING_TERMS["odd"], odd))},
+            "timing_ps": {"even": dict(zip(ber.TIMING_TERMS["even"], even)),
+                          "odd": dict(zip(ber.TIMING_TERMS["odd"], odd))},
             "tx_jitter_ps": tx}
 
 
@@ -285,14 +286,14 @@ def linear_edges(threshold, sigma):
 
 @pytest.mark.parametrize("offset_mv", [30.0, -30.0])
 def test_margins_of_linear_edges(offset_mv):
-    jitter, tx, bound_v, bound_even, bound_odd = 3.0, 4.0, 10.0, 7.0, (7.0, 5.0)
+    jitter, tx, bound_v, bound_even, bound_odd = 3.0, 4.0, 10.0, (4.0, 3.0), (4.0, 3.0, 5.0)
     values = linear_lane(offset_mv, 230.0)
     result = ber.estimate(values, 16, 3, {"even": jitter, "odd": jitter},
                           terms((bound_v, 0.0, 0.0, 0.0), bound_even, bound_odd, tx), MAIN)
     threshold = values["vref_v"][16] + offset_mv * 1e-3
     sigma = np.sqrt(jitter ** 2 + tx ** 2 + (5e-3 / ((ONE - ZERO) / 200)) ** 2)
     ends = [linear_edges(threshold + side * bound_v * 1e-3, sigma) for side in (-1, 1)]
-    for name, bound in (("even", bound_even), ("odd", sum(bound_odd))):
+    for name, bound in (("even", sum(bound_even)), ("odd", sum(bound_odd))):
         slicer = result["slicers"][name]
         instant = slicer["phase_ps"]
         assert instant == pytest.approx(230.0, abs=0.01)
@@ -304,7 +305,7 @@ def test_margins_of_linear_edges(offset_mv):
     # the threshold's end farther from the centre sets both edges
     farther = 1 if offset_mv > 0 else 0
     nearer = linear_edges(threshold + (1 - 2 * farther) * bound_v * 1e-3, sigma)
-    assert result["slicers"]["even"]["margins"]["early_ui"] < (230.0 - bound_even - nearer[0]) / 500 - 0.004
+    assert result["slicers"]["even"]["margins"]["early_ui"] < (230.0 - sum(bound_even) - nearer[0]) / 500 - 0.004
     assert result["least"]["early_ui"] == (result["slicers"]["odd"]["margins"]["early_ui"], "odd")
     assert result["least"]["late_ui"] == (result["slicers"]["odd"]["margins"]["late_ui"], "odd")
 
@@ -313,7 +314,7 @@ def test_margins_of_linear_edges(offset_mv):
 def test_margins_of_a_flat_eye(offset_mv):
     noise, bound_v = 5e-3, (4.0, 3.0, 2.0, 1.0)
     values = linear_lane(offset_mv, 250.0)
-    result = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0}, terms(bound_v, 7.0, (7.0, 5.0), 4.0), MAIN)
+    result = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0}, terms(bound_v, (4.0, 3.0), (4.0, 3.0, 5.0), 4.0), MAIN)
     threshold = values["vref_v"][16] + offset_mv * 1e-3
     reach = sum(bound_v) * 1e-3
     high = (ONE - noise * isf(2e-12) - threshold - reach) * 1e3
@@ -327,10 +328,10 @@ def test_margins_of_a_flat_eye(offset_mv):
 
 def test_bounds_count_once():
     values = linear_lane(0.0, 230.0)
-    single = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0}, terms((5.0, 0.0, 0.0, 0.0), 4.0, (4.0, 0.0)),
-                          MAIN)
-    double = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0}, terms((5.0, 5.0, 0.0, 0.0), 4.0, (4.0, 4.0)),
-                          MAIN)
+    single = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0},
+                          terms((5.0, 0.0, 0.0, 0.0), (4.0, 0.0), (4.0, 0.0, 0.0)), MAIN)
+    double = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0},
+                          terms((5.0, 5.0, 0.0, 0.0), (4.0, 0.0), (2.0, 2.0, 4.0)), MAIN)
     even, odd = single["slicers"]["even"]["margins"], double["slicers"]["odd"]["margins"]
     assert even["high_mv"] - odd["high_mv"] == pytest.approx(5.0, abs=0.05)
     assert even["low_mv"] - odd["low_mv"] == pytest.approx(5.0, abs=0.05)
@@ -403,9 +404,10 @@ def test_least_margins_refuse_garbled_input():
     {"tx_jitter_ps": np.nan}, {"tx_jitter_ps": -1.0}, {"tx_jitter_ps": "five"},
     {"voltage_mv": {"vref_load": 1.0, "kick": 1.0, "offsets": 1.0}},
     {"voltage_mv": {"vref_load": 1.0, "kick": -1.0, "offsets": 1.0, "supply": 1.0}},
-    {"timing_ps": {"even": {"supply": 1.0}}},
-    {"timing_ps": {"even": {"supply": 1.0}, "odd": {"supply": 1.0}}},
-    {"timing_ps": {"even": {"supply": np.inf}, "odd": {"supply": 1.0, "dcd": 1.0}}},
+    {"timing_ps": {"even": {"supply": 1.0, "dcd_spread": 1.0}}},
+    {"timing_ps": {"even": {"supply": 1.0, "dcd_spread": 1.0}, "odd": {"supply": 1.0, "dcd_spread": 1.0}}},
+    {"timing_ps": {"even": {"supply": np.inf, "dcd_spread": 1.0}, "odd": {"supply": 1.0, "dcd_spread": 1.0,
+                                                                          "dcd": 1.0}}},
     {"voltage_mv": None},
 ])
 def test_garbled_terms_raise(broken):
@@ -429,8 +431,11 @@ def test_margin_terms_of_a_corner():
         "vref_load": abs(figures["vref_load_mv"]), "kick": figures["kick_mv"],
         "offsets": 3 * figures["offset_sigma_mv"] / np.sqrt(2), "supply": 20 * (sender + receiver)})
     delay = figures["delay_per_supply"] * 0.02 * (values["strobe_path_ps"][3] + values["aperture_ps"])
-    assert found["timing_ps"]["even"] == pytest.approx({"supply": delay})
-    assert found["timing_ps"]["odd"] == pytest.approx({"supply": delay, "dcd": figures["dcd_ps"]})
+    first, last = figures["dcd_sigma_ps"]
+    spread = 1.5 * (first + (last - first) * 3 / 63)
+    assert found["timing_ps"]["even"] == pytest.approx({"supply": delay, "dcd_spread": spread})
+    assert found["timing_ps"]["odd"] == pytest.approx({"supply": delay, "dcd_spread": spread, "dcd": figures["dcd_ps"]})
+    assert ber.margin_terms(values, "ss", 16, 63)["timing_ps"]["even"]["dcd_spread"] == pytest.approx(1.5 * last)
     assert found["tx_jitter_ps"] == 5.0
     assert found["voltage_mv"]["vref_load"] > 0 > figures["vref_load_mv"]
 
@@ -449,7 +454,7 @@ def test_model_bench_prints_the_least_margins():
     sys.path.insert(0, str(ROOT / "benches"))
     import model
     values = linear_lane(0.0, 230.0)
-    found = terms((1.0, 2.0, 3.0, 4.0), 5.0, (5.0, 6.0), 4.0)
+    found = terms((1.0, 2.0, 3.0, 4.0), (5.0, 1.0), (5.0, 1.0, 6.0), 4.0)
     result = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 2.0}, found, MAIN)
     jitter = {name: {"strobe": 1e-12, "delay": 2e-12, "divider": 3e-12, "total": 4e-12} for name in ("even", "odd")}
     figures = dict(model.ber_figures(result, jitter, 0.001, found))
