@@ -281,13 +281,13 @@ def model_check(params, t, v):
 def ber_estimate(corner, params, codes, record):
     """Error rate and margins at the trained codes, with the strobe path's jitter from its noise.
 
-    A run off its corner's point (signoff sim --at) has no recorded margin
-    terms, so it estimates nothing and returns Nones.
+    A run off a locked corner's point (signoff sim --at, or a crossed corner)
+    has no recorded margin terms, so it estimates nothing and returns Nones.
     """
     folder = corner.folder
-    if committed_set(corner) is None:
-        print("model: the run is off its corner's point, for which no margin terms are recorded, so neither "
-              "the error-rate estimate nor the margins are printed", file=sys.stderr)
+    if corner.name not in ber.RECORDED or committed_set(corner) is None:
+        print(f"model: no margin terms are recorded at {corner.name} as run, so neither the error-rate estimate "
+              "nor the margins are printed", file=sys.stderr)
         return None, None, None, None
     try:
         terms = ber.margin_terms(params, corner.name, codes["vref"], codes["delay"])
@@ -307,7 +307,8 @@ def ber_estimate(corner, params, codes, record):
     volts = ber.strobe_wave(params, grid)
     times = np.concatenate(([0.0], (grid - grid[0] + DQS_GRID) * 1e-12))
     volts = np.concatenate(([volts[0]], volts))
-    settle = (params["strobe_path_ps"][codes["delay"]] + SETTLE_PS) * 1e-12
+    settle = (max(params["strobe_path_ps"][codes["delay"]], params["strobe_fall_ps"][codes["delay"]])
+              + SETTLE_PS) * 1e-12
     jitter, rows = characterise.strobe_jitter(corner, codes["vref"], codes["delay"], (times, volts), settle)
     lines = [f"{'slicer':<6} {'block':<8} {'from':<14} {'to':<14} {'delay_ps':>9} {'slope_v_ns':>11} {'sigma_fs':>9}"]
     lines += [f"{slicer:<6} {block:<8} {source:<14} {target:<14} {delay * 1e12:9.1f} {slope * 1e-9:11.2f} "

@@ -158,17 +158,24 @@ def strobe_crossings(params, taps=PRESET):
 def sampling_phases(params, delay_code, taps=PRESET):
     """Sampling instant of each slicer within the model's bit window (ps from its start).
 
-    The even slicer follows the DQS rising crossing and the odd one the falling
-    crossing, each through strobe_path_ps and the aperture. The model counts a
-    sample against the bit whose window, one arrival after its launch, holds it.
+    The even slicer follows the DQS rising crossing through strobe_path_ps and
+    the odd one the falling crossing through strobe_fall_ps, each then through
+    the aperture. The model counts a sample against the bit whose window, one
+    arrival after its launch, holds it.
     """
     ui = _number(params, "ui_ps")
-    paths = _list(params, "strobe_path_ps", 64)
+    paths = strobe_paths(params, delay_code)
+    after = _number(params, "aperture_ps") - arrival(params)
+    rise, fall = strobe_crossings(params, taps)
+    return {"even": float((rise + paths["even"] + after) % ui), "odd": float((fall + paths["odd"] + after) % ui)}
+
+
+def strobe_paths(params, delay_code):
+    """Strobe path delay (ps) at the delay code of each slicer's DQS edge, rising for even and falling for odd."""
     if not 0 <= delay_code < 64:
         raise ValueError(f"delay code {delay_code} lies outside 0 to 63")
-    after = paths[delay_code] + _number(params, "aperture_ps") - arrival(params)
-    rise, fall = strobe_crossings(params, taps)
-    return {"even": float((rise + after) % ui), "odd": float((fall + after) % ui)}
+    return {"even": float(_list(params, "strobe_path_ps", 64)[delay_code]),
+            "odd": float(_list(params, "strobe_fall_ps", 64)[delay_code])}
 
 
 def cursors(params, tau):
@@ -384,23 +391,23 @@ MISMATCH_SIGMAS = 3.0
 #   vref_load_mv      Vref output at code 16 with two slicers clocked, less its DC tap (vref bench, run MG-V)
 #   kick_mv           peak excursion of that output about its mean (vref bench, run MG-V)
 #   offset_sigma_mv   slicer offset sigma over 16 mismatch samples (slicer bench, run MG-O)
-#   dcd_ps            largest falling less rising delay of rx_strobe and rx_delay over 64 codes (strobe bench, run MG-D)
-#   dcd_sigma_ps      sigma of that difference over 8 mismatch samples at codes 0 and 63, linear in
-#                     between within 0.5 ps (strobe bench, runs MG-DM)
+#   dcd_sigma_ps      sigma over 8 mismatch samples of the falling less the rising delay of
+#                     rx_strobe and rx_delay at codes 0 and 63, linear in between within 0.5 ps
+#                     (strobe bench, runs MG-DM)
 #   delay_per_supply  largest relative change of that delay, either edge and any code, over the
 #                     relative change of VDD, at VDD +-2 % (strobe bench, runs MG-S)
-RECORDED_KEYS = ("vref_load_mv", "kick_mv", "offset_sigma_mv", "dcd_ps", "dcd_sigma_ps", "delay_per_supply")
+RECORDED_KEYS = ("vref_load_mv", "kick_mv", "offset_sigma_mv", "dcd_sigma_ps", "delay_per_supply")
 RECORDED = {
-    #              vref_load_mv   kick_mv  offset_sigma_mv  dcd_ps  dcd_sigma_ps    delay_per_supply
-    "tt":      (   -6.03,         2.36,    6.47,            11.33,  ( 8.03, 14.12), 1.822),
-    "ss":      (   -8.01,         1.97,    6.26,            33.29,  (11.77, 21.36), 1.902),
-    "ss_cold": (  -14.84,         1.85,    6.13,            30.92,  (11.53, 20.75), 2.385),
-    "ff":      (   -3.17,         2.73,    6.96,             3.22,  ( 6.32,  9.87), 1.518),
+    #              vref_load_mv   kick_mv  offset_sigma_mv  dcd_sigma_ps    delay_per_supply
+    "tt":      (   -6.03,         2.36,    6.47,            ( 8.03, 14.12), 1.822),
+    "ss":      (   -8.01,         1.97,    6.26,            (11.77, 21.36), 1.902),
+    "ss_cold": (  -14.84,         1.85,    6.13,            (11.53, 20.75), 2.385),
+    "ff":      (   -3.17,         2.73,    6.96,            ( 6.32,  9.87), 1.518),
 }
 
 MARGINS       = ("early_ui", "late_ui", "high_mv", "low_mv")
 VOLTAGE_TERMS = ("vref_load", "kick", "offsets", "supply")
-TIMING_TERMS  = {"even": ("supply", "dcd_spread"), "odd": ("supply", "dcd_spread", "dcd")}
+TIMING_TERMS  = {"even": ("supply", "dcd_spread"), "odd": ("supply", "dcd_spread")}
 
 
 def recorded(corner):
@@ -423,24 +430,21 @@ def margin_terms(params, corner, vref_code, delay_code, taps=PRESET):
     figures = recorded(corner)
     vtt = _number(params, "vtt")
     vref = _list(params, "vref_v", 32)
-    paths = _list(params, "strobe_path_ps", 64)
+    paths = strobe_paths(params, delay_code)
     if not 0 <= vref_code < 32:
         raise ValueError(f"vref code {vref_code} lies outside 0 to 31")
-    if not 0 <= delay_code < 64:
-        raise ValueError(f"delay code {delay_code} lies outside 0 to 63")
     table = source_levels(params, taps)
     gain = _list(params, "step")[-1]
     sender = gain * np.max(np.abs(table))
     receiver = abs(vtt * (1.0 - gain) - vref[vref_code])
-    delay = paths[delay_code] + _number(params, "aperture_ps")
-    supply_ps = figures["delay_per_supply"] * SUPPLY_NOISE * delay
+    aperture = _number(params, "aperture_ps")
     spread_ps = MISMATCH_SIGMAS * np.interp(delay_code, (0, 63), figures["dcd_sigma_ps"]) / 2
     return {
         "voltage_mv": {"vref_load": abs(figures["vref_load_mv"]), "kick": figures["kick_mv"],
                        "offsets": MISMATCH_SIGMAS * figures["offset_sigma_mv"] / np.sqrt(2.0),
                        "supply": SUPPLY_NOISE * (sender + receiver) * 1e3},
-        "timing_ps": {"even": {"supply": supply_ps, "dcd_spread": spread_ps},
-                      "odd": {"supply": supply_ps, "dcd_spread": spread_ps, "dcd": figures["dcd_ps"]}},
+        "timing_ps": {slicer: {"supply": figures["delay_per_supply"] * SUPPLY_NOISE * (delay + aperture),
+                               "dcd_spread": spread_ps} for slicer, delay in paths.items()},
         "tx_jitter_ps": TX_JITTER_PS,
     }
 

@@ -39,7 +39,7 @@ def params(**changes):
     return values
 
 
-def terms(voltage=(0.0, 0.0, 0.0, 0.0), even=(0.0, 0.0), odd=(0.0, 0.0, 0.0), tx=0.0):
+def terms(voltage=(0.0, 0.0, 0.0, 0.0), even=(0.0, 0.0), odd=(0.0, 0.0), tx=0.0):
     """Margin terms: voltage bounds (mV), each slicer's timing bounds (ps) and transmit jitter (ps)."""
     return {"voltage_mv": dict(zip(ber.VOLTAGE_TERMS, voltage)),
             "timing_ps": {"even": dict(zip(ber.TIMING_TERMS["even"], even)),
@@ -199,9 +199,10 @@ def test_strobe_crossings(up, down, rise, fall):
     assert ber.arrival(values) == pytest.approx(10.0)
     assert ber.strobe_crossings(values) == pytest.approx((rise, fall), abs=0.01)
     phases = ber.sampling_phases(values, 2)
-    after = values["strobe_path_ps"][2] + values["aperture_ps"] - 10.0
-    assert phases["even"] == pytest.approx((rise + after) % 500, abs=0.01)
-    assert phases["odd"] == pytest.approx((fall + after) % 500, abs=0.01)
+    after = values["aperture_ps"] - 10.0
+    assert phases["even"] == pytest.approx((rise + values["strobe_path_ps"][2] + after) % 500, abs=0.01)
+    assert phases["odd"] == pytest.approx((fall + values["strobe_fall_ps"][2] + after) % 500, abs=0.01)
+    assert values["strobe_fall_ps"][2] - values["strobe_path_ps"][2] == pytest.approx(20.0)
 
 
 def test_estimate_of_a_settled_pulse():
@@ -255,13 +256,14 @@ ONE     = 1.2
 ZERO    = 0.6
 
 
-def linear_lane(offset_mv, instant):
-    """Main-only lane with a 200 ps linear step, levels 1.2 and 0.6 V, sampling instant in the bit window."""
+def linear_lane(offset_mv, even, odd):
+    """Main-only lane with a 200 ps linear step, levels 1.2 and 0.6 V, and each slicer's instant at delay code 3."""
     values = params(step=list(LINEAR), drv_up_v=[ONE] * 6, drv_dn_v=[ZERO] * 6, slicer_offset_mv=offset_mv,
                     slicer_noise_mv=5.0)
-    paths = list(values["strobe_path_ps"])
-    paths[3] = 1000.0 + (instant - values["aperture_ps"]) % 500
-    values["strobe_path_ps"] = paths
+    for name, instant in (("strobe_path_ps", even), ("strobe_fall_ps", odd)):
+        paths = list(values[name])
+        paths[3] = 1000.0 + (instant - values["aperture_ps"]) % 500
+        values[name] = paths
     return values
 
 
@@ -286,35 +288,37 @@ def linear_edges(threshold, sigma):
 
 @pytest.mark.parametrize("offset_mv", [30.0, -30.0])
 def test_margins_of_linear_edges(offset_mv):
-    jitter, tx, bound_v, bound_even, bound_odd = 3.0, 4.0, 10.0, (4.0, 3.0), (4.0, 3.0, 5.0)
-    values = linear_lane(offset_mv, 230.0)
+    jitter, tx, bound_v, bounds = 3.0, 4.0, 10.0, {"even": (4.0, 3.0), "odd": (4.0, 8.0)}
+    instants = {"even": 230.0, "odd": 250.0}
+    values = linear_lane(offset_mv, instants["even"], instants["odd"])
     result = ber.estimate(values, 16, 3, {"even": jitter, "odd": jitter},
-                          terms((bound_v, 0.0, 0.0, 0.0), bound_even, bound_odd, tx), MAIN)
+                          terms((bound_v, 0.0, 0.0, 0.0), bounds["even"], bounds["odd"], tx), MAIN)
     threshold = values["vref_v"][16] + offset_mv * 1e-3
     sigma = np.sqrt(jitter ** 2 + tx ** 2 + (5e-3 / ((ONE - ZERO) / 200)) ** 2)
     ends = [linear_edges(threshold + side * bound_v * 1e-3, sigma) for side in (-1, 1)]
-    for name, bound in (("even", sum(bound_even)), ("odd", sum(bound_odd))):
+    for name, instant in instants.items():
         slicer = result["slicers"][name]
-        instant = slicer["phase_ps"]
-        assert instant == pytest.approx(230.0, abs=0.01)
+        assert slicer["phase_ps"] == pytest.approx(instant, abs=0.01)
+        bound = sum(bounds[name])
         early = min(instant - bound - edge for edge, _ in ends) / 500
         late = min(edge - instant - bound for _, edge in ends) / 500
-        assert slicer["margins"]["early_ui"] == pytest.approx(early, abs=1e-3)
-        assert slicer["margins"]["late_ui"] == pytest.approx(late, abs=1e-3)
+        assert slicer["margins"]["early_ui"] == pytest.approx(early, abs=5e-4)
+        assert slicer["margins"]["late_ui"] == pytest.approx(late, abs=5e-4)
 
     # the threshold's end farther from the centre sets both edges
     farther = 1 if offset_mv > 0 else 0
     nearer = linear_edges(threshold + (1 - 2 * farther) * bound_v * 1e-3, sigma)
-    assert result["slicers"]["even"]["margins"]["early_ui"] < (230.0 - sum(bound_even) - nearer[0]) / 500 - 0.004
-    assert result["least"]["early_ui"] == (result["slicers"]["odd"]["margins"]["early_ui"], "odd")
+    assert result["slicers"]["even"]["margins"]["early_ui"] < (230.0 - 7.0 - nearer[0]) / 500 - 0.004
+    assert result["least"]["early_ui"] == (result["slicers"]["even"]["margins"]["early_ui"], "even")
     assert result["least"]["late_ui"] == (result["slicers"]["odd"]["margins"]["late_ui"], "odd")
 
 
 @pytest.mark.parametrize("offset_mv", [30.0, -30.0])
 def test_margins_of_a_flat_eye(offset_mv):
     noise, bound_v = 5e-3, (4.0, 3.0, 2.0, 1.0)
-    values = linear_lane(offset_mv, 250.0)
-    result = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0}, terms(bound_v, (4.0, 3.0), (4.0, 3.0, 5.0), 4.0), MAIN)
+    values = linear_lane(offset_mv, 250.0, 240.0)
+    result = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0}, terms(bound_v, (4.0, 3.0), (4.0, 8.0), 4.0),
+                          MAIN)
     threshold = values["vref_v"][16] + offset_mv * 1e-3
     reach = sum(bound_v) * 1e-3
     high = (ONE - noise * isf(2e-12) - threshold - reach) * 1e3
@@ -327,11 +331,11 @@ def test_margins_of_a_flat_eye(offset_mv):
 
 
 def test_bounds_count_once():
-    values = linear_lane(0.0, 230.0)
+    values = linear_lane(0.0, 230.0, 230.0)
     single = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0},
-                          terms((5.0, 0.0, 0.0, 0.0), (4.0, 0.0), (4.0, 0.0, 0.0)), MAIN)
+                          terms((5.0, 0.0, 0.0, 0.0), (4.0, 0.0), (4.0, 0.0)), MAIN)
     double = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 3.0},
-                          terms((5.0, 5.0, 0.0, 0.0), (4.0, 0.0), (2.0, 2.0, 4.0)), MAIN)
+                          terms((5.0, 5.0, 0.0, 0.0), (4.0, 0.0), (4.0, 4.0)), MAIN)
     even, odd = single["slicers"]["even"]["margins"], double["slicers"]["odd"]["margins"]
     assert even["high_mv"] - odd["high_mv"] == pytest.approx(5.0, abs=0.05)
     assert even["low_mv"] - odd["low_mv"] == pytest.approx(5.0, abs=0.05)
@@ -405,9 +409,10 @@ def test_least_margins_refuse_garbled_input():
     {"voltage_mv": {"vref_load": 1.0, "kick": 1.0, "offsets": 1.0}},
     {"voltage_mv": {"vref_load": 1.0, "kick": -1.0, "offsets": 1.0, "supply": 1.0}},
     {"timing_ps": {"even": {"supply": 1.0, "dcd_spread": 1.0}}},
-    {"timing_ps": {"even": {"supply": 1.0, "dcd_spread": 1.0}, "odd": {"supply": 1.0, "dcd_spread": 1.0}}},
-    {"timing_ps": {"even": {"supply": np.inf, "dcd_spread": 1.0}, "odd": {"supply": 1.0, "dcd_spread": 1.0,
-                                                                          "dcd": 1.0}}},
+    {"timing_ps": {"even": {"supply": 1.0, "dcd_spread": 1.0}, "odd": {"supply": 1.0}}},
+    {"timing_ps": {"even": {"supply": 1.0, "dcd_spread": 1.0}, "odd": {"supply": 1.0, "dcd_spread": 1.0,
+                                                                       "dcd": 1.0}}},
+    {"timing_ps": {"even": {"supply": np.inf, "dcd_spread": 1.0}, "odd": {"supply": 1.0, "dcd_spread": 1.0}}},
     {"voltage_mv": None},
 ])
 def test_garbled_terms_raise(broken):
@@ -430,11 +435,13 @@ def test_margin_terms_of_a_corner():
     assert found["voltage_mv"] == pytest.approx({
         "vref_load": abs(figures["vref_load_mv"]), "kick": figures["kick_mv"],
         "offsets": 3 * figures["offset_sigma_mv"] / np.sqrt(2), "supply": 20 * (sender + receiver)})
-    delay = figures["delay_per_supply"] * 0.02 * (values["strobe_path_ps"][3] + values["aperture_ps"])
+    rising = figures["delay_per_supply"] * 0.02 * (values["strobe_path_ps"][3] + values["aperture_ps"])
+    falling = figures["delay_per_supply"] * 0.02 * (values["strobe_fall_ps"][3] + values["aperture_ps"])
     first, last = figures["dcd_sigma_ps"]
     spread = 1.5 * (first + (last - first) * 3 / 63)
-    assert found["timing_ps"]["even"] == pytest.approx({"supply": delay, "dcd_spread": spread})
-    assert found["timing_ps"]["odd"] == pytest.approx({"supply": delay, "dcd_spread": spread, "dcd": figures["dcd_ps"]})
+    assert found["timing_ps"]["even"] == pytest.approx({"supply": rising, "dcd_spread": spread})
+    assert found["timing_ps"]["odd"] == pytest.approx({"supply": falling, "dcd_spread": spread})
+    assert falling > rising
     assert ber.margin_terms(values, "ss", 16, 63)["timing_ps"]["even"]["dcd_spread"] == pytest.approx(1.5 * last)
     assert found["tx_jitter_ps"] == 5.0
     assert found["voltage_mv"]["vref_load"] > 0 > figures["vref_load_mv"]
@@ -453,8 +460,8 @@ def test_margin_terms_refuse_an_unknown_point(corner, vref_code, delay_code):
 def test_model_bench_prints_the_least_margins():
     sys.path.insert(0, str(ROOT / "benches"))
     import model
-    values = linear_lane(0.0, 230.0)
-    found = terms((1.0, 2.0, 3.0, 4.0), (5.0, 1.0), (5.0, 1.0, 6.0), 4.0)
+    values = linear_lane(0.0, 230.0, 240.0)
+    found = terms((1.0, 2.0, 3.0, 4.0), (5.0, 1.0), (5.0, 6.0), 4.0)
     result = ber.estimate(values, 16, 3, {"even": 3.0, "odd": 2.0}, found, MAIN)
     jitter = {name: {"strobe": 1e-12, "delay": 2e-12, "divider": 3e-12, "total": 4e-12} for name in ("even", "odd")}
     figures = dict(model.ber_figures(result, jitter, 0.001, found))
@@ -462,7 +469,8 @@ def test_model_bench_prints_the_least_margins():
         assert figures[f"margin_{margin}"] == result["least"][margin][0]
         assert figures[f"margin_{margin}"] == min(figures[f"margin_{margin.replace('_', '_even_')}"],
                                                   figures[f"margin_{margin.replace('_', '_odd_')}"])
-    assert figures["margin_early_ui"] == result["slicers"]["odd"]["margins"]["early_ui"]
-    assert figures["margin_supply_mv"] == 4.0 and figures["margin_dcd_odd_ps"] == 6.0
+    assert figures["margin_early_ui"] == result["slicers"]["even"]["margins"]["early_ui"]
+    assert figures["margin_late_ui"] == result["slicers"]["odd"]["margins"]["late_ui"]
+    assert figures["margin_supply_mv"] == 4.0 and figures["margin_dcd_spread_odd_ps"] == 6.0
     assert figures["ber_tx_jitter_ps"] == 4.0 and figures["jitter_delay_ps"] == pytest.approx(2.0)
     assert model.ber_figures(None, None, None, None) == []
