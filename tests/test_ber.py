@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from dqsim import ber                        # noqa: E402
 from dqsim import characterise as ch         # noqa: E402
+from test_model import Folder, bench         # noqa: E402,F401
 
 PARAMS = ROOT / "tests" / "cases" / "params_test.txt"
 RAMP   = [0.0, 0.25, 0.5, 0.75, 1.0]        # step that settles in 20 ps
@@ -474,3 +475,22 @@ def test_model_bench_prints_the_least_margins():
     assert figures["margin_supply_mv"] == 4.0 and figures["margin_dcd_spread_odd_ps"] == 6.0
     assert figures["ber_tx_jitter_ps"] == 4.0 and figures["jitter_delay_ps"] == pytest.approx(2.0)
     assert model.ber_figures(None, None, None, None) == []
+
+
+@pytest.mark.parametrize("status", [0b000100, 0b101000, 0b100000])
+def test_no_estimate_without_finished_training(bench, status):
+    model, corner, calls, trained = bench
+    trained["status"] = status
+    names = [name for name, _ in model.run_model(corner)["figures"]]
+    assert ("estimate",) not in calls
+    assert not [name for name in names if name.startswith(("log10_ber", "margin_"))]
+
+
+def test_no_estimate_where_no_terms_are_recorded(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model
+    crossed = Folder(tmp_path)
+    crossed.name = "ss_passives_low"
+    assert model.ber_estimate(crossed, None, None, None) == (None, None, None, None)
+    monkeypatch.setattr(model, "committed_set", lambda corner: None)
+    assert model.ber_estimate(Folder(tmp_path), None, None, None) == (None, None, None, None)
