@@ -394,8 +394,9 @@ MISMATCH_SIGMAS = 3.0
 #   dcd_sigma_ps      sigma over 8 mismatch samples of the falling less the rising delay of
 #                     rx_strobe and rx_delay at codes 0 and 63, linear in between within 0.5 ps
 #                     (strobe bench, runs MG-DM)
-#   delay_per_supply  largest relative change of that delay, either edge and any code, over the
-#                     relative change of VDD, at VDD +-2 % (strobe bench, runs MG-S)
+#   delay_per_supply  largest relative change of the delay of rx_strobe and rx_delay, either edge
+#                     and any code, over the relative change of VDD, at VDD +-2 % (strobe bench,
+#                     runs MG-S)
 RECORDED_KEYS = ("vref_load_mv", "kick_mv", "offset_sigma_mv", "dcd_sigma_ps", "delay_per_supply")
 RECORDED = {
     #              vref_load_mv   kick_mv  offset_sigma_mv  dcd_sigma_ps    delay_per_supply
@@ -511,9 +512,9 @@ class StatisticalEye:
                 kept = slice(np.searchsorted(values, threshold - 40 * self.noise), values.size)
                 margin = (threshold - values[kept]) / self.noise
             if margin.size:
-                terms = logp[kept] + log_ndtr(-margin)
-                top = terms.max()
-                logs.append(top + np.log(np.exp(terms - top).sum()))
+                weighted = logp[kept] + log_ndtr(-margin)
+                top = weighted.max()
+                logs.append(top + np.log(np.exp(weighted - top).sum()))
             else:
                 logs.append(-np.inf)
         return np.maximum((np.array(logs) - np.log(2.0)) / LN10, LOG10_LEAST)
