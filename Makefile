@@ -76,9 +76,9 @@ strobe slicer slicer_delay rx_capture term termcal vref strobe_vref calibration:
 # ------------------------------------------------------------------------------
 
 # Each corner's set is written by benches/model_params.py only when every row
-# of its run but params_current was met, since that row fails by design
-# against the set being replaced. The target stops at the first corner that
-# misses a row.
+# of its run was met, but params_current, which fails by design against the
+# set being replaced, and the rows that signoff/pending holds open. The target
+# stops at the first corner that misses another row.
 # ss_passives_low is the crossed corner on which the logic bench calibrates.
 MODEL_CORNERS := tt ss ss_cold ff ss_passives_low
 MODEL_RUNS    := build/model-params
@@ -91,7 +91,7 @@ model-params: deps layout
 	  $(SIGNOFF) sim $$config model --corner $$corner --out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS)/$$corner.log 2>&1; \
 	  cat $(MODEL_RUNS)/$$corner.log; \
 	  $(PYTHON) benches/model_params.py $$corner $(MODEL_RUNS)/$$corner.log \
-	    $(MODEL_RUNS)/$$corner/spec/model/$$corner/params_$$corner.txt model/params/$$corner.txt "$$how" || exit 1; \
+	    $(MODEL_RUNS)/$$corner/spec/model/$$corner/params_$$corner.txt model/params/$$corner.txt "$$how" $$config || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # model_params.py   Committed model parameter set from a model bench run
 # ==============================================================================
 
+import fnmatch
 import re
 import sys
 from pathlib import Path
@@ -14,6 +15,10 @@ from dqsim import characterise    # noqa: E402
 
 # The row that compares the run with the set it replaces, and so fails by design
 REPLACED = "params_current"
+PENDING  = ROOT / "signoff" / "pending"
+
+# The crossed configuration includes the project's, and so takes its open items.
+PROJECT  = "dq"
 
 
 def rows(log):
@@ -28,17 +33,43 @@ def rows(log):
     return found
 
 
-def unmet(log):
-    """Rows other than REPLACED that the run did not meet."""
-    return sorted(name for name, status in rows(log).items() if name != REPLACED and not status.startswith("met "))
+def open_rows(pending, config):
+    """Patterns of the rows that the open-items list holds open for the configuration.
+
+    A key NAME:spec covers every row, and NAME:spec:ROW or NAME:spec:ROW:ITEM
+    the rows that ROW matches; NAME and ROW may hold *, and NAME must match
+    the configuration or the project's own.
+    """
+    patterns = []
+    for line in Path(pending).read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if not fields or fields[0].count(":") < 1:
+            continue
+        name, check, *item = fields[0].split(":", 2)
+        if check != "spec" or not any(fnmatch.fnmatchcase(each, name) for each in (config, PROJECT)):
+            continue
+        patterns.append(item[0].split(":", 1)[0] if item else "*")
+    return patterns
 
 
-def write_set(corner, log_path, params_path, target, how):
-    """Write the corner's set to target with its header, or raise where a row was not met."""
+def unmet(log, excused=()):
+    """Rows other than REPLACED and those excused (patterns) that the run did not meet."""
+    return sorted(name for name, status in rows(log).items()
+                  if name != REPLACED and not status.startswith("met ")
+                  and not any(fnmatch.fnmatchcase(name, pattern) for pattern in excused))
+
+
+def write_set(corner, log_path, params_path, target, how, config=PROJECT, pending=PENDING):
+    """Write the corner's set to target with its header, or raise where a row was not met.
+
+    A row the open-items list holds open for the configuration is excused, as
+    signoff's own verdict excuses it.
+    """
     log = Path(log_path).read_text()
-    missed = unmet(log)
+    missed = unmet(log, open_rows(pending, config))
     if missed:
-        raise ValueError(f"rows {', '.join(missed)} were not met at {corner}, so its set is not written")
+        raise ValueError(f"rows {', '.join(missed)} were not met at {corner} and are not open items, "
+                         "so its set is not written")
     params = characterise.read_params(params_path)
     if params["corner"] != corner:
         raise ValueError(f"{params_path} holds corner {params['corner']}, not {corner}")
@@ -47,9 +78,9 @@ def write_set(corner, log_path, params_path, target, how):
 
 
 def main():
-    if len(sys.argv) != 6:
-        raise ValueError("usage: model_params.py CORNER LOG PARAMS TARGET HOW")
-    write_set(*sys.argv[1:])
+    if len(sys.argv) != 7:
+        raise ValueError("usage: model_params.py CORNER LOG PARAMS TARGET HOW CONFIG")
+    write_set(*sys.argv[1:6], config=Path(sys.argv[6]).stem)
 
 
 if __name__ == "__main__":

@@ -27,9 +27,64 @@ def run(tmp_path, log, corner="case"):
     (tmp_path / "run.log").write_text(log)
     target = tmp_path / "set.txt"
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "model_params.py"), corner, str(tmp_path / "run.log"),
-                           str(CASES / "model_params.txt"), str(target), "make model-params"],
+                           str(CASES / "model_params.txt"), str(target), "make model-params", "signoff/dq.toml"],
                           capture_output=True, text=True)
     return done, target
+
+
+MARGIN = MET.replace("row params_current,", "row margin_early, missed on the schematic: 0.21 UI (at least 0.25) at "
+                     "case\nrow ber, missed on the schematic: -9.5 log10 (at most -12) at case (stretch)\n"
+                     "row params_current,")
+
+PENDING = """# open items
+review_b2             the comparator's offset
+dq:spec:margin_early  missed at every corner under the supply budget
+dq:spec:ber:*         missed at ss
+"""
+
+
+def write(tmp_path, log, pending, config="dq"):
+    (tmp_path / "run.log").write_text(log)
+    (tmp_path / "pending").write_text(pending)
+    model_params.write_set("case", tmp_path / "run.log", CASES / "model_params.txt", tmp_path / "set.txt",
+                           "make model-params", config, tmp_path / "pending")
+    return tmp_path / "set.txt"
+
+
+def test_rows_held_open_are_excused(tmp_path):
+    assert model_params.open_rows(_pending(tmp_path, PENDING), "dq") == ["margin_early", "ber"]
+    assert write(tmp_path, MARGIN, PENDING).exists()
+    # the crossed configuration includes the project's rows and takes their open items
+    assert write(tmp_path, MARGIN, PENDING, "crossed").exists()
+    assert write(tmp_path, MARGIN, "dq:spec  every row\n").exists()
+    assert write(tmp_path, MARGIN, "d*:spec:margin_*\nd*:spec:b?r\n").exists()
+
+
+@pytest.mark.parametrize("pending", [
+    "",
+    "dq:spec:margin_early  only one of the two\n",
+    "dq:spec:margin_late   another row\ndq:spec:ber\n",
+    "uart:spec:margin_early\ndq:spec:ber\n",
+    "dq:goals:margin_early\ndq:spec:ber\n",
+    "margin_early          a project row without a key\ndq:spec:ber\n",
+])
+def test_rows_not_held_open_stop_the_set(tmp_path, pending):
+    with pytest.raises(ValueError):
+        write(tmp_path, MARGIN, pending)
+    assert not (tmp_path / "set.txt").exists()
+
+
+def _pending(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_missing_pending_list_fails(tmp_path):
+    (tmp_path / "run.log").write_text(MET)
+    with pytest.raises(OSError):
+        model_params.write_set("case", tmp_path / "run.log", CASES / "model_params.txt", tmp_path / "set.txt",
+                               "x", "dq", tmp_path / "absent")
 
 
 def test_rows_read_and_the_replaced_set_excused():
