@@ -240,6 +240,7 @@ package dq_model_pkg;
     local int  count;
     local real latest;
     local real spread[Points];
+    local bit  spread_due;
     local real held;
     local real held_at;
     local int  held_slot;
@@ -272,10 +273,14 @@ package dq_model_pkg;
     function void use_table(real values[$]);
       if (values.size() != points) $fatal(1, "a step table of %0d points where %0d are expected", values.size(), points);
       foreach (values[k]) step[k] = values[k];
-      held_at = -1.0e30;
+      held_at    = -1.0e30;
+      spread_due = 1;
+    endfunction
 
-      // step spread over one reach from each point, with a point of slack for
-      // rounding of the index and of the reach at each end
+    // Step spread over one reach from each point, with a point of slack for
+    // rounding of the index and of the reach at each end. Only estimates
+    // need it, so it waits for the first hold after a new table.
+    local function void find_spread();
       for (int j = 0; j < points; j++) begin
         real low, high;
         low  = step[j];
@@ -287,6 +292,7 @@ package dq_model_pkg;
           end
         spread[j] = high - low;
       end
+      spread_due = 0;
     endfunction
 
     // step response at time t after the change
@@ -352,6 +358,7 @@ package dq_model_pkg;
     local function void hold(real t);
       real age;
       int  k;
+      if (spread_due) find_spread();
       held_at = t;
       held    = vtt + settled * step[points - 1];
       margin  = Rounding;
