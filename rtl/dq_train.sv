@@ -407,6 +407,11 @@ module dq_train (
   logic         join_valid, join_longer, use_closed;
   logic [5:0]   join_centre, closed_centre, any_centre;
 
+  // The same phase one UI earlier is trained where the line reaches it,
+  // because every code of delay adds the line's supply-induced delay and
+  // jitter to the sample.
+  logic [5:0]   early_delay;
+
   // With both pieces past the overlap the joined run is never empty, and a sum
   // of at most 62 codes leaves at least two failing codes in the UI. The join
   // is judged a clock ahead of the choice, whose inputs hold still for the
@@ -420,6 +425,7 @@ module dq_train (
       join_longer     <= 1'b0;
       join_centre_raw <= '0;
       centre_delay    <= '0;
+      early_delay     <= '0;
     end else begin
       join_valid      <= period_known && join_sum != '0 && join_sum <= 8'd62 &&
                          join_zero + 7'(JoinSlack) >= join_overlap &&
@@ -427,6 +433,7 @@ module dq_train (
       join_longer     <= join_length > 8'(closed_length);
       join_centre_raw <= 7'((8'd64 - 8'(join_top) + 8'(period) + 8'(join_zero)) >> 1);
       centre_delay    <= (join_valid && join_longer) ? join_centre : use_closed ? closed_centre : any_centre;
+      early_delay     <= (period_known && centre_delay >= period) ? centre_delay - period : centre_delay;
     end
   end
 
@@ -796,7 +803,7 @@ module dq_train (
             end else begin
               in_column    <= 1'b1;
               column_found <= 1'b0;
-              delay_code   <= centre_delay;
+              delay_code   <= early_delay;
               vref_code    <= 5'd31;
               state        <= SearchOpen;
             end
