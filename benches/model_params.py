@@ -6,6 +6,7 @@
 import fnmatch
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +17,7 @@ from dqsim import characterise    # noqa: E402
 # The row that compares the run with the set it replaces, and so fails by design
 REPLACED = "params_current"
 PENDING  = ROOT / "signoff" / "pending"
+LIMITS   = ROOT / "signoff" / "dq.limits.toml"
 
 # The crossed configuration includes the project's, and so takes its open items.
 PROJECT  = "dq"
@@ -52,6 +54,15 @@ def open_rows(pending, config):
     return patterns
 
 
+def stretch_rows(limits):
+    """Names of the stretch rows of a limits file, which are printed and gate nothing."""
+    try:
+        specs = tomllib.loads(Path(limits).read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{limits}: {error}") from None
+    return [spec["name"] for spec in specs if spec.get("stretch", False)]
+
+
 def unmet(log, excused=()):
     """Rows other than REPLACED and those excused (patterns) that the run did not meet."""
     return sorted(name for name, status in rows(log).items()
@@ -59,14 +70,14 @@ def unmet(log, excused=()):
                   and not any(fnmatch.fnmatchcase(name, pattern) for pattern in excused))
 
 
-def write_set(corner, log_path, params_path, target, how, config=PROJECT, pending=PENDING):
+def write_set(corner, log_path, params_path, target, how, config=PROJECT, pending=PENDING, limits=LIMITS):
     """Write the corner's set to target with its header, or raise where a row was not met.
 
     A row the open-items list holds open for the configuration is excused, as
-    signoff's own verdict excuses it.
+    signoff's own verdict excuses it, and so is a stretch row.
     """
     log = Path(log_path).read_text()
-    missed = unmet(log, open_rows(pending, config))
+    missed = unmet(log, open_rows(pending, config) + stretch_rows(limits))
     if missed:
         raise ValueError(f"rows {', '.join(missed)} were not met at {corner} and are not open items, "
                          "so its set is not written")

@@ -33,7 +33,7 @@ def run(tmp_path, log, corner="case"):
 
 
 MARGIN = MET.replace("row params_current,", "row margin_early, missed on the schematic: 0.21 UI (at least 0.25) at "
-                     "case\nrow ber, missed on the schematic: -9.5 log10 (at most -12) at case (stretch)\n"
+                     "case\nrow ber, missed on the schematic: -9.5 log10 (at most -12) at case\n"
                      "row params_current,")
 
 PENDING = """# open items
@@ -43,12 +43,42 @@ dq:spec:ber:*         missed at ss
 """
 
 
-def write(tmp_path, log, pending, config="dq"):
+LIMITS = """kind = "models"
+
+[[spec]]
+name   = "margin_early"
+figure = "model.margin_early_ui"
+min    = 0.25
+
+[[spec]]
+name    = "ber"
+figure  = "model.log10_ber"
+max     = -12
+"""
+
+
+def write(tmp_path, log, pending, config="dq", limits=LIMITS):
     (tmp_path / "run.log").write_text(log)
     (tmp_path / "pending").write_text(pending)
+    (tmp_path / "limits.toml").write_text(limits)
     model_params.write_set("case", tmp_path / "run.log", CASES / "model_params.txt", tmp_path / "set.txt",
-                           "make model-params", config, tmp_path / "pending")
+                           "make model-params", config, tmp_path / "pending", tmp_path / "limits.toml")
     return tmp_path / "set.txt"
+
+
+def test_stretch_rows_are_excused(tmp_path):
+    stretch = LIMITS.replace("max     = -12", "max     = -12\nstretch = true")
+    assert model_params.stretch_rows(ROOT / "signoff" / "dq.limits.toml") == ["strobe_energy", "preset_gain", "ber"]
+    assert write(tmp_path, MARGIN, "dq:spec:margin_early\n", limits=stretch).exists()
+    (tmp_path / "set.txt").unlink()
+    with pytest.raises(ValueError):
+        write(tmp_path, MARGIN, "dq:spec:ber\n", limits=stretch)
+    assert not (tmp_path / "set.txt").exists()
+
+
+def test_garbled_limits_fail(tmp_path):
+    with pytest.raises(ValueError):
+        write(tmp_path, MARGIN, "dq:spec:margin_early\n", limits="[[spec]\nname = ")
 
 
 def test_rows_held_open_are_excused(tmp_path):
