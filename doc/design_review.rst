@@ -395,7 +395,7 @@ the pad (164.3 fF at tt, 172.2 fF at ss). The plan's change to legs of 300 ohm
 was reviewed by small ngspice decks and a redrawn copy of the layout, with
 ideal gate edges and an ideal termination resistor where the lane is not
 needed. The lane, the strobe benches and mismatch were not run in that review.
-The legs were then taken to 320 ohm (D1). The following table holds the
+The legs were then taken to 320 ohm (L1). The following table holds the
 findings.
 
 .. list-table::
@@ -407,7 +407,7 @@ findings.
      - Severity
      - Fix
      - Covered by
-   * - D1
+   * - L1
      - Legs of 300 ohm, redrawn on the same floorplan, extract to 141.7 fF at
        ss and 140.6 fF at ss_cold, because the wiring shrinks only to 86 %
        while the devices shrink to 80 %.
@@ -418,7 +418,7 @@ findings.
      - Row ``hiz_pad_capacitance`` of ``signoff/tx_driver.toml`` (driver_hiz
        bench, extracted driver, every corner): 117.24 to 129.33 fF against
        140 fF in CI-9, the worst at ss.
-   * - D2
+   * - L2
      - The layout script held coordinates for one leg width, so a new width
        drew 60 DRC errors and tied every gate to its supply.
      - medium
@@ -428,7 +428,7 @@ findings.
        signoff/tx_driver.toml``: no violation, and 20 devices and 11 ports
        match in CI-9. The planted fault ``driver_leg_drain_open`` leaves leg
        0's drains off the pad bus and was caught by LVS in CI-9.
-   * - D3
+   * - L3
      - The receiver pad reaches the plan's 450 fF at tt with no margin.
      - low
      - None. The budget is the plan's, the row is return loss.
@@ -436,7 +436,7 @@ findings.
        15 dB in CI-9. The lane prints the pad capacitance (439 fF at tt,
        444 fF at ss_cold) and the return loss at the code nearest 55 ohm
        (16.2 dB at worst), which no row holds (the datasheet, section 4.1).
-   * - D4
+   * - L4
      - The plan's long-run swing and equivalent source assume 48 ohm.
      - low
      - The datasheet gives the driver's own figures. The model characterises
@@ -446,7 +446,7 @@ findings.
        ``agreement`` (lane bench): 1.01 to 7.06 % in CI-9. The model bench's
        ``pulse_error_pct``, 0.97 to 5.79 % in ``make model-params``, is held
        by no row.
-   * - D5
+   * - L5
      - The strobe's swing at ss drops with the weaker legs, while the strobe
        benches drive DQS from fixed sources of +-0.29 and +-0.30 V taken as
        the slow corner's.
@@ -573,19 +573,19 @@ row. The following table gives the status of every finding.
    * - P4
      - ``cpu_lane_s`` and ``cpu_s`` (lane), CI-9
      - partly covered
-   * - D1
+   * - L1
      - ``hiz_pad_capacitance`` (driver_hiz), CI-9
      - covered
-   * - D2
+   * - L2
      - DRC and LVS of the driver, fault ``driver_leg_drain_open``, CI-9
      - covered
-   * - D3
+   * - L3
      - ``return_loss`` (lane), CI-9
      - covered
-   * - D4
+   * - L4
      - ``agreement`` (lane), CI-9, and ``make tx_driver`` at tt
      - covered
-   * - D5
+   * - L5
      - ``prbs``, ``demux`` (lane), CI-9
      - partly covered
 
@@ -642,7 +642,7 @@ partly covered findings that no test or run covers, with the reason.
      - The lane's budgets of 600 CPU s for the transient and 810 s for the
        bench.
      - No row holds CPU time, and the transient missed its budget in CI-9.
-   * - D5
+   * - L5
      - The DQS swing at the far pad, and the strobe characterisation at the
        least swing.
      - No bench prints the swing, which was read from saved waveforms, and
