@@ -94,8 +94,8 @@ the pad. In read mode the predrivers hold every driver gate off, whatever the
 inner transmit blocks do. In write mode the termination is off, the slicer
 clocks are parked low and the strobe receiver is gated. When the ZQ resistor
 is missing or far out of range, the calibration comparator gives the same
-decision at codes 0 and 63 and training stops with a calibration time-out
-(section 4).
+decision at codes 0 and 63 in both passes and training stops with a
+calibration time-out (section 4).
 
 1.4 Blocks
 ----------
@@ -217,35 +217,55 @@ The register block (dq_regs) holds the registers of the following table on a
 synchronous bus of 4 address bits and 16 data bits. Unused addresses read 0,
 and the upper data bits of the narrow registers are ignored.
 
-=======  ===========  ====  ======  =======================================================================
+=======  ===========  ====  ======  =========================================================================================
 Address  Register     Bits  Access  Function
-=======  ===========  ====  ======  =======================================================================
-0        control      4     rw      Bit 0 starts training (reads 0), bit 1 main-only, bit 2 PRBS15, bit 3 read role
+=======  ===========  ====  ======  =========================================================================================
+0        control      6     rw      Bit 0 starts training (reads 0), bit 1 main-only, bit 2 PRBS15, bit 3 read role, bit 4 PRBS check at the trained codes, bit 5 calibration alone (reads 0)
 1        term_code    6     rw      Trained termination code, forced when written
 2        vref_code    5     rw      Trained Vref code, forced when written
 3        delay_code   6     rw      Trained strobe delay code, forced when written
-4        status       6     ro      Bit 0 done, bits 1 to 3 calibration, search and alignment time-out, bits 5:4 phase
-5        errors       16    ro      PRBS bit errors, saturating at 65,535, cleared by a write here or by a start
+4        status       7     ro      Bit 0 done, bits 1 to 3 calibration, search and alignment time-out, bits 5:4 phase, bit 6 write refused
+5        errors       16    ro      PRBS bit errors of the check at the trained codes, saturating at 65,535, cleared by a write here or by a start
 6        clocks       16    ro      Word clocks from the start to done or a time-out, bits 15:0
 7        clocks_high  4     ro      The same count, bits 19:16
-=======  ===========  ====  ======  =======================================================================
+8        cal_flags    1     ro      Bit 0 set when a calibration pass ran out of trim and was clamped
+=======  ===========  ====  ======  =========================================================================================
 
 The phase field reads 1 during calibration, 2 during the search, 3 during
-alignment and framing, and 0 otherwise. The bus has no read strobe, so the
-error count is cleared by a write to its address. A start in the write role
-sets done at once, because only the reader trains.
+alignment and framing, and 0 otherwise. Mode, pattern and role take effect at
+a start and hold until the next one. While training or a calibration runs, a
+write to control or to a code register is refused and sets status bit 6,
+which the next accepted start clears, because a role change would switch the
+termination off under the sampling slicers. A start in the write role sets
+done at once, because only the reader trains.
+
+With control bit 4 set on a trained reader, the writer sends PRBS and each
+received stream is compared with a local generator seeded once from the
+stream and reseeded only after three words in a row with a mismatch, so each
+wrong bit counts once. The bus has no read strobe, so the count is cleared by
+a write to its address, which also reseeds the checkers. Control bit 5 runs
+one calibration alone between bursts, as a DRAM's short ZQ calibration does,
+and updates term_code, so the termination can follow temperature. It returns
+to the trained state, and keeps the old code if it times out.
+
+rst_n asserts at once in every clock domain, and each domain leaves reset on
+the second edge of its own clock, so register writes take effect from the
+third clk edge after rst_n rises. rx_ck250's domain leaves reset on the first
+two edges of the first burst, which therefore writes one word fewer into the
+FIFO.
 
 4. Training
 ===========
 
 Training runs from a start in the read role, in the order of the following
 table. Every phase has a time-out that stops the sequence and sets a status
-bit.
+bit, and every wait for a burst to open or close is bounded by a counter that
+is not cleared while it waits.
 
 ===========  ==============================================================  ===============================================================
 Phase        Action                                                          Time-out
 ===========  ==============================================================  ===============================================================
-Calibration  Codes 0 and 63 probed, then 6 bits of successive approximation  Same decision at codes 0 and 63, or 4,096 clocks
+Calibration  Codes 0 and 63 probed, then 6 bits of successive approximation  Same decision at codes 0 and 63 in both passes, or 4,096 clocks
 Search       Vref and strobe delay scanned as a grid, then one column again  No passing point in the grid or in that column
 Alignment    16 positions of the word 0x358E tried for 4 words each          No position matches, or 1,024 clocks
 Framing      First word after the preamble found in a second burst           Not found within 8 words, a later word differs, or 1,024 clocks
@@ -254,20 +274,34 @@ Framing      First word after the preamble found in a second burst           Not
 Framing shares the alignment bit. Calibration runs twice, once with cal_swap
 low and once high, so the comparator's offset cancels to first order, and the
 code is the mean of the two flip codes. Each probe takes 22 clocks (16 of
-settling, the comparator clock and the synchroniser). A missing or far-off ZQ
-resistor leaves the decision equal at codes 0 and 63, so calibration times out
-after 44 clocks.
+settling, the comparator clock and the synchroniser), and the whole takes 352
+clocks. A pass whose decision at code 63 equals that at code 0 has its flip
+beyond the trim. It is clamped at the end that its decision at code 0 points
+to, cal_flags bit 0 is set, and the mean is still taken. A missing or far-off
+ZQ resistor leaves the decision constant in both passes, so calibration times
+out after 88 clocks.
 
 During the search the writer sends PRBS7 (or PRBS15) on each of its eight
-streams, and each received stream has its own self-seeding checker, so the
-search needs no word alignment. A point takes 21 clocks (4 words of settling,
+streams, and each received stream has its own checker seeded from the
+stream, so the search needs no word alignment. A point takes 21 clocks (4 words of settling,
 16 checked and one to decide), and passes only if every stream received all
 16 words without error and saw a 1. Vref rises once a row and the delay sweeps
-up and down in turn, so every step moves one code by one and the ladder
-settles within the point's settling words. The search keeps the row with the
-longest run of passing delays, then scans the column of its centre delay again
-from Vref 31 to 0 and takes the centre of the passing Vref codes, so that rows
-checked before the writer started cannot bias it.
+up and down in turn, so every step moves one code by one.
+
+The delay line spans 1.1 to 2 UI, so an eye can lie across both ends of the
+range. While it scans, the sequencer learns the number of delay codes in one
+UI from a passing run and the failing run beside it, each bounded by edges
+and at least two codes long (30 to 60 codes are accepted, the latest kept). A
+run that touches code 0 or 63 is open. The row whose two end runs are longest
+together is joined across one UI when both reach the codes that lie beyond
+one UI and leave at least two failing codes, so two separate bits are never
+joined, and the joined eye wins when it is longer than the best closed run.
+The centre of the chosen eye is then moved one UI earlier wherever the line
+reaches it, because every code of delay adds the strobe path's
+supply-induced shift and jitter to the sample. Where no UI was learned, the
+longest run of the best row is centred. The column of the chosen delay is
+then scanned again from Vref 31 to 0 and the centre of its passing codes
+taken, so that rows checked before the writer started cannot bias it.
 
 A 16-bit word leaves as two 8-bit groups, so a received word can start at any
 of 16 positions. Alignment tries each position of the word 0x358E, which
@@ -276,25 +310,29 @@ which 4 words in a row match. A second burst then finds the first word after
 the preamble at that position, so that data bursts can be framed.
 
 The following table gives the training at each corner from the model benches
-of run CI-10 (model). The lane bench's own training at each corner in CI-10
-gave the same codes and clocks.
+of run T21-2 (model). The lane bench's own training at each corner in T21-2
+gave the same codes and clocks. The delay code moved from 17, 44, 15 and 48
+in CI-10, most at ff, where the old search centred the longer piece of an eye
+cut by the ends of the range.
 
 ======================  ======  ======  =======  ======  =======
 Figure                  tt      ss      ss_cold  ff      Limit
 ======================  ======  ======  =======  ======  =======
-Word clocks to done     44,343  44,335  44,339   44,343  100,000
+Word clocks to done     44,343  44,339  44,339   44,347  100,000
 Termination code        28      56      42       9
-Vref code               14      15      13       14
-Delay code              17      44      15       48
+Vref code               14      14      13       13
+Delay code              18      10      14       5
 ======================  ======  ======  =======  ======  =======
 
-Every case of the logic bench that trained took at most 44,349 clocks
+Every case of the logic bench that trained took at most 44,347 clocks, and
+the trained phase lay at most 0.025 UI from the centre of the passing phases
 (section 12).
 
-.. image:: plots/training_tt.png
+.. image:: plots/training_ff.png
 
-The training trace shows the pass map of the 2-D search at tt, Vref code
-against delay code, with the trained point circled (model, ``make model``).
+The training trace shows the pass map of the 2-D search at ff, Vref code
+against delay code, drawn one UI past code 63 so that the joined eye shows
+whole, with the trained point circled one UI earlier (model, run T21-2).
 
 5. Specification
 ================
@@ -312,51 +350,76 @@ simulated from their schematics.
 
 The following table lists the runs quoted in this datasheet.
 
-=====  ====================================================  ========  ============================================
-Label  Command                                               Revision  Date
-=====  ====================================================  ========  ============================================
-CI-9   ``bash .ci/run``, CI=true and an empty HOME, on a     8191db6   2026-12-20, 14:25 to 14:49 UTC (23.6 minutes
-       clean clone                                                     on 8 cores, 152.6 CPU minutes)
-CI-10  The same, on the revision of the flow bench, the      13a163c   2026-12-20, 18:31 to 19:09 UTC (37.5 minutes
-       error-rate estimate and the isolated calibration                on 8 cores, 235.6 CPU minutes)
-       comparator
-CI-12  ``taskset -c 0,1 bash .ci/run``, CI=true and an       3cc6316   2026-12-21, 03:07 to 05:01 UTC (113.7 minutes
-       empty HOME, on a clean clone pinned to two cores,               on 2 cores, 219.6 CPU minutes)
-       with the shorter benches
-CI-13  The same pinned to six cores (``taskset -c 2-7``),    5cb8b04   2026-12-21, 03:31 to 04:15 UTC (44.3 minutes
-       on the revision that stops the model's DQS                      on 6 cores, 222.2 CPU minutes)
-       estimate after a miss
-B4-1   ``signoff sim signoff/dq.toml lane --corner ff        3cc6316   2026-12-21, 03:07 to 03:28 UTC
-       --at temp=105``, pinned to one core
-CI-14  ``taskset -c 0,1 bash .ci/run``, CI=true and an       3cb3c81   2026-12-21, 07:51 to 09:08 UTC (76.8 minutes
-       empty HOME, on a clean clone pinned to two cores,               on 2 cores, 149.7 CPU minutes)
-       with the lane on the committed parameter sets
-B4-2   ``signoff sim signoff/dq.toml lane --corner ff        3cb3c81   2026-12-21, 07:51 to 08:10 UTC
-       --at temp=105``, pinned to one core beside CI-14
-CI-15  ``taskset -c 0,1 bash .ci/run`` as CI-14, with        364a2ed   2026-12-21, 09:23 to 10:32 UTC (68.6 minutes
-       nothing else on the machine                                     on 2 cores, 132.4 CPU minutes)
-CI-16  The same, with the merged transmit core bench and     2777b26   2026-12-21, 12:50 to 14:03 UTC (72.1 minutes
-       the shorter strobe and capture benches                          on 2 cores, 139.7 CPU minutes)
-ST     ``signoff sim signoff/dq.toml strobe`` at ss, its     c5f999c,  2026-12-21, 11:13 to 12:35 UTC
-       samples and ff, each pinned to one core, and the      b800a98
-       bench's deck run by ngspice with other settings
-       (ST-Ref: 1.25 and 2.5 ps references)
-CA     ``signoff sim signoff/dq.toml rx_capture`` at each    c5f999c,  2026-12-21, 11:13 to 12:35 UTC
-       corner, each pinned to one core (CA-P: old and new    d8ace7e
-       side by side), and the bench's deck by ngspice
-       with other settings (CA-S)
-TX     ``signoff sim signoff/dq.toml tx_core`` and           c5f999c,  2026-12-21, 11:13 to 12:35 UTC
-       ``tx_window`` at ss, ss_cold and ff, each pinned      1f78b35,
-       to one core, and variants of the merged deck          a0fa980
-       (TX-R5: 5 ps references)
-MO     ``signoff sim signoff/dq.toml model`` at each         c5f999c,  2026-12-21, 11:20 to 12:40 UTC
-       corner, each pinned to one core, and the              d04016f
-       characterisation's strobe decks with other windows
-       (MO-N) and steps (MO-Conv)
-VB     Verilator builds of the model by hand, with the       c5f999c   2026-12-21, 11:20 to 12:50 UTC
-       runtime library at -O0 (VB-1) and with clang 14
-       (VB-2), pinned to one core
-=====  ====================================================  ========  ============================================
+======  ====================================================  ========  ============================================
+Label   Command                                               Revision  Date
+======  ====================================================  ========  ============================================
+CI-9    ``bash .ci/run``, CI=true and an empty HOME, on a     8191db6   2026-12-20, 14:25 to 14:49 UTC (23.6 minutes
+        clean clone                                                     on 8 cores, 152.6 CPU minutes)
+CI-10   The same, on the revision of the flow bench, the      13a163c   2026-12-20, 18:31 to 19:09 UTC (37.5 minutes
+        error-rate estimate and the isolated calibration                on 8 cores, 235.6 CPU minutes)
+        comparator
+CI-12   ``taskset -c 0,1 bash .ci/run``, CI=true and an       3cc6316   2026-12-21, 03:07 to 05:01 UTC (113.7 minutes
+        empty HOME, on a clean clone pinned to two cores,               on 2 cores, 219.6 CPU minutes)
+        with the shorter benches
+CI-13   The same pinned to six cores (``taskset -c 2-7``),    5cb8b04   2026-12-21, 03:31 to 04:15 UTC (44.3 minutes
+        on the revision that stops the model's DQS                      on 6 cores, 222.2 CPU minutes)
+        estimate after a miss
+B4-1    ``signoff sim signoff/dq.toml lane --corner ff        3cc6316   2026-12-21, 03:07 to 03:28 UTC
+        --at temp=105``, pinned to one core
+CI-14   ``taskset -c 0,1 bash .ci/run``, CI=true and an       3cb3c81   2026-12-21, 07:51 to 09:08 UTC (76.8 minutes
+        empty HOME, on a clean clone pinned to two cores,               on 2 cores, 149.7 CPU minutes)
+        with the lane on the committed parameter sets
+B4-2    ``signoff sim signoff/dq.toml lane --corner ff        3cb3c81   2026-12-21, 07:51 to 08:10 UTC
+        --at temp=105``, pinned to one core beside CI-14
+CI-15   ``taskset -c 0,1 bash .ci/run`` as CI-14, with        364a2ed   2026-12-21, 09:23 to 10:32 UTC (68.6 minutes
+        nothing else on the machine                                     on 2 cores, 132.4 CPU minutes)
+CI-16   The same, with the merged transmit core bench and     2777b26   2026-12-21, 12:50 to 14:03 UTC (72.1 minutes
+        the shorter strobe and capture benches                          on 2 cores, 139.7 CPU minutes)
+ST      ``signoff sim signoff/dq.toml strobe`` at ss, its     c5f999c,  2026-12-21, 11:13 to 12:35 UTC
+        samples and ff, each pinned to one core, and the      b800a98
+        bench's deck run by ngspice with other settings
+        (ST-Ref: 1.25 and 2.5 ps references)
+CA      ``signoff sim signoff/dq.toml rx_capture`` at each    c5f999c,  2026-12-21, 11:13 to 12:35 UTC
+        corner, each pinned to one core (CA-P: old and new    d8ace7e
+        side by side), and the bench's deck by ngspice
+        with other settings (CA-S)
+TX      ``signoff sim signoff/dq.toml tx_core`` and           c5f999c,  2026-12-21, 11:13 to 12:35 UTC
+        ``tx_window`` at ss, ss_cold and ff, each pinned      1f78b35,
+        to one core, and variants of the merged deck          a0fa980
+        (TX-R5: 5 ps references)
+MO      ``signoff sim signoff/dq.toml model`` at each         c5f999c,  2026-12-21, 11:20 to 12:40 UTC
+        corner, each pinned to one core, and the              d04016f
+        characterisation's strobe decks with other windows
+        (MO-N) and steps (MO-Conv)
+VB      Verilator builds of the model by hand, with the       c5f999c   2026-12-21, 11:20 to 12:50 UTC
+        runtime library at -O0 (VB-1) and with clang 14
+        (VB-2), pinned to one core
+MG      Margin work: the vref (MG-V), slicer with 16          0757ad7,  2026-12-21, 16:46 to 18:29 UTC
+        samples (MG-O), strobe (MG-D), strobe at +-2 % VDD    4bd07ef
+        (MG-S) and strobe with 8 samples (MG-DM) benches at
+        every corner, a vref deck held 400 ns (MG-V400) and
+        the model bench with the margins (MG-M3)
+TC-S    ``signoff sim signoff/dq.toml termcal --samples 30``  bc0ff6f   2026-12-21, 17:11 to 18:09 UTC
+        at each corner and at ss transistors with low
+        passives
+D4-S    The model bench's slicer sweeps at tt, narrow and     79fcc49   2026-12-21, 17:38 UTC
+        wide
+MO-CPU  ``signoff sim signoff/dq.toml model`` at each         0757ad7,  2026-12-21, 18:15 to 19:04 UTC
+        corner, before and after, side by side                52c1fdd
+FT      The flow bench on the new sequencer: the checker      5f53b8a,  2026-12-21, 18:53 to 19:50 UTC
+        in series (FT-1), 7,823 cells (FT-2), the join        1c1fd81,
+        without registers (FT-3)                              044837f
+T21-1   ``signoff sim signoff/dq.toml lane model              404b626   2026-12-21, 20:14 to 20:25 UTC
+        calibration logic logic_silent flow --corner
+        tt,ss,ss_cold,ff`` on 8 cores
+T21-E   ``signoff sim signoff/dq.toml logic``, training on    6d42506   2026-12-21, 20:26 to 20:29 UTC
+        the earliest phase
+T21-2   ``signoff sim signoff/dq.toml lane model --corner     6d42506   2026-12-21, 20:30 to 20:34 UTC
+        tt,ss,ss_cold,ff`` on 8 cores
+T21-2F  ``signoff sim signoff/dq.toml flow``                  6d42506   2026-12-21, 20:30 to 20:37 UTC
+F21-R   The calibration bench at every corner on a copy with  baff87f   2026-12-21, 20:39 UTC
+        the planted fault ``replica_three_units``
+======  ====================================================  ========  ============================================
 
 CI-16 ended SIGNOFF PASS for both configurations, with 32 of 32 rows, every
 planted fault caught and 505 unit tests passed. Its lanes trained to the codes
@@ -493,7 +556,7 @@ devices are silent in transient.
 7.1 Figures
 -----------
 
-The following table gives the lane's figures in run CI-9 (extracted driver,
+The following table gives the lane's figures in run T21-2 (extracted driver,
 every other block schematic), at the codes that the logic trained on the model
 at the same corner.
 
@@ -502,11 +565,11 @@ Figure                                 tt            ss            ss_cold      
 =====================================  ============  ============  ============  ============  ============
 PRBS7 errors at the slicers, 127 bits  0             0             0             0             0
 Errors on the eight demux streams      0             0             0             0             0
-Eye height at the receiver pad         717 mV        593 mV        635 mV        808 mV        100 mV at ss
-Eye width at the receiver pad          0.92 UI       0.93 UI       0.92 UI       0.89 UI       0.40 UI at ss
-Eye height at the far pad, model       726 mV        635 mV        659 mV        800 mV
-Model against transistors              1.1 %         7.1 %         3.8 %         1.0 %         20 %
-Codes, termination / Vref / delay      28/14/17      56/15/44      42/13/15      9/14/48       trained
+Eye height at the receiver pad         717 mV        593 mV        632 mV        810 mV        100 mV at ss
+Eye width at the receiver pad          0.91 UI       0.94 UI       0.92 UI       0.89 UI       0.40 UI at ss
+Eye height at the far pad, model       724 mV        627 mV        658 mV        802 mV
+Model against transistors              1.1 %         5.6 %         4.2 %         1.0 %         20 %
+Codes, termination / Vref / delay      28/14/18      56/14/10      42/13/14      9/13/5        trained
 Termination at VTT                     49.86 ohm     48.80 ohm     49.86 ohm     50.26 ohm     45 to 55 ohm
 Chords to VTT -/+ 0.3 V                49.85/49.86   48.78/48.83   49.86/49.87   50.26/50.26   45 to 55 ohm
 Return loss to 2 GHz                   17.3 dB       17.4 dB       17.2 dB       17.4 dB       15 dB
@@ -518,7 +581,7 @@ Extracted driver on the pad            123 fF        129 fF        128 fF       
 Termination on the pad                 46 fF         31 fF         40 fF         56 fF         70 fF (plan)
 Two slicers on the pad                 9.4 fF        9.8 fF        9.7 fF        9.2 fF
 Energy, data bit                       18.3 pJ       16.1 pJ       16.1 pJ       20.7 pJ       40 pJ at tt
-Energy, strobe                         16.8 pJ       14.8 pJ       14.6 pJ       19.5 pJ       reported
+Energy, strobe                         16.8 pJ       14.6 pJ       14.6 pJ       19.2 pJ       reported
 =====================================  ============  ============  ============  ============  ============
 
 The eye figures are folded at the pad over the 127 PRBS7 bits at the delay of
@@ -660,6 +723,17 @@ At tt and ss_cold calibration lands on the code nearest 50 ohm. At ss it lands
 where it weighs the termination's unequal pull-down and pull-up halves twice
 (design failures, section 4.5). Both lie within the specification's 45 to
 55 ohm.
+
+The termcal bench also bisects the comparator's offset to 0.1 mV in both
+swaps, with the logic's timing, and the reference divider's own error. With
+30 mismatch samples at each corner (runs TC-S) the offset's sigma is 13.77,
+17.40, 12.53 and 13.75 mV at tt, ss, ss_cold and ff (12.53 mV at ss
+transistors with low passives), and the reference divider's 3.1 to 3.7 mV,
+which the swap does not cancel. Code 63 leaves 8.2 mV beyond the balance at
+ss, so one pass sees no flip in 17 of the 30 samples at ss, 10 at ff and 19
+at ss transistors with low passives, and none at tt or ss_cold. The logic
+clamps such a pass (section 4), but the trim keeps far less than three sigma
+in hand (open item ``review_b2``).
 
 9.2 Vref
 --------
@@ -828,130 +902,196 @@ bit.
 The model (``model/``) is real-number SystemVerilog run with the logic in
 Verilator. The far pad is the sum of every bit's step through the channel,
 each step the change of an equivalent source behind A1's resistance whose
-level gives the DC pad voltage of the legs that bit fires. DQS takes the same
-path through its own channel, its crossings of VTT start the strobe path's
-delay by code, and each slicer samples after its aperture delay with its
-offset and a seeded Gaussian input noise. The calibration comparator compares
-the ZQ node of the replica with the mid-point of VDD and VTT. Every parameter
-comes from block simulations at the corner, made by the model bench
-(``benches/model.py``, ``dqsim/characterise.py``). ``make model-params``
-writes the parameter sets of the four corners to ``model/params/`` for the
-logic and lane benches. Every model bench run compares its fresh parameters
-with the committed set of its corner and prints the largest difference in
-units of each parameter's tolerance (``params_drift``): 1 ps for delays,
-1 mV for voltages and the step table, 0.5 mV for offsets, 0.1 mV for noise
-and 0.2 % for resistances. The project row ``params_current`` holds it to at
-most 1 at every corner, so a block change fails the model bench until the sets
-are made again.
+level gives the DC pad voltage of the legs that bit fires. The step tables are
+simulated with the termination at the codes nearest 55, 50 and 45 ohm and
+interpolated in conductance at the code that the logic calibrated, so the far
+pad follows the calibration. DQS takes the same path through its own channel.
+Its rising crossings of VTT start the strobe path's rising-edge delay by code
+for the even slicer, and its falling crossings the falling-edge delay for the
+odd slicer. Each slicer samples after its aperture delay with its offset and a
+seeded Gaussian input noise. Vref follows a code change with the ladder's
+measured time constant. The calibration comparator compares the ZQ node of the
+replica with the mid-point of VDD and VTT, plus its simulated offset, whose
+sign follows cal_swap.
+
+Every parameter comes from block simulations at the corner, made by the model
+bench (``benches/model.py``, ``dqsim/characterise.py``). Both parsers read
+the parameter files by key. ``make model-params`` runs the model bench at each
+corner alone and writes its set to ``model/params/`` for the logic and lane
+benches only when every other row of that run was met, is an open item or is
+a stretch row (``benches/model_params.py``). A set is matched to a corner by
+process, supply, temperature, resistor and capacitor corner, and a corner
+that matches none trains on fresh parameters. The set of ss transistors with
+low passives (``model/params/ss_passives_low.txt``) is written the same way
+from the crossed configuration, for the logic bench's calibration cases.
+Every model bench run compares its fresh parameters with the committed set of
+its corner and prints the largest difference in units of each parameter's
+tolerance (``params_drift``), and the project row ``params_current`` holds it
+to at most 1 at every corner, so a block change fails the model bench until
+the sets are made again.
+
+The comparator's offset sigma over mismatch is not simulated in each run. It
+comes from the termcal bench with 30 mismatch samples at each corner (runs
+TC-S) and is carried into the sets by their generator as ``cal_sigma_mv``,
+for the logic bench's cases at three sigma. Both the slicer's and the
+comparator's offsets are bisected to 0.1 mV against the reference just before
+the clock edge, and the slicer's narrow and wide sweeps agree within
+0.019 mV at tt (run D4-S).
 
 The following table gives the model's figures (model) from the model benches
-of run CI-14, with the driver's parameters taken from its extracted netlist.
+of run T21-2, with the driver's parameters taken from its extracted netlist.
 The committed parameter sets hold the same values within 0.0005 of their
 tolerances.
 
 =======================================  ========  ========  ========  ========  ==============
 Figure                                   tt        ss        ss_cold   ff        Limit
 =======================================  ========  ========  ========  ========  ==============
-Training from reset, word clocks         44,343    44,335    44,339    44,343    100,000
-Codes, termination / Vref / delay        28/14/17  56/15/44  42/13/15  9/14/48
-Eye height at the far pad, preset        724 mV    634 mV    658 mV    799 mV
-Eye height at the far pad, main-only     534 mV    437 mV    465 mV    615 mV
-Preset gain over main-only               35.7 %    45.3 %    41.7 %    29.8 %    20 % at ss
-Isolated bit against transistors         0.15 %    1.53 %    7.70 %    0.78 %
+Training from reset, word clocks         44,343    44,339    44,339    44,347    100,000
+Codes, termination / Vref / delay        28/14/18  56/14/10  42/13/14  9/13/5
+Eye height at the far pad, preset        724 mV    627 mV    658 mV    802 mV
+Eye height at the far pad, main-only     534 mV    430 mV    465 mV    618 mV
+Preset gain over main-only               35.7 %    45.8 %    41.7 %    29.7 %    20 % at ss
+Isolated bit against transistors         0.15 %    1.51 %    7.71 %    0.83 %
+Step table interpolation check           0.34 %    0.25 %    0.42 %    0.28 %    1 %
 A1 resistance of the equivalent source   64.1 ohm  78.5 ohm  77.0 ohm  54.6 ohm
-Slicer noise, sigma                      5.08 mV   3.85 mV   4.58 mV   2.66 mV
-Slicer aperture delay                    27.5 ps   42.3 ps   37.4 ps   17.8 ps
+Slicer offset                            2.61 mV   1.10 mV   1.18 mV   4.30 mV
+Slicer noise, sigma                      5.05 mV   3.83 mV   4.56 mV   3.07 mV
+Slicer aperture delay                    28.0 ps   42.8 ps   37.8 ps   13.3 ps
+Comparator offset                        0 mV      0.33 mV   0.25 mV   0 mV
+Comparator offset sigma, mismatch        13.8 mV   17.4 mV   12.5 mV   13.8 mV
+Vref time constant                       22.7 ns   27.8 ns   112.1 ns  10.1 ns
+Strobe duty-cycle distortion             30.4 ps   47.7 ps   53.9 ps   25.6 ps
 =======================================  ========  ========  ========  ========  ==============
 
-The isolated bit at ss_cold misses the transistors' by 7.70 %, against
-5.79 % in CI-10, because under the tolerances of CI-14 the transmitter's
-latches start in another state. The pad's pattern before the first word then
-differs, and the channel's slow tail carries it into the isolated bit (design
-failures, section 10.14).
+The eye at ss is lower than in CI-14 (634 mV) because the step now follows the
+calibrated code 56 (48.8 ohm) rather than the code nearest 50 ohm. The
+isolated bit at ss_cold misses the transistors' by 7.71 %, because the
+transmitter's latches start in another state under the transient tolerances
+of CI-14 (design failures, section 10.14). The step table check predicts the
+table at the code nearest 50 ohm from the outer two, and the project row
+``step_interpolation`` holds it within 1 %. The Vref time constant is the
+time to 63 % after a one-code step with both slicers attached and their clocks
+held low, so it leaves out their kickback. The duty-cycle distortion is the
+falling-edge delay less the rising-edge delay at the trained code, to rx_ck
+and rx_ck_b, and holds rx_divider's 19 to 29 ps of skew between them.
 
-The taps' legs are a larger share of the conductance against the weaker A1,
-so the preset gains more over main-only than with legs of 240 ohm (34.1 % at
-ss).
-
-The strobe path's delay by code is composed from 28 simulated codes and
-checked against three more. Where the composed table misses a check by more
-than 5 ps, all 64 codes are simulated, and the bench prints
-``strobe_composed`` (0 when it fell back) and ``strobe_check_ps``. At ff,
-1.89 V and 105 C the table misses by 7.59 ps and falls back, and the lane there
-trains to codes 18/14/43 and carries 127 PRBS7 bits with no slicer or demux
-error (run B4-1, section 5). The slicer's offset and aperture are read first on
-a narrow sweep (+-4 mV of ramp, 16 aperture steps), which falls back to the
-wide one when the flip lies outside it, and move the offset by at most 0.67 mV
-against the wide sweep, within its 1 mV step. rx_term is swept in 0.1 V steps
-and the channel load at 18 points interpolated onto the driver's grid, each
-checked against its own error estimate and swept finely where it misses, and
-the transmit run ends 10 ns after the launching edge unless the pulse has not
-returned below VTT by then, when it runs to 14 ns (design failures, section
-10.14). The model and logic are built by Verilator at -O1. The model bench
-prints the CPU seconds of each of its decks.
+The strobe path's delay by code is composed from 28 simulated codes for each
+edge, timed in one transient at a 10 ps largest step with each code held until
+its falling edge has left the line's last loaded stage, and checked against
+three more. Where a composed table misses a check by more than 5 ps, all 64
+codes are simulated, and the bench prints ``strobe_composed`` (0 when it fell
+back) and ``strobe_check_ps``. rx_term is swept in 0.1 V steps and the channel
+load at 18 points interpolated onto the driver's grid, each checked against
+its own error estimate and swept finely where it misses. The model and logic
+are built by Verilator at -O1. The model bench prints the CPU seconds of each
+of its decks. Run side by side on one host it cost 98.6, 100.0, 102.2 and
+88.7 CPU s at tt, ss, ss_cold and ff against 77.4, 82.0, 81.1 and 65.9 s
+before the falling edge, the step tables, the comparator and the Vref step
+were added (runs MO-CPU).
 
 The DQS receiver of the model finds its crossings on a 50 ps grid. The far pad
 cannot change before the next launch, so the scan runs ahead to it, and a
 bounded estimate from the recent source changes passes grid points that
 cannot show a crossing. Every other point is read exactly, and an estimate
-found outside its bound ends estimating for the run. The crossings are those
-of the plain scan, and the logic bench's 44 cases print the same lines.
+found outside its bound ends estimating for the run.
 
 The slicer noise is referred to the input from a .noise run with the clock
 held at the highest DC level at which the precharge still holds both outputs
 equal, integrated over a window as long as the aperture delay. It is an
 estimate, and a window twice as long gives a sigma smaller by the square root
-of two. The calibration comparator is carried without offset or hysteresis,
-because its circuit is symmetric, inverters keep its latch's state off the
-regeneration nodes, and the termcal bench finds the same flip rising and
-falling in each swap at every corner (section 9.1).
+of two.
 
 12. Logic bench
 ===============
 
 The logic bench (``benches/logic.py``, ``tb/``) builds both slices and the
-lane model in Verilator once, at -O3, and runs 44 cases of its own one after
-another on the committed parameter sets of the four corners. The FIFO phase
-sweep has its own top (``tb/tb_fifo.sv``), built beside the lane cases' top. The following table lists
-them. Every case that trains then sends user words (64, 7 and 200) from the
-writer and checks every word at the reader.
+lane model in Verilator once, at -O3, and runs its cases one after another on
+the committed parameter sets of the four corners and of ss transistors with
+low passives. The FIFO phase sweep has its own top (``tb/tb_fifo.sv``), built
+beside the lane cases' top. The following table lists the cases. Every case
+that trains then sends user words (64, 7 and 200) from the writer and checks
+every word at the reader.
 
-=========================================  =================================================  =======================
-Case                                       Condition                                          Outcome
-=========================================  =================================================  =======================
-train at tt, ss, ss_cold, ff               Corner's parameter set                             done
-zq_missing, zq_2k, zq_20                   ZQ resistor missing, 2 kohm, 20 ohm                calibration time-out
-no_passing_point                           Slicer offset -1,500 mV                            search time-out
-strobe, every corner                       Shift 0.25, 0.5, 0.75 UI, reset delay 16, 32, 48   done
-rx_late                                    Divider starts one rx_ck250 late                   done
-slip_1 to slip_15                          Every other alignment position                     done
-turnaround                                 12 bursts of 1 to 250 words, 1 to 300 idle clocks  done
-prbs15, main_only                          Pattern PRBS15, writer main-only                   done
-offset_plus, offset_minus                  Slicer offset of 22 mV either way                  done
-fifo_phase                                 rx_ck250 phase over 8 ns in 25 ps steps            no lost word
-silent_sender                              Writer's DQ held low, strobe running               search time-out
-late_sender                                Writer's DQ held low for 12,000 clocks             done, codes of train_tt
-=========================================  =================================================  =======================
+===========================================  =====================================================  ==========================
+Case                                         Condition                                              Outcome
+===========================================  =====================================================  ==========================
+train at tt, ss, ss_cold, ff                 Corner's parameter set, then a sweep of the delay      done, centred within
+                                             codes under the PRBS check                             0.05 UI
+strobe, every corner                         Shift 0.25, 0.5, 0.75 UI, reset delay 16, 32, 48,      done, centred within
+                                             then the same sweep                                    0.05 UI
+refused_calibration, _search, _alignment     Control written in each phase of train_tt              refused, status bit 6
+refused_codes                                Term and delay codes written during the search         refused, codes unchanged
+prbs_none, prbs_1, prbs_5, prbs_100          PRBS check at train_tt's codes with 0, 1, 5 and 100    each count exact, read
+                                             separated wrong bits                                   twice
+errors_cleared                               A write to the errors register                         count 0
+cal_only_ss_cold                             Calibration alone after train_ss, on ss_cold's         code 56 to 42, as the
+                                             termination tables                                     tables give
+cal_offset_plus, _minus, five corners        Comparator offset of plus and minus three sigma        no time-out, the code the
+                                                                                                    tables give, no clamp
+zq_missing, zq_2k, zq_20                     ZQ resistor missing, 2 kohm, 20 ohm                    calibration time-out
+no_passing_point                             Slicer offset -1,500 mV                                search time-out
+align_timeout                                Writer silent from the alignment phase                 alignment time-out
+rx_late                                      Divider starts one rx_ck250 late                       done
+slip_1 to slip_15                            Every other alignment position                         done
+turnaround                                   12 bursts of 1 to 250 words, 1 to 300 idle clocks      done
+prbs15, main_only                            Pattern PRBS15, writer main-only                       done
+offset_plus, offset_minus                    Slicer offset of 22 mV either way                      done
+fifo_phase                                   rx_ck250 phase over 8 ns in 25 ps steps                no lost word
+silent_sender                                Writer's DQ held low, strobe running                   search time-out
+late_sender                                  Writer's DQ held low for 12,000 clocks                 done, codes of train_tt
+===========================================  =====================================================  ==========================
 
 The train cases stand for shift 0 with reset delay code 0 and for slip 0.
-The bench's synchroniser delays its input by 500 ps (clock-to-output and
-setup), so a clock edge within that window of a pointer's change takes the old
-value. With these delays a four-entry FIFO read from two entries dropped words
-at 41 of the 320 phases, and the eight-entry FIFO read from half full dropped
-none. In run CI-9 the bench printed 0 failures, 3 calibration time-outs
-reported and 618 CPU seconds (524 s in the earlier CI run), and the reset test
-in Icarus left 0 outputs unknown. The silent-sender case also runs alone as the
-bench ``logic_silent``, whose row ``silent_sender`` the planted logic fault
-``prbs_zero_stream`` breaks, so the fault reruns one case and not the whole
-bench.
+After training, the centring sweep forces each delay code in turn at the
+trained Vref and counts wrong bits under the PRBS check, maps each code to its
+sampling phase through the parameter set's rising and falling delay tables,
+and finds the centre of the passing phases with the wrap at one UI. The
+project row ``training_centre`` holds the largest distance of the trained
+phase from that centre at 0.05 UI. rx_late, the slip cases and turnaround
+take train_tt's codes instead of searching: the bench forces the reader's
+sequencer to alignment 64 clocks into the search, because a slip or a late
+divider does not change what the search sees. The calibration cases end once
+calibration does, and each code is checked against the one that the set's
+tables and the offset give. The bench's synchroniser delays a pointer by
+1.5 ns, the flow's bound, so a clock edge within that window of a pointer's
+change takes the old value, and the FIFO read from half full dropped no word
+at any of the 320 phases.
+
+The following table gives the bench's results from run T21-E. Of its 65
+results, the eight calibration cases at three sigma beyond tt fail as listed
+misses (open item ``dq:spec:logic_bench``): at ss, ss_cold, ff and ss
+transistors with low passives one pass runs out of trim and clamps, though
+none times out. The sigma is 17.4 mV at ss against 8.2 mV of range beyond the
+balance.
+
+==============================  ==============  ==================  ================
+Case                            Offset          Code (plain code)   Outcome
+==============================  ==============  ==================  ================
+cal_offset, tt                  +-41.3 mV       32 (28)             pass
+cal_offset, ss                  +52.5/-51.9 mV  40, 41 (56)         clamped, miss
+cal_offset, ss_cold             +37.8/-37.3 mV  40, 40 (42)         clamped, miss
+cal_offset, ff                  +-41.3 mV       16, 16 (9)          clamped, miss
+cal_offset, ss, low R and C     +37.8/-37.4 mV  14, 14 (6)          clamped, miss
+==============================  ==============  ==================  ================
+
+Every case that trained took at most 44,347 clocks, the trained phase lay at
+most 0.025 UI from the centre of the passing phases (0.187 UI at ff with the
+former search), 3 calibration time-outs were reported, and the reset test in
+Icarus left 0 outputs unknown. The bench cost 202.4 CPU s in run T21-E, and
+side by side on one host 202.9 s against 218.5 s for its 44 cases before. The
+silent-sender case also runs alone as the bench ``logic_silent``, whose row
+``silent_sender`` the planted logic fault ``prbs_zero_stream`` breaks, so the
+fault reruns one case and not the whole bench.
 
 The project row ``calibrated_termination`` is taken from the calibration bench
 (``benches/calibration.py``), which characterises only the corner's
-termination, replica and Vref ladder, runs the logic's calibration alone on the
-model and prints the code and its resistance at VTT. It gives the model
-bench's codes and resistances at all four corners (28, 56, 42 and 9; 49.857,
-48.804, 49.862 and 50.259 ohm) in about 37 CPU s a corner, and the planted
-fault ``replica_three_units`` reruns it in place of the model bench.
+termination, replica, Vref ladder and comparator offset, runs the logic's
+calibration alone on the model and prints the code and its resistance at VTT,
+only when calibration finished with no time-out. It gives the model bench's
+codes and resistances at all four corners (28, 56, 42 and 9; 49.857, 48.804,
+49.862 and 50.259 ohm) in about 22 CPU s a corner (run T21-1), and the planted
+fault ``replica_three_units`` reruns it in place of the model bench (59.7 ohm
+at tt and no figure at ff, run F21-R).
 
 13. Crossed corners
 ===================
@@ -1038,11 +1178,22 @@ between 0.3 and 2.2 ns after CK250 rises, the window in which the tx_core
 bench loads every group correctly at ss, ss_cold and ff, so their output delay
 against ck250 is at most 1.8 ns and at least -0.3 ns. rx_data is taken from
 the demux 0.15 to 0.50 ns after rx_ck250 falls, and the register bus, user
-words, peer bus and reset take a quarter of the word period. cal_out passes a
-two-flop synchroniser and is not timed to its first flop.
+words and peer bus take a quarter of the word period.
+
+rst_n and cal_out are asynchronous. rst_n clears a two-flop reset synchroniser
+in each clock domain at once, and each synchroniser's release is timed for
+recovery and removal against its own clock. cal_out enters through a two-flop
+synchroniser. Both ports carry an 8 ns bound with no clock. The clocks of the
+receive side are no longer declared asynchronous: every path between rx_ck250
+and clk or ck250 carries a bound of one word period (8 ns) with no clock
+latency and no hold check, and the receive FIFO's Gray pointers into their
+synchronisers' first flops 1.5 ns, below the 2.0 ns from which the logic
+bench's FIFO phase sweep first lost a word. The flow bench counts the
+endpoints and start points that no check reaches and prints recovery and
+removal slack by corner and clock.
 
 The following table gives the routed block's figures (routed) from the flow
-bench of run CI-10.
+bench of run T21-2F.
 
 =====================================  ==================
 Figure                                 Value
@@ -1050,83 +1201,117 @@ Figure                                 Value
 Routing DRC violations                 0
 Antenna violations                     0
 Flow's KLayout DRC items               0
-Worst setup slack, slow / fast         +0.151 / +1.280 ns
-Worst hold slack, slow / fast          +0.264 / +0.190 ns
-Cells (well taps included)             5,204
-Cell area                              46,537 um2
+Worst setup slack, slow / fast         +0.126 / +1.132 ns
+Worst hold slack, slow / fast          +0.144 / +0.126 ns
+Worst recovery slack, slow / fast      +1.736 / +3.236 ns
+Worst removal slack, slow / fast       +0.144 / +0.126 ns
+Unconstrained endpoints, start points  0 / 0
+Cells (well taps included)             7,104
+Cell area                              60,342 um2
 Utilisation                            47.1 %
-Flow bench, wall / CPU                 927 s / 1,373 s
+Flow bench, wall / CPU                 439 s / 618 s
 =====================================  ==================
 
-The stream outputs are held to that window by the setup and hold rows with
-the rest of the block. The first routed logic missed setup
+The block grew from 5,204 cells in CI-10 with the checkers that count each
+wrong bit once, the joined eye's bookkeeping and the reset synchronisers. Its
+worst setup path is now the FIFO's write pointer into its synchroniser under
+the 1.5 ns bound. The stream outputs are held to their window by the setup
+and hold rows with the rest of the block. The first routed logic missed setup
 by 2.17 ns at the slow corner, and four paths were pipelined to meet it (the
-design failures, section 9). The flow's KLayout deck checks only its back-end
-and off-grid rules, and the routed block has no LVS, because the flow's own
-LVS fails as installed.
+design failures, sections 9 and 11.3). The flow's KLayout deck checks only
+its back-end and off-grid rules, and the routed block has no LVS, because the
+flow's own LVS fails as installed.
 
 .. image:: plots/flow_dq_logic.png
 
-16. Error-rate estimate
-=======================
+16. Error-rate estimate and margins
+===================================
 
-The model bench estimates the bit error rate from a statistical eye at the
-trained codes. The far pad is the model's own equation, VTT plus each bit's
-source level less VTT times the one-UI pulse of the step table, with the
-source level set by the legs that the bit and its neighbours fire in the
-programmed preset. Because a level depends on the bit, the one after it and
-the two before it, the ISI distribution is built exactly over every
-combination of those bits, all equiprobable and independent, rather than as a
-plain convolution of cursors. The far pad rebuilt this way matches the
-model's own 127-bit record within 3 uV at every corner (``ber_model_check_mv``),
-and the bench fails above 0.1 mV.
+The model bench estimates the bit error rate and the margins from a
+statistical eye at the trained codes. The far pad is the model's own
+equation, VTT plus each bit's source level less VTT times the one-UI pulse of
+the step table at the calibrated code, with the source level set by the legs
+that the bit and its neighbours fire in the programmed preset. Because a level
+depends on the bit, the one after it and the two before it, the ISI
+distribution is built exactly over every combination of those bits, all
+equiprobable and independent, rather than as a plain convolution of cursors.
+The far pad rebuilt this way must match the model's own 127-bit record within
+0.1 mV (``ber_model_check_mv``).
 
 A bit is read as 1 when the pad less Vref and the slicer's offset, plus
-Gaussian input noise, is above zero. The noise sigma is the slicer's own,
-from the .noise run that the model uses. The even slicer samples at the DQS
-rising crossing plus the strobe path's delay at the trained code plus the
-slicer's aperture delay, and the odd slicer likewise from the falling
-crossing. The BER is the mean of the two error probabilities, averaged over a
-Gaussian sampling phase, and the worse slicer is printed.
+Gaussian input noise, is above zero. The even slicer samples at the DQS rising
+crossing plus the rising table's strobe delay at the trained code plus the
+slicer's aperture delay, and the odd slicer from the falling crossing through
+the falling table, so the strobe path's duty-cycle distortion reaches the odd
+sample. The terms of the following table widen the eye's bounds. Random terms
+add in quadrature. Deterministic terms move the threshold and the sampling
+instant either way, and each margin is the least over the ends of that range.
 
-The jitter comes from .noise runs of the strobe path at the corner. Each gain
-stage (the rx_strobe input pair, its restoring inverter and output gate, the
-36 inverters of rx_delay at the trained code, and rx_divider's input and
-output inverters) is biased at its switching point, and its input-referred
-noise density is integrated through a window as long as the stage's delay.
-Dividing by the slope of the stage's input at its crossing, from a transient
-of the same stages with their loads, gives the stage's jitter, and the stages'
-variances add. The rx_strobe pair dominates, because the far-pad DQS crosses
-at only 2.0 to 2.5 V/ns. Transmit clock and driver jitter, which DQ and DQS
-share, and channel, termination and supply noise are not included. Below
-1e-40 the estimate is printed at -40 and flagged by ``log10_ber_floored``,
-because the Gaussian tails say nothing that deep.
+=================================  =============  ======================================================
+Term                               Kind           Source
+=================================  =============  ======================================================
+Slicer input noise                 random         .noise run of the slicer at the corner
+Strobe path jitter                 random         .noise runs of rx_strobe, rx_delay and rx_divider
+Transmit jitter, DQ against DQS    random         stated, 5 ps rms
+Supply noise                       deterministic  stated, 2 % of VDD peak, slower than the strobe path
+Vref error under slicer load       deterministic  vref bench, output less tap 16 and kickback (runs MG-V)
+Slicers' offset residual           deterministic  three sigma of half the pair's difference, from the
+                                                  slicer bench's mismatch run (runs MG-O)
+Strobe edge difference             deterministic  three sigma of the falling less the rising delay over
+                                                  the strobe bench's mismatch samples (runs MG-DM)
+=================================  =============  ======================================================
 
-The following table gives the estimate at each corner (model) from run
-CI-10.
+Supply noise is taken as a shift of both supplies of one slice, independent
+between the two slices. It moves the strobe path's delay by its measured
+sensitivity (1.8, 1.9, 2.4 and 1.5 % for each % of VDD at tt, ss, ss_cold and
+ff, strobe bench at +-2 % of VDD, runs MG-S) and each level in proportion to
+its supply. Training centres only the mean offset of the two slicers, which
+share the swept Vref, so each keeps half their difference.
 
-=================================  ==========  ==========  ==========  ==========
-Figure                             tt          ss          ss_cold     ff
-=================================  ==========  ==========  ==========  ==========
-log10 BER, worse slicer (floored)  -40         -40         -40         -40
-Slicer input noise sigma           5.08 mV     3.85 mV     4.58 mV     2.66 mV
-Strobe path jitter sigma           0.450 ps    0.798 ps    0.494 ps    0.404 ps
-of which rx_strobe                 0.412 ps    0.725 ps    0.422 ps    0.359 ps
-of which rx_delay                  0.176 ps    0.326 ps    0.249 ps    0.182 ps
-of which rx_divider                0.047 ps    0.069 ps    0.068 ps    0.039 ps
-Sampling phase in the UI           0.39 UI     0.38 UI     0.37 UI     0.22 UI
-Bathtub width at 1e-12             0.84 UI     0.86 UI     0.83 UI     0.87 UI
-=================================  ==========  ==========  ==========  ==========
+For each slicer the bench prints the time from the sampling instant to the
+eye's early and late edges and the voltage from the threshold to the ones and
+to the zeros, at 1e-12, and the rows hold the worse slicer's at 0.25 UI and
+100 mV. The BER is the mean of the two slicers' error probabilities at the
+worst end of the deterministic range, printed for the worse slicer and floored
+at 1e-40. Nothing is printed when training did not finish. The following
+table gives the figures at each corner (model) from run T21-2.
 
-Both slicers sit at the floor at every corner. The jitter, phase and width
-in the table are the odd slicer's, the worse of the two before the floor at
-every corner. At ff training places the sample 0.22 UI into the bit window,
-left of the bathtub's centre near 0.43 UI, and the estimate is still at the
-floor there. The stretch row ``ber`` (at most -12) is met at every corner. The
-estimate holds only for the noise and jitter stated here. The 127 bits of each
-transistor lane prove no low error rate.
+=================================  ==========  ==========  ==========  ==========  ==========
+Figure                             tt          ss          ss_cold     ff          Limit
+=================================  ==========  ==========  ==========  ==========  ==========
+Margin to the early edge           0.194 UI    0.059 UI    0.030 UI    0.245 UI    0.25 UI
+Margin to the late edge            0.157 UI    0.084 UI    0.063 UI    0.226 UI    0.25 UI
+Margin above the threshold         154.5 mV    91.1 mV     58.2 mV     238.7 mV    100 mV
+Margin below the threshold         141.1 mV    39.9 mV     22.8 mV     185.9 mV    100 mV
+log10 BER, worse slicer            -40         -31.0       -20.3       -40         -12
+Supply noise, timing (even)        64.0 ps     85.0 ps     106.2 ps    38.1 ps
+Supply noise, voltage              26.0 mV     22.3 mV     22.2 mV     28.8 mV
+Vref error under load              6.0 mV      8.0 mV      14.8 mV     3.2 mV
+Kickback                           2.4 mV      2.0 mV      1.9 mV      2.7 mV
+Slicers' offset residual           13.7 mV     13.3 mV     13.0 mV     14.8 mV
+Strobe edge difference             14.7 ps     19.9 ps     20.4 ps     9.9 ps
+Slicer input noise sigma           5.05 mV     3.83 mV     4.56 mV     3.07 mV
+Strobe path jitter sigma           0.57 ps     1.01 ps     0.67 ps     0.47 ps
+=================================  ==========  ==========  ==========  ==========  ==========
 
-.. image:: plots/bathtub_ss.png
+No margin is met at every corner. Voltage is met at tt and ff, and timing
+comes within 0.005 UI at ff. The stated supply noise on the 1.5 to 2.3 ns
+strobe path takes the most, 38 to 106 ps a side. Without it the early margin
+would be 0.35, 0.22, 0.27 and 0.53 UI at the codes of the earlier training
+(run MG-M3). At ss and ss_cold training's Vref lies about one code low,
+because the ladder settles during the column scan with a time constant of 28
+and 112 ns. The rows stand in the open items with their figures
+(``dq:spec:margin_early`` to ``dq:spec:margin_low``, ``margin_supply`` and
+``vref_column_bias``). The stretch row ``ber`` (at most -12) is met at every
+corner, at -20.3 at ss_cold. The estimate holds only for the noise, jitter
+and budgets stated here. The 127 bits of each transistor lane prove no low
+error rate.
+
+.. image:: plots/bathtub_ff.png
+
+The bathtub at ff gives both slicers' log10 BER against the sampling phase,
+with the trained instant dotted and the deterministic range shaded (model,
+run T21-2).
 
 17. Plots
 =========
@@ -1138,26 +1323,25 @@ The training trace stands in section 4.
 File                           Content                                                Written by
 =============================  =====================================================  ========================================
 plots/channel_loss.png         Channel loss, ladder against physical model            ``make channel``
-plots/eye_tt.png               Eye at the receiver pad, tt (schematic, extracted      lane bench at tt, run CI-10
+plots/eye_tt.png               Eye at the receiver pad, tt (schematic, extracted      lane bench at tt, run T21-2
                                driver)
-plots/eye_ss.png               Eye at the receiver pad, ss (schematic, extracted      lane bench at ss, run CI-10
+plots/eye_ss.png               Eye at the receiver pad, ss (schematic, extracted      lane bench at ss, run T21-2
                                driver)
-plots/bathtub_ss.png           Bathtub at ss (model estimate)                         model bench at ss, run CI-10
-plots/training_tt.png          Pass map of the 2-D search, tt (model)                 model bench at tt, run CI-10
+plots/bathtub_ff.png           Bathtub at ff (model estimate)                         model bench at ff, run T21-2
+plots/training_ff.png          Pass map of the 2-D search, ff (model)                 model bench at ff, run T21-2
 plots/layout_tx_driver.png     Layout of tx_driver                                    ``make layout-plot``
-plots/flow_dq_logic.png        Routed logic, metal 1 to 5 (routed)                    flow bench (``make flow-plot``)
+plots/flow_dq_logic.png        Routed logic, metal 1 to 5 (routed)                    flow bench, run T21-2F
 =============================  =====================================================  ========================================
 
-The plots marked CI-10 were copied from that run's folders. ``make lane``,
-``make model`` (with ``CORNER=``) and ``make flow-plot`` write the same files.
+The plots marked T21-2 and T21-2F were copied from those runs' folders.
+``make lane``, ``make model`` (with ``CORNER=``) and ``make flow-plot`` write
+the same files.
 
 .. image:: plots/channel_loss.png
 
 .. image:: plots/eye_tt.png
 
 .. image:: plots/eye_ss.png
-
-.. image:: plots/bathtub_ss.png
 
 .. image:: plots/layout_tx_driver.png
 
@@ -1167,10 +1351,22 @@ The plots marked CI-10 were copied from that run's folders. ``make lane``,
 ==============
 
 Every part not yet built and every figure of the plan not met stands in the
-list of open items (``signoff/pending``), which CI prints. No locked row is
-open: both configurations ended SIGNOFF PASS in runs CI-10, CI-13, CI-14 and
-CI-16.
-The list holds the following items.
+list of open items (``signoff/pending``), which CI prints. Rows of the
+sign-off that are missed stand there under their own keys, so the slice's
+sign-off ends SIGNOFF OPEN, not SIGNOFF PASS, until they are met. The list
+holds the following items.
+
+Rows not met:
+
+- ``dq:spec:logic_bench``. Eight cases of the logic bench fail, each a listed
+  miss: calibration with the comparator's offset at plus and minus three
+  sigma runs out of trim in one pass and clamps, with no time-out, at ss, at
+  ss_cold, at ff and at ss transistors with low passives (section 12). Every
+  other case passes. The trim's range is circuit work in rx_termcal.
+- ``dq:spec:margin_early``, ``dq:spec:margin_late``, ``dq:spec:margin_high``
+  and ``dq:spec:margin_low``. The model's margins at 1e-12 miss 0.25 UI and
+  100 mV under the stated budgets (section 16), most of all through the
+  strobe path's supply sensitivity (``margin_supply``).
 
 Parts not yet built and checks not yet made:
 
@@ -1208,9 +1404,11 @@ Figures of the plan not met:
 - ``term_trim_spare``. With ss transistors and low passives at 1.71 V and 0 C
   the code nearest 50 ohm is 6, leaving six codes below it against the plan's
   eight (term bench, crossed corner).
-- ``vref_settle_cold``. With two slicers clocked the Vref output sits 14.8 mV
-  below tap 16 at ss_cold, so one step never settles to half a step within the
-  plan's 32 ns (vref bench).
+- ``vref_settle_cold``. The model's Vref time constant, from a one-code step
+  with the slicers attached, is 112 ns at ss_cold against 23 ns at tt, so one
+  step never settles to half a step within the plan's 32 ns there. The vref
+  bench's 14.8 mV below tap 16, read 25 to 40 ns after a step, is mostly that
+  settling (design failures, section 11.9).
 - ``vref_kickback``. Two slicers move the Vref output by 2.36 mV at tt, 2.73
   mV at ff and 2.09 to 2.48 mV at the crossed corners against the plan's 2 mV.
   A larger output capacitor (3.7 pF in place of 2.6 pF) cut it only to 2.19 mV
@@ -1218,10 +1416,13 @@ Figures of the plan not met:
   to 19.2 ns (vref bench, tt and ff), so the kick is not set by that capacitor
   alone. The capacitor was kept.
 - ``strobe_dcd``. The strobe bench's duty-cycle distortion, receiver and delay
-  line together, is 33.5 ps at ss in runs CI-9 and CI-10 and up to 57.3 ps over its
-  mismatch samples, against the plan's 25 ps for rx_strobe alone, which no
-  bench measures on its own. It moves the odd slicer's sample against the even
-  one's, and the lane's eye and error figures include it.
+  line together, is 33.3 ps at ss (33.5 ps in CI-10) and up to 57.3 ps over
+  its mismatch samples, against the plan's 25 ps for rx_strobe alone, which no
+  bench measures on its own. The characterisation, which times the falling
+  edge to rx_ck_b, reads 30.4, 47.7, 53.9 and 25.6 ps at tt, ss, ss_cold and
+  ff, because rx_divider's rx_ck_b path is 19 to 29 ps slower than its rx_ck
+  path. The model carries both edges, so the odd slicer's sample moves with
+  it.
 - ``model_latency``. The model's far pad crosses VTT 61 to 71 ps after the
   transistors' in the pulse runs, because tx_latency_ps ends at the near pad's
   crossing. DQ and DQS move together, so codes and eye are not affected.
@@ -1229,12 +1430,10 @@ Figures of the plan not met:
   10 ps step reads the delays 5.9 ps off at ss and 10.2 ps off at ff, and the
   steps from code to code, which its rows judge, 0.44 and 0.61 ps off. No
   cheaper setting came as close (design failures, section 10.25).
-- ``strobe_sweep_step``. The characterisation's strobe sweep at its 20 ps step
-  reads the strobe path 15 to 41 ps slow against 2 ps steps, and its single
-  codes move by up to 10.4 ps at ff with the placement of its breakpoints,
-  against the 1 ps tolerance of ``params_current``. A converged sweep costs two
-  to three times as much and needs new committed parameter sets (design
-  failures, section 10.28).
+- ``strobe_sweep_step``. The characterisation's strobe sweep now times both
+  edges at a 10 ps largest step. The former 20 ps sweep read the strobe path
+  15 to 41 ps slow against 2 ps steps, and the 10 ps sweep has not been
+  compared with that reference (design failures, sections 10.28 and 11.8).
 - ``lane_cpu``. The lane bench cost 757, 597, 716 and 918 CPU s at tt, ss,
   ss_cold and ff in run CI-16 against the plan's 600 s a corner with 465 s of
   transient. Device bypass took 17 % off the transient and node and current
@@ -1252,6 +1451,21 @@ Figures of the plan not met:
   capture and transmit figures farther off than the settings kept (design
   failures, sections 10.25 to 10.27).
 
-Findings of the review of the built slice not yet built stand under the keys
-``review_b1`` to ``review_b17`` and ``review_c2`` to ``review_c5`` (design
-review, section 6).
+- ``margin_supply``. The strobe path runs on the unregulated supply and its
+  delay moves 1.5 to 2.4 % for each % of VDD, so the stated 2 % of supply
+  noise moves the sample by 38 to 106 ps against the data. A regulated or
+  supply-compensated strobe path is not planned yet.
+- ``vref_column_bias``. Training's Vref column is scanned downwards with 4
+  words of settling a point, so where the ladder settles slowly the chosen
+  Vref lies about one code low (ss and ss_cold).
+- ``termcal_reference``. The comparator's reference divider has an error of
+  3.1 to 3.7 mV sigma over mismatch that the input swap does not cancel, which
+  spreads the calibrated code by about 2.4 codes at tt. The model does not
+  carry it.
+
+Findings of the design review not yet built stand under the keys
+``review_b2``, ``review_b3``, ``review_b5`` to ``review_b8``, ``review_b12``,
+``review_b13``, ``review_b16``, ``review_b17``, ``review_c2``, ``review_c4``
+and ``review_c5`` (design review, sections 6 and 7). Of them, review_b2,
+review_b5 and review_c2 are built in the logic and the model and stay open
+for their circuits, strobe rows and term bench runs.

@@ -19,6 +19,15 @@ targets and name them. Figures marked CI-10 come from the same command on
 revision 13a163c, which added the flow bench and the error-rate estimate and
 ended SIGNOFF PASS for both configurations.
 
+Figures marked T21-1, T21-E, T21-2 and T21-2F come from ``signoff sim`` runs
+of the slice after the training, model and reset work: T21-1 ran the lane,
+model, calibration, logic and flow benches at every corner on revision
+404b626, T21-E the logic bench and T21-2 the lane and model benches at every
+corner on 6d42506 (training on the earliest phase), and T21-2F the flow on the
+same revision. Runs TC-S are the termcal bench with 30 mismatch samples at each
+corner, and F21-R the calibration bench with the planted fault
+``replica_three_units`` applied to a copy.
+
 1. First review
 ===============
 
@@ -652,10 +661,13 @@ partly covered findings that no test or run covers, with the reason.
 6. Review of the built slice
 ============================
 
-The built slice was read as a whole and its lane run at corners inside the
-operating range that the locked corners do not hold. Three of its findings
-concern run time and bench robustness, and they are the ones worked so far.
-The following table holds them.
+The slice that met every binding row was read as a whole, its training was
+probed in the logic bench's own binary, and its lane was run at corners
+inside the operating range that the locked corners do not hold. The
+following table holds the findings. Those marked as later work are covered
+by the receiver's work on transistors (the complementary slicer, the strobe
+edges, the Vref switches, calibration on transistors, wire estimates and
+break-before-make), which follows, and stand in the open items until then.
 
 .. list-table::
    :header-rows: 1
@@ -666,6 +678,45 @@ The following table holds them.
      - Severity
      - Fix
      - Covered by
+   * - B1
+     - At ff the delay line spans 1.13 UI and the eye lies across both ends
+       of the range. At Vref 14 the search passed codes 34 to 63 and 0 to 26
+       and trained to code 48, 172 ps into the bit, where the eye's centre
+       lay near 260 ps. A strobe shifted by 0.75 UI at tt trained 36 ps late
+       at code 0.
+     - high
+     - The sequencer learns the delay codes in one UI from two edges of the
+       same kind in one row, treats a passing run at code 0 or 63 as open,
+       joins it with the run at the other end one UI away, and centres the
+       joined eye (datasheet, section 4).
+     - Row ``training_centre`` (logic bench): the trained phase lies at most
+       0.025 UI from the centre of the phases that pass the PRBS check, over
+       train_tt to train_ff and the strobe shifts of 0.25, 0.5 and 0.75 UI at
+       every corner, run T21-E (0.187 UI at ff before). Lanes at the new
+       codes, run T21-2: 0 errors in 127 PRBS7 bits at every corner, ff at
+       delay code 5. Tests in ``tests/test_logic.py``.
+   * - B2
+     - At ss calibration balances at code 56, and code 63 leaves the
+       replica's node 8.2 mV below the reference, so a comparator offset
+       above 8.2 mV of either sign made one pass see no flip and training
+       reported a time-out with a good resistor.
+     - high
+     - The comparator's offset is simulated at every corner and its sigma
+       taken from termcal mismatch runs, both carried by the model. A pass
+       that sees no flip is clamped at its end and flagged and the mean is
+       still taken, and only a decision that stays constant in both passes
+       is a time-out. The trim's range itself is later work.
+     - Logic bench cases ``cal_offset_plus_CORNER`` and
+       ``cal_offset_minus_CORNER`` at every corner and at ss transistors with
+       low passives: no time-out, and the eight beyond tt clamp (listed
+       misses, open item ``dq:spec:logic_bench``). termcal with 30 mismatch
+       samples a corner, runs TC-S: sigma 12.5 to 17.4 mV.
+   * - B3
+     - At ss_cold the slicer needs 256 ps at the trained Vref of 0.80 V,
+       526 ps at 0.70 V and never decides at 0.65 V or below.
+     - high
+     - A complementary input stage. Later work.
+     - Open item ``review_b3``.
    * - B4
      - At ff, 1.89 V and 105 C the strobe characterisation's composed table
        misses its check code by 7.59 ps against 5 ps, and the model and lane
@@ -678,21 +729,130 @@ The following table holds them.
        --at temp=105``: codes 18/14/43, 0 errors in 127 PRBS7 bits at the
        slicers and the demux, eye 766.4 and 766.1 mV. Unit tests of the
        fallback in ``tests/test_characterise.py``.
+   * - B5
+     - The odd slicer follows the falling DQS edge, but the strobe rows judge
+       the rising edge alone and the model gave the odd slicer the rising
+       edge's delays.
+     - high
+     - The characterisation times both edges in one transient and the model
+       takes a falling-edge table for the odd slicer. The strobe bench's
+       falling-edge rows are later work.
+     - ``strobe_fall_ps`` in every committed set, row ``params_current``
+       (model), tests of the odd slicer's table in
+       ``tests/test_model_sv.py`` and ``tests/test_ber.py``. The falling-edge
+       rows stay in open item ``review_b5``.
+   * - B6
+     - The Vref tap switch is 24 kohm at ss_cold, below threshold at tap 16.
+     - medium
+     - Low-threshold switches of at most 1 kohm. Later work.
+     - Open item ``review_b6``.
+   * - B7
+     - The strobe receiver's tail runs in triode, so rising and falling edges
+       slew on different currents.
+     - medium
+     - Pair and tail resized. Later work.
+     - Open item ``review_b7``.
+   * - B8
+     - The transistor calibration loop never runs in CI.
+     - medium
+     - Later work.
+     - Open item ``review_b8``. The termcal bench now prints the
+       comparator's offset (runs TC-S).
+   * - B9
+     - The model took its step response at the code nearest 50 ohm whatever
+       the calibration found, changed Vref at once, and nothing compared the
+       logic bench's committed parameters with fresh ones.
+     - medium
+     - Step tables at the codes nearest 45, 50 and 55 ohm, interpolated in
+       conductance at the calibrated code, Vref settling with the ladder's
+       measured time constant, and the model bench's comparison of fresh and
+       committed parameters.
+     - Rows ``params_current`` (at most 0.0005 of a tolerance) and
+       ``step_interpolation`` (0.25 to 0.42 %) of the model bench, run
+       T21-2. SystemVerilog tests of the far pad by code and of Vref settling
+       in ``tests/test_model_sv.py``.
+   * - B10
+     - A control write at clock 20,000 of training switched the termination
+       off under the slicers and left the sequencer waiting with its counter
+       cleared, with no time-out within 100,000 clocks.
+     - medium
+     - Role, mode and pattern latched at start, writes to control and code
+       registers refused during training and flagged in status bit 6, and
+       every wait bounded by a counter that is not cleared while it waits.
+     - Logic bench cases ``refused_calibration``, ``refused_search``,
+       ``refused_codes``, ``refused_alignment`` and ``align_timeout``, run
+       T21-E.
+   * - B11
+     - rst_n cleared every flop of the three clock domains directly, with no
+       synchroniser, and the flow timed it as a synchronous input.
+     - medium
+     - A reset synchroniser in each domain, recovery and removal timed, the
+       crossings between clk and rx_ck250 bounded, and no unconstrained pin.
+     - Rows ``flow_unconstrained_endpoints``,
+       ``flow_unconstrained_startpoints``, ``recovery_slack`` and
+       ``removal_slack`` (flow): 0, 0, +1.736 and +0.126 ns, run T21-2F. Row
+       ``logic_reset`` (Icarus), whose test fails unless each domain asserts
+       at once and releases on its own second edge.
+   * - B12
+     - The calibration replica draws 3.4 mA in both roles.
+     - medium
+     - A calibration enable. Later work.
+     - Open item ``review_b12``.
+   * - B13
+     - rx_strobe, rx_delay's generator, tx_decode and tx_retime carry no wire
+       estimate.
+     - medium
+     - Later work.
+     - Open item ``review_b13``.
+   * - B14
+     - The error-rate estimate held slicer noise and strobe jitter alone and
+       was floored at 1e-40 at every corner.
+     - medium
+     - The statistical eye carries the strobe's edge difference, the Vref
+       error under load, the slicers' offset residuals, transmit jitter and a
+       supply-noise budget, and the bench prints the four margins at 1e-12.
+     - Rows ``margin_early``, ``margin_late``, ``margin_high`` and
+       ``margin_low`` (model), missed at every corner under the stated
+       budgets, run T21-2 (open items ``dq:spec:margin_early`` to
+       ``dq:spec:margin_low`` and ``margin_supply``). Tests in
+       ``tests/test_ber.py``.
    * - B15
      - CI took 235.6 CPU minutes on 8 cores, and a clean clone pinned to two
        cores ran 171 minutes, beyond CI's 120.
      - high
      - Every bench shortened without dropping a case, a corner, a sample or
-       a compared bit (KLU with device bypass, tolerances of 100 uV and
-       1 nA, one transient where there were several, shorter solver paths
-       in the model, the flow's pin access done once at one point a pin,
-       the lane training on the committed parameter sets that the model
-       bench holds to fresh ones), and the faults aimed at short benches.
-     - Runs CI-12, CI-14, CI-15 and CI-16, ``taskset -c 0,1 bash .ci/run``
-       on a clean clone: 113.7, 76.8, 68.6 and 72.1 minutes, with the CPU of
-       every bench run printed by CI (datasheet, section 5). The 75 minutes
-       are met. The 110 CPU minutes are not (139.7 in CI-16, open item
-       ``ci_cpu``).
+       a compared bit, and the faults aimed at short benches.
+     - Runs CI-12 to CI-18, ``taskset -c 0,1 bash .ci/run`` on a clean
+       clone, with the CPU of every bench run printed by CI (datasheet,
+       section 5). The 75 minutes are met. The 110 CPU minutes are not on
+       the slow host of CI-17 (open item ``ci_cpu``).
+   * - B16
+     - Nothing compares the model's sampling instant with the transistors'.
+     - medium
+     - Later work.
+     - Open item ``review_b16``.
+   * - B17
+     - Both devices of a driver leg conduct together for about 20 ps on
+       every edge.
+     - medium
+     - Later work.
+     - Open item ``review_b17``.
+
+7. Review of the changed plan
+=============================
+
+The plan's changes for the findings above were reviewed by reading and hand
+calculation. The following table holds the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - C1
      - The plan's own per-bench figures add to 118 CPU minutes before
        rx_capture, the deck benches and the faults.
@@ -702,7 +862,82 @@ The following table holds them.
      - ``doc/cpu_table.py``, run by CI on every sign-off folder, and its
        tests in ``tests/test_cpu_table.py``. Benches over their line are
        listed in the open items with their figures.
+   * - C2
+     - The code nearest 50 ohm is 51 at ss and 42 at ss_cold, so a slice
+       calibrated hot reads 45.5 to 46.0 ohm at 0 C.
+     - medium
+     - A calibration-only start between bursts (control bit 5). The term
+       bench's drift runs are later work.
+     - Logic bench case ``cal_only_ss_cold``: trained on ss, recalibrated on
+       ss_cold's tables from code 56 to 42, run T21-E. Open item
+       ``review_c2``.
+   * - C3
+     - A self-seeding checker counts one wrong bit three times, the bus has
+       no read strobe, and no status bit was free.
+     - medium
+     - Errors counted against a generator seeded once, cleared by a write,
+       and a seventh status bit for a refused write.
+     - Logic bench cases ``prbs_none``, ``prbs_1``, ``prbs_5``, ``prbs_100``
+       (each count exact, read twice) and ``errors_cleared``, run T21-E.
+   * - C4
+     - A level-shifting slicer front end cannot cover the Vref range at
+       ss_cold.
+     - medium
+     - The complementary input stage. Later work.
+     - Open item ``review_c4``.
+   * - C5
+     - The split termination alone draws 8.1 pJ/bit, and the extracted
+       driver puts 123 fF on the pad, beyond the old budgets.
+     - medium
+     - Both tables restated from the built blocks. The energy by block at
+       every corner is later work.
+     - Open item ``review_c5``.
 
-The other findings of that review (B1 to B3, B5 to B14, B16, B17 and C2 to C5)
-are not yet built. Each stands in the open items (``signoff/pending``) under
-its own key.
+8. Review of the run-time work
+==============================
+
+The changes that brought CI within 75 minutes on two cores were read again.
+The following table holds the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The calibration bench printed ``term_ohm`` at the code left by a
+       time-out, code 32, which lies inside 45 to 55 ohm at tt and ss_cold,
+       so row ``calibrated_termination`` passed with no calibration.
+     - medium
+     - The bench prints no code-dependent figure unless calibration finished
+       with no time-out.
+     - ``tests/test_calibration.py`` feeds a time-out status and finds no
+       ``term_ohm``. Logic bench case ``zq_missing``. Fault
+       ``replica_three_units`` leaves 59.7 ohm at tt and no figure at ff
+       (run F21-R).
+   * - D2
+     - ``make model-params`` wrote a corner's set from a run that missed its
+       own rows.
+     - low
+     - A set is written only when every other row of its run was met or is
+       an open item.
+     - ``tests/test_model_params.py``: an unmet row stops the set, an open
+       item or a stretch row does not.
+   * - D3
+     - The committed set was matched without its resistor and capacitor
+       corner.
+     - low
+     - Matched on process, supply, temperature, res and cap.
+     - ``tests/test_model.py``: a corner that differs only in res trains on
+       fresh parameters.
+   * - D4
+     - The offset was held to 0.5 mV but measured in 1 mV steps.
+     - low
+     - Slicer and comparator offsets bisected to 0.1 mV against the
+       reference before the clock edge.
+     - The model bench at tt gives 2.616 and 2.635 mV with its narrow and
+       wide sweeps, 0.019 mV apart (run D4-S).

@@ -1080,3 +1080,125 @@ The model is built by Verilator in each model, lane and calibration run. A
 runtime library at -O0 built 5 s faster but doubled the training run (17.7
 against 9.0 CPU s, run VB-1), and clang 14 built the model in 32.5 CPU s
 against 27 to 33 s for g++ (VB-2). The build stays as it was.
+
+11. Training, model and reset
+=============================
+
+11.1 Training centred the longer piece of a cut eye
+---------------------------------------------------
+At ff the delay line spans 1.13 UI, so the eye lies across both ends of the
+range, and the search centred the longer of its two pieces. On the present
+parameter sets the trained phase lay 0.187 UI from the centre of the passing
+phases at ff, and 0.068 and 0.058 UI away with the strobe shifted by 0.25 UI
+at tt and ff (logic bench sweeps on the unchanged sequencer). The sequencer
+now learns the delay codes in one UI from a passing run and the failing run
+beside it, joins the runs at codes 0 and 63 across one UI when both reach the
+overlap, and centres the joined eye. The largest distance is 0.025 UI over
+every corner and strobe shift (run T21-E).
+
+11.2 The joined eye trained to its later twin
+---------------------------------------------
+The first joined centre was taken where it fell, so tt trained to delay code
+61, ss_cold to 50 and ff to 59, one UI later than the same phase at codes 18,
+14 and 5. Every code of delay adds the strobe path's supply-induced shift, so
+the model's margins fell by 18 to 25 ps a side (0.125 UI early at tt in run
+T21-1). The sequencer now takes the same phase one UI earlier wherever the
+line reaches it, and the margins rose to 0.194 UI early at tt and from
+-0.038 to 0.030 UI at ss_cold (run T21-2). The lanes at the new codes carried
+127 PRBS7 bits with no error at every corner (run T21-2).
+
+11.3 Stream checkers missed setup at the slow corner
+----------------------------------------------------
+The checker that counts each wrong bit once ran the two bits of a stream in
+series through its seed and score logic and missed setup by 1.07 ns at the
+slow corner (run FT-1). It now takes both bits of a word at once. The joined
+eye's arithmetic, first computed without registers, missed by 0.89 ns (run
+FT-3) and is now judged a clock ahead of the choice, whose inputs hold still
+while the last burst closes. At 7,823 cells the clk tree's latency rose from
+1.29 to 1.56 ns and the gearbox's crossing from clk to CK250 missed by
+0.014 ns (run FT-2), so the logic was trimmed to 7,001 cells. The flow closes
+at +0.126 ns of setup slack with 7,104 cells (run T21-2F).
+
+11.4 A calibration pass that runs out of trim
+---------------------------------------------
+A comparator offset of 10 or 15 mV at ss made one pass see no flip, and
+training reported a calibration time-out with a good resistor. A pass whose
+decision at code 63 equals that at code 0 is now clamped at the end that its
+decision at code 0 points to and flagged (address 8, bit 0), and the mean is
+still taken, so only a decision that stays constant in both passes is a
+time-out. Placing the flag in bit 6 of term_code was tried first and would
+have broken every bench that reads the whole register as the code.
+
+11.5 The first register write was lost in reset
+-----------------------------------------------
+With a reset synchroniser in each domain, the logic bench's first register
+write fell on the second clk edge after rst_n rose, while clk's domain was
+still in reset. The main_only case then lost its mode bit and still passed,
+at Vref 14 instead of 13, so it no longer tested main-only. The bench now
+waits two word clocks after reset, since writes count from the third clk edge.
+
+11.6 Reset and crossings left untimed
+-------------------------------------
+On the routed logic before the synchronisers, 34 endpoints had no check
+(every reset pin of rx_ck250's domain, both pointer synchronisers' first
+flops and cal_out's), 128 start points had none, and rx_ck250's recovery
+section was empty. The synchronisers, the timed reset release, the pointer
+bound of 1.5 ns and the 8 ns bound on every other crossing leave none (run
+T21-2F). The FIFO's phase sweep fails from 2.0 ns of crossing delay, which
+sets the pointer bound.
+
+11.7 Offsets read inside the clock's kick
+-----------------------------------------
+The slicer's offset ramp read the input less Vref in the middle of the clock
+edge's kick, so the narrow and wide sweeps gave offsets 0.67 mV apart at tt
+with no circuit change. Both the slicer's and the comparator's offsets are
+now bisected to 0.1 mV against the reference just before the edge, and the
+two sweeps agree within 0.019 mV (run D4-S). The slicer's offsets moved to
+2.61, 1.10, 1.18 and 4.30 mV at tt, ss, ss_cold and ff. A first trial 1 ns
+after the operating point still read 0.2 mV off while the pair's drains
+recharged, so the first edge now comes at 0.3 ns. At ss_cold the comparator's
+first decision read 1 at 6.4 mV below the reference, so its setting levels
+now lie 51.2 mV away.
+
+11.8 The falling edge's composed table at 20 ps
+-----------------------------------------------
+Timing both strobe edges in one sweep at a 20 ps largest step cost no more
+than the rising edge alone, but the falling edge's composed table missed its
+check code by 7.9 ps at ff and fell back to all 64 codes, nearly twice the
+cost. A 15 ps step still missed by 5.3 ps. At 10 ps every check lies within
+2.1 ps, and the sweep runs there.
+
+11.9 Vref settles like no single pole
+-------------------------------------
+After a one-code step the Vref output reaches 63 % in 22.7 ns at tt, then
+takes 32.4 ns more to reach 86 %. The model takes the time to 63 % as its time
+constant (112 ns at ss_cold). The vref bench's 14.8 mV of load offset at
+ss_cold, read 25 to 40 ns after a step, is mostly that settling: held for
+400 ns the output came within 0.5 mV of the tap (run MG-V400).
+
+11.10 A bathtub interpolated in log BER
+---------------------------------------
+Interpolating the bathtub linearly in log10 BER read the timing margins 0.40
+to 0.48 ps optimistic on a lane with linear edges, because log Q is concave
+between grid points. It is interpolated on the Q scale, within 0.18 ps.
+
+11.11 Margins missed under the stated budgets
+---------------------------------------------
+The model's four margins at 1e-12 miss 0.25 UI and 100 mV (open items
+``dq:spec:margin_early`` to ``dq:spec:margin_low``). The strobe path, 1.5 to
+2.3 ns of receiver, delay line and divider on the unregulated supply, moves
+1.5 to 2.4 % for each % of VDD (runs MG-S), so the stated 2 % of supply noise
+moves the sample by 38 to 106 ps against the data. rx_divider's rx_ck_b path
+is 19 to 29 ps slower than its rx_ck path, the edge difference over mismatch
+adds 10 to 20 ps at three sigma, and at ss and ss_cold training's Vref lies
+about one code low while the ladder settles during the column scan. Not
+fixed.
+
+11.12 Comparator offset against the trim
+----------------------------------------
+Over 30 mismatch samples the calibration comparator's offset has a sigma of
+12.5 to 17.4 mV (runs TC-S), while code 63 leaves 8.2 mV of range at ss. On
+transistors one pass sees no flip in 17 of 30 samples at ss, 10 at ff and 19
+at ss transistors with low passives, and the comparator's reference divider
+adds 3.1 to 3.7 mV sigma that the swap does not cancel. Not fixed: the trim's
+range is circuit work in rx_termcal.

@@ -29,72 +29,66 @@ eight strobe streams and takes the eight received streams on rx_ck250.
 
 ## 2 Results
 
-Every figure below comes from run CI-10, `bash .ci/run` with CI=true and an
-empty HOME on a clean clone of revision 13a163c (2026-12-20, 37.5 minutes on 8
-cores, 235.6 CPU minutes), which ended SIGNOFF PASS for both configurations.
-The summing driver is drawn (`layout/tx_driver.tcl`) and every bench that
-holds it simulates its extracted netlist. Every other block is simulated from
-its schematic. The lane bench first trains both slices' logic on the
-real-number model at its corner, then runs the transistor lane at the codes
-that the logic found. The following table gives the main figures, each
-labelled as the datasheet labels it.
+The figures below come from runs T21-2 (`signoff sim signoff/dq.toml lane
+model --corner tt,ss,ss_cold,ff` on revision 6d42506), T21-2F (the flow bench
+on the same revision) and T21-E (the logic bench), made on one 8-core host
+after the training, model and reset work. The summing driver is drawn
+(`layout/tx_driver.tcl`) and every bench that holds it simulates its
+extracted netlist. Every other block is simulated from its schematic. The
+lane bench first trains both slices' logic on the real-number model at its
+corner, then runs the transistor lane at the codes that the logic found. The
+following table gives the main figures, each labelled as the datasheet labels
+it.
 
 | Figure                                 | tt        | ss        | ss_cold   | ff        | Limit                | Source                      |
 |----------------------------------------|-----------|-----------|-----------|-----------|----------------------|-----------------------------|
 | PRBS7 errors at the slicers (127 bits) | 0         | 0         | 0         | 0         | 0                    | schematic, extracted driver |
 | Errors on the eight demux streams      | 0         | 0         | 0         | 0         | 0                    | schematic, extracted driver |
-| Eye height at the receiver pad         | 718 mV    | 593 mV    | 635 mV    | 808 mV    | 100 mV at ss         | schematic, extracted driver |
-| Eye width at the receiver pad          | 0.91 UI   | 0.93 UI   | 0.92 UI   | 0.90 UI   | 0.40 UI at ss        | schematic, extracted driver |
-| Model against transistors, eye height  | 1.1 %     | 7.1 %     | 3.8 %     | 1.1 %     | 20 %                 | model, schematic            |
+| Eye height at the receiver pad         | 717 mV    | 593 mV    | 632 mV    | 810 mV    | 100 mV at ss         | schematic, extracted driver |
+| Eye width at the receiver pad          | 0.91 UI   | 0.94 UI   | 0.92 UI   | 0.89 UI   | 0.40 UI at ss        | schematic, extracted driver |
+| Model against transistors, eye height  | 1.1 %     | 5.6 %     | 4.2 %     | 1.0 %     | 20 %                 | model, schematic            |
 | Termination at VTT, trained code       | 49.86 ohm | 48.80 ohm | 49.86 ohm | 50.26 ohm | 45 to 55 ohm         | schematic, extracted driver |
 | Return loss to 2 GHz, trained code     | 17.3 dB   | 17.4 dB   | 17.2 dB   | 17.4 dB   | 15 dB                | schematic, extracted driver |
-| High-impedance driver on the pad       | 123 fF    | 129 fF    | 128 fF    | 117 fF    | 140 fF               | extracted                   |
+| High-impedance driver on the pad (CI-10) | 123 fF  | 129 fF    | 128 fF    | 117 fF    | 140 fF               | extracted                   |
 | Energy, data bit (VDD and VTT)         | 18.3 pJ   | 16.1 pJ   | 16.1 pJ   | 20.7 pJ   | 40 pJ at tt          | schematic, extracted driver |
-| Energy, strobe (own supplies)          | 16.8 pJ   | 14.8 pJ   | 14.6 pJ   | 19.5 pJ   | reported             | schematic, extracted driver |
-| Training from reset, word clocks       | 44,343    | 44,335    | 44,339    | 44,343    | 100,000              | model                       |
-| Preset gain over main-only             | 35.6 %    | 45.2 %    | 41.6 %    | 29.6 %    | 20 % at ss (stretch) | model                       |
-| Estimated BER, log10 (floored at -40)  | -40       | -40       | -40       | -40       | -12 (stretch)        | model estimate              |
-| Strobe path jitter sigma in the estimate | 0.45 ps | 0.80 ps   | 0.49 ps   | 0.40 ps   | stated               | model, .noise runs          |
-| Lane bench, CPU seconds (transient)    | 1,066 (874) | 818 (624) | 894 (695) | 1,172 (978) | 810 (600) at tt | run time                    |
+| Energy, strobe (own supplies)          | 16.8 pJ   | 14.6 pJ   | 14.6 pJ   | 19.2 pJ   | reported             | schematic, extracted driver |
+| Trained codes, term / Vref / delay     | 28/14/18  | 56/14/10  | 42/13/14  | 9/13/5    |                      | model                       |
+| Training from reset, word clocks       | 44,343    | 44,339    | 44,339    | 44,347    | 100,000              | model                       |
+| Preset gain over main-only             | 35.7 %    | 45.8 %    | 41.7 %    | 29.7 %    | 20 % at ss (stretch) | model                       |
+| Margin to the early / late edge        | 0.19 / 0.16 UI | 0.06 / 0.08 UI | 0.03 / 0.06 UI | 0.25 / 0.23 UI | 0.25 UI (project row, missed) | model estimate |
+| Margin above / below the threshold     | 154 / 141 mV | 91 / 40 mV | 58 / 23 mV | 239 / 186 mV | 100 mV (project row, missed at ss, ss_cold) | model estimate |
+| Estimated BER, log10 (floored at -40)  | -40       | -31.0     | -20.3     | -40       | -12 (stretch)        | model estimate              |
+| Lane bench, CPU seconds (transient)    | 195 (160) | 154 (119) | 180 (146) | 235 (199) | 810 (600) at tt      | run time, this host         |
+
+Training now joins an eye that the delay range cuts at both ends, centres it,
+and trains the same phase one UI earlier wherever the line reaches it, so the
+trained phase lies within 0.025 UI of the centre of the passing phases at
+every corner and strobe shift of the logic bench (run T21-E), against 0.187 UI
+at ff before. The margins at 1e-12 carry the strobe's edge difference, the
+Vref error under load, the slicers' offsets, 5 ps rms of transmit jitter and
+2 % of supply noise, and they miss the project's 0.25 UI and 100 mV: the
+strobe path runs 1.5 to 2.3 ns on the unregulated supply, so the supply noise
+alone moves the sample by 38 to 106 ps (open items `dq:spec:margin_early` to
+`dq:spec:margin_low` and `margin_supply`). The logic bench's eight cases of
+calibration at three sigma of comparator offset beyond tt clamp at the end of
+the trim, though none times out (open item `dq:spec:logic_bench`), because the
+comparator's offset sigma over mismatch is 12.5 to 17.4 mV against 8.2 mV of
+range at ss. Until these are met the slice's sign-off ends SIGNOFF OPEN.
 
 The routed logic (stock OpenROAD flow on sky130hd, slow corner ss 1.60 V
--40 C and fast corner ff 1.95 V -40 C, 5 % derate) has 0 routing, antenna and
-flow DRC violations, a worst setup slack of +0.151 ns and a worst hold slack
-of +0.190 ns, with 5,204 cells on 46,537 um2 (routed). The drawn driver's own
-configuration (`signoff/tx_driver.toml`) passed with no DRC error in Magic or
-the kit's KLayout deck, an LVS match of 20 devices and 11 ports, and its
-planted fault caught by LVS. The logic bench passed its 44 cases with 3
-calibration time-outs reported, and the reset test in Icarus left no output
-unknown. The lane's transient and the whole run miss the plan's CPU budgets
-(open items `lane_cpu` and `ci_cpu`).
+-40 C and fast corner ff 1.95 V -40 C, 5 % derate) has a reset synchroniser
+in each clock domain, 0 routing, antenna and flow DRC violations, 0
+unconstrained endpoints and start points, a worst setup slack of +0.126 ns,
+hold +0.126 ns, recovery +1.736 ns and removal +0.126 ns, with 7,104 cells on
+60,342 um2 (run T21-2F). The drawn driver's own configuration
+(`signoff/tx_driver.toml`) passed with no DRC error in Magic or the kit's
+KLayout deck, an LVS match of 20 devices and 11 ports, and its planted fault
+caught by LVS. The reset test in Icarus left no output unknown.
 
 ![Routed logic](doc/plots/flow_dq_logic.png)
 
-Run CI-14 (`bash .ci/run` with CI=true and an empty HOME, pinned to two cores
-on a clean clone of 3cb3c81, 2026-12-21, 76.8 minutes, 149.7 CPU minutes)
-ended SIGNOFF PASS for both configurations, against 113.7 minutes and 219.6
-CPU minutes in the same run of 3cc6316 (CI-12). The lane now trains on the
-committed parameter set of its corner, which the model bench holds to freshly
-characterised parameters (project row `params_current`), and the transistor
-decks run at node and current tolerances of 100 uV and 1 nA. Its lanes trained
-to the same codes as before, carried 127 PRBS7 bits with no error and kept
-their eyes within 0.4 % of CI-10's, and cost 733, 574, 699 and 966 CPU s
-(transient 679, 520, 650 and 908 s), still over the plan's 600 s (open item
-`lane_cpu`). The whole run is 1.8 minutes over the plan's 75 on two cores
-(open item `ci_cpu`). The lane at ff, 1.89 V and 105 C, where no committed set
-applies and the strobe table falls back to timing every code, trained to codes
-18/14/43 and carried 127 PRBS7 bits with no error (run B4-2). The datasheet's
-section 5.1 gives the CPU of every bench against the plan's table.
-
-Run CI-16 (the same command on a clean clone of 2777b26, 2026-12-21, 72.1
-minutes, 139.7 CPU minutes) ended SIGNOFF PASS for both configurations, with
-the lanes at the same codes and eyes. The transmit core's load-window sweep
-now runs in the tx_core bench's own transient, and the strobe and capture
-benches are shorter, which took the three benches from 3,170 to 2,487 CPU s
-against CI-14. The run is within the plan's 75 minutes on two cores. Its CPU
-is 29.7 minutes over the plan's 110 (open item `ci_cpu`), and coarser solver
-settings that would close it move the figures away from converged references
-(design failures, sections 10.25 to 10.28).
+The whole CI run, pinned to two cores, is given with its CPU by bench in the
+datasheet's section 5.1.
 
 The datasheet gives every row of the specification with its figure at each
 corner and the runs it quotes (section 5, Specification), the figures of each
@@ -156,7 +150,7 @@ the one-corner targets.
 | Target                  | Runs                                                          |
 |-------------------------|---------------------------------------------------------------|
 | `make lane`             | The lane at tt, its figures and `doc/plots/eye_tt.png`        |
-| `make model`            | The model bench at tt and `doc/plots/training_tt.png`         |
+| `make model`            | The model bench at tt, its training trace and bathtub plots   |
 | `make model-params`     | The model's parameter sets of every corner, in `model/params/` |
 | `make logic`            | Reset test and self-checking logic bench                      |
 | `make logic_silent`     | The silent-sender case alone, the short bench of the logic's fault |
