@@ -419,7 +419,21 @@ T21-2   ``signoff sim signoff/dq.toml lane model --corner     6d42506   2026-12-
 T21-2F  ``signoff sim signoff/dq.toml flow``                  6d42506   2026-12-21, 20:30 to 20:37 UTC
 F21-R   The calibration bench at every corner on a copy with  baff87f   2026-12-21, 20:39 UTC
         the planted fault ``replica_three_units``
+CI-18   ``taskset -c 0,1 bash .ci/run``, CI=true and an       691bdaf   2026-12-21, 20:41 to 20:59 UTC (18.3 minutes
+        empty HOME, on a clean clone pinned to two cores,               on 2 cores, 33.9 CPU minutes, fast host)
+        after the training, model and reset work
 ======  ====================================================  ========  ============================================
+
+CI-18 ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the driver, with
+37 of 42 rows met, every planted fault caught (3 of 3, and the driver's) and
+709 unit tests passed, and exited 0. The five rows missed are all open items:
+``logic_bench`` with its eight listed calibration misses at three sigma and
+the four margin rows (section 16). Its lanes trained to the codes of T21-2
+(28/14/18, 56/14/10, 42/13/14 and 9/13/5) and carried 127 PRBS7 bits with no
+slicer or demux error, and the model benches found the committed sets within
+0.0005 of their tolerances. CI-18 ran on a host some five times faster in
+the lanes than that of CI-17, so its CPU figures are not comparable with the
+earlier runs' (section 5.1).
 
 CI-16 ended SIGNOFF PASS for both configurations, with 32 of 32 rows, every
 planted fault caught and 505 unit tests passed. Its lanes trained to the codes
@@ -492,6 +506,21 @@ Sum of the benches                                          13,024  8,857   8,26
 Whole CI, CPU seconds                           19,317      13,174  8,981   8,384   6,600
 Whole CI, minutes on two cores                  171         113.7   76.8    72.1    75
 ==============================================  ==========  ======  ======  ======  ======
+
+CI-18 ran on revision 691bdaf, pinned to two cores of another host, in 18.3
+minutes and 2,034 CPU s, with the benches' sum at 1,965 s: lanes 525, flow
+503, model 262, strobe 205, logic and logic_silent 152, tx_core 72,
+calibration 63, rx_capture 62, slicer and slicer_delay 17, planted faults
+105 s. The same code costs up to three times more on one host than on
+another, and the lanes of CI-17 cost 5.4 times those of CI-18, so these
+figures are not held against the plan's table, which is set on the slow host
+of CI-17. On one host, side by side, the model bench grew by 21 to 35 % with
+the falling-edge sweep, the step tables, the comparator's bisection and the
+Vref step (runs MO-CPU), the logic bench fell from 218.5 to 202.9 s with 21
+more results, logic_silent rose from 29.9 to 37.4 s in its build, and the flow
+rose from about 470 to 620 s with the larger logic (runs T21-2F and FT). The
+whole was not run on the slow host, so the open items on CPU keep the figures
+of CI-16.
 
 CI-16 ran on revision 2777b26 (12:50 to 14:03 UTC) with nothing else on the
 machine and ended SIGNOFF PASS for both configurations, with 32 of 32 rows,

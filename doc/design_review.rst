@@ -26,7 +26,10 @@ model, calibration, logic and flow benches at every corner on revision
 corner on 6d42506 (training on the earliest phase), and T21-2F the flow on the
 same revision. Runs TC-S are the termcal bench with 30 mismatch samples at each
 corner, and F21-R the calibration bench with the planted fault
-``replica_three_units`` applied to a copy.
+``replica_three_units`` applied to a copy. CI-18 is ``taskset -c 0,1 bash
+.ci/run`` on a clean clone of 691bdaf, which ended SIGNOFF OPEN for the slice
+on the open items of the logic bench's calibration cases and the margin rows,
+and SIGNOFF PASS for the driver.
 
 1. First review
 ===============

@@ -87,8 +87,14 @@ caught by LVS. The reset test in Icarus left no output unknown.
 
 ![Routed logic](doc/plots/flow_dq_logic.png)
 
-The whole CI run, pinned to two cores, is given with its CPU by bench in the
-datasheet's section 5.1.
+Run CI-18 (`bash .ci/run` with CI=true and an empty HOME, pinned to two cores
+with `taskset -c 0,1`, on a clean clone of 691bdaf, 2026-12-21) took 18.3
+minutes and 33.9 CPU minutes on a fast host and exited 0, with SIGNOFF OPEN
+for the slice (37 of 42 rows met, the five missed all open items: the logic
+bench's eight listed calibration misses and the four margin rows), SIGNOFF
+PASS for the driver, every planted fault caught and 709 unit tests passed.
+Its lanes trained to the codes above and carried 127 PRBS7 bits with no error
+at every corner. The datasheet's section 5.1 gives its CPU by bench.
 
 The datasheet gives every row of the specification with its figure at each
 corner and the runs it quotes (section 5, Specification), the figures of each
