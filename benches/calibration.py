@@ -48,14 +48,9 @@ def calibration_params(committed, corner, vdd, table, taps, replica, offset_mv):
     return {**committed, **fresh}
 
 
-def calibration_status(status):
-    """True when the reader left calibration for the search with no time-out."""
-    return (status >> 4) & 0b11 == 2 and not status & 0b1111
-
-
 def figures(found, table):
     """Figures of the run; those at the code the logic left only when calibration finished."""
-    calibrated = calibration_status(found["status"])
+    calibrated = model.calibration_finished(found["status"])
     code = found["term_code"]
     rows = [("calibrated", int(calibrated)), ("cal_status", found["status"]),
             ("calibration_clocks", found["calibration_clocks"])]
@@ -134,7 +129,7 @@ def run_calibration(corner):
 
     # A time-out is a result, as in the model bench, and leaves the figures
     # at the code the logic left unprinted, so their rows fail unmeasured.
-    if not calibration_status(found["status"]):
+    if not model.calibration_finished(found["status"]):
         print(f"calibration: status {found['status']:#08b} after {found['calibration_clocks']} word clocks, "
               f"so term_code and term_ohm are not printed; see {folder / 'calibrate.log'}", file=sys.stderr)
 

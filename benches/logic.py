@@ -3,7 +3,6 @@
 # logic.py   Reset test and self-checking logic bench
 # ==============================================================================
 
-import math
 import os
 import re
 import resource
@@ -13,6 +12,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dqsim import characterise    # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Sources and settings
@@ -187,34 +189,12 @@ def parse_sweep(name, output):
 # Parameter sets
 # ------------------------------------------------------------------------------
 
-def read_keys(path, wanted, optional=()):
-    """The named parameters of a model parameter file, each a list of floats.
-
-    A wanted key that is missing, given twice or not numeric fails; an optional
-    key that is missing is left out.
-    """
+def read_set(corner):
+    """The committed parameter set of a corner, read and checked as the model bench reads it."""
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    found = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split("#", 1)[0].split()
-        if not fields or fields[0] not in (*wanted, *optional):
-            continue
-        if fields[0] in found:
-            raise BenchError(f"{path} line {number}: {fields[0]} given twice")
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise BenchError(f"{path} line {number}: {fields[0]} holds a value that is not a number") from None
-        if not values or not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path} line {number}: {fields[0]} holds no finite value")
-        found[fields[0]] = values
-    missing = [key for key in wanted if key not in found]
-    if missing:
-        raise BenchError(f"{path}: no " + ", ".join(missing))
-    return found
+        return characterise.read_params(params_path(corner))
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def params_path(corner):
@@ -226,13 +206,10 @@ def params_path(corner):
 # ------------------------------------------------------------------------------
 
 def strobe_table(params):
-    """Sampling delay by code: the rising edge's table, or the mean of both edges' where the set has both."""
-    rising = params["strobe_path_ps"]
-    falling = params.get("strobe_fall_ps")
-    if len(rising) != 64 or (falling is not None and len(falling) != 64):
+    """Sampling delay by code, the mean of the rising edge's (even slicer) and the falling edge's (odd)."""
+    rising, falling = params["strobe_path_ps"], params["strobe_fall_ps"]
+    if len(rising) != 64 or len(falling) != 64:
         raise BenchError("a strobe delay table does not hold 64 codes")
-    if falling is None:
-        return list(rising)
     return [(up + down) / 2 for up, down in zip(rising, falling)]
 
 
@@ -375,7 +352,7 @@ def resolve(corner, plusargs, results):
                 raise BenchError(f"no trained codes from {value}")
             resolved += [f"+trained_vref={earlier['vref']}", f"+trained_delay={earlier['delay']}"]
         elif key == "+cal_sigmas":
-            sigma = read_keys(params_path(corner), ["cal_sigma_mv"])["cal_sigma_mv"][0]
+            sigma = read_set(corner)["cal_sigma_mv"]
             resolved.append(f"+cal_extra_mv={int(value) * sigma:.4f}")
         elif key == "+cal_only_params":
             other = params_path(value)
@@ -443,9 +420,9 @@ def judge(check, corner, plusargs, figures, output):
     """
     figures = dict(figures)
     if "+sweep" in plusargs and check.split("_")[0] in ("train", "strobe"):
-        params = read_keys(params_path(corner), ["ui_ps", "strobe_path_ps"], optional=["strobe_fall_ps"])
+        params = read_set(corner)
         errors = parse_sweep(check, output)
-        phase, centre, offset = centring(errors, strobe_table(params), figures["delay"], params["ui_ps"][0])
+        phase, centre, offset = centring(errors, strobe_table(params), figures["delay"], params["ui_ps"])
         figures.update(passing_codes=sum(count == 0 for count in errors),
                        phase_ui=round(phase, 3), centre_ui=round(centre, 3), offset_ui=round(offset, 3))
         if abs(offset) > CENTRE_UI:
@@ -453,23 +430,21 @@ def judge(check, corner, plusargs, figures, output):
 
     if "+expect=calibrated" in plusargs:
         extra = extra_offset(plusargs)
-        params = read_keys(params_path(corner), ["vdd", "vtt", "rep_ohm", "cal_offset_mv"])
-        figures["offset_mv"] = round(params["cal_offset_mv"][0] + extra, 2)
+        params = read_set(corner)
+        figures["offset_mv"] = round(params["cal_offset_mv"] + extra, 2)
         return judge_code(figures, params, params["rep_ohm"], extra, None)
 
     if check.startswith("cal_only_"):
         other = check[len("cal_only_"):]
-        params = read_keys(params_path(corner), ["vdd", "vtt", "cal_offset_mv"])
-        tables = read_keys(params_path(other), ["rep_ohm"])
-        return judge_code(figures, params, tables["rep_ohm"], 0.0, figures.get("old"))
+        params = read_set(corner)
+        return judge_code(figures, params, read_set(other)["rep_ohm"], 0.0, figures.get("old"))
 
     return True, figures, ""
 
 
 def judge_code(figures, params, rep_ohm, extra_mv, old):
     """The calibrated code against the reference; a clamped pass is a miss of the trim's range."""
-    expected = calibration(rep_ohm, params["vdd"][0], params["vtt"][0], ZQ_OHM,
-                           params["cal_offset_mv"][0] + extra_mv)
+    expected = calibration(rep_ohm, params["vdd"], params["vtt"], ZQ_OHM, params["cal_offset_mv"] + extra_mv)
     if expected is None:
         return False, figures, "the tables give no flip in either pass"
     code, clamped = expected

@@ -88,10 +88,10 @@ def test_missing_committed_set_fails(tmp_path):
     (0b000010, False),      # calibration time-out
     (0b100010, False),
     (0b000000, False),
-    (0b110000, False),
+    (0b110000, True),       # alignment follows a finished calibration
 ])
 def test_status_word(status, calibrated):
-    assert calibration.calibration_status(status) is calibrated
+    assert calibration.model.calibration_finished(status) is calibrated
 
 
 def test_figures_at_the_code_follow_a_finished_calibration():
@@ -123,21 +123,21 @@ def binary(tmp_path_factory):
 
 def test_calibration_finds_the_first_code_below_zq(binary, tmp_path):
     found = calibration.calibrate(tmp_path, binary, written(tmp_path))
-    assert calibration.calibration_status(found["status"])
+    assert calibration.model.calibration_finished(found["status"])
     assert found["term_code"] == 31
 
 
 def test_swapped_pass_cancels_comparator_offset(binary, tmp_path):
     # 3 mV moves each pass's flip one code, in opposite directions
     found = calibration.calibrate(tmp_path, binary, written(tmp_path, offset_mv=3.0))
-    assert calibration.calibration_status(found["status"])
+    assert calibration.model.calibration_finished(found["status"])
     assert found["term_code"] == 31
 
 
 def test_replica_that_never_reaches_zq_times_out(binary, tmp_path):
     high = {code: 300.0 - code for code in range(64)}
     found = calibration.calibrate(tmp_path, binary, written(tmp_path, replica=high))
-    assert not calibration.calibration_status(found["status"])
+    assert not calibration.model.calibration_finished(found["status"])
     assert found["status"] & 0b10
 
 

@@ -201,11 +201,12 @@ def test_short_foreign_doubled_or_missing_sweep_fails(text):
 PARAMS = CASES / "logic_params.txt"
 
 
-def test_keys_read_by_name():
-    params = logic.read_keys(PARAMS, ["vdd", "rep_ohm", "cal_sigma_mv"], optional=["strobe_fall_ps"])
-    assert params["vdd"] == [1.8] and params["cal_sigma_mv"] == [2.5]
+def test_set_read_by_key(monkeypatch):
+    monkeypatch.setattr(logic, "params_path", lambda corner: PARAMS)
+    params = logic.read_set("test")
+    assert params["vdd"] == 1.8 and params["cal_sigma_mv"] == 2.5
     assert len(params["rep_ohm"]) == 64 and params["rep_ohm"][50] == 201
-    assert "strobe_fall_ps" not in params
+    assert params["strobe_fall_ps"] == params["strobe_path_ps"]
 
 
 @pytest.mark.parametrize("edit", [
@@ -213,12 +214,14 @@ def test_keys_read_by_name():
     lambda text: text + "cal_sigma_mv 3.0\n",
     lambda text: text.replace("cal_sigma_mv      2.5", "cal_sigma_mv      2.5mV"),
     lambda text: text.replace("cal_sigma_mv      2.5", "cal_sigma_mv"),
+    lambda text: text.replace("strobe_fall_ps", "strobe_falling_ps"),
 ])
-def test_missing_doubled_or_garbled_key_fails(tmp_path, edit):
+def test_missing_doubled_or_garbled_key_fails(tmp_path, monkeypatch, edit):
     path = tmp_path / "params.txt"
     path.write_text(edit(PARAMS.read_text()))
+    monkeypatch.setattr(logic, "params_path", lambda corner: path)
     with pytest.raises(logic.BenchError):
-        logic.read_keys(path, ["vdd", "cal_sigma_mv"])
+        logic.read_set("test")
 
 
 def test_sigmas_resolved_from_the_set_and_missing_sigma_fails(tmp_path, monkeypatch):
@@ -255,13 +258,17 @@ def test_case_taking_codes_needs_its_training_selected():
     assert [name for name, _, _ in logic.select(["slip_3", "train_tt"])] == ["train_tt", "slip_3"]
 
 
-def test_strobe_table_is_the_mean_of_both_edges_where_given():
+def test_strobe_table_is_the_mean_of_both_edges():
     rising = [1000.0 + 10 * code for code in range(64)]
     falling = [1020.0 + 10 * code for code in range(64)]
-    assert logic.strobe_table({"strobe_path_ps": rising}) == rising
     assert logic.strobe_table({"strobe_path_ps": rising, "strobe_fall_ps": falling})[5] == 1060.0
+    assert logic.strobe_table({"strobe_path_ps": falling, "strobe_fall_ps": rising})[5] == 1060.0
     with pytest.raises(logic.BenchError):
-        logic.strobe_table({"strobe_path_ps": rising[:63]})
+        logic.strobe_table({"strobe_path_ps": rising[:63], "strobe_fall_ps": falling})
+    with pytest.raises(logic.BenchError):
+        logic.strobe_table({"strobe_path_ps": rising, "strobe_fall_ps": falling[:63]})
+    with pytest.raises(KeyError):
+        logic.strobe_table({"strobe_path_ps": rising})
 
 
 # ------------------------------------------------------------------------------
