@@ -422,7 +422,12 @@ F21-R   The calibration bench at every corner on a copy with  baff87f   2026-12-
 CI-18   ``taskset -c 0,1 bash .ci/run``, CI=true and an       691bdaf   2026-12-21, 20:41 to 20:59 UTC (18.3 minutes
         empty HOME, on a clean clone pinned to two cores,               on 2 cores, 33.9 CPU minutes, fast host)
         after the training, model and reset work
+CI-19   The same, on the revision whose logic bench reads     c3f69b2   2026-12-21, 21:10 to 21:27 UTC (17.0 minutes
+        the parameter sets through the model's reader                   on 2 cores, 31.2 CPU minutes, fast host)
 ======  ====================================================  ========  ============================================
+
+CI-19 ended as CI-18 did, with the same rows and figures, 710 unit tests
+passed and a CPU sum of the benches of 1,810 s (lanes 407 s, flow 521 s).
 
 CI-18 ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the driver, with
 37 of 42 rows met, every planted fault caught (3 of 3, and the driver's) and

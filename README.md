@@ -94,7 +94,9 @@ for the slice (37 of 42 rows met, the five missed all open items: the logic
 bench's eight listed calibration misses and the four margin rows), SIGNOFF
 PASS for the driver, every planted fault caught and 709 unit tests passed.
 Its lanes trained to the codes above and carried 127 PRBS7 bits with no error
-at every corner. The datasheet's section 5.1 gives its CPU by bench.
+at every corner. Run CI-19, the same command on c3f69b2, ended the same way in
+17.0 minutes and 31.2 CPU minutes with 710 unit tests passed. The datasheet's
+section 5.1 gives the CPU by bench.
 
 The datasheet gives every row of the specification with its figure at each
 corner and the runs it quotes (section 5, Specification), the figures of each
