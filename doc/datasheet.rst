@@ -232,12 +232,15 @@ Address  Register     Bits  Access  Function
 =======  ===========  ====  ======  =========================================================================================
 
 The phase field reads 1 during calibration, 2 during the search, 3 during
-alignment and framing, and 0 otherwise. Mode, pattern and role take effect at
-a start and hold until the next one. While training or a calibration runs, a
-write to control or to a code register is refused and sets status bit 6,
+alignment and framing, and 0 otherwise. Mode, pattern and role take effect at a
+start and hold until the next one. The writer sends the pattern and uses the
+mode of its own control register, because the request on peer_out carries
+neither, so both slices are started with the same bits 1 and 2; with PRBS15 set
+on the reader alone the search times out. While training or a calibration runs,
+a write to control or to a code register is refused and sets status bit 6,
 which the next accepted start clears, because a role change would switch the
-termination off under the sampling slicers. A start in the write role sets
-done at once, because only the reader trains.
+termination off under the sampling slicers. A start in the write role sets done
+at once, because only the reader trains.
 
 With control bit 4 set on a trained reader, the writer sends PRBS and each
 received stream is compared with a local generator seeded once from the
@@ -246,7 +249,10 @@ wrong bit counts once. The bus has no read strobe, so the count is cleared by
 a write to its address, which also reseeds the checkers. Control bit 5 runs
 one calibration alone between bursts, as a DRAM's short ZQ calibration does,
 and updates term_code, so the termination can follow temperature. It returns
-to the trained state, and keeps the old code if it times out.
+to the trained state, and keeps the old code if it times out. It follows only
+the termination: the Vref and delay codes hold only near the supply at which
+training ran, and a start must be run again after the supply has moved
+(section 4).
 
 rst_n asserts at once in every clock domain, and each domain leaves reset on
 the second edge of its own clock, so register writes take effect from the
@@ -281,12 +287,13 @@ to, cal_flags bit 0 is set, and the mean is still taken. A missing or far-off
 ZQ resistor leaves the decision constant in both passes, so calibration times
 out after 88 clocks.
 
-During the search the writer sends PRBS7 (or PRBS15) on each of its eight
-streams, and each received stream has its own checker seeded from the
-stream, so the search needs no word alignment. A point takes 21 clocks (4 words of settling,
-16 checked and one to decide), and passes only if every stream received all
-16 words without error and saw a 1. Vref rises once a row and the delay sweeps
-up and down in turn, so every step moves one code by one.
+During the search the writer sends PRBS7 (or PRBS15, by its own control bit 2)
+on each of its eight streams, and each received stream has its own checker
+seeded from the stream, so the search needs no word alignment. A point takes 21
+clocks (4 words of settling, 16 checked and one to decide), and passes only if
+every stream received all 16 words without error and saw a 1. Vref rises once a
+row and the delay sweeps up and down in turn, so every step moves one code by
+one.
 
 The delay line spans 1.1 to 2 UI, so an eye can lie across both ends of the
 range. While it scans, the sequencer learns the number of delay codes in one
@@ -327,6 +334,20 @@ Delay code              18      10      14       5
 Every case of the logic bench that trained took at most 44,347 clocks, and
 the trained phase lay at most 0.025 UI from the centre of the passing phases
 (section 12).
+
+The trained Vref and delay codes hold only near the supply at which training
+ran. The strobe path (rx_strobe, the delay line and rx_divider, 1.5 to 2.3 ns)
+runs on the unregulated supply, and its delay moves 1.5 to 2.4 % for each % of
+VDD (strobe bench at +-2 % of VDD, runs MG-S), while the data reach the
+slicers with no such delay, and nothing tracks it after training. Extrapolated
+linearly from those runs, a move from one end of the supply range (1.71 V) to
+the other (1.89 V) shifts the sample against the data by 0.45 to 1.1 UI, so
+with the codes trained at one end and held at the other every sample slips
+into the neighbouring bit and the lane fails. Temperature moves the path too:
+at 1.71 V training chooses delay code 10 at 105 C (ss) and 14 at 0 C (ss_cold)
+(run T21-2). A start must therefore be run again after the supply has moved;
+the calibration alone (section 3) follows only the termination. No run here
+measures how far the supply may move before the held codes fail.
 
 .. image:: plots/training_ff.png
 
@@ -424,6 +445,9 @@ CI-18   ``taskset -c 0,1 bash .ci/run``, CI=true and an       691bdaf   2026-12-
         after the training, model and reset work
 CI-19   The same, on the revision whose logic bench reads     c3f69b2   2026-12-21, 21:10 to 21:27 UTC (17.0 minutes
         the parameter sets through the model's reader                   on 2 cores, 31.2 CPU minutes, fast host)
+E27-R   An operating point of rx_termcal alone in ngspice,    d4e56cd   2026-12-22, 06:03 UTC
+        tt, code 28, ZQ 200 ohm to VDD, VTT 0.9 V, cal_clk
+        and cal_swap low; the deck is not committed
 ======  ====================================================  ========  ============================================
 
 CI-19 ended as CI-18 did, with the same rows and figures, 710 unit tests
@@ -614,19 +638,27 @@ dq_pad on the pad                      260 fF        269 fF        266 fF       
 Extracted driver on the pad            123 fF        129 fF        128 fF        117 fF        140 fF
 Termination on the pad                 46 fF         31 fF         40 fF         56 fF         70 fF (plan)
 Two slicers on the pad                 9.4 fF        9.8 fF        9.7 fF        9.2 fF
-Energy, data bit                       18.3 pJ       16.1 pJ       16.1 pJ       20.7 pJ       40 pJ at tt
+Energy, data bit, lane as built        18.3 pJ       16.1 pJ       16.1 pJ       20.7 pJ       40 pJ at tt
 Energy, strobe                         16.8 pJ       14.6 pJ       14.6 pJ       19.2 pJ       reported
 =====================================  ============  ============  ============  ============  ============
 
 The eye figures are folded at the pad over the 127 PRBS7 bits at the delay of
 largest opening, and the width is taken at the mid-point of that opening. The
 agreement is the distance of the model's eye height at the far pad (the same
-127 bits at the trained codes) from the transistors', as a share of theirs.
-The data energy counts VDD and VTT of both slices over the 127 bits, transmit
-clock buffers included, and the strobe figure counts the strobe's own
-supplies, its transmitter and the receive divider included (section 14). At
-ff the code nearest 55 ohm is code 0, so 55 ohm itself lies just outside the
-trim range there.
+127 bits at the trained codes) from the transistors', as a share of theirs. The
+data energy counts VDD and VTT of both slices as the lane holds them over the
+127 bits, transmit clock buffers included, and the strobe figure counts the
+strobe's own supplies, its transmitter and the receive divider included
+(section 14). The lane holds the writer's read half and the reader's write half
+as pad loads only, so the data energy leaves out the writer's calibration
+replica with its ZQ resistor and reference divider and its Vref ladder, which
+draw current at all times, and the reader's transmit clocks, so it is not the
+energy of two whole slices. At tt the replica with its ZQ resistor and divider
+draws 3.43 mA from VDD at code 28 (an operating point of rx_termcal alone, run
+E27-R) and the ladder 111.4 uA (section 9.2), 3.1 and 0.10 pJ/bit at 2 Gb/s;
+the reader's transmit clocks in the read role are not measured. At ff the code
+nearest 55 ohm is code 0, so 55 ohm itself lies just outside the trim range
+there.
 
 In earlier CI runs the schematic driver of legs of 240 ohm put 117.7 fF on the
 pad at tt, and the lane on it gave eye heights of 773, 652, 690 and 860 mV. The
@@ -1154,7 +1186,9 @@ the trim against the plan's eight, and Vref kickback lies between 2.09 and
 
 The following table sets the data bit's energy at tt against the plan's budget.
 The parts are measured by different benches, and no bench yet splits the
-lane's own figure by block.
+lane's own figure by block. The lane's figure counts both slices as the lane
+holds them, with the writer's read half and the reader's write half as pad
+loads only.
 
 ========================================  =====================  ===================  ===========================  =========================
 Part                                      Budget at tt           Figure at tt         Source                       Run
@@ -1165,7 +1199,9 @@ Predrivers, retiming, mux, decode, shift  2.5 pJ/bit             not run at tt  
 TX clock buffers                          1.0 pJ/bit             with the row above   schematic                    CI-9, tx_core
 Slicers, demux, Vref ladder               1.0 pJ/bit             0.52 pJ/bit and      schematic                    CI-9, rx_capture, and
                                                                  0.10 pJ/bit                                       ``signoff sim``, vref, tt
-Data bit in all                           12 pJ/bit (limit 40)   18.3 pJ/bit          schematic, extracted driver  CI-9, lane
+Data bit in all, lane as built            12 pJ/bit (limit 40)   18.3 pJ/bit          schematic, extracted driver  CI-9, lane
+Writer's replica and ladder, not in lane  not budgeted           3.1 and 0.10 pJ/bit  schematic                    E27-R, and
+                                                                                                                   ``signoff sim``, vref, tt
 Strobe, own supplies                      reported               16.8 pJ/bit          schematic, extracted driver  CI-9, lane
 ========================================  =====================  ===================  ===========================  =========================
 
@@ -1196,6 +1232,17 @@ predrivers and driver current included, and the reader's VDD its termination,
 whose split legs draw 8.1 pJ/bit of it at tt, with the slicers, demuxes, Vref
 ladder and idle calibration. The VTT supplies deliver almost nothing, because
 the termination is split to VDD and VSS.
+
+The lane holds the writer's read half as dq_read_idle (terminations off,
+slicers and strobe receiver) and the reader's write half as dq_write_idle
+(drivers held off), pad loads only, so these figures leave out the writer's
+calibration replica with its ZQ resistor and reference divider and its Vref
+ladder, which draw current at all times, and the reader's transmit clocks.
+At tt the writer's replica draws 3.43 mA from VDD at code 28 (run E27-R), 3.1
+pJ/bit, and its ladder 0.10 pJ/bit, which with the lane's 18.3 pJ/bit sum to
+21.5 pJ/bit for two whole slices less the reader's transmit clocks, which are
+not measured in the read role. The limit of 40 pJ/bit holds either way, and
+the figures at ss, ss_cold and ff leave out the same currents.
 
 15. Logic implementation
 ========================
@@ -1487,8 +1534,13 @@ Figures of the plan not met:
 
 - ``margin_supply``. The strobe path runs on the unregulated supply and its
   delay moves 1.5 to 2.4 % for each % of VDD, so the stated 2 % of supply
-  noise moves the sample by 38 to 106 ps against the data. A regulated or
-  supply-compensated strobe path is not planned yet.
+  noise moves the sample by 38 to 106 ps against the data. A static move of
+  the supply moves it the same way, and nothing tracks it after training:
+  from one end of the 1.71 to 1.89 V range to the other the sample shifts by
+  0.45 to 1.1 UI (runs MG-S, extrapolated linearly), so codes trained at one
+  end fail at the other and a start must be run again after the supply has
+  moved. How far the supply may move under held codes is not measured. A
+  regulated or supply-compensated strobe path is not planned yet.
 - ``vref_column_bias``. Training's Vref column is scanned downwards with 4
   words of settling a point, so where the ladder settles slowly the chosen
   Vref lies about one code low (ss and ss_cold).

@@ -50,7 +50,7 @@ it.
 | Termination at VTT, trained code       | 49.86 ohm | 48.80 ohm | 49.86 ohm | 50.26 ohm | 45 to 55 ohm         | schematic, extracted driver |
 | Return loss to 2 GHz, trained code     | 17.3 dB   | 17.4 dB   | 17.2 dB   | 17.4 dB   | 15 dB                | schematic, extracted driver |
 | High-impedance driver on the pad (CI-10) | 123 fF  | 129 fF    | 128 fF    | 117 fF    | 140 fF               | extracted                   |
-| Energy, data bit (VDD and VTT)         | 18.3 pJ   | 16.1 pJ   | 16.1 pJ   | 20.7 pJ   | 40 pJ at tt          | schematic, extracted driver |
+| Energy, data bit (lane as built)       | 18.3 pJ   | 16.1 pJ   | 16.1 pJ   | 20.7 pJ   | 40 pJ at tt          | schematic, extracted driver |
 | Energy, strobe (own supplies)          | 16.8 pJ   | 14.6 pJ   | 14.6 pJ   | 19.2 pJ   | reported             | schematic, extracted driver |
 | Trained codes, term / Vref / delay     | 28/14/18  | 56/14/10  | 42/13/14  | 9/13/5    |                      | model                       |
 | Training from reset, word clocks       | 44,343    | 44,339    | 44,339    | 44,347    | 100,000              | model                       |
@@ -59,6 +59,14 @@ it.
 | Margin above / below the threshold     | 154 / 141 mV | 91 / 40 mV | 58 / 23 mV | 239 / 186 mV | 100 mV (project row, missed at ss, ss_cold) | model estimate |
 | Estimated BER, log10 (floored at -40)  | -40       | -31.0     | -20.3     | -40       | -12 (stretch)        | model estimate              |
 | Lane bench, CPU seconds (transient)    | 195 (160) | 154 (119) | 180 (146) | 235 (199) | 810 (600) at tt      | run time, this host         |
+
+The data-bit energy counts both slices as the lane holds them, with the
+writer's read half and the reader's write half as pad loads only. It leaves
+out the writer's calibration replica with its ZQ resistor and reference
+divider, which draw 3.43 mA from VDD at tt (3.1 pJ/bit, run E27-R), its Vref
+ladder (0.10 pJ/bit) and the reader's transmit clocks, which are not measured.
+With the first two the figure at tt becomes 21.5 pJ/bit, the reader's transmit
+clocks still left out (datasheet section 14).
 
 Training now joins an eye that the delay range cuts at both ends, centres it,
 and trains the same phase one UI earlier wherever the line reaches it, so the
@@ -69,7 +77,14 @@ Vref error under load, the slicers' offsets, 5 ps rms of transmit jitter and
 2 % of supply noise, and they miss the project's 0.25 UI and 100 mV: the
 strobe path runs 1.5 to 2.3 ns on the unregulated supply, so the supply noise
 alone moves the sample by 38 to 106 ps (open items `dq:spec:margin_early` to
-`dq:spec:margin_low` and `margin_supply`). The logic bench's eight cases of
+`dq:spec:margin_low` and `margin_supply`). For the same reason the trained
+Vref and delay codes hold only near the supply at which training ran: moved
+from one end of the 1.71 to 1.89 V range to the other, the strobe path shifts
+the sample by 0.45 to 1.1 UI (runs MG-S, extrapolated linearly), so a start
+must be run again after the supply has moved, and the calibration alone
+follows only the termination. Both slices are started with the same mode and
+pattern bits, because the writer sends the pattern and uses the mode of its
+own control register. The logic bench's eight cases of
 calibration at three sigma of comparator offset beyond tt clamp at the end of
 the trim, though none times out (open item `dq:spec:logic_bench`), because the
 comparator's offset sigma over mismatch is 12.5 to 17.4 mV against 8.2 mV of
