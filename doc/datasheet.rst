@@ -448,10 +448,14 @@ CI-19   The same, on the revision whose logic bench reads     c3f69b2   2026-12-
 E27-R   An operating point of rx_termcal alone in ngspice,    d4e56cd   2026-12-22, 06:03 UTC
         tt, code 28, ZQ 200 ohm to VDD, VTT 0.9 V, cal_clk
         and cal_swap low; the deck is not committed
+CI-20   The same as CI-18, on the revision with the           88db507   2026-12-22, 06:08 to 07:19 UTC (71.0 minutes
+        corrected energy, supply and pattern statements                 on 2 cores, 137.9 CPU minutes, slow host)
 ======  ====================================================  ========  ============================================
 
 CI-19 ended as CI-18 did, with the same rows and figures, 710 unit tests
 passed and a CPU sum of the benches of 1,810 s (lanes 407 s, flow 521 s).
+CI-20 ended as CI-18 did too, with the same rows and figures, 710 unit tests
+passed, on a host as slow as that of CI-17 (section 5.1).
 
 CI-18 ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the driver, with
 37 of 42 rows met, every planted fault caught (3 of 3, and the driver's) and
@@ -547,9 +551,18 @@ of CI-17. On one host, side by side, the model bench grew by 21 to 35 % with
 the falling-edge sweep, the step tables, the comparator's bisection and the
 Vref step (runs MO-CPU), the logic bench fell from 218.5 to 202.9 s with 21
 more results, logic_silent rose from 29.9 to 37.4 s in its build, and the flow
-rose from about 470 to 620 s with the larger logic (runs T21-2F and FT). The
-whole was not run on the slow host, so the open items on CPU keep the figures
-of CI-16.
+rose from about 470 to 620 s with the larger logic (runs T21-2F and FT).
+
+CI-20 ran on revision 88db507, pinned to two cores of a host as slow as that
+of CI-17 (lanes 2,749 CPU s against 2,814), in 71.0 minutes and 8,274 CPU s,
+with the benches' sum at 8,159 s: lanes 2,749, strobe 1,525, model 1,337,
+flow 943, tx_core 472, rx_capture 351, logic and logic_silent 343,
+calibration 137, slicer and slicer_delay 74, planted faults 226 s. It is
+within the plan's 75 minutes by 4 and 28 CPU minutes over its 110 (open item
+``ci_cpu``). Against CI-16 the model bench rose from 1,036 to 1,337 s, the
+flow from 886 to 943 s and the strobe bench rose from 1,412 to 1,525 s, and
+the lanes fell from 2,987 to 2,749 s; the two runs were not made side by side
+on one host.
 
 CI-16 ran on revision 2777b26 (12:50 to 14:03 UTC) with nothing else on the
 machine and ended SIGNOFF PASS for both configurations, with 32 of 32 rows,

@@ -110,8 +110,11 @@ bench's eight listed calibration misses and the four margin rows), SIGNOFF
 PASS for the driver, every planted fault caught and 709 unit tests passed.
 Its lanes trained to the codes above and carried 127 PRBS7 bits with no error
 at every corner. Run CI-19, the same command on c3f69b2, ended the same way in
-17.0 minutes and 31.2 CPU minutes with 710 unit tests passed. The datasheet's
-section 5.1 gives the CPU by bench.
+17.0 minutes and 31.2 CPU minutes with 710 unit tests passed. Run CI-20, the
+same command on 88db507 on a host as slow as that of CI-17, ended the same way
+in 71.0 minutes and 137.9 CPU minutes, within the 75 minutes but over the
+plan's 110 CPU minutes (open item `ci_cpu`). The datasheet's section 5.1 gives
+the CPU by bench.
 
 The datasheet gives every row of the specification with its figure at each
 corner and the runs it quotes (section 5, Specification), the figures of each
