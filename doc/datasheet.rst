@@ -336,18 +336,23 @@ the trained phase lay at most 0.025 UI from the centre of the passing phases
 (section 12).
 
 The trained Vref and delay codes hold only near the supply at which training
-ran. The strobe path (rx_strobe, the delay line and rx_divider, 1.5 to 2.3 ns)
-runs on the unregulated supply, and its delay moves 1.5 to 2.4 % for each % of
-VDD (strobe bench at +-2 % of VDD, runs MG-S), while the data reach the
-slicers with no such delay, and nothing tracks it after training. Extrapolated
-linearly from those runs, a move from one end of the supply range (1.71 V) to
-the other (1.89 V) shifts the sample against the data by 0.45 to 1.1 UI, so
-with the codes trained at one end and held at the other every sample slips
-into the neighbouring bit and the lane fails. Temperature moves the path too:
-at 1.71 V training chooses delay code 10 at 105 C (ss) and 14 at 0 C (ss_cold)
-(run T21-2). A start must therefore be run again after the supply has moved;
-the calibration alone (section 3) follows only the termination. No run here
-measures how far the supply may move before the held codes fail.
+ran. The strobe path (rx_strobe, the delay line and rx_divider) runs on the
+unregulated supply, and its delay moves 1.5 to 2.4 % for each % of VDD (strobe
+bench at +-2 % of VDD, runs MG-S), while the data reach the slicers with no
+such delay, and nothing tracks it after training. At the trained codes 2 % of
+VDD moves the odd slicer's sample by 65, 87, 109 and 39 ps at tt, ss, ss_cold
+and ff (the model bench's supply term, section 16, run CI-20). Extrapolated
+linearly to a move from one end of the supply range (1.71 V) to the other
+(1.89 V), five times that, the sample shifts against the data by 0.65, 0.87,
+1.09 and 0.39 UI. At tt, ss and ss_cold that is more than half the eye's width
+(section 7.1) and puts the sample in the neighbouring bit, and at ff it is more
+than the timing margins at 1e-12 without their supply term (0.32 UI early,
+0.30 UI late), so codes trained at one end of the range and held at the other
+fail. Temperature moves the path too: at 1.71 V training chooses delay code 10
+at 105 C (ss) and 14 at 0 C (ss_cold) (run T21-2). A start must therefore be
+run again after the supply has moved; the calibration alone (section 3)
+follows only the termination. No run here measures how far the supply may
+move before the held codes fail.
 
 .. image:: plots/training_ff.png
 
@@ -663,13 +668,9 @@ data energy counts VDD and VTT of both slices as the lane holds them over the
 127 bits, transmit clock buffers included, and the strobe figure counts the
 strobe's own supplies, its transmitter and the receive divider included
 (section 14). The lane holds the writer's read half and the reader's write half
-as pad loads only, so the data energy leaves out the writer's calibration
-replica with its ZQ resistor and reference divider and its Vref ladder, which
-draw current at all times, and the reader's transmit clocks, so it is not the
-energy of two whole slices. At tt the replica with its ZQ resistor and divider
-draws 3.43 mA from VDD at code 28 (an operating point of rx_termcal alone, run
-E27-R) and the ladder 111.4 uA (section 9.2), 3.1 and 0.10 pJ/bit at 2 Gb/s;
-the reader's transmit clocks in the read role are not measured. At ff the code
+as pad loads only, so the data energy is not that of two whole slices: it
+leaves out the writer's calibration replica and Vref ladder and the reader's
+transmit clocks (section 14). At ff the code
 nearest 55 ohm is code 0, so 55 ohm itself lies just outside the trim range
 there.
 
@@ -1199,9 +1200,7 @@ the trim against the plan's eight, and Vref kickback lies between 2.09 and
 
 The following table sets the data bit's energy at tt against the plan's budget.
 The parts are measured by different benches, and no bench yet splits the
-lane's own figure by block. The lane's figure counts both slices as the lane
-holds them, with the writer's read half and the reader's write half as pad
-loads only.
+lane's own figure by block.
 
 ========================================  =====================  ===================  ===========================  =========================
 Part                                      Budget at tt           Figure at tt         Source                       Run
@@ -1250,12 +1249,13 @@ The lane holds the writer's read half as dq_read_idle (terminations off,
 slicers and strobe receiver) and the reader's write half as dq_write_idle
 (drivers held off), pad loads only, so these figures leave out the writer's
 calibration replica with its ZQ resistor and reference divider and its Vref
-ladder, which draw current at all times, and the reader's transmit clocks.
-At tt the writer's replica draws 3.43 mA from VDD at code 28 (run E27-R), 3.1
-pJ/bit, and its ladder 0.10 pJ/bit, which with the lane's 18.3 pJ/bit sum to
-21.5 pJ/bit for two whole slices less the reader's transmit clocks, which are
-not measured in the read role. The limit of 40 pJ/bit holds either way, and
-the figures at ss, ss_cold and ff leave out the same currents.
+ladder, which draw current at all times, and the reader's transmit clocks. At
+tt the writer's replica draws 3.43 mA from VDD at code 28, the code that tt
+trains to (run E27-R), 3.1 pJ/bit, and its ladder 0.10 pJ/bit, which with the
+lane's 18.3 pJ/bit sum to 21.5 pJ/bit for two whole slices less the reader's
+transmit clocks, which are not measured in the read role. The limit of 40
+pJ/bit holds either way, and the figures at ss, ss_cold and ff leave out the
+same currents.
 
 15. Logic implementation
 ========================
@@ -1546,12 +1546,13 @@ Figures of the plan not met:
   failures, sections 10.25 to 10.27).
 
 - ``margin_supply``. The strobe path runs on the unregulated supply and its
-  delay moves 1.5 to 2.4 % for each % of VDD, so the stated 2 % of supply
-  noise moves the sample by 38 to 106 ps against the data. A static move of
-  the supply moves it the same way, and nothing tracks it after training:
-  from one end of the 1.71 to 1.89 V range to the other the sample shifts by
-  0.45 to 1.1 UI (runs MG-S, extrapolated linearly), so codes trained at one
-  end fail at the other and a start must be run again after the supply has
+  delay moves 1.5 to 2.4 % for each % of VDD, so the stated 2 % of supply noise
+  moves the sample by 38 to 106 ps against the data. A static move of the
+  supply moves it the same way, and nothing tracks it after training: from one
+  end of the 1.71 to 1.89 V range to the other the sample shifts by 0.65, 0.87,
+  1.09 and 0.39 UI at tt, ss, ss_cold and ff (five times the model's 2 % term
+  at the trained codes, run CI-20, extrapolated linearly), so codes trained at
+  one end fail at the other and a start must be run again after the supply has
   moved. How far the supply may move under held codes is not measured. A
   regulated or supply-compensated strobe path is not planned yet.
 - ``vref_column_bias``. Training's Vref column is scanned downwards with 4

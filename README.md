@@ -80,7 +80,8 @@ alone moves the sample by 38 to 106 ps (open items `dq:spec:margin_early` to
 `dq:spec:margin_low` and `margin_supply`). For the same reason the trained
 Vref and delay codes hold only near the supply at which training ran: moved
 from one end of the 1.71 to 1.89 V range to the other, the strobe path shifts
-the sample by 0.45 to 1.1 UI (runs MG-S, extrapolated linearly), so a start
+the sample by 0.39 UI at ff to 1.09 UI at ss_cold at the trained codes (the
+model's supply term, run CI-20, extrapolated linearly), so a start
 must be run again after the supply has moved, and the calibration alone
 follows only the termination. Both slices are started with the same mode and
 pattern bits, because the writer sends the pattern and uses the mode of its
